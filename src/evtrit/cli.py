@@ -253,7 +253,7 @@ def main(argv=None) -> int:
     s = sub.add_parser("macro", help="compose the default shuttle macro (then `make verify`)")
     s.add_argument("--out", default="build/macro")
     s.add_argument("--reuse", action="store_true",
-                   help="keep a structure's passing record from an earlier run in --out when its GDS is the same bytes")
+                   help="keep a structure's passing record from an earlier run in --out when its GDS is the same bytes and its benches the same code")
     s.set_defaults(fn=lambda a: _structure("macro", a))
     s = sub.add_parser("sheet", help="the bring-up sheet (Markdown and CSV) from extracted simulations")
     s.add_argument("--out", default="reports")

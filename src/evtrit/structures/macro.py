@@ -72,14 +72,15 @@ def natural_width(d: core.Design) -> float:
 
 
 def _reusable(d: core.Design, width: float, outdir: Path) -> tuple[dict, object] | None:
-    """The record of an earlier run in this build directory, if it passed and its GDS is the
-    same bytes as the structure built now from the current source (same cells, same router)."""
+    """The record of an earlier run in this build directory, if it passed, was made by the same
+    verification and bench code (run.bench_source) and its GDS is the same bytes as the
+    structure built now from the current source (same cells, same router)."""
     f = Path(outdir).resolve() / d.name / "result.json"
     if not f.exists():
         return None
     rec = json.loads(f.read_text())
     gds = Path(rec.get("files", {}).get("gds", ""))
-    if not rec.get("ok") or not gds.exists():
+    if not rec.get("ok") or not gds.exists() or rec.get("bench_source") != run.bench_source():
         return None
     b = core.build(d, min_width=width)
     tmp = gds.with_suffix(".reuse.gds")

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from ..geom import write_text
 from . import core, sim
-from .core import PAD_LOAD_PF, Design
+from .core import PAD_LOAD_PF, SUPPLIES, Design
 
 CORNERS = ("tt", "ss")
 
@@ -50,7 +50,9 @@ def readout_design() -> Design:
 def simulate(d: Design, gds: Path, workdir: Path, corners=CORNERS) -> dict:
     from ..verify import extract, spice
     t = time.time()
-    ex = extract.extract(gds, d.name, Path(workdir) / "pex")
+    # supply nets without R: the bench drives them ideally at the pins, and over a 250 um wide
+    # structure their resistor networks are 95 % of all resistors (and of the simulation time)
+    ex = extract.extract(gds, d.name, Path(workdir) / "pex", no_resistance=SUPPLIES)
     out = {"pex": {"R": ex.n_res, "C": ex.n_cap, "devices": ex.n_dev}, "corners": {}, "times": {}}
     out["times"]["pex"] = round(time.time() - t, 1)
     for k in corners:
@@ -65,12 +67,25 @@ def simulate(d: Design, gds: Path, workdir: Path, corners=CORNERS) -> dict:
     return out
 
 
+def bench_source() -> str:
+    """A digest of the code a structure's record depends on besides its GDS: extraction, LVS,
+    DRC wrappers and the benches (for ``evtrit macro --reuse``)."""
+    import hashlib
+    from .. import verify
+    h = hashlib.sha256()
+    files = [Path(sim.__file__), Path(__file__)] + sorted(Path(verify.__file__).parent.glob("*.py"))
+    for f in files:
+        h.update(f.read_bytes())
+    return h.hexdigest()[:16]
+
+
 def run(d: Design, outdir: Path, corners=CORNERS, min_width: float = 0.0, sims: bool = True,
         readout: dict | None = None, keep: dict | None = None) -> dict:
     """Build, verify and simulate one structure into outdir/NAME/."""
     outdir = Path(outdir).resolve() / d.name
     outdir.mkdir(parents=True, exist_ok=True)
-    rec: dict = {"name": d.name, "kind": d.kind, "meta": d.meta, "ports": d.ports, "times": {}, "ok": False}
+    rec: dict = {"name": d.name, "kind": d.kind, "meta": d.meta, "ports": d.ports, "times": {}, "ok": False,
+                 "bench_source": bench_source()}
     t0 = time.time()
     try:
         t = time.time()
@@ -153,9 +168,10 @@ def report(rec: dict) -> str:
     s = rec.get("sim")
     if s:
         L.append(f"Extracted netlist: {s['pex']['devices']} cell instances, {s['pex']['R']} R, {s['pex']['C']} C "
-                 "(Magic, whole structure). Bench: ngspice, kit models (combined library), "
-                 ".option method=gear reltol=1e-4 gmin=1e-15; corners as named (temperature, VDD; "
-                 "VMID = VDD/2).")
+                 "(Magic, whole structure; VDD, VSS, VMID with capacitance, without resistance). Bench: "
+                 "ngspice, kit models (combined library); rings and the pad driver .option method=gear "
+                 "reltol=1e-4 gmin=1e-15 (supply current), chains and the array reltol=1e-4 (delays and "
+                 "levels); corners as named (temperature, VDD; VMID = VDD/2).")
         L.append("")
         if kind == "ro":
             L += ["| corner | f ring (MHz) | swing (V) | min / max (V) | rail to rail | I(VDD) (uA) | I(VMID) (uA) "

@@ -19,7 +19,9 @@ BENCH = (f"Bench: VDD and VMID from two separate supplies (VMID = VDD/2; VSS = 0
          "(ternary inputs: VSS / VMID / VDD). The tt column is the kit's tt models at 25 C and VDD = "
          "1.80 V; the ss column is the slow bound (ss models, 100 C, VDD = 1.60 V): a bench at room "
          "temperature and 1.60 V should read between the two. Every number comes from ngspice on the "
-         "Magic-extracted netlist (R and C) of that structure, never from a hand estimate.")
+         "Magic-extracted netlist (R and C; the VDD, VSS and VMID nets with their capacitance but no "
+         "resistance, as the bench drives them from ideal sources at the pins) of that structure, never "
+         "from a hand estimate.")
 
 
 def _g(x, fmt="{:.4g}"):

@@ -44,7 +44,11 @@ def check_parasitics(pex: Path, top: str) -> tuple[int, int]:
     return n_res, n_cap
 
 
-def extract(gds: Path, top: str, workdir: Path, parasitics: bool = True) -> Extraction:
+def extract(gds: Path, top: str, workdir: Path, parasitics: bool = True,
+            no_resistance: tuple[str, ...] = ()) -> Extraction:
+    """Magic extraction: the LVS netlist, and with ``parasitics`` the netlist with R and C.
+    ``no_resistance``: nets extracted with their capacitance but without resistance networks
+    (a structure's supply nets: its bench drives them from ideal sources at the pins)."""
     gds = Path(gds).resolve()
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -52,12 +56,15 @@ def extract(gds: Path, top: str, workdir: Path, parasitics: bool = True) -> Extr
     pex = workdir / f"{top}.pex.spice"
     for f in (lvs, pex):
         f.unlink(missing_ok=True)
+    # one net per `extresist ignore` (Magic keeps only the first name of a list)
+    ignore = "".join(f"extresist ignore {n}\n" for n in no_resistance)
     pex_cmds = f"""
 extract do resistance
 extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
+{ignore}
 extresist all
 ext2spice lvs
 ext2spice cthresh 0
