@@ -125,3 +125,27 @@ def test_structure_lef_reads_in_openroad(small, tmp_path):
     assert "created 1 library cells" in o, o
     ours = o[o.index(str(files["lef"])):]
     assert "WARNING" not in ours and "ERROR" not in ours, ours
+
+
+def _edges(rise_ps, fall_ps):
+    def rows(ts):
+        out, prev = [], 0.0
+        for k, t in enumerate(ts, 1):
+            out.append({"tap": k, "node_ps": t, "pin_ps": t + 100, "node_step_ps": t - prev,
+                        "pin_step_ps": t - prev})
+            prev = t
+        return out
+    return {"rise": rows(rise_ps), "fall": rows(fall_ps)}
+
+
+def test_chain_pass_mark_catches_an_edge_still_travelling():
+    from evtrit.structures.sim import chain_ok
+    good = _edges([5000, 10000, 15000], [5100, 10200, 15300])
+    assert chain_ok(good, half_ns=40.0)
+    # the rise has not left the last tap when IN falls: the chain bench of a slow ternary chain
+    # read the rise still travelling as the fall (a negative step)
+    assert not chain_ok(_edges([5000, 10000, 52000], [5100, 10200, 2000]), half_ns=50.0)
+    assert not chain_ok(_edges([5000, 10000, 45000], [5100, 10200, 15300]), half_ns=40.0)
+    missing = _edges([5000, 10000, 15000], [5100, 10200, 15300])
+    missing["fall"][2]["pin_ps"] = None
+    assert not chain_ok(missing, half_ns=40.0)

@@ -176,12 +176,20 @@ def ring(cell: str, stages: int, dividers: int = DIVIDERS, name: str | None = No
     return d
 
 
+# cell width per chain row, um: with its tap groups a row stays inside the macro's width (set by
+# the array, 248 um), so a chain fills few full rows instead of many rows padded with decap
+# (40 rows of 248 um for 32 sti_subrail stages at 40 um per row: 2432 decaps, more than ngspice
+# could even parse in 10 minutes)
+CHAIN_ROW_UM = 160.0
+
+
 def chain(cell: str, taps: int, per_tap: int | None = None, name: str | None = None) -> Design:
     require(cell, f"chain of {cell}")
     if taps < 1:
         raise StructureError("a chain needs at least one tap")
     inv = inverting(cell) if not cells.get(cell).family == "shifters" else False
-    per_tap = per_tap or (4 if inv else 2)
+    # four stages per tap for a binary inverter, two for a ternary one (a few ns per stage)
+    per_tap = per_tap or (4 if inv and not is_ternary(cell) else 2)
     name = name or f"chain_{cell}_{taps}"
     insts: list[Inst] = []
     en_s, enb_s = _enable_ties(insts, cell)
@@ -197,7 +205,11 @@ def chain(cell: str, taps: int, per_tap: int | None = None, name: str | None = N
         flow += _pad_driver(insts, f"tb{t}", f"TAP{t}", f"tap{t}")
     widths = {i.name: width(i.cell) for i in insts}
     ports = {"IN": "input"} | {f"TAP{t}": "output" for t in range(1, taps + 1)}
-    d = Design(name, "chain", insts, _rows(flow, widths, 40.0), ports)
+    rows = _rows(flow, widths, CHAIN_ROW_UM)
+    if len(rows) < 2:
+        # one row has only its two margin channels to bring the taps to the left edge: take two
+        rows = _rows(flow, widths, sum(widths.values()) / 2 + max(widths.values()))
+    d = Design(name, "chain", insts, rows, ports)
     d.meta = {"cell": cell, "taps": taps, "per_tap": per_tap, "stages": k, "ternary": is_ternary(cell),
               "tap_nodes": [f"n{per_tap * t}" for t in range(1, taps + 1)],
               "inverting": inv}

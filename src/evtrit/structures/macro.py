@@ -126,7 +126,8 @@ def structures(outdir: Path, jobs: int, corners=run.CORNERS, sims: bool = True, 
             try:
                 rec, lay = f.result()
             except Exception as e:  # pragma: no cover - worker died
-                rec, lay = {"name": n, "ok": False, "error": f"worker failed: {e}"}, pickle.dumps(None)
+                rec, lay = {"name": n, "ok": False, "error": f"worker failed: {type(e).__name__}: {e}",
+                            "times": {}}, pickle.dumps(None)
             recs[n] = rec
             lays[n] = pickle.loads(lay)
             st = "ok" if rec.get("ok") else "FAIL " + rec.get("error", _why(rec))

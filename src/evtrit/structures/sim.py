@@ -14,9 +14,11 @@ ring     EN low for 1 ns, then high (50 ps edge); time step at most 5 ps at tt, 
          driver); the period of every divided output that toggles at least twice in the run.
 chain    IN rises at 1 ns and falls at half the run (between the cell's specified input levels:
          rail to rail, or VSS to VMID for a shifter from the lower sub-rail); the run is 20 ns
-         (tt) / 30 ns (ss), x 5 for ternary cells, x 6 for shifters (a 16-stage ls_lo2full
+         (tt) / 30 ns (ss), x 8 for ternary cells, x 6 for shifters (a 16-stage ls_lo2full
          chain takes 57 ns to its last tap at ss on the falling edge); the 50 % crossing
          of IN, every internal tap node and every TAP pin (with its pad load), both edges.
+         Pass: every crossing found, in order along the chain, and the rising edge out of the
+         last tap before IN falls. Operating point by a 10 us pseudo-transient (optran).
 array    DC (.op) for every address and every input value: the voltage on OUT (the level a
          bench reads with a voltmeter), decoded through the windows of bench/levels.py and
          compared with the cell's Verilog model. Transient: address steps between cells with
@@ -32,11 +34,13 @@ from pathlib import Path
 
 from ..bench import levels, model
 from ..verify.extract import Extraction
-from ..verify.run import ToolError, run
+from ..verify.run import SPICEINIT_LARGE, ToolError, run
 from ..verify.spice import _FATAL, _MEAS, Corner, header, instance, supplies
 from .core import PAD_LOAD_PF, Design
 
-RING_TIME = {"binary": {"tt": 16.0, "ss": 24.0}, "ternary": {"tt": 110.0, "ss": 190.0}}
+# run length, ns: after settling (18 %) the run must hold two rises of the first divided output,
+# i.e. four ring periods plus one of phase (5-stage sti_subrail ring: 27 ns tt, 52 ns ss)
+RING_TIME = {"binary": {"tt": 16.0, "ss": 24.0}, "ternary": {"tt": 200.0, "ss": 380.0}}
 RING_RISES = {"binary": 10, "ternary": 5}
 DC_STEP = 0.05      # array DC: selector step (vector k at SEL = k)
 DC_HOLD = 0.4       # each vector's sources are flat for |SEL - k| <= DC_HOLD
@@ -53,7 +57,8 @@ def run_deck(deck: str, workdir: Path, name: str) -> tuple[dict[str, float], str
     f = workdir / f"{name}.sp"
     f.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("OMP_NUM_THREADS", "1"))
-    out = run(["ngspice", "-b", f.name], workdir, f"{name}.log", timeout=4 * 3600, env=env)
+    out = run(["ngspice", "-b", f.name], workdir, f"{name}.log", timeout=4 * 3600, env=env,
+              spiceinit=SPICEINIT_LARGE)
     for line in out.splitlines():
         low = line.lower()
         if "measure" in low and ("out of interval" in low or "failed" in low):
@@ -165,7 +170,7 @@ def chain(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
     taps = d.meta["taps"]
     tern = d.meta["ternary"]
     fam = cells.get(d.meta["cell"]).family
-    T = (20.0 if corner.lib == "tt" else 30.0) * (1 if not tern else 6 if fam == "shifters" else 5)
+    T = (20.0 if corner.lib == "tt" else 30.0) * (1 if not tern else 6 if fam == "shifters" else 8)
     # a cell specified for a sub-rail input (level shifters) gets its input at those levels
     lo_f, hi_f = getattr(cells.get(d.meta["cell"]), "in_levels", {}).get("A", (0.0, 1.0))
     lo, hi = lo_f * vdd, hi_f * vdd
@@ -175,7 +180,10 @@ def chain(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
     half = T / 2
     deck += [f"VIN IN 0 PWL(0 {lo:g} 1n {lo:g} 1.05n {hi:g} {half:g}n {hi:g} {half + 0.05:g}n {lo:g})"]
     deck += [f"CL{t} TAP{t} 0 {PAD_LOAD_PF:g}p" for t in range(1, taps + 1)]
-    deck += [f".tran {5 if not tern else 20 if fam == 'shifters' else 50}p {T:g}n", ".control", "set num_threads=1", "run"]
+    # the operating point by a pseudo-transient of 10 us straight away: Newton, gmin and source
+    # stepping all fail on a long ternary chain and cost minutes before ngspice falls back to it
+    deck += [f".tran {5 if not tern else 20 if fam == 'shifters' else 50}p {T:g}n", ".control", "set num_threads=1",
+             "optran 0 0 0 100n 10u 0", "run"]
     for e, (edge, td) in enumerate((("RISE", 0.5), ("FALL", half - 0.5))):
         deck.append(f"meas tran tin{e} WHEN v(IN)={vin_mid:g} {edge}=1 TD={td:g}n")
         for t, nd in enumerate(d.meta["tap_nodes"], 1):
@@ -202,8 +210,18 @@ def chain(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
     res["stage_delay_ps"] = res["tap_delay_ps"] / d.meta["per_tap"] if steps else None
     pin_steps = [r["pin_step_ps"] for e in res["edges"].values() for r in e[1:] if r["pin_step_ps"] is not None]
     res["pin_tap_delay_ps"] = sum(pin_steps) / len(pin_steps) if pin_steps else None
-    res["ok"] = all(r["pin_ps"] is not None for e in res["edges"].values() for r in e)
+    res["ok"] = chain_ok(res["edges"], half)
     return res
+
+
+def chain_ok(edges: dict, half_ns: float) -> bool:
+    """Every node and pin crossed, in order along the chain, and the rising edge through the whole
+    chain before IN falls (else a fall "crossing" is the rise still travelling)."""
+    keys = ("node_ps", "pin_ps", "node_step_ps", "pin_step_ps")
+    if not all(r[k] is not None and r[k] > 0 for e in edges.values() for r in e for k in keys):
+        return False
+    rise_end = max(r[k] for r in edges["rise"] for k in ("node_ps", "pin_ps"))
+    return rise_end < (half_ns - 1.5) * 1e3
 
 
 def _lvl(v: str, vdd: float, tern: bool) -> float:
