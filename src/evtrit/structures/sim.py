@@ -34,7 +34,7 @@ from pathlib import Path
 
 from ..bench import levels, model
 from ..verify.extract import Extraction
-from ..verify.run import SPICEINIT_LARGE, ToolError, run
+from ..verify.run import SPICEINIT, SPICEINIT_LARGE, ToolError, run
 from ..verify.spice import _FATAL, _MEAS, Corner, header, instance, supplies
 from .core import PAD_LOAD_PF, Design
 
@@ -47,10 +47,12 @@ DC_HOLD = 0.4       # each vector's sources are flat for |SEL - k| <= DC_HOLD
 RING_STEP = {"binary": {"tt": 5, "ss": 10}, "ternary": {"tt": 100, "ss": 200}}   # max time step, ps
 
 
-def run_deck(deck: str, workdir: Path, name: str) -> tuple[dict[str, float], str]:
+def run_deck(deck: str, workdir: Path, name: str, spiceinit: str = SPICEINIT_LARGE) -> tuple[dict[str, float], str]:
     """verify.spice.run_deck, except that a measurement that finds nothing (a ring that
     quenched, a divider that did not toggle twice in the run) is a missing value, not an error;
-    every other error of the simulator still raises."""
+    every other error of the simulator still raises. ``spiceinit``: the kit's spinit settings
+    (fast loading of a large netlist) unless a bench converges better without them: the array's
+    DC sweep needs gmin stepping at many points under ``ngbehavior=hsa`` (5x slower, measured)."""
     import os
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -58,7 +60,7 @@ def run_deck(deck: str, workdir: Path, name: str) -> tuple[dict[str, float], str
     f.write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("OMP_NUM_THREADS", "1"))
     out = run(["ngspice", "-b", f.name], workdir, f"{name}.log", timeout=4 * 3600, env=env,
-              spiceinit=SPICEINIT_LARGE)
+              spiceinit=spiceinit)
     for line in out.splitlines():
         low = line.lower()
         if "measure" in low and ("out of interval" in low or "failed" in low):
@@ -287,7 +289,7 @@ def array(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
     deck += [f"CLOAD OUT 0 {PAD_LOAD_PF:g}p", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"dc VSEL 0 {len(vecs) - 1} {DC_STEP:g}", f"wrdata array_dc_{corner.lib}.data v(SEL) v(OUT)",
              ".endc", ".end", ""]
-    run_deck("\n".join(deck), workdir, f"array_dc_{corner.lib}")
+    run_deck("\n".join(deck), workdir, f"array_dc_{corner.lib}", spiceinit=SPICEINIT)
     pts_ = []
     for ln in (Path(workdir).resolve() / f"array_dc_{corner.lib}.data").read_text().splitlines()[1:]:
         f_ = ln.split()
@@ -336,7 +338,7 @@ def array(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
              f"meas tran s1 WHEN v(OUT)={o1 + 0.1 * (o0 - o1):g} CROSS=1 TD={t1:g}n",
              f"meas tran s2 WHEN v(OUT)={o2 + 0.1 * (o1 - o2):g} CROSS=1 TD={t2:g}n",
              ".endc", ".end", ""]
-    v2, _ = run_deck("\n".join(deck), workdir, f"array_sel_{corner.lib}")
+    v2, _ = run_deck("\n".join(deck), workdir, f"array_sel_{corner.lib}", spiceinit=SPICEINIT)
     sel = {"bus": {"INA": a_v, "INB": b_v}, "steps": []}
     for name, (t0, dk, sk, frm, to) in {"row": (t1, "d1", "s1", (0, 0), (rl, 0)),
                                         "column": (t2, "d2", "s2", (rl, 0), (rl, cl))}.items():

@@ -213,6 +213,15 @@ The macro is not part of the landing check (its structure simulations take over 
   spinning (40 % more CPU); every run here gets a `.spiceinit` with `set num_threads=1`.
   Magic writes the same parasitic netlist in a different element order from one extraction to
   the next; the characterizer sorts it, so the Liberty files regenerate byte for byte.
+* Structures (thousands of kit devices): ngspice's load time grows with the square of the device
+  count under its default compatibility mode (a 32-stage sti_subrail chain did not finish
+  loading in 10 minutes); the kit's spinit settings (`ngbehavior=hsa`, `ng_nomodcheck`) make it
+  linear, so the ring and chain benches use them (cells keep the plain `.spiceinit`; on inv_x1
+  and sti_subrail the two settings differ by ~1e-17 in the waveforms). The array's DC sweep
+  needs gmin stepping at many points under `hsa` (5x slower, measured) and keeps the plain one. A long ternary chain fails
+  Newton, gmin and source stepping at its operating point; the chain bench goes straight to
+  ngspice's pseudo-transient OP (`optran`). Magic's `extresist ignore` takes one net per command
+  (a list keeps only the first): structures get one line per supply.
 * Row edges: rows abut flipped, so the template keeps poly, hvtp and lvtn rules across the edge
   by construction (docs/template.md, "Row edges"). The lvtn of an LVT device meets the hvtp
   strip along the row edge edge to edge; neither kit deck checks a spacing between these two
