@@ -201,8 +201,10 @@ floorplan (build/macro_floorplan.png). `make verify` signs off the whole macro. 
 (`reports/sheet.md`, `.csv`) gives, for every structure, its pins, how to enable it and the
 expected frequency or delay at tt and ss from our own extracted simulation of that structure;
 `reports/array_golden.csv` holds every address and input value with its expected output.
-The macro is not part of the landing check (its structure simulations take over an hour on
-2 cores); `make all` runs it.
+Structure benches drive VDD / VSS / VMID from ideal sources at the pins: supply nets are
+extracted with their capacitance but without resistance networks; every signal net has R and C.
+The macro is not part of the landing check (its 13 structures took 1988 s on 7 cores in the
+last run, about 1.5 h on 2); `make all` runs it.
 
 ## Notes
 
