@@ -28,7 +28,7 @@ beside the per-cell stages: every cell rebuilt from source, DRC in both tools be
 extracted simulation against the Verilog model at tt and ss (`cells`); the abutment array, DRC
 in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LEF, stubs and
 Liberty, and one arc per cell re-simulated within 10 % (`views`); the KLayout XOR against every
-same-width sky130_fd_sc_hd cell (`xor`). Measured: **31 min on 2 cores** (a run pinned to 2
+same-width sky130_fd_sc_hd cell (`xor`). Measured: **34 min on 2 cores** (a run pinned to 2
 cores with `taskset`, `JOBS=2`; the last run is stated under the cell table).
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
@@ -129,7 +129,7 @@ GDS is DRC-clean in both tools and LVS-matched.
 | ls_hi2full | shifters | 21 | 52.55 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 | tclamp0 | isolation | 12 | 30.03 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 
-Last landing check: 2026-12-16 08:19 UTC, PASS, 34.5 min wall with 2 jobs on 2 cores (stages: unit 1034 s, cells 646 s, abut 107 s, views 1291 s, xor 28 s; unit runs beside the others); damaged cases caught 21/21; unit tests 184/184.
+Last landing check: 2026-12-16 14:24 UTC, PASS, 34.1 min wall with 2 jobs on 2 cores (stages: unit 1167 s, cells 707 s, abut 107 s, views 1207 s, xor 26 s; unit runs beside the others); damaged cases caught 21/21; unit tests 185/185.
 <!-- cells:end -->
 
 ### Ternary cells (evtrit sim, extracted, tt / ss)
@@ -220,9 +220,9 @@ last run, about 1.5 h on 2); `make all` runs it.
   loading in 10 minutes); the kit's spinit settings (`ngbehavior=hsa`, `ng_nomodcheck`) make it
   linear, so the ring and chain benches use them (cells keep the plain `.spiceinit`; on inv_x1
   and sti_subrail the two settings differ by ~1e-17 in the waveforms). The array's DC sweep
-  needs gmin stepping at many points under `hsa` (5x slower, measured) and keeps the plain one. A long ternary chain fails
-  Newton, gmin and source stepping at its operating point; the chain bench goes straight to
-  ngspice's pseudo-transient OP (`optran`). Magic's `extresist ignore` takes one net per command
+  needs gmin stepping at many points under `hsa` (5x slower, measured) and keeps the plain
+  one. A long ternary chain fails Newton, gmin and source stepping at its operating point; the
+  chain bench goes straight to ngspice's pseudo-transient OP (`optran`). Magic's `extresist ignore` takes one net per command
   (a list keeps only the first): structures get one line per supply.
 * Row edges: rows abut flipped, so the template keeps poly, hvtp and lvtn rules across the edge
   by construction (docs/template.md, "Row edges"). The lvtn of an LVT device meets the hvtp
