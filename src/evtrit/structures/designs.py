@@ -188,8 +188,9 @@ def chain(cell: str, taps: int, per_tap: int | None = None, name: str | None = N
     if taps < 1:
         raise StructureError("a chain needs at least one tap")
     inv = inverting(cell) if not cells.get(cell).family == "shifters" else False
+    tern = is_ternary(cell)
     # four stages per tap for a binary inverter, two for a ternary one (a few ns per stage)
-    per_tap = per_tap or (4 if inv and not is_ternary(cell) else 2)
+    per_tap = per_tap or (4 if inv and not tern else 2)
     name = name or f"chain_{cell}_{taps}"
     insts: list[Inst] = []
     en_s, enb_s = _enable_ties(insts, cell)
@@ -210,7 +211,7 @@ def chain(cell: str, taps: int, per_tap: int | None = None, name: str | None = N
         # one row has only its two margin channels to bring the taps to the left edge: take two
         rows = _rows(flow, widths, sum(widths.values()) / 2 + max(widths.values()))
     d = Design(name, "chain", insts, rows, ports)
-    d.meta = {"cell": cell, "taps": taps, "per_tap": per_tap, "stages": k, "ternary": is_ternary(cell),
+    d.meta = {"cell": cell, "taps": taps, "per_tap": per_tap, "stages": k, "ternary": tern,
               "tap_nodes": [f"n{per_tap * t}" for t in range(1, taps + 1)],
               "inverting": inv}
     return d
