@@ -56,7 +56,7 @@ xor: setup
 
 # the P&R block (tests/cases/block.v) through OpenROAD, OpenSTA, Magic DRC, KLayout and LVS
 block: setup
-	$(PYTHON) -m evtrit.block --build $(BUILD)
+	$(PYTHON) -m evtrit.block --build $(BUILD) --every-cell
 
 # the shuttle macro: every structure built, verified and simulated, then composed
 macro: setup

@@ -61,7 +61,7 @@ def test_placeholder_liberty_covers_the_lef():
 def flow(tmp_path_factory):
     # the landing check (evtrit.landing) names the directory, to put the block in its summary
     d = Path(os.environ["EVTRIT_BLOCK_DIR"]) if os.environ.get("EVTRIT_BLOCK_DIR") else tmp_path_factory.mktemp("blk")
-    return block.run(d), d / "block"
+    return block.run(d, every_cell=True), d / "block"
 
 
 def test_block_flow_is_clean(flow):

@@ -7,6 +7,7 @@
 #   EVTRIT_TOP       top module name
 #   EVTRIT_SDC       constraints
 #   EVTRIT_OUT       output directory (build/block/openroad)
+#   EVTRIT_THREADS   OpenROAD threads (the job's cores)
 #   EVTRIT_UTIL      target core utilization (cell area / core area), default 0.45
 #   EVTRIT_TAP_PITCH largest distance between tap group starts in a row (um), default 26: the
 #                    widest row cell (sti_subrail, 47 sites = 21.62 um) must fit between two
@@ -24,7 +25,7 @@ proc need_env {name} {
   return $::env($name)
 }
 proc stage {name} {
-  puts "EVTRIT_STAGE $name [clock seconds]"
+  puts "EVTRIT_STAGE $name [clock milliseconds]"
   flush stdout
 }
 
@@ -37,6 +38,8 @@ set SDC       [need_env EVTRIT_SDC]
 set OUT       [need_env EVTRIT_OUT]
 set UTIL      [env_or EVTRIT_UTIL 0.45]
 set TAP_PITCH [env_or EVTRIT_TAP_PITCH 26.0]
+# the job's cores (evtrit.block sets EVTRIT_THREADS from EVTRIT_JOBS)
+set_thread_count [env_or EVTRIT_THREADS 1]
 
 # the row template (docs/template.md)
 set SITE        evtrit_site

@@ -8,7 +8,7 @@ set_routing_layers -signal [env_or EVTRIT_MIN_LAYER met1]-[env_or EVTRIT_MAX_LAY
 global_route -congestion_report_file $OUT/congestion.rpt -verbose
 stage detailed_route
 detailed_route -output_drc $OUT/droute_drc.rpt \
-  -droute_end_iter [env_or EVTRIT_DR_ITERS 30] -verbose [env_or EVTRIT_DR_VERBOSE 0]
+  -droute_end_iter [env_or EVTRIT_DR_ITERS 30] -verbose [env_or EVTRIT_DR_VERBOSE 1]
 stage parasitics
 set rcx [env_or EVTRIT_RCX_RULES ""]
 if {$rcx ne "" && [file exists $rcx]} {

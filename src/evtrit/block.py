@@ -63,6 +63,10 @@ class BlockResult:
     lvs: dict = field(default_factory=dict)
     sta: dict = field(default_factory=dict)            # corner -> worst slack (ns) etc.
     times: dict = field(default_factory=dict)
+    stages: dict = field(default_factory=dict)         # flow.tcl stage -> seconds
+    pr_s: float = 0.0                                  # OpenROAD, floorplan to routed (PR_STAGES)
+    route_iterations: list = field(default_factory=list)  # violations after each detailed-route iteration
+    threads: int = 0
     runtime_s: float = 0.0
     error: str = ""
 
@@ -91,6 +95,10 @@ class BlockResult:
             L.append(f"  LVS: {self.lvs.get('summary')}")
         for c, s in self.sta.items():
             L.append(f"  STA {c}: worst setup slack {s.get('wns_max')} ns, hold {s.get('wns_min')} ns")
+        if self.pr_s:
+            L.append(f"  OpenROAD floorplan to routed: {self.pr_s:.1f} s on {self.threads} thread(s) "
+                     f"(detailed route {self.stages.get('detailed_route', 0):.1f} s; violations per "
+                     f"iteration {self.route_iterations or '-'})")
         L.append("  times: " + ", ".join(f"{k} {v:.0f}s" for k, v in self.times.items()))
         if self.error:
             L.append(f"  ERROR: {self.error}")
@@ -262,27 +270,60 @@ def cells_gds(names: list[str], path: Path) -> Path:
 
 
 # ---- OpenROAD --------------------------------------------------------------------------------
-def run_streaming(cmd: list[str], cwd: Path, logname: str, env: dict, timeout: int = 1800) -> str:
-    """Run a tool, keep its log, and print its EVTRIT_STAGE lines as progress."""
+def run_streaming(cmd: list[str], cwd: Path, logname: str, env: dict, timeout: int = 3600) -> str:
+    """Run a tool, keep its log, and print its EVTRIT_STAGE lines as progress.
+
+    The tool writes to a pseudo-terminal, so that it flushes every line (on a pipe OpenROAD's
+    output is block-buffered and the progress arrives in one piece at the end). ``timeout`` is a
+    wall-clock guard against a hung tool, enforced by a timer whether or not the tool prints;
+    the work itself is bounded by counts (detailed-routing iterations)."""
+    import pty
+    import threading
     cwd.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    out = []
+    out: list[str] = []
+    master, slave = pty.openpty()
+    try:
+        p = subprocess.Popen(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, stdout=slave,
+                             stderr=slave, close_fds=True)
+    except FileNotFoundError:
+        os.close(master)
+        os.close(slave)
+        raise ToolError(f"{cmd[0]} is not on PATH") from None
+    os.close(slave)
+    fired = threading.Event()
+
+    def guard():
+        fired.set()
+        p.kill()
+
+    timer = threading.Timer(timeout, guard)
+    timer.start()
+    buf = b""
     with open(cwd / logname, "w") as logf:
-        try:
-            p = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                 text=True, bufsize=1)
-        except FileNotFoundError:
-            raise ToolError(f"{cmd[0]} is not on PATH") from None
-        assert p.stdout is not None
-        for line in p.stdout:
-            logf.write(line)
-            out.append(line)
-            if line.startswith("EVTRIT_STAGE"):
-                log(f"  openroad: {line.split()[1]} ({time.time() - t0:.0f} s)")
-            if time.time() - t0 > timeout:
-                p.kill()
-                raise ToolError(f"{cmd[0]} timed out after {timeout} s; see {cwd / logname}")
-        p.wait()
+        while True:
+            try:
+                chunk = os.read(master, 65536)
+            except OSError:          # the tool closed the terminal (EIO)
+                chunk = b""
+            if not chunk:
+                break
+            buf += chunk
+            *lines, buf = buf.split(b"\n")
+            for raw in lines:
+                line = raw.decode(errors="replace").rstrip("\r") + "\n"
+                logf.write(line)
+                out.append(line)
+                if line.startswith("EVTRIT_STAGE"):
+                    log(f"  openroad: {line.split()[1]} ({time.time() - t0:.0f} s)")
+        if buf:
+            out.append(buf.decode(errors="replace"))
+            logf.write(out[-1])
+    os.close(master)
+    p.wait()
+    timer.cancel()
+    if fired.is_set():
+        raise ToolError(f"{cmd[0]} killed by the {timeout} s wall-clock guard; see {cwd / logname}")
     text = "".join(out)
     if p.returncode != 0 or "EVTRIT_ERROR" in text:
         bad = [ln for ln in out if "EVTRIT_ERROR" in ln or ln.startswith("[ERROR") or "Error" in ln]
@@ -291,10 +332,28 @@ def run_streaming(cmd: list[str], cwd: Path, logname: str, env: dict, timeout: i
     return text
 
 
-def openroad(env_vars: dict, workdir: Path) -> str:
+def stage_seconds(text: str) -> dict[str, float]:
+    """Seconds spent in each stage of flow.tcl, from its EVTRIT_STAGE lines (name, time in ms)."""
+    marks = [(n, int(t)) for n, t in re.findall(r"^EVTRIT_STAGE (\S+) (\d+)", text, re.M)]
+    return {a: round((tb - ta) / 1000.0, 2) for (a, ta), (_, tb) in zip(marks, marks[1:])}
+
+
+# the stages of flow.tcl from the floorplan to the routed block (the figure compared with the
+# kit's OpenROAD-flow-scripts run, floorplan to detailed route)
+PR_STAGES = ("floorplan", "taps", "pdn", "pins", "global_placement", "detailed_placement", "fill",
+             "vmid", "global_route", "detailed_route")
+
+
+def threads() -> int:
+    """OpenROAD's thread count: the job's cores (EVTRIT_JOBS), else every core."""
+    return max(1, int(os.environ.get("EVTRIT_JOBS") or os.cpu_count() or 1))
+
+
+def openroad(env_vars: dict, workdir: Path, timeout: int = 3600) -> str:
     env = dict(os.environ, **{k: str(v) for k, v in env_vars.items()})
+    env.setdefault("EVTRIT_THREADS", str(threads()))
     return run_streaming(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "flow.tcl")],
-                         workdir, "openroad.log", env)
+                         workdir, "openroad.log", env, timeout)
 
 
 def sta(corner: str, lib: Path, netlist: Path, top: str, sdc: Path, spef: Path | None, workdir: Path) -> dict:
@@ -486,7 +545,9 @@ def _subckt_ports(cdl: Path, name: str) -> list[str]:
 
 # ---- the whole flow ------------------------------------------------------------------------------
 def run(build: Path | str = "build", top: str = "block", verilog: Path | None = None,
-        sdc: Path | None = None, lef: Path | None = None) -> BlockResult:
+        sdc: Path | None = None, lef: Path | None = None, every_cell: bool = False) -> BlockResult:
+    """The whole flow. ``every_cell``: the block must use every row cell of the library (the
+    landing check's test block); a user's block need not."""
     from .verify import extract, klayout_drc, lvs, magic_drc
     t_start = time.time()
     verilog = Path(verilog or CASES / f"{top}.v").resolve()
@@ -533,7 +594,7 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
         ordir = root / "openroad"
         env = {"EVTRIT_TECH_LEF": pdk.ref_file(TECH_LEF), "EVTRIT_LEF": lef,
                "EVTRIT_LIB": libs["tt"], "EVTRIT_VERILOG": verilog, "EVTRIT_TOP": top,
-               "EVTRIT_SDC": sdc, "EVTRIT_OUT": ordir}
+               "EVTRIT_SDC": sdc, "EVTRIT_OUT": ordir, "EVTRIT_THREADS": threads()}
         try:
             env["EVTRIT_RCX_RULES"] = pdk.tech_file(RCX_RULES)
         except pdk.PdkError:
@@ -545,6 +606,10 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
             res.pin_access = sorted(set(f"{m}/{p.split('/')[-1]}" for p, m in
                                         re.findall(r"No access point for (\S+) \((\w+)\)", logtext)))
         lap("openroad")
+        res.stages = stage_seconds(text)
+        res.pr_s = round(sum(res.stages.get(k, 0.0) for k in PR_STAGES), 1)
+        res.threads = int(env.get("EVTRIT_THREADS") or threads())
+        res.route_iterations = [int(v) for v in re.findall(r"Number of violations = (\d+)", text)]
         res.masters = {m: int(n) for m, n in re.findall(r"^EVTRIT_MASTER (\S+) (\d+)", text, re.M)}
         res.instances = int(re.search(r"^EVTRIT_INSTANCES (\d+)", text, re.M).group(1))
         d = re.search(r"^EVTRIT_DIE (\S+) (\S+)", text, re.M)
@@ -598,7 +663,8 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
                    "nets": list(lv.nets), "summary": lv.summary()}
         log(f"  {lv.summary()}")
         lap("lvs")
-        res.ok = (md.clean and kd.clean and lv.clean and res.route_drc == 0 and not res.missing_cells
+        res.ok = (md.clean and kd.clean and lv.clean and res.route_drc == 0
+                  and not (every_cell and res.missing_cells)
                   and len(res.power_grid) == 3 and all(res.power_grid.values()))
     except (ToolError, pdk.PdkError, OSError) as e:
         res.error = f"{type(e).__name__}: {e}"
@@ -621,8 +687,10 @@ def main(argv=None) -> int:
     ap.add_argument("--verilog", type=Path)
     ap.add_argument("--sdc", type=Path)
     ap.add_argument("--lef", type=Path, help="library LEF (default lib/evtrit.lef)")
+    ap.add_argument("--every-cell", action="store_true",
+                    help="fail unless the block uses every row cell of the library (the test block)")
     a = ap.parse_args(argv)
-    r = run(a.build, a.top, a.verilog, a.sdc, a.lef)
+    r = run(a.build, a.top, a.verilog, a.sdc, a.lef, every_cell=a.every_cell)
     print(r.summary())
     return 0 if r.ok else 1
 
