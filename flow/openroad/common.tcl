@@ -45,7 +45,8 @@ set_thread_count [env_or EVTRIT_THREADS 1]
 set SITE        evtrit_site
 set SITE_W      0.46
 set ROW_H       5.44
-set VMID_Y      2.72        ;# VMID met2 line, mid-height of every row (either orientation)
+set VMID_Y      2.72        ;# VMID met2 track of the cells that use VMID, mid-height of the row
+set VMID_STRAP_W 0.48       ;# the power grid's met3 VMID strap along the middle of every row
 set TAP_GROUP   {tap_vdd tap_vss tap_vmid}
 set FILLERS     {fill_4 fill_2 fill_1}
 set GROUP_SITES 6           ;# tap_vdd + tap_vss + tap_vmid, 2 sites each

@@ -6,5 +6,6 @@ source $here/floorplan.tcl
 source $here/taps.tcl
 source $here/pdn.tcl
 source $here/place.tcl
+source $here/vmid.tcl
 source $here/route.tcl
 source $here/finish.tcl

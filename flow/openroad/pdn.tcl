@@ -1,8 +1,8 @@
 # Power grid. VDD and VSS: the cells' met1 rails on the row edges (followpins), met4 stripes and
-# met5 stripes, via stacks met1 -> met4 -> met5. VMID: every cell carries a met2 line at mid-row
-# (LEF pin VMID, abutting into one line per row); VMID gets met4 / met5 stripes like VDD and VSS,
-# and a via2 + via3 stack from each VMID met4 stripe down to the met2 line of every row, drawn here
-# (pdngen connects only shapes it made itself).
+# met5 stripes, via stacks met1 -> met4 -> met5. VMID: met4 / met5 stripes like VDD and VSS, and a
+# met3 strap along the middle of every row (over the VMID met2 track that the cells using VMID
+# carry), joined to the met4 stripes by via3; vmid.tcl joins each such cell to its row's strap
+# by via2 after placement. All VMID shapes are drawn here (pdngen connects only shapes it made).
 stage pdn
 add_global_connection -net VDD  -pin_pattern {^VDD$}  -power
 add_global_connection -net VSS  -pin_pattern {^VSS$}  -ground
@@ -31,8 +31,10 @@ add_pdn_connect -grid core -layers {met4 met5}
 pdngen
 
 # ---- VMID: met4 stripes (third of each group), met5 stripes (third of each group), via4 between
-# them, and a via2 + via3 stack from each met4 stripe down to the met2 line of every row ----------
-# (pdngen removes stripes that reach no pin or rail it knows, and it does not know the met2 line)
+# them, and in every row a met3 strap at mid-height (over the VMID met2 track of the cells that
+# use VMID), joined to each met4 stripe by via3. Only the cells that use VMID carry the met2
+# track (docs/template.md): vmid.tcl drops a via2 from the strap onto each of them after
+# placement. (pdngen removes stripes that reach no pin or rail it knows: these are drawn here.)
 set block [ord::get_db_block]
 set tech [[ord::get_db] getTech]
 set dbu [$block getDefUnits]
@@ -40,7 +42,6 @@ set vmid [$block findNet VMID]
 set m3 [$tech findLayer met3]
 set m4 [$tech findLayer met4]
 set m5 [$tech findLayer met5]
-set v2 [$tech findVia M2M3_PR]
 set v3 [$tech findVia M3M4_PR]
 set v4 [$tech findVia M4M5_PR]
 set sw [odb::dbSWire_create $vmid ROUTED]
@@ -64,7 +65,6 @@ for {set y [expr {$cy0 + [um $M5_OFF] + 2 * [um [expr {$M5_W + $M5_SPACE}]] - $w
 if {[llength $stripes4] == 0 || [llength $stripes5] == 0} {
   puts "EVTRIT_ERROR VMID: no room for a met4 or met5 stripe in the core"; exit 2
 }
-set nvia 0
 foreach s4 $stripes4 {
   lassign $s4 x0 x1
   set xc [expr {($x0 + $x1) / 2}]
@@ -72,23 +72,28 @@ foreach s4 $stripes4 {
     lassign $s5 y0 y1
     odb::dbSBox_create $sw $v4 $xc [expr {($y0 + $y1) / 2}] STRIPE
   }
-  set r -1
-  foreach row [$block getRows] {
-    incr r
-    # test hook: EVTRIT_SKIP_VMID_ROW=k leaves row k's VMID line unconnected (a damaged case)
-    if {$r == [env_or EVTRIT_SKIP_VMID_ROW -1]} { continue }
-    set ymid [expr {[[$row getBBox] yMin] + [um $VMID_Y]}]
-    # two cuts side by side (0.4 um pitch); a met3 pad covers both (met3 min area 0.24 um2)
+}
+# the row straps: VMID_STRAP_W wide, centred on the rows' VMID track, across the core
+set nvia 0
+set r -1
+foreach row [$block getRows] {
+  incr r
+  set ymid [expr {[[$row getBBox] yMin] + [um $VMID_Y]}]
+  set hw [expr {[um $VMID_STRAP_W] / 2}]
+  odb::dbSBox_create $sw $m3 $cx0 [expr {$ymid - $hw}] $cx1 [expr {$ymid + $hw}] STRIPE
+  # test hook: EVTRIT_SKIP_VMID_ROW=k leaves row k's strap off the grid (a damaged case)
+  if {$r == [env_or EVTRIT_SKIP_VMID_ROW -1]} { continue }
+  foreach s4 $stripes4 {
+    lassign $s4 x0 x1
+    set xc [expr {($x0 + $x1) / 2}]
+    # two cuts side by side (0.4 um pitch)
     foreach x [list [expr {$xc - [um 0.2]}] [expr {$xc + [um 0.2]}]] {
-      odb::dbSBox_create $sw $v2 $x $ymid STRIPE
       odb::dbSBox_create $sw $v3 $x $ymid STRIPE
-      incr nvia 2
+      incr nvia
     }
-    odb::dbSBox_create $sw $m3 [expr {$xc - [um 0.4]}] [expr {$ymid - [um 0.19]}] \
-      [expr {$xc + [um 0.4]}] [expr {$ymid + [um 0.19]}] STRIPE
   }
 }
-puts "EVTRIT_VMID_VIAS $nvia via2/via3 cuts to [llength [$block getRows]] row lines from [llength $stripes4] met4 stripes"
+puts "EVTRIT_VMID_STRAPS [llength [$block getRows]] row straps on met3, $nvia via3 cuts to [llength $stripes4] met4 stripes"
 
 # ---- top-level supply pins on the met5 stripes ---------------------------------------------------
 foreach name {VDD VSS VMID} {

@@ -1,5 +1,5 @@
 # Pins, placement (global, detailed), fill. Fill goes in before routing: the fill cells carry the
-# rails and the VMID line, which the router must see.
+# rails, which the router must see.
 stage pins
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1.38
 
@@ -14,7 +14,6 @@ optimize_mirroring
 check_placement -verbose
 stage fill
 filler_placement $FILLERS
-# the fill cells carry the rails and the VMID line: their supply pins join the supply nets (else
-# the router treats an unconnected VMID line as a weak obstacle and crosses it)
+# the fill cells carry the rails: their supply pins join the supply nets
 global_connect
 check_placement -verbose

@@ -1,6 +1,6 @@
 # Global and detailed routing on met1..met4 (li1 carries the cells' pins only; met5 is the grid).
-# Vertical capacity: met2 cannot cross a row's VMID line, so met4 is the vertical layer between
-# rows (with met3 only, a 4x block already fails global routing). TritonRoute (26Q2) leaves some
+# met2 is free over every cell that does not use VMID (only those carry the VMID met2 track);
+# met3 loses the two tracks beside each row's VMID strap. TritonRoute (26Q2) leaves some
 # met2 -> met3 -> met4 via jogs with their met3 under the min area (met3.6, 0.24 um2) without
 # reporting them: evtrit.block grows those at the GDS merge, and both DRC decks check the result.
 stage global_route

@@ -125,9 +125,16 @@ def array(names: list[str], name: str = "abutment_array") -> tuple[Layout, list[
         flip = r % 2 == 1
         y = (r + 1) * T.HEIGHT if flip else r * T.HEIGHT
         x = 0.0
+        tracks = []
         for nm in row:
             top.place(cellmap[nm], round(x, 3), round(y, 3), mirror_x=flip)
-            x += sites[nm] * T.SITE
+            w = sites[nm] * T.SITE
+            if cells.has_vmid_pin(nm):
+                tracks.append((round(x, 3), round(x + w, 3)))
+            x += w
+        # VMID reaches the cells that use it as in the P&R flow: the row's met3 strap, a via2
+        # onto each VMID track (the cells without VMID carry no track)
+        T.vmid_strap(top, 0.0, round(x, 3), r * T.HEIGHT + T.VMID_Y, tracks)
     return top, rows
 
 
@@ -155,7 +162,7 @@ def missing_pairs(names: list[str], rows: list[list[str]], sites: dict[str, int]
 # -- LVS of the array ---------------------------------------------------------------------------
 
 def supply_labels(top: Layout, rows: list[list[str]], width_of) -> None:
-    """Top-level pins on every row's rails and VMID track (at the row's left end), named by
+    """Top-level pins on every row's rails and VMID strap (at the row's left end), named by
     supply: the rows' rails are not joined by any wire in the array (that is the power grid's
     job), so the labels name them as the one net each supply is."""
     from .geom import snap
@@ -163,7 +170,7 @@ def supply_labels(top: Layout, rows: list[list[str]], width_of) -> None:
         y0 = r * T.HEIGHT
         w = min(width_of(row[0]), 0.46)
         for net, layer, yc, h in (("VSS", "met1", 0.0, T.RAIL_W), ("VDD", "met1", T.HEIGHT, T.RAIL_W),
-                                  ("VMID", "met2", T.VMID_Y, T.VMID_W)):
+                                  ("VMID", "met3", T.VMID_Y, T.VMID_STRAP_W)):
             y = y0 + (T.HEIGHT - yc if r % 2 else yc)
             top.rect(layer, 0.0, snap(y - h / 2), w, snap(y + h / 2), purpose="pin")
             top.label(layer, net, snap(w / 2), snap(y))

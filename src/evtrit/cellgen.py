@@ -26,7 +26,12 @@ from .rules import rule
 
 # pin access keep-out: the kit's M1M2_PR_M pad (met1 0.32 x 0.26), room for an mcon and a via1
 PIN_KEEPOUT = (0.32, 0.26)
-PDN_PAD = "~pdn_rail_via"   # reserved met2 over the rails (the power grid's via pads), not a net
+PDN_PAD = "~pdn_rail_via"
+# in-cell met1, from the strictest to the loosest: "tracks" all met1 on the track grid (every
+# cell, but for the dense ones that declare a looser grid in Spec.met1_grids); "jumpers"
+# horizontal met1 and every landing on the y tracks, vertical jumpers also on S/D columns;
+# "free" any point of the half-track grid (build() takes the first the cell routes on)
+MET1_GRIDS = ("tracks", "jumpers", "free")   # reserved met2 over the rails (the power grid's via pads), not a net
 
 HALF = T.SITE / 2           # 0.23: column pitch
 # S/D li1 strips keep li.3 from the li1 strips under the rails
@@ -57,6 +62,9 @@ class Spec:
     pin_at: dict[str, tuple[int, int]] = field(default_factory=dict)   # pin -> (col, row) hint
     route_order: list[str] = field(default_factory=list)
     allow_met2: bool = False                   # let the router use met2 (dense cells)
+    li1_outputs: bool = True                   # keep gate pads off the outputs' li1 drops
+    track_pads: bool = True                    # inputs' pads on x tracks first, second contacts
+    met1_grids: tuple = ("tracks",)            # the MET1_GRIDS to try, in order (dense cells)
     attempts: int = 12                         # rip-up-and-reroute orderings to try
     met2_cost: float = 4.0                     # router cost of met2 per um (li1 1.0, met1 1.6)
     frame: dict = field(default_factory=dict)  # extra template.frame arguments
@@ -85,6 +93,8 @@ class Built:
     # met1 of each signal pin's own net: part of the pin (drawn with met1.pin too), since as an
     # obstruction it would cover the pin's own contact landings
     pin_m1: dict[str, list[tuple[float, float, float, float]]] = field(default_factory=dict)
+    # how the in-cell met1 sits on the track grid (MET1_GRIDS), see build()
+    met1_grid: str = "tracks"
 
 
 class CellError(RuntimeError):
@@ -124,7 +134,9 @@ def _half_cols(l: float) -> int:
 
 def build(spec: Spec) -> Built:
     cell = Layout(spec.name)
-    W = T.frame(cell, spec.sites, lvt_cuts=_lvt_cuts(spec), **spec.frame)
+    # the VMID met2 track only in cells with a device terminal on VMID (docs/template.md)
+    uses_vmid = any("VMID" in ch.items for ch in spec.chains)
+    W = T.frame(cell, spec.sites, lvt_cuts=_lvt_cuts(spec), vmid=uses_vmid, **spec.frame)
     # well and substrate potentials are ports of the cell, named as the rails they belong to
     for net, layer, y in (("VDD", "nwell", (T.WELL_VDD_Y0 + T.HEIGHT) / 2),
                           ("VMID", "nwell", T.WELL_VMID_Y1 / 2),
@@ -289,32 +301,35 @@ def build(spec: Spec) -> Built:
             for (n2, r2) in lst:
                 if n1 == n2 and r1.y1 < r2.y0 and n1 not in RAIL_NETS:
                     through.append((n1, Rect(r1.x0, r1.y1, r1.x1, r2.y0)))
-    contacted: set[int] = set()
-    for gi, (grp, prs) in enumerate(polys):
-        if gi in contacted:
-            continue   # joined into a same-net neighbour's pad
-        bands = [g.band for g in grp]
-        # the gate the pad attaches to: the one nearest the channel, extended to it
-        prect = Rect(min(r.x0 for r in prs), min(r.y0 for r in prs), max(r.x1 for r in prs), max(r.y1 for r in prs))
-        want = spec.contact.get((grp[0].col, grp[0].band))
-        chans = []
-        if "vmid" in bands or "n" in bands:
-            chans.append(("lo", T.CH_LO))
-        if "n" in bands or "vdd" in bands:
-            chans.append(("hi", T.CH_HI))
-        if "vmid" in bands and "vdd" in bands:
-            pass
-        if want:
-            chans = [c for c in chans if c[0] == want]
-        # prefer a channel the group already crosses, then the nearer one
-        chans.sort(key=lambda c: (not (prect.y0 < c[1] < prect.y1), abs((prect.y0 + prect.y1) / 2 - c[1])))
-        placed = False
-        # constraint levels: keep clear of signal drops and supply drops, then only of signal
-        # drops, then of nothing (the router then takes those nets over met1)
-        for level, (cname, cy) in [(k, c) for k in (2, 1, 0) for c in chans]:
+    # an output with strips on both sides of a channel in different columns (joining an nFET
+    # drain and a pFET drain) will want an li1 drop through the channel from one of them: keep
+    # the pads clear of each such strip's way across the channel too (outputs on li1 alone)
+    for net in sorted({n for n, _ in sd_terms if spec.pins.get(n) == "output" and spec.li1_outputs}):
+        rs = [r for n, r in sd_terms if n == net]
+        for r in rs:
+            for cy in (T.CH_LO, T.CH_HI):
+                if r.y0 > cy and any(o.y1 < cy for o in rs):      # strip above, another below
+                    through.append((net, Rect(r.x0, cy - 0.2, r.x1, r.y0)))
+                if r.y1 < cy and any(o.y0 > cy for o in rs):      # strip below, another above
+                    through.append((net, Rect(r.x0, r.y1, r.x1, cy + 0.2)))
+    def on_track(x: float) -> bool:
+        """A pad's li1 (LICON + 2 li.5 wide) centred at x holds an x track's contact square."""
+        return any(abs(x - T.track_x(i)) <= (lw - D.LICON) / 2 + 1e-9 for i in range(spec.sites))
+
+    def find_pad(gi: int, grp: list[Gate], prs: list[Rect], chans, pin: bool, levels=(2, 1, 0)):
+        """The first legal gate contact of group gi: (x, cy, pp, lp, ext, gr, joined) or None.
+        Constraint levels: keep clear of signal drops and supply drops, then only of signal
+        drops, then of nothing (the router then takes those nets over met1). A pin's pad tries
+        the positions whose li1 holds an x track first (out to a site from the gate), so that a
+        P&R router lands on it without an li1 stub that would cut the cell's own li1 routes."""
+        net = grp[0].net
+        for level, (cname, cy) in [(k, c) for k in levels for c in chans]:
             # the pad sits on one of the group's gates next to the channel, at an offset
             near_ch = sorted(grp, key=lambda g: (min(abs(g.y0 - cy), abs(g.y1 - cy)), g.x))
             cands = [(g, round(k * 0.01 * sgn, 2)) for k in range(0, 21) for g in near_ch for sgn in (1, -1)]
+            if pin:
+                far = [(g, round(k * 0.01 * sgn, 2)) for k in range(21, 47) for g in near_ch for sgn in (1, -1)]
+                cands = sorted(cands + far, key=lambda c: not on_track(snap(c[0].x + c[1])))
             for g0, off in cands:
                 x = snap(g0.x + off)
                 gr = Rect(g0.x - g0.l / 2, g0.y0, g0.x + g0.l / 2, g0.y1)
@@ -336,7 +351,7 @@ def build(spec: Spec) -> Built:
                 joined = []
                 for _ in range(2):
                     for gj, (og, orr) in enumerate(polys):
-                        if gj != gi and og[0].net == grp[0].net and gj not in joined and \
+                        if gj != gi and og[0].net == net and gj not in joined and \
                                 0 < rdist(orr, [pp]) < rule("poly.2") - 1e-9:
                             joined.append(gj)
                             near = min(orr, key=lambda r: r.dist(pp))
@@ -346,19 +361,24 @@ def build(spec: Spec) -> Built:
                 lp = rect_c(x, cy, lw, lh)
                 # the poly from the gate to the pad: the part of the gate column the pad covers
                 ext = Rect(max(gr.x0, pp.x0), min(gr.y0, pp.y0), min(gr.x1, pp.x1), max(gr.y1, pp.y1))
+                # inside the cell: li1 and poly half their spacing from the cell edges, so that
+                # any neighbour abuts (the router keeps the same margin)
+                if lp.x0 < 0.085 - 1e-9 or lp.x1 > W - 0.085 + 1e-9 or \
+                        min(pp.x0, ext.x0) < rule("poly.2") / 2 - 1e-9 or max(pp.x1, ext.x1) > W - rule("poly.2") / 2 + 1e-9:
+                    continue
                 # the pad may touch its own group's poly, or keep poly.2 from it (no notch)
                 ok = all(_no_notch(r, q, prs + [pp, ext]) for r in prs for q in (pp, ext))
                 for gj, (og, orr) in enumerate(polys):
                     if gj == gi or gj in joined:
                         continue
                     d = rdist(orr, [pp, ext])
-                    if og[0].net == grp[0].net and d <= 1e-9:
+                    if og[0].net == net and d <= 1e-9:
                         continue   # same net and touching: one poly shape
                     if d < rule("poly.2") - 1e-9:
                         ok = False
                         break
                 for onet, opp, olp in pads:
-                    if onet == grp[0].net and abs((olp.y0 + olp.y1) / 2 - cy) < 1e-6:
+                    if onet == net and abs((olp.y0 + olp.y1) / 2 - cy) < 1e-6:
                         # same net, same channel: bridged into one bar below, but the two
                         # licons keep licon.2 apart
                         if abs((olp.x0 + olp.x1) / 2 - x) < D.LICON + rule("licon.2") - 1e-9:
@@ -373,55 +393,117 @@ def build(spec: Spec) -> Built:
                         ok = False
                         break
                 if ok:
-                    break
-            if ok:
-                # poly from the gate to the pad
-                if pp.y0 > gr.y1:
-                    cell.rect("poly", snap(ext.x0), snap(gr.y1), snap(ext.x1), snap(pp.y0 + 0.05))
-                elif pp.y1 < gr.y0:
-                    cell.rect("poly", snap(ext.x0), snap(pp.y1 - 0.05), snap(ext.x1), snap(gr.y0))
-                D.poly_contact(cell, x, cy, li_vertical=False)
-                cell.rect("poly", snap(pp.x0), snap(pp.y0), snap(pp.x1), snap(pp.y1))
-                polys[gi] = (grp, prs + [pp, ext])
-                contacted.update(joined)
-                pads.append((grp[0].net, pp, lp))
-                placed = True
-                break
-        if not placed:
+                    return x, cy, pp, lp, ext, gr, joined
+        return None
+
+    def draw_pad(gi, grp, prs, found) -> None:
+        x, cy, pp, lp, ext, gr, joined = found
+        if pp.y0 > gr.y1:
+            cell.rect("poly", snap(ext.x0), snap(gr.y1), snap(ext.x1), snap(pp.y0 + 0.05))
+        elif pp.y1 < gr.y0:
+            cell.rect("poly", snap(ext.x0), snap(pp.y1 - 0.05), snap(ext.x1), snap(gr.y0))
+        D.poly_contact(cell, x, cy, li_vertical=False)
+        cell.rect("poly", snap(pp.x0), snap(pp.y0), snap(pp.x1), snap(pp.y1))
+        polys[gi] = (grp, prs + [pp, ext])
+        contacted.update(joined)
+        pads.append((grp[0].net, pp, lp))
+
+    def channels(grp: list[Gate], prs: list[Rect]):
+        bands = [g.band for g in grp]
+        # the gate the pad attaches to: the one nearest the channel, extended to it
+        prect = Rect(min(r.x0 for r in prs), min(r.y0 for r in prs), max(r.x1 for r in prs), max(r.y1 for r in prs))
+        chans = []
+        if "vmid" in bands or "n" in bands:
+            chans.append(("lo", T.CH_LO))
+        if "n" in bands or "vdd" in bands:
+            chans.append(("hi", T.CH_HI))
+        # prefer a channel the group already crosses, then the nearer one
+        chans.sort(key=lambda c: (not (prect.y0 < c[1] < prect.y1), abs((prect.y0 + prect.y1) / 2 - c[1])))
+        return chans
+
+    contacted: set[int] = set()
+    inputs = {p for p, d in spec.pins.items() if d == "input"}
+    for gi, (grp, prs) in enumerate(polys):
+        if gi in contacted:
+            continue   # joined into a same-net neighbour's pad
+        chans = channels(grp, prs)
+        want = spec.contact.get((grp[0].col, grp[0].band))
+        if want:
+            chans = [c for c in chans if c[0] == want]
+        found = find_pad(gi, grp, prs, chans, grp[0].net in inputs and spec.track_pads)
+        if found is None:
             raise CellError(f"{spec.name}: no room for the gate contact of {grp[0].net} at col {grp[0].col}")
+        draw_pad(gi, grp, prs, found)
+
+    # inputs with fewer than two track crossings get a second contact where one fits (in the
+    # other channel, or elsewhere in the same one), clear of every drop: two access points for
+    # the P&R router, joined through the gate's poly
+    def crossings(net: str) -> set:
+        return {(T.track_x(i), round(p[2].y0 + p[2].y1, 3) / 2) for p in pads if p[0] == net
+                for i in range(spec.sites) if p[2].x0 + 0.085 - 1e-9 <= T.track_x(i) <= p[2].x1 - 0.085 + 1e-9}
+    second: set[int] = set()     # indices in pads of the second contacts
+    for net in sorted(inputs if spec.track_pads else ()):
+        if len(crossings(net)) >= 2:
+            continue
+        for gi, (grp, prs) in enumerate(polys):
+            if grp[0].net != net or gi in contacted:
+                continue
+            have = {round((p[2].y0 + p[2].y1) / 2, 3) for p in pads if p[0] == net}
+            chans = sorted(channels(grp, prs), key=lambda c: round(c[1], 3) in have)
+            found = find_pad(gi, grp, prs, chans, True, levels=(2,))
+            if found and on_track(found[0]) and (found[0], found[1]) not in {
+                    (round((p[2].x0 + p[2].x1) / 2, 3), round((p[2].y0 + p[2].y1) / 2, 3)) for p in pads}:
+                draw_pad(gi, grp, prs, found)
+                second.add(len(pads) - 1)
+                break
 
     # same-net pads in one channel closer than the spacing rules become one bar (poly and li1)
-    bars: dict[tuple[str, float], list[tuple[Rect, Rect]]] = {}
-    for net, pp, lp in pads:
-        bars.setdefault((net, round((lp.y0 + lp.y1) / 2, 3)), []).append((pp, lp))
+    # (a bar made only of second contacts is no routing terminal: the gate's poly joins it to its
+    # net already; it is a fixed shape of the net, and part of its pin)
+    bars: dict[tuple[str, float], list[tuple[Rect, Rect, bool]]] = {}
+    for k, (net, pp, lp) in enumerate(pads):
+        bars.setdefault((net, round((lp.y0 + lp.y1) / 2, 3)), []).append((pp, lp, k in second))
     pad_terms = []
+    alt_terms: list[tuple[str, Rect]] = []
     for (net, cy), lst in sorted(bars.items()):
         lst.sort(key=lambda t: t[1].x0)
-        run = [lst[0]]
-        for pp, lp in lst[1:]:
-            if lp.x0 - run[-1][1].x1 < rule("li.3") or pp.x0 - run[-1][0].x1 < rule("poly.2"):
-                run.append((pp, lp))
-                continue
-            pad_terms.append((net, _bar(cell, run)))
-            run = [(pp, lp)]
-        pad_terms.append((net, _bar(cell, run)))
+        runs = [[lst[0]]]
+        for pp, lp, alt in lst[1:]:
+            if lp.x0 - runs[-1][-1][1].x1 < rule("li.3") or pp.x0 - runs[-1][-1][0].x1 < rule("poly.2"):
+                runs[-1].append((pp, lp, alt))
+            else:
+                runs.append([(pp, lp, alt)])
+        for run in runs:
+            r = _bar(cell, [(pp, lp) for pp, lp, _ in run])
+            (alt_terms if all(a for _, _, a in run) else pad_terms).append((net, r))
 
     # -- routing -----------------------------------------------------------------------------
     keepouts: list = []   # pin-access keep-outs: shapes of the pin's net that are not drawn
 
-    def fresh(pin_access: bool = True) -> Router:
+    def fresh(pin_access: bool = True, grid: str = "tracks") -> Router:
         metals = sky130_metals()[:3]
-        metals[1].cost = 1.6
+        metals[1].cost = float(os.environ.get("EVTRIT_M1COST", "1.6"))
         metals[2].cost = spec.met2_cost
+        # met1 on the track grid (the P&R router's), ``grid`` = MET1_GRIDS[0]: horizontal wires
+        # and every landing on the y tracks (odd rows of the half-track grid), vertical wires on
+        # the x tracks (odd half-columns), so that in-cell met1 blocks only the tracks it sits
+        # on. A dense cell that finds no such routing tries "jumpers": short vertical met1
+        # jumpers also on the S/D columns they join (site edges), horizontal met1 and landings
+        # still on the y tracks (the P&R router's met1 direction); then "free" (any grid point)
         rt = Router(Grid([round(HALF * c, 3) for c in range(1, 2 * spec.sites)],
                          [round(0.17 * r, 3) for r in range(0, 33)]),
-                    metals, sky130_cuts()[:2], bounds=Rect(0.085, -0.3, W - 0.085, T.HEIGHT + 0.3))
+                    metals, sky130_cuts()[:2], bounds=Rect(0.085, -0.3, W - 0.085, T.HEIGHT + 0.3),
+                    lanes={} if grid == "free" else
+                    {1: ({j for j in range(33) if j % 2 == 1},
+                         set(range(0, 2 * spec.sites - 1, 2 if grid == "tracks" else 1)),
+                         {16: "VMID"})})   # the via stack onto the VMID track (y 2.72)
         # fixed shapes: rails, VMID track, S/D strips, pads
         rt.add_shape("li1", Rect(-1, -T.LI_RAIL_W / 2, W + 1, T.LI_RAIL_W / 2), "VSS")
         rt.add_shape("li1", Rect(-1, T.HEIGHT - T.LI_RAIL_W / 2, W + 1, T.HEIGHT + T.LI_RAIL_W / 2), "VDD")
         rt.add_shape("met1", Rect(-1, -T.RAIL_W / 2, W + 1, T.RAIL_W / 2), "VSS")
         rt.add_shape("met1", Rect(-1, T.HEIGHT - T.RAIL_W / 2, W + 1, T.HEIGHT + T.RAIL_W / 2), "VDD")
-        rt.add_shape("met2", Rect(-1, T.VMID_Y - T.VMID_W / 2, W + 1, T.VMID_Y + T.VMID_W / 2), "VMID")
+        if uses_vmid:
+            rt.add_shape("met2", Rect(-1, T.VMID_Y - T.VMID_W / 2, W + 1, T.VMID_Y + T.VMID_W / 2), "VMID")
         # the power grid lands via stacks anywhere on the rails, with a met2 pad as wide as the
         # rail: cell met2 keeps its spacing to that pad (a net no terminal has: never drawn)
         for y in (0.0, T.HEIGHT):
@@ -429,13 +511,13 @@ def build(spec: Spec) -> Built:
         for i in range(spec.sites):
             for y in (0.0, T.HEIGHT):
                 rt.add_cut("mcon", rect_c(T.track_x(i), y, D.MCON, D.MCON), "VSS" if y == 0 else "VDD")
-        for net, r in sd_terms + pad_terms:
+        for net, r in sd_terms + pad_terms + alt_terms:
             rt.add_shape("li1", r, net)
         keepouts.clear()
         # pin access: keep a met1 landing (PIN_KEEPOUT) free of other nets over one track point
         # of every pin's gate pad, so that a P&R router can drop an mcon and a via1 there (the
         # shape is a keep-out of the pin's own net: it is not drawn)
-        for net, r in pad_terms:
+        for net, r in pad_terms + alt_terms:
             if net not in spec.pins or not pin_access:
                 continue
             pts = [(T.track_x(i), T.track_y(k)) for i in range(spec.sites) for k in range(T.TRACKS)
@@ -464,16 +546,19 @@ def build(spec: Spec) -> Built:
                     rt.add_shape("met1", rect_c(x, (r.y0 + r.y1) / 2, D.MCON + 2 * rule("m1.5"),
                                                 D.MCON + 2 * rule("m1.4")), net)
                     keepouts.append(rt.shapes[-1])
-        # met2 (besides the VMID track) is the last resort inside a cell: P&R cannot cross a row
-        # on met2 anyway (the VMID track), but it reaches pins through it, so it costs most
+        # met2 (besides the VMID track) is the last resort inside a cell, and only in dense cells
+        # that carry the VMID track anyway: met2 is the P&R router's vertical layer
         if not spec.allow_met2:
             for j, y in enumerate(rt.grid.ys):
-                if abs(y - T.VMID_Y) > 1e-6:
+                if abs(y - T.VMID_Y) > 1e-6 or not uses_vmid:
                     for i in range(len(rt.grid.xs)):
                         rt.block(2, i, j)
         return rt
 
-    rt = fresh()
+    # the orderings: spec.attempts on each grid the cell allows (spec.met1_grids: every cell
+    # has its met1 on the track grid but the few dense ones that declare a looser one)
+    phases = [g for g in spec.met1_grids for _ in range(spec.attempts)]
+    rt = fresh(grid=phases[0])
     xs, ys = rt.grid.xs, rt.grid.ys
     terms: dict[str, list[list[tuple[int, int, int]]]] = {}
     for net, r in sd_terms + pad_terms:
@@ -502,6 +587,9 @@ def build(spec: Spec) -> Built:
         if p in spec.pin_at:
             c, r = spec.pin_at[p]
             cand = [(0, c - 1, r)]
+        # a second contact on the track grid already gives the pin its track point
+        if any(n == p and set(rt.nodes_in(0, r)) & set(cand) for n, r in alt_terms):
+            continue
         pin_nodes[p] = cand
 
     order = list(spec.route_order) + sorted(
@@ -510,7 +598,7 @@ def build(spec: Spec) -> Built:
     # rip up and retry: a net that cannot be routed goes first on the next attempt
     # the first orderings keep the pins' access areas free; should none succeed, the last ones
     # route without them (the pins then rely on their other track points)
-    for attempt in range(spec.attempts):
+    for attempt, grid in enumerate(phases):
         failed = None
         extra: dict[str, list] = {}
         # pin stubs first: a pin net that owns no track-grid point gets a short li1 stub to one
@@ -552,9 +640,15 @@ def build(spec: Spec) -> Built:
         order.remove(failed[0])
         nrail = sum(1 for n in order if n in RAIL_NETS) if failed[0] not in RAIL_NETS else 0
         order.insert(nrail, failed[0])
-        rt = fresh(pin_access=attempt < spec.attempts - 5)
+        if attempt + 1 < len(phases):
+            nxt = (attempt + 1) % spec.attempts
+            rt = fresh(pin_access=nxt <= spec.attempts - 5, grid=phases[attempt + 1])
     else:
         raise CellError(f"{spec.name}: {failed[1]} (after {attempt + 1} orderings)")
+    # the pin-access keep-outs are not drawn: out of the way, so that a notch they hid (a wire
+    # of the pin's net beside its landing) is seen and filled
+    for k in keepouts:
+        rt.remove_shape(k)
     bad = rt.fill_notches()
     if bad:
         raise CellError(f"{spec.name}: notch between shapes of {sorted(set(bad))} cannot be filled")
@@ -602,7 +696,7 @@ def build(spec: Spec) -> Built:
             obs.setdefault("met1", []).append((snap(s.rect.x0), snap(s.rect.y0), snap(s.rect.x1), snap(s.rect.y1)))
     if spec.extra:
         spec.extra(cell, spec)
-    return Built(cell, spec, pin_shapes, obs, devices, pin_m1)
+    return Built(cell, spec, pin_shapes, obs, devices, pin_m1, met1_grid=grid)
 
 
 def _no_notch(a: Rect, b: Rect, fill: list[Rect], space: float = rule("poly.2")) -> bool:
@@ -678,7 +772,8 @@ def _fix_min_area(cell: Layout, rt: Router) -> None:
                 continue
             w, h = x1 - x0, y1 - y0
             grown = None
-            for horiz in (False, True):
+            # met1 grows along its y track (it stays on the track grid); li1 either way
+            for horiz in ((True,) if layer == "met1" else (False, True)):
                 if horiz:
                     need = snap(amin / h - w + 0.01)
                     cands = [Rect(x0, y0, x1 + need, y1), Rect(x0 - need, y0, x1, y1),
@@ -698,3 +793,55 @@ def _fix_min_area(cell: Layout, rt: Router) -> None:
                 raise CellError(f"{cell.name}: {layer} island of {g[0].net} below minimum area, no room to grow")
             cell.rect(layer, grown.x0, grown.y0, grown.x1, grown.y1)
             rt.add_shape(layer, grown, g[0].net)
+
+
+def met1_off_grid(cell: Layout, grid: str = "tracks") -> list[tuple[float, float, float, float]]:
+    """In-cell met1 (drawing, rails aside) that is not on the track grid ``grid`` (MET1_GRIDS):
+    a horizontal wire or a landing must be centred on a y track and at most a via landing tall
+    (0.26); a vertical wire 0.14 wide (m1.1) and centred on an x track ("jumpers": or on an S/D
+    column). The via stack onto the VMID track (centred at its mid-height) is the one exception.
+    Returns the offending boxes (um)."""
+    if grid == "free":
+        return []
+    land = rule("via.1a") + 2 * rule("via.4a")            # 0.26: the tallest met1 landing
+    ys = {round(T.track_y(k), 3) for k in range(T.TRACKS)}
+    vmid = T.has_vmid_track(cell)
+    bad = []
+    for b in cell.boxes:
+        if b.layer != "met1" or b.purpose != "drawing":
+            continue
+        x0, y0, x1, y1 = b.x0 / 1000, b.y0 / 1000, b.x1 / 1000, b.y1 / 1000
+        if y1 <= T.RAIL_W / 2 + 1e-6 or y0 >= T.HEIGHT - T.RAIL_W / 2 - 1e-6:
+            continue                                        # the rails
+        cx, cy = round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3)
+        if y1 - y0 <= land + 1e-6 and cy in ys:
+            continue
+        if vmid and abs(cy - T.VMID_Y) < 1e-6 and y1 - y0 <= 2 * T.VMID_W / 3 + 1e-6:
+            continue                                        # the via stack onto the VMID track
+        # a notch fill: narrower than a wire, it bridges two met1 shapes of its net on either
+        # side (no track blocked that they do not block already)
+        if x1 - x0 < rule("m1.1") - 1e-6 and _touch_sides(cell, b, "x"):
+            continue
+        if y1 - y0 < rule("m1.1") - 1e-6 and _touch_sides(cell, b, "y"):
+            continue
+        col = round(cx / HALF, 6)
+        on_col = abs(col - round(col)) < 1e-6 and (round(col) % 2 == 1 or grid == "jumpers")
+        if abs((x1 - x0) - rule("m1.1")) < 1e-6 and on_col:
+            continue
+        bad.append((x0, y0, x1, y1))
+    return bad
+
+
+def _touch_sides(cell: Layout, b, axis: str) -> bool:
+    """Whether met1 boxes of the cell abut box b on both of its sides along ``axis``."""
+    lo = hi = False
+    for o in cell.boxes:
+        if o is b or o.layer != "met1" or o.purpose != "drawing":
+            continue
+        if axis == "x" and o.y0 < b.y1 and b.y0 < o.y1:
+            lo |= o.x0 < b.x0 <= o.x1
+            hi |= o.x0 <= b.x1 < o.x1
+        if axis == "y" and o.x0 < b.x1 and b.x0 < o.x1:
+            lo |= o.y0 < b.y0 <= o.y1
+            hi |= o.y0 <= b.y1 < o.y1
+    return lo and hi

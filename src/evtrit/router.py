@@ -118,13 +118,21 @@ class Router:
     def __init__(self, grid: Grid, metals: list[Metal], cuts: list[Cut],
                  allowed: dict[int, list[tuple[int, int] | None]] | None = None,
                  bounds: Rect | None = None, tracks: dict | None = None,
-                 only: dict[int, set] | None = None, h_weight: float = 0.9):
+                 only: dict[int, set] | None = None, h_weight: float = 0.9,
+                 lanes: dict[int, tuple] | None = None):
         """``tracks`` (optional) puts layers on routing tracks: {layer index: (allowed x
         indices or None, allowed y indices or None)}; a node of that layer exists only on its
         tracks, and a step along the layer goes to the next track. ``only`` restricts a layer
         to an explicit set of (i, j) nodes (pin access points). ``h_weight`` scales the A*
-        distance heuristic (above 1 trades optimality for speed)."""
+        distance heuristic (above 1 trades optimality for speed). ``lanes`` keeps a layer's
+        wires on a track grid: {layer index: (rows, cols)}: horizontal steps only along the
+        rows (j in rows), vertical steps only along the columns (i in cols), and vias landing on
+        that layer only on a row (a landing pad centred between two rows would crowd both);
+        an optional third item {j: net} lets one net land vias on a further row (a supply
+        track between two rows)."""
         self.grid = grid
+        self.lanes = {k: (set(v[0]), set(v[1]), dict(v[2]) if len(v) > 2 else {})
+                      for k, v in (lanes or {}).items()}
         self.h_weight = h_weight
         self.only = {k: set(v) for k, v in (only or {}).items()}
         self.tracks = {}
@@ -179,6 +187,15 @@ class Router:
         self._buckets.setdefault(layer, []).append(s)
         self._index(s)
         return s
+
+    def remove_shape(self, s: Shape) -> None:
+        """Take a fixed shape out again (a keep-out that is not drawn)."""
+        self.shapes = [o for o in self.shapes if o is not s]
+        self._buckets[s.layer] = [o for o in self._buckets.get(s.layer, []) if o is not s]
+        for k, v in self._bins.items():
+            if k[0] == s.layer and any(o is s for o in v):
+                self._bins[k] = [o for o in v if o is not s]
+        self._cache.clear()
 
     def add_cut(self, layer: str, r: Rect, net: str) -> None:
         s = Shape(layer, r, net)
@@ -260,6 +277,9 @@ class Router:
             return False
         if not (self._allowed(c.lower, i, j) and self._allowed(c.lower + 1, i, j)):
             return False
+        if any(j not in self.lanes[k][0] and self.lanes[k][2].get(j) != net
+               for k in (c.lower, c.lower + 1) if k in self.lanes):
+            return False
         return (self._cut_ok(ci, cut, net) and self._metal_ok(c.lower, lo, net)
                 and self._metal_ok(c.lower + 1, hi, net))
 
@@ -289,9 +309,10 @@ class Router:
         m = self.metals[li]
         xs, ys = self.grid.xs, self.grid.ys
         steps = []
-        if m.horizontal:
+        lane = self.lanes.get(li)
+        if m.horizontal and (lane is None or j in lane[0]):
             steps += [self._step(li, i, j, -1, 0), self._step(li, i, j, 1, 0)]
-        if m.vertical:
+        if m.vertical and (lane is None or i in lane[1]):
             steps += [self._step(li, i, j, 0, -1), self._step(li, i, j, 0, 1)]
         for (a, b) in steps:
             if 0 <= a < len(xs) and 0 <= b < len(ys) and (li, a, b) not in self.blocked \

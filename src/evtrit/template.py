@@ -185,9 +185,11 @@ def width_sites(w: float) -> int:
 
 def frame(cell: Layout, sites: int, *, implants: bool = True, npc: bool = True,
           p_band_implant: str = "nsdm", vdd_band_implant: str = "psdm",
-          vmid_band_implant: str = "psdm", lvt_cuts: tuple = ()) -> float:
+          vmid_band_implant: str = "psdm", lvt_cuts: tuple = (), vmid: bool = False) -> float:
     """Draw the parts every cell shares: boundary, areaid.standardc, wells, implant and npc
-    bands, VDD/VSS rails (met1 over li1 with mcons), the VMID met2 track, and their pins."""
+    bands, VDD/VSS rails (met1 over li1 with mcons) and their pins; with ``vmid`` (a cell that
+    uses VMID: a device terminal on it, or the VMID-well tap) also the VMID met2 track and its
+    pin. A cell without VMID leaves met2 free for the router's vertical wires."""
     w = round(sites * SITE, 3)
     cell.rect("prBoundary", 0, 0, w, HEIGHT, purpose="boundary")
     cell.rect("areaid", 0, 0, w, HEIGHT, purpose="standardc")
@@ -242,10 +244,42 @@ def frame(cell: Layout, sites: int, *, implants: bool = True, npc: bool = True,
         cell.rect("li1", 0, y - LI_RAIL_W / 2, w, y + LI_RAIL_W / 2)
         for i in range(sites):
             cell.rect_c("mcon", track_x(i), y, rule("ct.1"), rule("ct.1"))
-    cell.rect("met2", 0, VMID_Y - VMID_W / 2, w, VMID_Y + VMID_W / 2)
-    cell.rect("met2", 0, VMID_Y - VMID_W / 2, w, VMID_Y + VMID_W / 2, purpose="pin")
-    cell.label("met2", "VMID", w / 2, VMID_Y)
+    if vmid:
+        cell.rect("met2", 0, VMID_Y - VMID_W / 2, w, VMID_Y + VMID_W / 2)
+        cell.rect("met2", 0, VMID_Y - VMID_W / 2, w, VMID_Y + VMID_W / 2, purpose="pin")
+        cell.label("met2", "VMID", w / 2, VMID_Y)
     return w
+
+
+# The power grid's VMID strap: a met3 strap along the middle of every row, over the VMID met2
+# track of the cells that carry one, with a via2 down to each such cell, one per
+# VMID_VIA_PITCH um of track and at least one (the P&R flow: flow/openroad/pdn.tcl and vmid.tcl;
+# the abutment array and the macro build draw the same).
+VMID_STRAP_W = 0.48
+VMID_VIA_PITCH = 5.0
+
+
+def vmid_via_xs(x0: float, x1: float) -> list[float]:
+    """x of the via2 cuts from the row's VMID strap onto a VMID track spanning x0..x1 (um),
+    on the 5 nm grid: as flow/openroad/vmid.tcl places them."""
+    a, b = round(x0 * 1000), round(x1 * 1000)
+    n = max(1, int((b - a) / (VMID_VIA_PITCH * 1000)))
+    return [((a + ((b - a) * (2 * k + 1)) // (2 * n)) // 5 * 5) / 1000 for k in range(n)]
+
+
+def vmid_strap(lay: Layout, x0: float, x1: float, y_mid: float, tracks: list[tuple[float, float]]) -> None:
+    """Draw a row's VMID strap (met3, x0..x1, centred on y_mid) and a via2 onto each VMID track
+    (x spans) of the row: what the P&R flow's power grid does (pdn.tcl, vmid.tcl)."""
+    lay.rect("met3", x0, snap(y_mid - VMID_STRAP_W / 2), x1, snap(y_mid + VMID_STRAP_W / 2))
+    v = rule("via2.1a")
+    for a, b in tracks:
+        for x in vmid_via_xs(a, b):
+            lay.rect("via2", snap(x - v / 2), snap(y_mid - v / 2), snap(x + v / 2), snap(y_mid + v / 2))
+
+
+def has_vmid_track(cell) -> bool:
+    """Whether a cell carries the VMID met2 track (its VMID pin)."""
+    return any(lb.layer == "met2" and lb.text == "VMID" for lb in cell.labels)
 
 
 def rail_met2_clashes(cell) -> list[tuple[int, int, int, int]]:

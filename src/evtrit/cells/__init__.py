@@ -11,6 +11,7 @@ bench (extracted netlist)   src/evtrit/bench/<kind>.py              bench/logic.
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -74,6 +75,14 @@ def get(name: str) -> CellDef:
         return CELLS[name]
     except KeyError:
         raise KeyError(f"unknown cell {name!r}; `evtrit list` shows the library") from None
+
+
+@functools.lru_cache(maxsize=None)
+def has_vmid_pin(name: str) -> bool:
+    """Whether the cell carries the VMID met2 track (a VMID pin in its LEF and Liberty): the
+    cells with a device terminal on VMID and the VMID-well tap (docs/template.md)."""
+    from .. import template as T
+    return T.has_vmid_track(get(name).build().cell)
 
 
 def all_cells() -> list[CellDef]:

@@ -58,7 +58,8 @@ TGATE = Spec("tgate", 3, [
 ISO_CLAMPLO = Spec("iso_clamplo", 5, [
     Chain("n", 2, ["AN", "A", "VSS", "AN", "Y", "EN", "VSS"], 0.65),
     Chain("vdd", 2, ["AN", "A", "VDD", "AN", "P1", "EN", "Y"], 1.3),
-], {"A": "input", "EN": "input", "Y": "output"})
+], {"A": "input", "EN": "input", "Y": "output"},
+    li1_outputs=False)   # Y crosses the channel on met1 (on the track grid): AN needs the li1 room
 
 _T1 = {("0",): ("1",), ("1",): ("0",)}
 for _spec, _fam, _doc in (

@@ -17,7 +17,7 @@ def _tap(name: str, band: str) -> Built:
     cell = Layout(name)
     implants = {"vdd": dict(vdd_band_implant="nsdm"), "vss": dict(p_band_implant="psdm"),
                 "vmid": dict(vmid_band_implant="nsdm")}[band]
-    W = T.frame(cell, TAP_SITES, **implants)
+    W = T.frame(cell, TAP_SITES, vmid=band == "vmid", **implants)
     h = snap(D.LICON + 2 * rule("licon.7"))
     x0, x1 = snap(rule("difftap.3") / 2 + 0.055), snap(W - rule("difftap.3") / 2 - 0.055)
     xc = W / 2
@@ -66,7 +66,7 @@ for _n, _b, _doc in (("tap_vdd", "vdd", "n+ tap tying the VDD n-well to VDD"),
 
 for _s in (1, 2, 4):
     register(CellDef(f"fill_{_s}", "fill", (lambda s=_s: _fill(f"fill_{s}", s)),
-                     f"fill, {_s} site(s): wells, rails and VMID track only", "fill"))
+                     f"fill, {_s} site(s): wells and rails only", "fill"))
 
 DECAP = Spec("decap", 5, [
     # a diode-connected nFET holds XLD low, so MP1 drives XH to VDD and MN1 (gate XH) drives XL

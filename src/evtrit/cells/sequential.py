@@ -32,7 +32,7 @@ DFF_X1 = Spec("dff_x1", 20, [
     # contacts of neighbouring clock-phase gates are not crowded into one contact channel
     Chain("n", 30, ["S", "CB", "SF", "Q", "VSS", "S", "Q"], WN),
     Chain("vdd", 30, ["S", "CLK", "SF", "Q", "VDD", "S", "Q"], WP),
-], {"D": "input", "CLK": "input", "Q": "output"})
+], {"D": "input", "CLK": "input", "Q": "output"}, attempts=40)
 
 register(CellDef("dff_x1", "sequential", lambda: build(DFF_X1),
                  "positive-edge D flip-flop (static, transmission-gate master-slave), x1", "sequential",

@@ -79,6 +79,7 @@ STI = Spec("sti", 29, [
     Chain("n", 53, ["Y", "E", "VMID"], 0.9),                                     # MNT
 ], {"A": "input", "Y": "output"},
     contact={(3, "n"): "lo", (5, "n"): "lo", (7, "n"): "lo"}, allow_met2=True, attempts=30,
+    met1_grids=("jumpers", "free"),   # dense: vertical met1 jumpers on S/D columns (cellgen.MET1_GRIDS)
     route_order=["VSS", "VDD", "VMID", "NB", "P", "PB", "Y", "EB", "E", "N", "A"])
 
 
@@ -114,7 +115,8 @@ STI_SUBRAIL = Spec("sti_subrail", 48, [
     Chain("vdd", 70, ['VMID', 'EB', 'Y', 'EB', 'VMID'], 0.85, kind="pfet_lvt", l=0.35),         # XMTP (1.7 as 2 x 0.85)
     Chain("vdd", 81, ['VDD', 'L', 'X3', 'H', 'E'], 0.42, l=0.35),                               # XMRP1, XMRP2
     Chain("vdd", 92, ['VDD', 'E', 'EB'], 0.84),                                                 # XMEP
-], {"A": "input", "Y": "output"}, allow_met2=True, attempts=40, met2_cost=1.2,
+], {"A": "input", "Y": "output"}, allow_met2=True, attempts=40, met2_cost=1.2, li1_outputs=False, track_pads=False,
+    met1_grids=("free",),   # the densest cell: in-cell met1 on the half-track grid (cellgen.MET1_GRIDS)
     route_order=["VSS", "VDD", "VMID", "L", "HD", "HB", "K2", "K1", "X2", "E", "LD", "EB", "Y", "H", "LB", "X1", "A"])
 
 

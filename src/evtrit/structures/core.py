@@ -10,7 +10,9 @@ row. ``build()`` turns that into a layout:
 * Tap groups (tap_vdd, tap_vss, tap_vmid) at both ends of every row and at most every TAP_PITCH
   um inside it; every row padded to the structure width with decap and fill.
 * Power: met4 straps VDD / VSS / VMID over the tap groups at both row ends (on the kit's met4
-  tracks), with via stacks onto every row's met1 rails and met2 VMID track.
+  tracks), with via stacks onto every row's met1 rails; VMID as in the P&R flow: a met3 strap
+  along the middle of every row (via3 to the met4 straps) and a via2 onto each cell that
+  carries the VMID met2 track (template.vmid_strap).
 * Signals: routed by our channel router (router.ChannelRouter) on met1..met4 on the kit's
   tracks; I/O pins on met3 at the left edge, supply pins on met4 at the top and bottom edges.
 
@@ -450,10 +452,23 @@ def _via_stack(net: str, x: float, y: float, layers: tuple[str, ...]) -> tuple[l
 
 
 def power(places: list[Placement], w: float, h: float) -> tuple[list[Shape], list[Shape]]:
-    """met4 straps over the tap groups at both row ends, with via stacks to every rail."""
+    """met4 straps over the tap groups at both row ends, with via stacks to every rail; VMID as
+    in the P&R flow: a met3 strap along the middle of every row between the two VMID straps
+    (via3 to each), and a via2 from it onto every cell that carries the VMID met2 track."""
     shapes: list[Shape] = []
     cuts: list[Shape] = []
     rows = sorted({(p.row, p.y, p.flip) for p in places})
+    v2 = rule("via2.1a")
+    for (r, y, flip) in rows:
+        ybot = y - H if flip else y
+        ym = round(ybot + T.VMID_Y, 3)
+        a, b = STRAP_X["VMID"], round(w - TAP_W + STRAP_X["VMID"], 3)
+        shapes.append(Shape("met3", Rect(a - 0.19, round(ym - T.VMID_STRAP_W / 2, 3), b + 0.19,
+                                         round(ym + T.VMID_STRAP_W / 2, 3)), "VMID"))
+        for p in places:
+            if p.row == r and cells.has_vmid_pin(p.inst.cell):
+                for x in T.vmid_via_xs(p.x, round(p.x + width(p.inst.cell), 3)):
+                    cuts.append(Shape("via2", rect_c(x, ym, v2, v2), "VMID"))
     for side, x0, inward in (("L", 0.0, 1), ("R", round(w - TAP_W, 3), -1)):
         for net in SUPPLIES:
             x = round(x0 + STRAP_X[net], 3)
@@ -465,18 +480,9 @@ def power(places: list[Placement], w: float, h: float) -> tuple[list[Shape], lis
             vdd = ybot if flip else ybot + H
             rails.add(("VSS", round(vss, 3)))
             rails.add(("VDD", round(vdd, 3)))
-            ym = round(ybot + T.VMID_Y, 3)
-            # VMID: via2 half a site inward (clear of tap_vmid's own via), met3 bar to via3
-            xv = round(x0 + STRAP_X["VMID"], 3)
-            xv2 = round(xv + (0.46 if side == "L" else -0.46), 3)
-            s, c = _via_stack("VMID", xv2, ym, ("via2",))
+            s, c = _via_stack("VMID", round(x0 + STRAP_X["VMID"], 3), round(ybot + T.VMID_Y, 3), ("via3",))
             shapes += s
             cuts += c
-            s, c = _via_stack("VMID", xv, ym, ("via3",))
-            shapes += s
-            cuts += c
-            a, b = sorted((xv, xv2))
-            shapes.append(Shape("met3", Rect(a - 0.19, ym - 0.165, b + 0.19, ym + 0.165), "VMID"))
         for net, y in sorted(rails):
             s, c = _via_stack(net, round(x0 + STRAP_X[net], 3), y, ("via", "via2", "via3"))
             shapes += s

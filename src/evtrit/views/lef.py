@@ -1,6 +1,6 @@
 """LEF 5.8: our SITE and one MACRO per cell. Pin shapes are exactly the drawn li1 pin geometry;
-everything else on li1/met1/met2 becomes OBS. VDD/VSS (met1 rails) and VMID (met2 track) are
-power/ground pins shaped by abutment."""
+everything else on li1/met1/met2 becomes OBS. VDD/VSS (met1 rails) and VMID (the met2 track of
+the cells that use VMID) are power/ground pins shaped by abutment."""
 from __future__ import annotations
 
 from .. import template as T
@@ -64,6 +64,8 @@ def macro(b: Built, pins: dict[str, str], cls: str = "CORE") -> str:
     for p, (layer, use) in power.items():
         rects = _rects(x for x in cell.boxes if x.layer == layer and x.purpose == "pin"
                        and _label_in(cell, layer, p, x))
+        if not rects and p == "VMID":
+            continue    # a cell without VMID devices carries no VMID track
         pg_rects |= {(layer, r) for r in rects}
         lines += [f"  PIN {p}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;", "    PORT",
                   f"      LAYER {layer} ;"]

@@ -139,6 +139,8 @@ def cell_text(name: str, area: float, d: dict) -> str:
             L += ["    leakage_power () {", f"      when : {_q(w)};",
                   f"      value : {_n(P_FMT, sum(v) / len(v))};", "    }"]
     for pg, typ in (("VDD", "primary_power"), ("VMID", "primary_power"), ("VSS", "primary_ground")):
+        if pg == "VMID" and not cells.has_vmid_pin(name):
+            continue    # no VMID track in this cell (its VMID well is tied by tap_vmid)
         L += [f"    pg_pin ({pg}) {{", f"      pg_type : {typ};", f"      voltage_name : {pg};", "    }"]
     if d.get("ff"):
         ff = d["ff"]
