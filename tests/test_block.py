@@ -3,12 +3,13 @@
 The whole flow (OpenROAD, OpenSTA, merge, Magic DRC, KLayout deck, LVS) takes about 15 s on the
 block; it runs once per session (two more runs for the damaged power grid)."""
 import os
+import re
 from pathlib import Path
 
 import gdstk
 import pytest
 
-from evtrit import block, cells, pdk
+from evtrit import block, cells, pdk, template as T
 from evtrit.verify import extract, klayout_drc, lvs, magic_drc
 
 CASES = Path(__file__).parent / "cases"
@@ -115,8 +116,26 @@ def test_damaged_block_lvs_short(flow, tmp_path):
 
 
 def test_vmid_row_left_open_is_caught(tmp_path, monkeypatch):
-    # row 0's VMID well merges with no other row's, so only the grid's vias reach it
+    # row 0's VMID strap left off the grid (no via3): its cells' VMID tracks hang in the air
     monkeypatch.setenv("EVTRIT_SKIP_VMID_ROW", "0")
-    r = block.run(tmp_path)
+    r = block.run(tmp_path, signoff=False)
     assert r.power_grid.get("VMID") is False, r.summary()
     assert not r.ok
+
+
+def test_vmid_cell_left_off_its_strap_is_caught(tmp_path, monkeypatch):
+    # one cell that uses VMID (the sub-rail STI) without its via2 from the row's strap: only
+    # the cells that use VMID carry the track, so nothing else reaches it
+    monkeypatch.setenv("EVTRIT_SKIP_VMID_INST", "u_stis")
+    r = block.run(tmp_path, signoff=False)
+    assert r.power_grid.get("VMID") is False, r.summary()
+    assert not r.ok
+
+
+def test_vmid_vias_follow_the_template():
+    """flow/openroad keeps its own copy of the VMID strap numbers (template.VMID_STRAP_W,
+    VMID_VIA_PITCH): they must be the same."""
+    tcl = (Path(__file__).parents[1] / "flow" / "openroad")
+    w = float(re.search(r"set VMID_STRAP_W\s+([\d.]+)", (tcl / "common.tcl").read_text()).group(1))
+    pitch = float(re.search(r"\$w / \(([\d.]+) \* \$dbu\)", (tcl / "vmid.tcl").read_text()).group(1))
+    assert w == T.VMID_STRAP_W and pitch == T.VMID_VIA_PITCH

@@ -545,9 +545,11 @@ def _subckt_ports(cdl: Path, name: str) -> list[str]:
 
 # ---- the whole flow ------------------------------------------------------------------------------
 def run(build: Path | str = "build", top: str = "block", verilog: Path | None = None,
-        sdc: Path | None = None, lef: Path | None = None, every_cell: bool = False) -> BlockResult:
+        sdc: Path | None = None, lef: Path | None = None, every_cell: bool = False,
+        signoff: bool = True) -> BlockResult:
     """The whole flow. ``every_cell``: the block must use every row cell of the library (the
-    landing check's test block); a user's block need not."""
+    landing check's test block); a user's block need not. ``signoff`` False stops after
+    OpenROAD (the power-grid damaged cases need no more)."""
     from .verify import extract, klayout_drc, lvs, magic_drc
     t_start = time.time()
     verilog = Path(verilog or CASES / f"{top}.v").resolve()
@@ -624,6 +626,8 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
         pins = [(n, ly, float(a), float(b), float(c), float(e)) for n, ly, a, b, c, e in
                 re.findall(r"^EVTRIT_PIN (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", text, re.M)]
 
+        if not signoff:
+            raise _Stop
         # -- timing --------------------------------------------------------------------------------
         log("OpenSTA at " + ", ".join(CORNERS))
         for c in CORNERS:
@@ -666,11 +670,17 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
         res.ok = (md.clean and kd.clean and lv.clean and res.route_drc == 0
                   and not (every_cell and res.missing_cells)
                   and len(res.power_grid) == 3 and all(res.power_grid.values()))
+    except _Stop:
+        res.ok = False
     except (ToolError, pdk.PdkError, OSError) as e:
         res.error = f"{type(e).__name__}: {e}"
     res.runtime_s = round(time.time() - t_start, 1)
     write_text(root / "result.json", json.dumps(asdict(res), indent=1, sort_keys=True))
     return res
+
+
+class _Stop(Exception):
+    """run(signoff=False): stop after OpenROAD."""
 
 
 def _route_violations(rpt: Path) -> int:

@@ -1,0 +1,97 @@
+"""Routable cells (issue 10): VMID's met2 track only in the cells that use VMID, in-cell met1 on
+the P&R router's track grid, and pins with track crossings a router can land on. Each check has
+its damaged case."""
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from evtrit import abut, cellgen, cells, template as T
+from evtrit.views import lef as lefview
+
+NAMES = [c.name for c in cells.all_cells()]
+REPO = Path(__file__).parents[1]
+
+
+def uses_vmid(name: str) -> bool:
+    b = abut.built(name)
+    return name == "tap_vmid" or any("VMID" in ch.items for ch in b.spec.chains)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_vmid_track_only_in_cells_that_use_vmid(name):
+    b = abut.built(name)
+    assert T.has_vmid_track(b.cell) == uses_vmid(name)
+    if not uses_vmid(name):
+        # met2 stays free for the P&R router's vertical wires
+        assert not [x for x in b.cell.boxes if x.layer == "met2"], name
+
+
+def test_lef_vmid_pin_only_with_the_track():
+    pins = lefview.parse_pins((REPO / "lib" / "evtrit.lef").read_text())
+    for name in NAMES:
+        assert ("VMID" in pins[name]) == uses_vmid(name), name
+        if uses_vmid(name):
+            assert {r[0] for r in pins[name]["VMID"]} == {"met2"}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_in_cell_met1_on_the_track_grid(name):
+    b = abut.built(name)
+    assert b.met1_grid in b.spec.met1_grids or (not b.spec.chains and b.met1_grid == "tracks")
+    assert cellgen.met1_off_grid(b.cell, b.met1_grid) == [], name
+
+
+def test_cells_off_the_track_grid_are_the_declared_dense_ones():
+    loose = {n: abut.built(n).met1_grid for n in NAMES if abut.built(n).met1_grid != "tracks"}
+    assert set(loose) <= {"sti", "sti_subrail"}, loose
+
+
+def test_met1_off_the_grid_is_caught():
+    lay = copy.deepcopy(abut.built("inv_x1").cell)
+    assert cellgen.met1_off_grid(lay) == []
+    lay.rect("met1", 0.6, 2.605, 0.9, 2.835)          # a landing centred between y tracks (2.72)
+    lay.rect("met1", 0.85, 3.0, 0.99, 4.0)            # a vertical wire on an S/D column (0.92)
+    bad = cellgen.met1_off_grid(lay)
+    assert (0.6, 2.605, 0.9, 2.835) in bad and (0.85, 3.0, 0.99, 4.0) in bad
+    # the loosest grid that dense cells may declare still keeps landings on the y tracks
+    assert cellgen.met1_off_grid(lay, "jumpers") == [(0.6, 2.605, 0.9, 2.835)]
+
+
+def test_vmid_via_positions():
+    assert T.vmid_via_xs(0.0, 0.92) == [0.46]
+    xs = T.vmid_via_xs(1.0, 23.08)                     # a 48-site cell: one per 5 um
+    assert len(xs) == 4 and all(1.14 <= x <= 22.94 for x in xs)
+    assert all(round(x * 1000) % 5 == 0 for x in xs)
+
+
+def crossings(name: str, pin: str) -> int:
+    """Track intersections (x 0.23 + 0.46 i, y 0.17 + 0.34 k) whose contact square lies in the
+    pin's li1: the points a P&R router can land an mcon on without an li1 jog."""
+    b = abut.built(name)
+    pts = set()
+    for x0, y0, x1, y1 in b.pin_shapes[pin]:
+        for i in range(b.spec.sites):
+            for k in range(T.TRACKS):
+                x, y = T.track_x(i), T.track_y(k)
+                if x0 + 0.085 - 1e-9 <= x <= x1 - 0.085 + 1e-9 and y0 + 0.085 - 1e-9 <= y <= y1 - 0.085 + 1e-9:
+                    pts.add((x, y))
+    return len(pts)
+
+
+def test_every_pin_has_a_track_crossing():
+    for name in NAMES:
+        for pin in cells.get(name).pins:
+            assert crossings(name, pin) >= 1, f"{name}.{pin}"
+
+
+def test_inputs_with_one_crossing_are_listed_as_not_yet_met():
+    """Issue 10 asks for two track crossings on every input. The inputs that have fewer are
+    exactly those of the row in reports/not-yet-met.md (it leaves the list when none is left)."""
+    short = {f"{n}.{p}" for n in NAMES for p, d in cells.get(n).pins.items()
+             if d == "input" and crossings(n, p) < 2}
+    text = (REPO / "reports" / "not-yet-met.md").read_text()
+    row = [ln for ln in text.splitlines() if ln.startswith("| inputs with two track crossings")]
+    listed = set(re.findall(r"`(\w+\.\w+)`", row[0])) if row else set()
+    assert listed == short, f"not-yet-met lists {sorted(listed)}, measured {sorted(short)}"
