@@ -545,9 +545,11 @@ def _subckt_ports(cdl: Path, name: str) -> list[str]:
 
 # ---- the whole flow ------------------------------------------------------------------------------
 def run(build: Path | str = "build", top: str = "block", verilog: Path | None = None,
-        sdc: Path | None = None, lef: Path | None = None, every_cell: bool = False) -> BlockResult:
+        sdc: Path | None = None, lef: Path | None = None, every_cell: bool = False,
+        timeout: int = 3600) -> BlockResult:
     """The whole flow. ``every_cell``: the block must use every row cell of the library (the
-    landing check's test block); a user's block need not."""
+    landing check's test block); a user's block need not. ``timeout``: OpenROAD's wall-clock
+    guard (s)."""
     from .verify import extract, klayout_drc, lvs, magic_drc
     t_start = time.time()
     verilog = Path(verilog or CASES / f"{top}.v").resolve()
@@ -600,7 +602,7 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
         except pdk.PdkError:
             log(f"no {RCX_RULES} in the kit: parasitics estimated from global routing")
         try:
-            text = openroad(env, root)
+            text = openroad(env, root, timeout)
         finally:
             logtext = (root / "openroad.log").read_text() if (root / "openroad.log").exists() else ""
             res.pin_access = sorted(set(f"{m}/{p.split('/')[-1]}" for p, m in
