@@ -4,7 +4,7 @@ JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 BUILD  ?= build
 export EVTRIT_JOBS := $(JOBS)
 
-.PHONY: all setup library liberty views-check compare test unit cells abut xor block macro verify sheet docs clean
+.PHONY: all setup library liberty views-check compare test unit cells abut xor block routebench macro verify sheet docs clean
 
 all: setup library cells liberty macro verify sheet
 
@@ -57,6 +57,11 @@ xor: setup
 # the P&R block (tests/cases/block.v) through OpenROAD, OpenSTA, Magic DRC, KLayout and LVS
 block: setup
 	$(PYTHON) -m evtrit.block --build $(BUILD) --every-cell
+
+# issue 10: gcd (OpenROAD-flow-scripts, read from $FLOW_HOME) routed on our library and by the kit's
+# own flow on sky130hd, same cores; the ratio of OpenROAD floorplan -> routed into reports/routing.md
+routebench: setup
+	$(PYTHON) -m evtrit.routebench --build $(BUILD) -j $(JOBS)
 
 # the shuttle macro: every structure built, verified and simulated, then composed
 macro: setup

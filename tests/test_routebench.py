@@ -1,0 +1,93 @@
+"""The routing benchmark (evtrit.routebench), without OpenROAD: the log parsers on hand-written
+logs (tests/cases/orfs_logs), the ratio, the report, synthesis onto our library (Yosys, seconds)
+and the CLI's bad input."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from evtrit import block, cells, routebench
+
+CASES = Path(__file__).parent / "cases"
+LOGS = CASES / "orfs_logs"
+GCD = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "designs" / "src" / "gcd" / "gcd.v"
+NOT_BINARY = {"sti", "sti_subrail", "nti", "pti", "tclamp0", "tiemid", "ls_dcvs", "ls_hi2full",
+              "ls_lo2full", "tgate", "iso_clamplo", *block.PHYSICAL, "decap"}
+
+
+def test_elapsed_seconds():
+    assert routebench.elapsed_seconds("Elapsed time: 0:02.50[h:]min:sec. CPU") == pytest.approx(2.5)
+    assert routebench.elapsed_seconds("Elapsed time: 1:02:03.25[h:]min:sec.") == pytest.approx(3723.25)
+    assert routebench.elapsed_seconds("no time here") is None
+
+
+def test_kit_steps_floorplan_to_route():
+    steps = routebench.kit_steps(LOGS)
+    # synthesis (1_2), fill (5_3) and a step still running (.tmp.log) are not counted
+    assert steps == {"2_1_floorplan": pytest.approx(2.5), "5_2_route": pytest.approx(3723.25)}
+
+
+def test_violations_per_iteration():
+    assert routebench.violations((LOGS / "5_2_route.log").read_text()) == [40, 3, 0]
+
+
+def test_ratio():
+    assert routebench.ratio(300.0, 150.0) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        routebench.ratio(1.0, 0.0)
+
+
+def test_report_computes_the_ratio():
+    ours = {"finished": True, "pr_s": 30.0, "droute_s": 20.0, "route_iterations": [5, 0], "cells": 500,
+            "instances": 700, "die_um": [100.0, 90.0], "route_drc": 0, "drc_magic": 0, "drc_klayout": 0,
+            "lvs": "match", "error": "", "timeout_s": 1200}
+    kit = {"pr_s": 20.0, "droute_s": 10.0, "route_iterations": [7, 0], "steps": {"2_1_floorplan": 20.0},
+           "error": ""}
+    text = routebench.report(ours, kit, 2, [6, 7], "python -m evtrit.routebench -j 2", "2026-01-01 00:00")
+    assert "Ratio ours / kit: 1.50" in text
+    stopped = dict(ours, finished=False, last_stage="detailed_route")
+    assert "Ratio ours / kit: >= 1.50" in routebench.report(stopped, kit, 2, [6, 7], "c", "d")
+
+
+def _yosys():
+    return shutil.which("yosys") is not None
+
+
+@pytest.mark.skipif(not (_yosys() and GCD.is_file()), reason="needs yosys and $FLOW_HOME's gcd")
+def test_gcd_synthesizes_onto_binary_cells(tmp_path):
+    out = tmp_path / "gcd.v"
+    net = routebench.synthesize(GCD, "gcd", out)
+    text = out.read_text()
+    assert "assign" not in text and "[" not in block.strip_comments(text)
+    assert ("req_msg_0", "input") in net.ports and ("resp_msg_15", "output") in net.ports
+    lef = block.lef_sizes((block.LIB / "evtrit.lef").read_text())
+    for master, name, pins in net.insts:
+        assert master in lef and master not in NOT_BINARY, (name, master)
+        assert set(pins) == set(cells.get(master).pins), (name, master, pins)
+    assert sum(m == "dff_x1" for m, _, _ in net.insts) > 0
+
+
+@pytest.mark.skipif(not _yosys(), reason="needs yosys")
+def test_synthesis_leaves_no_assign(tmp_path):
+    rtl = tmp_path / "ft.v"
+    rtl.write_text("module ft(input [1:0] a, input clk, output [1:0] y, output one, output zero,\n"
+                   "          output q, output q2);\n"
+                   "  reg r; always @(posedge clk) r <= a[0] ^ a[1];\n"
+                   "  assign y = a; assign one = 1'b1; assign zero = 1'b0; assign q = r; assign q2 = r;\n"
+                   "endmodule\n")
+    net = routebench.synthesize(rtl, "ft", tmp_path / "ft_net.v")
+    assert "assign" not in (tmp_path / "ft_net.v").read_text()
+    masters = [m for m, _, _ in net.insts]
+    assert {"tiehi", "tielo", "buf_x4", "dff_x1"} <= set(masters)
+
+
+def test_missing_rtl_exits_2_with_one_line(tmp_path):
+    p = subprocess.run([sys.executable, "-m", "evtrit.routebench", "--no-kit", "--build", str(tmp_path),
+                        "--rtl", str(tmp_path / "missing.v"), "--report", str(tmp_path / "r.md")],
+                       capture_output=True, text=True, timeout=60)
+    assert p.returncode == 2
+    assert len(p.stderr.strip().splitlines()) == 1 and "missing.v" in p.stderr
+    assert not (tmp_path / "r.md").exists() and not (tmp_path / "routebench").exists()
