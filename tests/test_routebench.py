@@ -45,9 +45,9 @@ def test_report_computes_the_ratio():
             "instances": 700, "die_um": [100.0, 90.0], "route_drc": 0, "drc_magic": 0, "drc_klayout": 0,
             "lvs": "match", "error": "", "timeout_s": 1200}
     kit = {"pr_s": 20.0, "droute_s": 10.0, "route_iterations": [7, 0], "steps": {"2_1_floorplan": 20.0},
-           "error": ""}
+           "error": "", "cells": 200}
     text = routebench.report(ours, kit, 2, [6, 7], "python -m evtrit.routebench -j 2", "2026-01-01 00:00")
-    assert "Ratio ours / kit: 1.50" in text
+    assert "Ratio ours / kit: 1.50 (floorplan -> routed), 2.00 (detailed route)" in text
     stopped = dict(ours, finished=False, last_stage="detailed_route")
     assert "Ratio ours / kit: >= 1.50" in routebench.report(stopped, kit, 2, [6, 7], "c", "d")
 

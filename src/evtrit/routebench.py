@@ -123,6 +123,9 @@ def run_kit(root: Path, cores: int, timeout: int = 7200) -> dict:
     r["droute_s"] = r["steps"].get("5_2_route", 0.0)
     text = "".join(f.read_text(errors="replace") for f in sorted(logdir.glob("5_2_route*.log")))
     r["route_iterations"] = violations(text)
+    fp = logdir / "2_1_floorplan.log"
+    m = re.search(r"number instances in verilog is (\d+)", fp.read_text(errors="replace")) if fp.exists() else None
+    r["cells"] = int(m.group(1)) if m else 0
     return r
 
 
@@ -152,6 +155,8 @@ def run_ours(root: Path, rtl: Path, cores: int, timeout: int) -> dict:
         r["pr_s"] = round(sum(r["stages"].get(k, 0.0) for k in block.PR_STAGES), 1)
         r["droute_s"] = r["stages"].get("detailed_route", 0.0)
         r["route_iterations"] = violations(text)
+        m = re.search(r"^EVTRIT_FLOORPLAN .* die=([\d.]+)x([\d.]+)", text, re.M)
+        r["die_um"] = [float(m.group(1)), float(m.group(2))] if m else r["die_um"]
     return r
 
 
@@ -170,23 +175,30 @@ def report(ours: dict, kit: dict | None, cores: int, cpus: list[int], command: s
              f"{ours['route_iterations'] or '-'} | {ours['cells']} |")
     if kit:
         L.append(f"| kit (sky130hd) | {kit['pr_s']:.1f} s | {kit['droute_s']:.1f} s | "
-                 f"{kit['route_iterations'] or '-'} | |")
+                 f"{kit['route_iterations'] or '-'} | {kit['cells'] or '-'} |")
     L.append("")
-    if kit and kit["pr_s"] > 0 and not kit.get("error"):
-        L.append(f"Ratio ours / kit: {at_least}{ratio(ours['pr_s'], kit['pr_s']):.2f}"
-                 + ("" if fin else f" (ours stopped by the {ours['timeout_s']} s guard in "
-                    f"{ours.get('last_stage', '?')}; its figures are lower bounds)"))
+    if kit and kit["pr_s"] > 0 and kit["droute_s"] > 0 and not kit.get("error"):
+        L.append(f"Ratio ours / kit: {at_least}{ratio(ours['pr_s'], kit['pr_s']):.2f} (floorplan -> routed), "
+                 f"{at_least}{ratio(ours['droute_s'], kit['droute_s']):.2f} (detailed route)"
+                 + ("" if fin else f"; ours stopped by the {ours['timeout_s']} s guard in "
+                    f"{ours.get('last_stage', '?')}, so its figures are lower bounds") + ".")
     else:
-        L.append("Ratio ours / kit: not measured (" + ("kit not run" if not kit else kit["error"]) + ")")
+        L.append("Ratio ours / kit: not measured (" + ("kit not run" if not kit else kit["error"]) + ").")
     L.append("")
     die = ours.get("die_um") or [0, 0]
-    L.append(f"Ours: {ours['instances']} instances with taps and fill, die {die[0]:.2f} x {die[1]:.2f} um; "
-             f"detailed-route violations {ours['route_drc']}; Magic DRC {ours['drc_magic']}, "
-             f"KLayout DRC {ours['drc_klayout']}, LVS {ours['lvs'] or '-'}"
-             + (f"; stopped: {ours['error']}" if ours["error"] else "") + ".")
+    if fin:
+        L.append(f"Ours: {ours['instances']} instances with taps and fill, die {die[0]:.2f} x {die[1]:.2f} um; "
+                 f"detailed-route violations {ours['route_drc']}; Magic DRC {ours['drc_magic']}, "
+                 f"KLayout DRC {ours['drc_klayout']}, LVS {ours['lvs'] or '-'}"
+                 + (f"; {ours['error']}" if ours["error"] else "") + ".")
+    else:
+        L.append(f"Ours: die {die[0]:.2f} x {die[1]:.2f} um; not routed within the guard, so no DRC or LVS "
+                 f"({ours['error'] or 'stopped'}).")
     if kit:
         L.append("")
-        L.append("Kit steps (s): " + ", ".join(f"{k} {v:.1f}" for k, v in kit["steps"].items()) + ".")
+        L.append("Kit steps (s): " + ", ".join(f"{k} {v:.1f}" for k, v in kit["steps"].items()) + ". They "
+                 "include what our flow does not run: CTS, timing repair (repair_design / repair_timing in "
+                 "5_1_grt, against its 1.1 ns clock) and a database load at each step.")
     return "\n".join(L) + "\n"
 
 
