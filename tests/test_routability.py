@@ -43,9 +43,16 @@ def test_in_cell_met1_on_the_track_grid(name):
     assert cellgen.met1_off_grid(b.cell, b.met1_grid) == [], name
 
 
-def test_cells_off_the_track_grid_are_the_declared_dense_ones():
-    loose = {n: abut.built(n).met1_grid for n in NAMES if abut.built(n).met1_grid != "tracks"}
-    assert set(loose) <= {"sti", "sti_subrail"}, loose
+def listed(figure: str) -> set:
+    """The `cell` / `cell.pin` names in the row of reports/not-yet-met.md for ``figure``."""
+    text = (REPO / "reports" / "not-yet-met.md").read_text()
+    row = [ln for ln in text.splitlines() if ln.startswith(f"| {figure} |")]
+    return set(re.findall(r"`([\w.]+)`", row[0].split("|")[3])) if row else set()
+
+
+def test_cells_off_the_track_grid_are_listed_as_not_yet_met():
+    loose = {n for n in NAMES if abut.built(n).met1_grid != "tracks"}
+    assert loose == listed("in-cell met1 on the track grid"), loose
 
 
 def test_met1_off_the_grid_is_caught():
@@ -91,7 +98,5 @@ def test_inputs_with_one_crossing_are_listed_as_not_yet_met():
     exactly those of the row in reports/not-yet-met.md (it leaves the list when none is left)."""
     short = {f"{n}.{p}" for n in NAMES for p, d in cells.get(n).pins.items()
              if d == "input" and crossings(n, p) < 2}
-    text = (REPO / "reports" / "not-yet-met.md").read_text()
-    row = [ln for ln in text.splitlines() if ln.startswith("| inputs with two track crossings")]
-    listed = set(re.findall(r"`(\w+\.\w+)`", row[0])) if row else set()
-    assert listed == short, f"not-yet-met lists {sorted(listed)}, measured {sorted(short)}"
+    have = listed("inputs with two track crossings")
+    assert have == short, f"not-yet-met lists {sorted(have)}, measured {sorted(short)}"

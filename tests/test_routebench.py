@@ -2,7 +2,6 @@
 logs (tests/cases/orfs_logs), the ratio, the report, synthesis onto our library (Yosys, seconds)
 and the CLI's bad input."""
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ from evtrit import block, cells, routebench
 
 CASES = Path(__file__).parent / "cases"
 LOGS = CASES / "orfs_logs"
-GCD = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "designs" / "src" / "gcd" / "gcd.v"
+GCD = Path(os.environ["FLOW_HOME"]) / "designs" / "src" / "gcd" / "gcd.v"    # CI has FLOW_HOME
 NOT_BINARY = {"sti", "sti_subrail", "nti", "pti", "tclamp0", "tiemid", "ls_dcvs", "ls_hi2full",
               "ls_lo2full", "tgate", "iso_clamplo", *block.PHYSICAL, "decap"}
 
@@ -52,11 +51,6 @@ def test_report_computes_the_ratio():
     assert "Ratio ours / kit: >= 1.50" in routebench.report(stopped, kit, 2, [6, 7], "c", "d")
 
 
-def _yosys():
-    return shutil.which("yosys") is not None
-
-
-@pytest.mark.skipif(not (_yosys() and GCD.is_file()), reason="needs yosys and $FLOW_HOME's gcd")
 def test_gcd_synthesizes_onto_binary_cells(tmp_path):
     out = tmp_path / "gcd.v"
     net = routebench.synthesize(GCD, "gcd", out)
@@ -70,7 +64,6 @@ def test_gcd_synthesizes_onto_binary_cells(tmp_path):
     assert sum(m == "dff_x1" for m, _, _ in net.insts) > 0
 
 
-@pytest.mark.skipif(not _yosys(), reason="needs yosys")
 def test_synthesis_leaves_no_assign(tmp_path):
     rtl = tmp_path / "ft.v"
     rtl.write_text("module ft(input [1:0] a, input clk, output [1:0] y, output one, output zero,\n"
@@ -91,3 +84,16 @@ def test_missing_rtl_exits_2_with_one_line(tmp_path):
     assert p.returncode == 2
     assert len(p.stderr.strip().splitlines()) == 1 and "missing.v" in p.stderr
     assert not (tmp_path / "r.md").exists() and not (tmp_path / "routebench").exists()
+
+
+def test_gcd_routes_to_zero_violations(tmp_path):
+    """Issue 10's block: gcd synthesized onto our library places and routes to 0 violations in
+    a bounded number of detailed-route iterations (the sign-off of a routed block is the test
+    block's, tests/test_block.py; reports/routing.md has the full run beside the kit's)."""
+    net = routebench.synthesize(GCD, "gcd", tmp_path / "gcd.v")
+    r = block.run(tmp_path, top="gcd", verilog=tmp_path / "gcd.v", sdc=routebench.SDC, signoff=False)
+    assert not r.error, r.error
+    assert r.route_drc == 0 and r.route_iterations and r.route_iterations[-1] == 0, r.summary()
+    assert len(r.route_iterations) <= 10, r.route_iterations
+    assert r.power_grid == {"VDD": True, "VSS": True, "VMID": True}
+    assert r.instances >= len(net.insts)

@@ -62,7 +62,13 @@ DAMAGED = [
      "test_wire_moved_onto_another_net_is_caught"),
     ("routed block: metal below width (both DRC decks)", "test_block", "test_damaged_block_drc"),
     ("routed block: pins shorted (LVS)", "test_block", "test_damaged_block_lvs_short"),
-    ("routed block: a row's VMID left open (power grid check)", "test_block", "test_vmid_row_left_open_is_caught"),
+    ("routed block: a row's VMID strap left off the grid (power grid check)", "test_block",
+     "test_vmid_row_left_open_is_caught"),
+    ("routed block: a cell that uses VMID left off its row's strap (power grid check)", "test_block",
+     "test_vmid_cell_left_off_its_strap_is_caught"),
+    ("abutment array: a cell that uses VMID left off its row's strap (LVS)", "test_abut",
+     "test_vmid_cell_left_off_its_strap_is_caught"),
+    ("in-cell met1 off the track grid (grid check)", "test_routability", "test_met1_off_the_grid_is_caught"),
     ("kit pair that is not ours measured as ours (compare bench)", "test_compare", "test_a_pair_that_is_not_one_is_caught"),
     ("abutment array: bridge across a cell boundary (LVS)", "test_abut", "test_bridge_across_boundary_is_caught"),
 ]
@@ -256,6 +262,9 @@ def main(argv=None) -> int:
     text, ok = summary(build, unit, chain, wall)
     (build / "landing" / "summary.txt").write_text(text + "\n")
     print("\n" + text, flush=True)
+    # the one list of figures not yet met, at the end of every run
+    nym = REPO / "reports" / "not-yet-met.md"
+    print("\n" + (nym.read_text() if nym.exists() else "reports/not-yet-met.md is missing"), flush=True)
     return 0 if ok else 1
 
 

@@ -171,9 +171,20 @@ def _splice(text: str, begin: str, end: str, body: str) -> str:
     return text[:a] + "\n" + body + text[b:]
 
 
+NBEGIN, NEND = "<!-- not-yet-met:begin -->", "<!-- not-yet-met:end -->"
+
+
+def not_yet_met_table(path: Path) -> str:
+    """The table of reports/not-yet-met.md (the one list of figures not yet met)."""
+    rows = [ln for ln in path.read_text().splitlines() if ln.startswith("|")] if path.exists() else []
+    return "\n".join(rows) + "\n" if rows else "(reports/not-yet-met.md is missing)\n"
+
+
 def update_readme(readme: Path, landing: dict, recs: dict[str, dict], cmp: dict | None,
                   sims: dict | None = None) -> None:
     text = _splice(readme.read_text(), BEGIN, END, readme_table(landing, recs))
+    if NBEGIN in text:
+        text = _splice(text, NBEGIN, NEND, not_yet_met_table(readme.parent / "reports" / "not-yet-met.md"))
     if sims and SBEGIN in text:
         text = _splice(text, SBEGIN, SEND, sim_table(sims))
     if cmp is not None and KBEGIN in text:

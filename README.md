@@ -33,6 +33,7 @@ cores with `taskset`, `JOBS=2`; the last run is stated under the cell table).
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
+`make routebench` (gcd on our library and on the kit's, below),
 `make abut`, `make xor`, `make docs` (the template picture).
 
 ## Commands
@@ -76,6 +77,9 @@ code 2, and leaves nothing half-written (views are written to temporary files an
 | views | `src/evtrit/views/{lef,verilog,liberty,render}.py` |
 | per-cell flow and parallel runner; abutment array | `src/evtrit/flow.py`, `src/evtrit/abut.py` |
 | P&R block (OpenROAD scripts, block netlist) | `src/evtrit/block.py`, `flow/openroad/`, `tests/cases/block.v` |
+| routing benchmark (gcd, ours beside the kit's), Yosys synthesis onto our Liberty | `src/evtrit/routebench.py`, `flow/yosys/synth.tcl`, `reports/routing.md` |
+| routability of the cells (VMID track, met1 on the track grid, pin crossings) | `tests/test_routability.py`, `docs/template.md` ("In-cell routing and pins") |
+| figures not yet met (the one list) | `reports/not-yet-met.md` |
 | test structures, macro, bring-up sheet | `src/evtrit/structures/` |
 | the landing check | `src/evtrit/landing.py` |
 | damaged cases (test inputs we write) | `tests/cases/` |
@@ -189,6 +193,42 @@ Where we lose:
   by design (the DCVS shifter, 3 pW, does not). ls_dcvs's rising output (2.84 ns in the Liberty
   table, slew 0.13 ns, 14 fF) does not settle within the compare bench's 8 ns window to the
   bench's criterion, and is shown as `-`.
+
+## Routing in a real block
+
+The gcd design of OpenROAD-flow-scripts (`$FLOW_HOME/designs/src/gcd/gcd.v`, read at run time),
+synthesized by Yosys onto our Liberty (`flow/yosys/synth.tcl`: binary cells only, ports split to
+scalars, no `assign` left) and placed and routed by our flow, beside the kit's own gcd on
+sky130hd through OpenROAD-flow-scripts, on the same cores (`make routebench`,
+`reports/routing.md`):
+
+<!-- routing:begin -->
+(filled from reports/routing.md)
+<!-- routing:end -->
+
+What made it routable (issue 10): the VMID met2 line no longer crosses every cell (only the cells
+that use VMID carry it; a met3 strap of the power grid along each row reaches them by via2), so
+met2 is free for vertical wires; in-cell met1 sits on the router's track grid; outputs are on li1
+where the cell has room; inputs get a second access point where one fits; OpenROAD runs on the
+job's cores, its detailed routing is bounded by an iteration count, and a timer is the
+wall-clock guard (its output comes through a pseudo-terminal, line by line).
+
+## Not yet met
+
+The one list, `reports/not-yet-met.md` (the landing check prints it at the end of every run):
+
+<!-- not-yet-met:begin -->
+| figure | target (source) | measured | corner | bench |
+|---|---|---|---|---|
+| inputs with two track crossings | every input pin holds at least two track intersections (x 0.23 + 0.46 i, y 0.17 + 0.34 k) in its li1 (issue 10) | one crossing: `buf_x8.A` `inv_x4.A` `iso_clamplo.A` `iso_clamplo.EN` `ls_dcvs.B` `nand2_x1.A` `nor2_x1.A` `nor2_x1.B` `tgate.ENB` (every other input has two or more) | layout | tests/test_routability.py (*tested*) |
+| in-cell met1 on the track grid | every in-cell met1 wire centred on a track (issue 10) | the dense ternary cells route only on looser grids: `sti` (vertical met1 jumpers on S/D columns), `sti_subrail` (half-track grid); every other cell on the track grid | layout | tests/test_routability.py (*tested*) |
+| sti_subrail mid-band crossing | 69.7 ps at 15 fF (the paper, PEX tt) | 129.2 ps | tt_025C_1v80 | evtrit sim sti_subrail (reports/sim/sti_subrail.sim.md) |
+| sti_subrail 5-stage ring | 81.2 MHz (the paper, PEX tt) | 36.99 MHz | tt_025C_1v80 | evtrit macro, ring_sti_subrail_5 (reports/sheet.md) |
+| ls_dcvs rising output in the compare bench | settles within the bench's 8 ns window (spec: every binary cell set beside the kit's) | not settled (shown as `-` in reports/compare.md) | tt_025C_1v80 | evtrit compare |
+| Release 2: triple-well sub-rail STI | the cell, DRC/LVS/PEX clean (spec, Release 2) | not built | - | - |
+| Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V (spec, Release 2) | no make target | - | - |
+| Release 2: ternary SRAM bitcell array | the array, written and read back after extraction (spec, Release 2) | not built | - | - |
+<!-- not-yet-met:end -->
 
 ## The shuttle macro and bring-up sheet
 
