@@ -110,27 +110,22 @@ def test_bridge_across_boundary_is_caught(arr, tmp_path):
     assert not lv.match and lv.nets[0] == lv.nets[1] - 1, lv
 
 
-def test_vmid_cell_left_off_its_strap_is_caught(arr, tmp_path):
+def test_vmid_cell_left_off_its_strap_is_caught(arr):
     """Only the cells that use VMID carry the VMID track; each reaches its row's VMID strap
-    through its own via2. Without them, its VMID devices hang on a net of their own (LVS)."""
+    through its own via2 (template.vmid_strap). A cell left without it is listed by the array's
+    VMID check (abut.vmid_open; hierarchical LVS cannot see it, see there)."""
     top, rows, sites = arr
-    for r, row in enumerate(rows):
-        xs, x = [], 0.0
-        for nm in row:
-            xs.append(round(x, 3))
-            x += sites[nm] * T.SITE
-        for k, nm in enumerate(row):
-            if nm == "tap_vmid" or not cells.has_vmid_pin(nm):
-                continue
-            if any(0 <= j < len(row) and cells.has_vmid_pin(row[j]) for j in (k - 1, k + 1)):
-                continue      # a neighbour's track would join it: take a lone one
-            x0, x1 = xs[k] * 1000, (xs[k] + sites[nm] * T.SITE) * 1000
-            y = round((r * T.HEIGHT + T.VMID_Y) * 1000)
-            vias = [b for b in top.boxes if b.layer == "via2" and x0 < b.x0 and b.x1 < x1 and b.y0 < y < b.y1]
-            assert vias, (nm, r, k)
-            dam = Layout(top.name, [b for b in top.boxes if not any(b is v for v in vias)],
-                         list(top.labels), list(top.refs))
-            lv = abut.lvs_layout(dam, rows, tmp_path)
-            assert not lv.clean, f"{nm} (row {r}) without its via2 not caught: {lv.summary()}"
-            return
-    raise AssertionError("no lone cell that uses VMID in the array")
+    assert abut.vmid_open(top, rows, sites) == []
+    x, row = 0.0, rows[0]
+    for k, nm in enumerate(row):
+        if nm != "tap_vmid" and cells.has_vmid_pin(nm):
+            break
+        x += sites[nm] * T.SITE
+    else:
+        raise AssertionError("no cell that uses VMID in row 0")
+    x0, x1 = x * 1000, (x + sites[nm] * T.SITE) * 1000
+    y = round(T.VMID_Y * 1000)
+    vias = [b for b in top.boxes if b.layer == "via2" and x0 <= b.x0 and b.x1 <= x1 and b.y0 < y < b.y1]
+    assert vias
+    dam = Layout(top.name, [b for b in top.boxes if not any(b is v for v in vias)], list(top.labels), list(top.refs))
+    assert abut.vmid_open(dam, rows, sites) == [f"r0c{k} {nm}"]

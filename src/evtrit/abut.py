@@ -138,6 +138,25 @@ def array(names: list[str], name: str = "abutment_array") -> tuple[Layout, list[
     return top, rows
 
 
+def vmid_open(top: Layout, rows: list[list[str]], sites: dict[str, int]) -> list[str]:
+    """Cells that carry the VMID track but have no via2 to their row's VMID strap ("r<row>c<k>
+    name"). Hierarchical LVS cannot see this: inside a cell the VMID track and the VMID well
+    share the port name, so the extractor joins them through the well and its tap."""
+    v2 = [b for b in top.boxes if b.layer == "via2"]
+    out = []
+    for r, row in enumerate(rows):
+        y = round((r * T.HEIGHT + T.VMID_Y) * 1000)
+        x = 0.0
+        for k, nm in enumerate(row):
+            w = sites[nm] * T.SITE
+            if cells.has_vmid_pin(nm):
+                x0, x1 = round(x * 1000), round((x + w) * 1000)
+                if not any(x0 <= b.x0 and b.x1 <= x1 and b.y0 < y < b.y1 for b in v2):
+                    out.append(f"r{r}c{k} {nm}")
+            x += w
+    return out
+
+
 def pairs(names: list[str], sites: dict[str, int]) -> tuple[set, dict]:
     """(placeable ordered pairs, {unplaceable pair: reason})."""
     want, bad = set(), {}
@@ -237,6 +256,7 @@ def check(names: list[str], workdir: Path, do_lvs: bool = True) -> dict:
     g = workdir / f"{top.name}.gds"
     top.write_gds(g)
     miss = missing_pairs(names, rows, sites)
+    vopen = vmid_open(top, rows, sites)
     _, bad = pairs(names, sites)
     times = {"build": round(time.time() - t0, 1)}
 
@@ -257,10 +277,11 @@ def check(names: list[str], workdir: Path, do_lvs: bool = True) -> dict:
                           "max_run_sites": RUN_SITES},
            "pairs_placeable": len(names) ** 2 - len(bad),
            "missing_pairs": sorted(miss),
+           "vmid_open": vopen,
            "unplaceable_pairs": [[a, b, why] for (a, b), why in sorted(bad.items())],
            "drc_magic": {"count": m.count, "rules": m.by_rule},
            "drc_klayout": {"count": k.count, "rules": k.by_rule}}
-    ok = m.clean and k.clean and not miss
+    ok = m.clean and k.clean and not miss and not vopen
     if lv is not None:
         res["lvs"] = {"clean": lv.clean, "summary": lv.summary()}
         ok = ok and lv.clean

@@ -66,7 +66,7 @@ DAMAGED = [
      "test_vmid_row_left_open_is_caught"),
     ("routed block: a cell that uses VMID left off its row's strap (power grid check)", "test_block",
      "test_vmid_cell_left_off_its_strap_is_caught"),
-    ("abutment array: a cell that uses VMID left off its row's strap (LVS)", "test_abut",
+    ("abutment array: a cell that uses VMID left off its row's strap (VMID check)", "test_abut",
      "test_vmid_cell_left_off_its_strap_is_caught"),
     ("in-cell met1 off the track grid (grid check)", "test_routability", "test_met1_off_the_grid_is_caught"),
     ("kit pair that is not ours measured as ours (compare bench)", "test_compare", "test_a_pair_that_is_not_one_is_caught"),
