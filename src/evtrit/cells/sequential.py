@@ -32,7 +32,9 @@ DFF_X1 = Spec("dff_x1", 20, [
     # contacts of neighbouring clock-phase gates are not crowded into one contact channel
     Chain("n", 30, ["S", "CB", "SF", "Q", "VSS", "S", "Q"], WN),
     Chain("vdd", 30, ["S", "CLK", "SF", "Q", "VDD", "S", "Q"], WP),
-], {"D": "input", "CLK": "input", "Q": "output"}, attempts=40)
+], {"D": "input", "CLK": "input", "Q": "output"}, attempts=40,
+    # the first ordering that routes with all met1 on the track grid (found by the rip-up loop)
+    route_order=["VSS", "VDD", "SF", "Q", "S", "MB", "CB", "MF", "D", "M", "CLK"])
 
 register(CellDef("dff_x1", "sequential", lambda: build(DFF_X1),
                  "positive-edge D flip-flop (static, transmission-gate master-slave), x1", "sequential",

@@ -179,7 +179,7 @@ Corner tt_025C_1v80; bench and method in `reports/compare.md` (both sides extrac
 
 Where we lose:
 * **Area**, by 1.5x to 2.7x on the binary cells: our template is twice the kit's height
-  (16 tracks, 5.44 um, for the VMID well and track that every cell carries) and our small cells
+  (16 tracks, 5.44 um, for the VMID well band that every cell carries) and our small cells
   are not folded to the kit's density.
 * **Delay** at equal drive is within 8 % of the kit's on every binary cell and arc (both sides
   through the same extracted bench, tt and ss), except inv_x16 falling into 15 fF, 12 % slower
