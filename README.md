@@ -223,7 +223,7 @@ The one list, `reports/not-yet-met.md` (the landing check prints it at the end o
 | inputs with two track crossings | every input pin holds at least two track intersections (x 0.23 + 0.46 i, y 0.17 + 0.34 k) in its li1 (issue 10) | one crossing: `buf_x8.A` `inv_x4.A` `iso_clamplo.A` `iso_clamplo.EN` `ls_dcvs.B` `nand2_x1.A` `nor2_x1.A` `nor2_x1.B` `tgate.ENB` (every other input has two or more) | layout | tests/test_routability.py (*tested*) |
 | in-cell met1 on the track grid | every in-cell met1 wire centred on a track (issue 10) | the dense ternary cells route only on looser grids: `sti` (vertical met1 jumpers on S/D columns), `sti_subrail` (half-track grid); every other cell on the track grid | layout | tests/test_routability.py (*tested*) |
 | sti_subrail mid-band crossing | 69.7 ps at 15 fF (the paper, PEX tt) | 129.2 ps | tt_025C_1v80 | evtrit sim sti_subrail (reports/sim/sti_subrail.sim.md) |
-| sti_subrail 5-stage ring | 81.2 MHz (the paper, PEX tt) | 36.99 MHz | tt_025C_1v80 | evtrit macro, ring_sti_subrail_5 (reports/sheet.md) |
+| sti_subrail 5-stage ring | 81.2 MHz (the paper, PEX tt) | 36.95 MHz | tt_025C_1v80 | evtrit macro, ro_sti_subrail_5 (reports/sheet.md) |
 | ls_dcvs rising output in the compare bench | settles within the bench's 8 ns window (spec: every binary cell set beside the kit's) | not settled (shown as `-` in reports/compare.md) | tt_025C_1v80 | evtrit compare |
 | Release 2: triple-well sub-rail STI | the cell, DRC/LVS/PEX clean (spec, Release 2) | not built | - | - |
 | Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V (spec, Release 2) | no make target | - | - |
@@ -243,8 +243,12 @@ expected frequency or delay at tt and ss from our own extracted simulation of th
 `reports/array_golden.csv` holds every address and input value with its expected output.
 Structure benches drive VDD / VSS / VMID from ideal sources at the pins: supply nets are
 extracted with their capacitance but without resistance networks; every signal net has R and C.
-The macro is not part of the landing check (its 13 structures took 1988 s on 7 cores in the
-last run, about 1.5 h on 2); `make all` runs it.
+Each row of a structure reaches VMID as in the P&R flow: a met3 strap along the row's middle,
+joined to the VMID met4 straps at both row ends, with a via2 onto every cell that carries the
+VMID track. The macro is not part of the landing check (its 13 structures took 1581 s on 6
+cores in the last run, 2026-12-16 after the VMID change, all 13 passing DRC, LVS and their
+benches; `make verify` on the whole macro: Magic DRC 0, KLayout deck 0, LVS unique match);
+`make all` runs it.
 
 ## Notes
 
