@@ -189,7 +189,7 @@ def report(ours: dict, kit: dict | None, cores: int, cpus: list[int], command: s
     if fin:
         L.append(f"Ours: {ours['instances']} instances with taps and fill, die {die[0]:.2f} x {die[1]:.2f} um; "
                  f"detailed-route violations {ours['route_drc']}; Magic DRC {ours['drc_magic']}, "
-                 f"KLayout DRC {ours['drc_klayout']}, LVS {ours['lvs'] or '-'}"
+                 f"KLayout DRC {ours['drc_klayout']}, {ours['lvs'] or 'LVS -'}"
                  + (f"; {ours['error']}" if ours["error"] else "") + ".")
     else:
         L.append(f"Ours: die {die[0]:.2f} x {die[1]:.2f} um; not routed within the guard, so no DRC or LVS "

@@ -203,7 +203,16 @@ sky130hd through OpenROAD-flow-scripts, on the same cores (`make routebench`,
 `reports/routing.md`):
 
 <!-- routing:begin -->
-(filled from reports/routing.md)
+| | floorplan -> routed | detailed route | violations per iteration | cells |
+|---|---|---|---|---|
+| ours (evtrit) | 69.0 s | 68.5 s | [97, 20, 28, 0] | 507 |
+| kit (sky130hd) | 259.4 s | 116.7 s | [154, 112, 116, 20, 0] | 223 |
+
+Ratio ours / kit: 0.27 (floorplan -> routed), 0.59 (detailed route). Ours: 2430 instances with taps and fill, die 166.52 x 130.56 um; detailed-route violations 0; Magic DRC 0, KLayout DRC 0, LVS gcd: unique match (507 devices, 546 nets).
+Measured 2026-12-16 on 2 cores (CPUs 6,7 of an 8-core machine whose other cores ran the landing
+check); the kit's figure includes what our flow does not run (clock-tree synthesis, timing repair
+against its 1.1 ns clock). Before this change gcd on our library did not route: detailed routing
+stood at 187 violations after 1200 s on the same cores (744, 638, 627, 395, 262, 223, 187).
 <!-- routing:end -->
 
 What made it routable (issue 10): the VMID met2 line no longer crosses every cell (only the cells
@@ -251,6 +260,16 @@ benches; `make verify` on the whole macro: Magic DRC 0, KLayout deck 0, LVS uniq
 `make all` runs it.
 
 ## Notes
+
+* OpenROAD on a pipe block-buffers its output (a time-out checked per printed line fired 1366 s
+  late, and the stage progress arrived in one piece at the end): the block flow runs it on a
+  pseudo-terminal, so every line arrives as printed, and the wall-clock guard is a timer that
+  kills it whether or not it prints. Its work is bounded by counts (`-droute_end_iter`), and it
+  runs on the job's cores (`set_thread_count`, from `EVTRIT_JOBS`).
+* Hierarchical extraction cannot see a cell that uses VMID left off its row's strap: inside the
+  cell the VMID track and the VMID well share the port name, and the extractor joins them through
+  the well and tap_vmid. The P&R flow catches it with OpenROAD's power-grid check, the abutment
+  array with a geometric check (`abut.vmid_open`); both have damaged cases.
 
 * Field notes we confirmed: KLayout deck silent without feol/beol; Magic ports only from
   pin-purpose shapes; netgen "match" with property errors; extraction order for R and C. A cell

@@ -11,6 +11,6 @@ OpenROAD wall time from the floorplan to the routed block (ours: the stages of f
 
 Ratio ours / kit: 0.27 (floorplan -> routed), 0.59 (detailed route).
 
-Ours: 2430 instances with taps and fill, die 166.52 x 130.56 um; detailed-route violations 0; Magic DRC 0, KLayout DRC 0, LVS LVS gcd: unique match (507 devices, 546 nets).
+Ours: 2430 instances with taps and fill, die 166.52 x 130.56 um; detailed-route violations 0; Magic DRC 0, KLayout DRC 0, LVS gcd: unique match (507 devices, 546 nets).
 
 Kit steps (s): 2_1_floorplan 3.1, 2_2_floorplan_macro 0.9, 2_3_floorplan_tapcell 1.0, 2_4_floorplan_pdn 1.0, 3_1_place_gp_skip_io 1.1, 3_2_place_iop 1.0, 3_3_place_gp 2.7, 3_4_place_resized 1.5, 3_5_place_dp 1.5, 4_1_cts 10.3, 5_1_grt 118.7, 5_2_route 116.7. They include what our flow does not run: CTS, timing repair (repair_design / repair_timing in 5_1_grt, against its 1.1 ns clock) and a database load at each step.
