@@ -1,6 +1,6 @@
 # evtrit sim ls_dcvs
 
-Bench: Magic-extracted netlist of ls_dcvs with R and C (103 R, 110 C), ngspice, kit combined models; corners tt_025C_1v80 (tt, 25 C, VDD 1.8 V, VMID 0.9 V), ss_100C_1v60 (ss, 100 C, VDD 1.6 V, VMID 0.8 V).
+Bench: Magic-extracted netlist of ls_dcvs with R and C (102 R, 109 C), ngspice, kit combined models; corners tt_025C_1v80 (tt, 25 C, VDD 1.8 V, VMID 0.9 V), ss_100C_1v60 (ss, 100 C, VDD 1.6 V, VMID 0.8 V).
 
 Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 within 0.1 VDD of VMID, +1 >= 0.8 VDD; anything else is invalid (X).
 
@@ -22,12 +22,12 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 | corner | input | output from -> to (V) | t_pd (ps) | mid-band (ps) |
 |---|---|---|---|---|
-| tt_025C_1v80 | 0->+1 | 0.000 -> 1.798 | 2879.08 | - |
-| tt_025C_1v80 | +1->0 | 1.798 -> 0.000 | 145.21 | 79.78 |
-| ss_100C_1v60 | 0->+1 | 0.000 -> 1.600 | 4822.21 | - |
-| ss_100C_1v60 | +1->0 | 1.600 -> 0.000 | 359.66 | 228.86 |
+| tt_025C_1v80 | 0->+1 | 0.000 -> 1.798 | 2835.32 | - |
+| tt_025C_1v80 | +1->0 | 1.798 -> 0.000 | 155.83 | 82.51 |
+| ss_100C_1v60 | 0->+1 | 0.000 -> 1.600 | 4749.01 | - |
+| ss_100C_1v60 | +1->0 | 1.600 -> 0.000 | 368.66 | 230.48 |
 
 ## Notes
 
-- tt_025C_1v80: 2/2 input values match the Verilog model; NM (up sweep) 0: 36.3%, 1: 13.4% (mark 10%); output 0.00 mV .. 1.7998 V from the sub-rail input (full swing: within 10.0 mV of the rails)
+- tt_025C_1v80: 2/2 input values match the Verilog model; NM (up sweep) 0: 36.3%, 1: 13.4% (mark 10%); output 0.00 mV .. 1.7999 V from the sub-rail input (full swing: within 10.0 mV of the rails)
 - ss_100C_1v60: 2/2 input values match the Verilog model; NM (up sweep) 0: 38.0%, 1: 11.7% (mark 10%); output 0.00 mV .. 1.6000 V from the sub-rail input (full swing: within 10.0 mV of the rails)

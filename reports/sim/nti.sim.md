@@ -1,6 +1,6 @@
 # evtrit sim nti
 
-Bench: Magic-extracted netlist of nti with R and C (19 R, 29 C), ngspice, kit combined models; corners tt_025C_1v80 (tt, 25 C, VDD 1.8 V, VMID 0.9 V), ss_100C_1v60 (ss, 100 C, VDD 1.6 V, VMID 0.8 V).
+Bench: Magic-extracted netlist of nti with R and C (21 R, 30 C), ngspice, kit combined models; corners tt_025C_1v80 (tt, 25 C, VDD 1.8 V, VMID 0.9 V), ss_100C_1v60 (ss, 100 C, VDD 1.6 V, VMID 0.8 V).
 
 Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 within 0.1 VDD of VMID, +1 >= 0.8 VDD; anything else is invalid (X).
 
@@ -22,17 +22,17 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 | corner | input | output from -> to (V) | t_pd (ps) | mid-band (ps) |
 |---|---|---|---|---|
-| tt_025C_1v80 | T->0 | 1.800 -> 0.000 | 216.99 | 114.12 |
-| tt_025C_1v80 | T->+1 | 1.800 -> 0.000 | 35.2 | 10.28 |
-| tt_025C_1v80 | 0->T | 0.000 -> 1.800 | 1969.32 | - |
+| tt_025C_1v80 | T->0 | 1.800 -> 0.000 | 219.48 | 115.24 |
+| tt_025C_1v80 | T->+1 | 1.800 -> 0.000 | 35.69 | 10.43 |
+| tt_025C_1v80 | 0->T | 0.000 -> 1.800 | 1971.03 | - |
 | tt_025C_1v80 | 0->+1 | 0.000 -> 0.000 | - | - |
-| tt_025C_1v80 | +1->T | 0.000 -> 1.800 | 2073.24 | - |
+| tt_025C_1v80 | +1->T | 0.000 -> 1.800 | 2077.86 | - |
 | tt_025C_1v80 | +1->0 | 0.000 -> 0.000 | - | - |
-| ss_100C_1v60 | T->0 | 1.600 -> 0.000 | 528.23 | 301.91 |
-| ss_100C_1v60 | T->+1 | 1.600 -> 0.000 | 45.69 | 14.58 |
-| ss_100C_1v60 | 0->T | 0.000 -> 1.600 | 3237.27 | - |
+| ss_100C_1v60 | T->0 | 1.600 -> 0.000 | 531.68 | 303.23 |
+| ss_100C_1v60 | T->+1 | 1.600 -> 0.000 | 46.26 | 14.79 |
+| ss_100C_1v60 | 0->T | 0.000 -> 1.600 | 3240.72 | - |
 | ss_100C_1v60 | 0->+1 | 0.000 -> 0.000 | - | - |
-| ss_100C_1v60 | +1->T | 0.000 -> 1.600 | 3450.77 | - |
+| ss_100C_1v60 | +1->T | 0.000 -> 1.600 | 3459.49 | - |
 | ss_100C_1v60 | +1->0 | 0.000 -> 0.000 | - | - |
 
 ## Notes

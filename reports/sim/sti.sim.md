@@ -1,6 +1,6 @@
 # evtrit sim sti
 
-Bench: Magic-extracted netlist of sti with R and C (255 R, 230 C), ngspice, kit combined models; corners tt_025C_1v80 (tt, 25 C, VDD 1.8 V, VMID 0.9 V), ss_100C_1v60 (ss, 100 C, VDD 1.6 V, VMID 0.8 V).
+Bench: Magic-extracted netlist of sti with R and C (256 R, 231 C), ngspice, kit combined models; corners tt_025C_1v80 (tt, 25 C, VDD 1.8 V, VMID 0.9 V), ss_100C_1v60 (ss, 100 C, VDD 1.6 V, VMID 0.8 V).
 
 Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 within 0.1 VDD of VMID, +1 >= 0.8 VDD; anything else is invalid (X).
 
@@ -22,18 +22,18 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 | corner | input | output from -> to (V) | t_pd (ps) | mid-band (ps) |
 |---|---|---|---|---|
-| tt_025C_1v80 | T->0 | 1.800 -> 0.900 | 562.1 | - |
-| tt_025C_1v80 | T->+1 | 1.800 -> 0.000 | 669.41 | 64.46 |
-| tt_025C_1v80 | 0->T | 0.900 -> 1.800 | 1219.37 | - |
-| tt_025C_1v80 | 0->+1 | 0.900 -> 0.000 | 674.93 | - |
-| tt_025C_1v80 | +1->T | 0.000 -> 1.800 | 1165.49 | - |
-| tt_025C_1v80 | +1->0 | 0.000 -> 0.900 | 590.85 | - |
-| ss_100C_1v60 | T->0 | 1.600 -> 0.800 | 1057.47 | - |
-| ss_100C_1v60 | T->+1 | 1.600 -> 0.000 | 1183.78 | 111.58 |
-| ss_100C_1v60 | 0->T | 0.800 -> 1.600 | 2051.17 | - |
-| ss_100C_1v60 | 0->+1 | 0.800 -> 0.000 | 1206.64 | - |
-| ss_100C_1v60 | +1->T | 0.000 -> 1.600 | 2025.84 | - |
-| ss_100C_1v60 | +1->0 | 0.000 -> 0.800 | 973.07 | - |
+| tt_025C_1v80 | T->0 | 1.800 -> 0.900 | 561.11 | - |
+| tt_025C_1v80 | T->+1 | 1.800 -> 0.000 | 671.01 | 65.09 |
+| tt_025C_1v80 | 0->T | 0.900 -> 1.800 | 1217.02 | - |
+| tt_025C_1v80 | 0->+1 | 0.900 -> 0.000 | 676.81 | - |
+| tt_025C_1v80 | +1->T | 0.000 -> 1.800 | 1163.79 | - |
+| tt_025C_1v80 | +1->0 | 0.000 -> 0.900 | 598.3 | - |
+| ss_100C_1v60 | T->0 | 1.600 -> 0.800 | 1056.19 | - |
+| ss_100C_1v60 | T->+1 | 1.600 -> 0.000 | 1185.82 | 111.88 |
+| ss_100C_1v60 | 0->T | 0.800 -> 1.600 | 2047.21 | - |
+| ss_100C_1v60 | 0->+1 | 0.800 -> 0.000 | 1208.91 | - |
+| ss_100C_1v60 | +1->T | 0.000 -> 1.600 | 2022.58 | - |
+| ss_100C_1v60 | +1->0 | 0.000 -> 0.800 | 984.54 | - |
 
 ## Notes
 
