@@ -181,16 +181,19 @@ Where we lose:
 * **Area**, by 1.5x to 2.7x on the binary cells: our template is twice the kit's height
   (16 tracks, 5.44 um, for the VMID well band that every cell carries) and our small cells
   are not folded to the kit's density.
-* **Delay** at equal drive is within 8 % of the kit's on every binary cell and arc (both sides
-  through the same extracted bench, tt and ss), except inv_x16 falling into 15 fF, 12 % slower
-  at tt (30 vs 27 ps). Energy per transition at 15 fF is within
-  10 % (nor2_x1 +10 %), at FO4 iso_clamplo's is 22 % higher; leakage is equal or lower except
-  iso_clamplo at ss (+32 %). iso_clamplo rises 7 % slower at FO4 and falls 40 % faster.
+* **Delay** at equal drive (15 fF) is within 8 % of the kit's on every binary cell and arc (both
+  sides through the same extracted bench, tt and ss). At FO4, inv_x1 is 8 % (rise) to 11 %
+  (fall) slower than inv_1 and buf_x4 rises 6 % slower: their input contacts grew for the P&R
+  router (a second gate contact, pads on the x tracks), 2.89 fF against the kit's 2.61 (inv_x1)
+  and 2.84 against 2.48 (buf_x4), so four copies load the output more. Energy per transition at
+  15 fF is within 10 % (buf_x4 +5 %); at FO4 inv_x1 and buf_x4 spend 8 % more and iso_clamplo
+  22 % more; leakage is equal or lower except iso_clamplo at ss (+32 %). iso_clamplo rises 8 %
+  slower at FO4 and falls 33 % faster.
 * **Level shifters**: the kit's lpflow shifters, run from a 0.9 V low supply (our VMID), complete
   their rising edge in 1.7 ns and not their falling edge within 8 ns; ours complete both
-  (ls_lo2full 0.79 / 1.68 ns, ls_hi2full 1.85 / 1.27 ns at 15 fF). But ls_lo2full and ls_hi2full
+  (ls_lo2full 0.79 / 1.66 ns, ls_hi2full 1.86 / 1.27 ns at 15 fF). But ls_lo2full and ls_hi2full
   leak 4.2 nW and 7.7 nW against the kit's 6 pW: their sub-rail input stages conduct in one state
-  by design (the DCVS shifter, 3 pW, does not). ls_dcvs's rising output (2.84 ns in the Liberty
+  by design (the DCVS shifter, 3 pW, does not). ls_dcvs's rising output (2.80 ns in the Liberty
   table, slew 0.13 ns, 14 fF) does not settle within the compare bench's 8 ns window to the
   bench's criterion, and is shown as `-`.
 
