@@ -482,7 +482,7 @@ def build(spec: Spec) -> Built:
 
     def fresh(pin_access: bool = True, grid: str = "tracks") -> Router:
         metals = sky130_metals()[:3]
-        metals[1].cost = float(os.environ.get("EVTRIT_M1COST", "1.6"))
+        metals[1].cost = 1.6
         metals[2].cost = spec.met2_cost
         # met1 on the track grid (the P&R router's), ``grid`` = MET1_GRIDS[0]: horizontal wires
         # and every landing on the y tracks (odd rows of the half-track grid), vertical wires on
