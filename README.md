@@ -23,12 +23,13 @@ beyond the tools above. `JOBS=N` sets the parallelism (default: `nproc`).
 
 **`make test` (the landing check)** runs, in one entry point with a summary table at the end
 (cells x checks, damaged cases caught, wall time per stage; also `build/landing/summary.txt`):
-pytest (rule table, template, views, checkers and their damaged cases, the P&R block, structures)
+pytest (rule table, template, views, checkers and their damaged cases, the P&R block, structures,
+the cells' routability and gcd routed to 0 violations)
 beside the per-cell stages: every cell rebuilt from source, DRC in both tools between taps, LVS,
 extracted simulation against the Verilog model at tt and ss (`cells`); the abutment array, DRC
 in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LEF, stubs and
 Liberty, and one arc per cell re-simulated within 10 % (`views`); the KLayout XOR against every
-same-width sky130_fd_sc_hd cell (`xor`). Measured: **34 min on 2 cores** (a run pinned to 2
+same-width sky130_fd_sc_hd cell (`xor`). Measured: **29 min on 2 cores** (a run pinned to 2
 cores with `taskset`, `JOBS=2`; the last run is stated under the cell table).
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
@@ -133,7 +134,7 @@ GDS is DRC-clean in both tools and LVS-matched.
 | ls_hi2full | shifters | 21 | 52.55 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 | tclamp0 | isolation | 12 | 30.03 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 
-Last landing check: 2026-12-16 14:24 UTC, PASS, 34.1 min wall with 2 jobs on 2 cores (stages: unit 1167 s, cells 707 s, abut 107 s, views 1207 s, xor 26 s; unit runs beside the others); damaged cases caught 21/21; unit tests 185/185.
+Last landing check: 2026-12-16 21:25 UTC, PASS, 28.6 min wall with 2 jobs on 2 cores (stages: unit 1103 s, cells 645 s, abut 99 s, views 946 s, xor 26 s; unit runs beside the others); damaged cases caught 24/24; unit tests 261/261.
 <!-- cells:end -->
 
 ### Ternary cells (evtrit sim, extracted, tt / ss)
@@ -144,14 +145,14 @@ Reports per cell in `reports/sim/<cell>.sim.md` (definitions of the noise margin
 <!-- sim:begin -->
 | cell | marks tt / ss | worst noise margin % VDD, tt / ss | state 0 vs VMID mV, tt / ss | static power nW at tt, T / 0 / +1 (VDD + VMID) | slowest arc at 15 fF ps, tt / ss | 1 -> T mid-band ps, tt |
 |---|---|---|---|---|---|---|
-| sti | pass / pass | 16.9 / 16.6 | 0.00 / 0.00 | 0.01 / 5208.13 / 20.19 | 1219 / 2051 | 64.5 |
+| sti | pass / pass | 16.9 / 16.6 | 0.00 / 0.00 | 0.01 / 5208.13 / 20.19 | 1217 / 2047 | 65.1 |
 | sti_subrail | pass / pass | 17.2 / 17.2 | 0.00 / 0.00 | 21.63 / 5.04 / 5.05 | 4962 / 10488 | 129.2 |
-| nti | pass / pass | 13.9 / 13.8 | - / - | 0.00 / 22.93 / 0.00 | 2073 / 3451 | 10.3 |
-| pti | pass / pass | 15.9 / 14.2 | - / - | 0.00 / 5185.23 / 20.17 | 903 / 1668 | 379.8 |
-| ls_lo2full | pass / pass | 16.1 / 15.8 | - / - | - / 0.00 / 8.41 | 1681 / 3477 | - |
-| ls_hi2full | pass / pass | 12.4 / 11.0 | - / - | - / 5.41 / 10.09 | 1847 / 3950 | - |
-| ls_dcvs | pass / pass | 13.4 / 11.7 | - / - | - / 0.00 / 0.00 | 2879 / 4822 | - |
-| tclamp0 | pass / pass | - / - | 0.03 / 0.21 | 0.00 / 0.00 / 1.50 | 70 / 102 | - |
+| nti | pass / pass | 13.9 / 13.8 | - / - | 0.00 / 22.93 / 0.00 | 2078 / 3459 | 10.4 |
+| pti | pass / pass | 15.9 / 14.2 | - / - | 0.00 / 5185.23 / 20.17 | 899 / 1661 | 377.8 |
+| ls_lo2full | pass / pass | 16.1 / 15.8 | - / - | - / 0.00 / 8.41 | 1655 / 3421 | - |
+| ls_hi2full | pass / pass | 12.4 / 11.0 | - / - | - / 5.41 / 10.09 | 1856 / 3990 | - |
+| ls_dcvs | pass / pass | 13.4 / 11.7 | - / - | - / 0.00 / 0.00 | 2835 / 4749 | - |
+| tclamp0 | pass / pass | - / - | 0.03 / 0.21 | 0.00 / 0.00 / 1.50 | 73 / 105 | - |
 
 Paper (PEX, tt) for the sub-rail STI: 69.7 ps mid-band crossing, 14.57 nW state-0 power (reported, not gated).
 <!-- sim:end -->
@@ -161,18 +162,18 @@ Paper (PEX, tt) for the sub-rail STI: 69.7 ps mid-band crossing, 14.57 nW state-
 <!-- kit:begin -->
 | ours | kit (sky130_fd_sc_hd__) | area um2 ours / kit | FO4 delay rise / fall ps, ours (kit) | 15 fF delay rise / fall ps, ours (kit) | energy per transition at 15 fF fJ, ours (kit) | leakage pW, ours (kit) |
 |---|---|---|---|---|---|---|
-| inv_x1 | inv_1 | 7.51 / 3.75 | 116 / 56 (117 / 55) | 160 / 81 (158 / 78) | 3.8 (3.8) | 1.5 (1.5) |
-| inv_x4 | inv_4 | 15.01 / 6.26 | 114 / 55 (120 / 55) | 70 / 41 (69 / 39) | 11.9 (11.5) | 4.3 (5.8) |
-| inv_x8 | inv_8 | 20.02 / 11.26 | 117 / 56 (120 / 55) | 54 / 33 (53 / 31) | 20.7 (22.3) | 8.6 (11.6) |
-| inv_x16 | inv_16 | 30.03 / 20.02 | 121 / 57 (124 / 55) | 48 / 30 (45 / 27) | 37.9 (40.1) | 14.2 (23.4) |
-| buf_x4 | buf_4 | 20.02 / 7.51 | 116 / 153 (111 / 150) | 130 / 165 (125 / 161) | 28.7 (26.7) | 5.8 (7.4) |
-| buf_x8 | buf_8 | 25.02 / 15.01 | 111 / 135 (110 / 130) | 98 / 128 (96 / 123) | 54.8 (55.3) | 11.5 (16.1) |
-| nand2_x1 | nand2_1 | 10.01 / 3.75 | 131 / 89 (134 / 89) | 176 / 129 (173 / 124) | 5.6 (5.5) | 1.5 (1.5) |
-| nor2_x1 | nor2_1 | 10.01 / 3.75 | 237 / 64 (242 / 63) | 324 / 89 (315 / 84) | 6.0 (5.5) | 1.5 (1.5) |
-| iso_clamplo | lpflow_inputiso0p_1 | 12.51 / 7.51 | 244 / 123 (227 / 183) | 285 / 144 (297 / 221) | 10.2 (11.9) | 2.8 (6.2) |
-| ls_lo2full | lpflow_lsbuf_lh_isowell_tap_1 | 32.53 / 35.03 | - (15 fF only) | 788 / 1682 (1675 / -) | 31.6 (-) | 4206.4 (6.3) |
-| ls_hi2full | lpflow_lsbuf_lh_hl_isowell_tap_1 | 52.55 / 35.03 | - (15 fF only) | 1849 / 1265 (1675 / -) | 42.9 (-) | 7748.8 (6.3) |
-| ls_dcvs | lpflow_lsbuf_lh_isowell_tap_1 | 35.03 / 35.03 | - (15 fF only) | - / 146 (1675 / -) | - (-) | 3.2 (6.3) |
+| inv_x1 | inv_1 | 7.51 / 3.75 | 127 / 60 (117 / 55) | 159 / 81 (158 / 78) | 3.6 (3.8) | 1.5 (1.5) |
+| inv_x4 | inv_4 | 15.01 / 6.26 | 116 / 55 (120 / 55) | 70 / 40 (69 / 39) | 11.6 (11.5) | 4.3 (5.8) |
+| inv_x8 | inv_8 | 20.02 / 11.26 | 116 / 56 (120 / 55) | 53 / 33 (53 / 31) | 20.0 (22.3) | 8.6 (11.6) |
+| inv_x16 | inv_16 | 30.03 / 20.02 | 118 / 57 (124 / 55) | 46 / 29 (45 / 27) | 37.2 (40.1) | 14.2 (23.3) |
+| buf_x4 | buf_4 | 20.02 / 7.51 | 118 / 154 (111 / 150) | 129 / 163 (125 / 161) | 28.0 (26.7) | 5.8 (7.4) |
+| buf_x8 | buf_8 | 25.02 / 15.01 | 111 / 134 (110 / 130) | 98 / 127 (96 / 123) | 54.1 (55.3) | 11.5 (16.1) |
+| nand2_x1 | nand2_1 | 10.01 / 3.75 | 130 / 88 (134 / 89) | 173 / 127 (173 / 124) | 5.0 (5.5) | 1.5 (1.5) |
+| nor2_x1 | nor2_1 | 10.01 / 3.75 | 240 / 64 (242 / 63) | 320 / 88 (315 / 84) | 5.5 (5.5) | 1.5 (1.5) |
+| iso_clamplo | lpflow_inputiso0p_1 | 12.51 / 7.51 | 245 / 124 (227 / 183) | 284 / 144 (297 / 221) | 10.1 (11.9) | 2.8 (6.2) |
+| ls_lo2full | lpflow_lsbuf_lh_isowell_tap_1 | 32.53 / 35.03 | - (15 fF only) | 785 / 1656 (1675 / -) | 31.3 (-) | 4206.4 (6.3) |
+| ls_hi2full | lpflow_lsbuf_lh_hl_isowell_tap_1 | 52.55 / 35.03 | - (15 fF only) | 1858 / 1268 (1675 / -) | 43.0 (-) | 7748.8 (6.3) |
+| ls_dcvs | lpflow_lsbuf_lh_isowell_tap_1 | 35.03 / 35.03 | - (15 fF only) | - / 157 (1675 / -) | - (-) | 3.2 (6.3) |
 
 Corner tt_025C_1v80; bench and method in `reports/compare.md` (both sides extracted by the same Magic flow, one ngspice session per pair). `-`: the edge did not complete in the window.
 <!-- kit:end -->
@@ -218,6 +219,10 @@ against its 1.1 ns clock). Before this change gcd on our library did not route: 
 stood at 187 violations after 1200 s on the same cores (744, 638, 627, 395, 262, 223, 187).
 <!-- routing:end -->
 
+The landing check's every-cell test block (`tests/cases/block.v`, 229 instances) on the same 2
+cores: OpenROAD 37 s before this change (one thread, two runs) and 22 s now (two threads, two
+runs; 19 s of it the router's pin access), measured 2026-12-16 beside other work on the machine.
+
 What made it routable (issue 10): the VMID met2 line no longer crosses every cell (only the cells
 that use VMID carry it; a met3 strap of the power grid along each row reaches them by via2), so
 met2 is free for vertical wires; in-cell met1 sits on the router's track grid; outputs are on li1
@@ -234,7 +239,7 @@ The one list, `reports/not-yet-met.md` (the landing check prints it at the end o
 |---|---|---|---|---|
 | inputs with two track crossings | every input pin holds at least two track intersections (x 0.23 + 0.46 i, y 0.17 + 0.34 k) in its li1 (issue 10) | one crossing: `buf_x8.A` `inv_x4.A` `iso_clamplo.A` `iso_clamplo.EN` `ls_dcvs.B` `nand2_x1.A` `nor2_x1.A` `nor2_x1.B` `tgate.ENB` (every other input has two or more) | layout | tests/test_routability.py (*tested*) |
 | in-cell met1 on the track grid | every in-cell met1 wire centred on a track (issue 10) | the dense ternary cells route only on looser grids: `sti` (vertical met1 jumpers on S/D columns), `sti_subrail` (half-track grid); every other cell on the track grid | layout | tests/test_routability.py (*tested*) |
-| sti_subrail mid-band crossing | 69.7 ps at 15 fF (the paper, PEX tt) | 129.2 ps | tt_025C_1v80 | evtrit sim sti_subrail (reports/sim/sti_subrail.sim.md) |
+| sti_subrail mid-band crossing | 69.7 ps at 15 fF (the paper, PEX tt) | 129.15 ps | tt_025C_1v80 | evtrit sim sti_subrail (reports/sim/sti_subrail.sim.md) |
 | sti_subrail 5-stage ring | 81.2 MHz (the paper, PEX tt) | 36.95 MHz | tt_025C_1v80 | evtrit macro, ro_sti_subrail_5 (reports/sheet.md) |
 | ls_dcvs rising output in the compare bench | settles within the bench's 8 ns window (spec: every binary cell set beside the kit's) | not settled (shown as `-` in reports/compare.md) | tt_025C_1v80 | evtrit compare |
 | Release 2: triple-well sub-rail STI | the cell, DRC/LVS/PEX clean (spec, Release 2) | not built | - | - |
