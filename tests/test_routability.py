@@ -100,3 +100,11 @@ def test_inputs_with_one_crossing_are_listed_as_not_yet_met():
              if d == "input" and crossings(n, p) < 2}
     have = listed("inputs with two track crossings")
     assert have == short, f"not-yet-met lists {sorted(have)}, measured {sorted(short)}"
+
+
+def test_outputs_with_met1_are_listed_as_not_yet_met():
+    """Issue 10 asks for outputs on li1 where the kit's cells manage with li1 (they always do).
+    The outputs whose pin still holds met1 are exactly those of the row in not-yet-met.md."""
+    with_m1 = {f"{n}.{p}" for n in NAMES for p, d in cells.get(n).pins.items()
+               if d == "output" and abut.built(n).pin_m1.get(p)}
+    assert with_m1 == listed("outputs on li1"), sorted(with_m1)

@@ -238,6 +238,7 @@ The one list, `reports/not-yet-met.md` (the landing check prints it at the end o
 | figure | target (source) | measured | corner | bench |
 |---|---|---|---|---|
 | inputs with two track crossings | every input pin holds at least two track intersections (x 0.23 + 0.46 i, y 0.17 + 0.34 k) in its li1 (issue 10) | one crossing: `buf_x8.A` `inv_x4.A` `iso_clamplo.A` `iso_clamplo.EN` `ls_dcvs.B` `nand2_x1.A` `nor2_x1.A` `nor2_x1.B` `tgate.ENB` (every other input has two or more) | layout | tests/test_routability.py (*tested*) |
+| outputs on li1 | output pins on li1 alone, as the kit's cells manage (issue 10) | on li1 alone: inv_x1, inv_x4, nand2_x1, nor2_x1, nti, pti, ls_lo2full, ls_hi2full, tiehi, tielo; with on-grid met1 in the pin: `buf_x4.Y` `buf_x8.Y` `dff_x1.Q` `inv_x16.Y` `inv_x8.Y` `iso_clamplo.Y` `ls_dcvs.Y` `sti.Y` `sti_subrail.Y` `tclamp0.Y` `tgate.Y` `tiemid.Y` (multi-finger drains joined over the channel, or no li1 way across it) | layout | tests/test_routability.py (*tested*) |
 | in-cell met1 on the track grid | every in-cell met1 wire centred on a track (issue 10) | the dense ternary cells route only on looser grids: `sti` (vertical met1 jumpers on S/D columns), `sti_subrail` (half-track grid); every other cell on the track grid | layout | tests/test_routability.py (*tested*) |
 | sti_subrail mid-band crossing | 69.7 ps at 15 fF (the paper, PEX tt) | 129.15 ps | tt_025C_1v80 | evtrit sim sti_subrail (reports/sim/sti_subrail.sim.md) |
 | sti_subrail 5-stage ring | 81.2 MHz (the paper, PEX tt) | 36.95 MHz | tt_025C_1v80 | evtrit macro, ro_sti_subrail_5 (reports/sheet.md) |
