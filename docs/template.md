@@ -39,7 +39,8 @@ the VMID track anyway), so that a P&R router finds its pins and a free grid arou
 * **Outputs on li1** where the cell has room, as the kit's cells: the compiler keeps the gate
   contacts off the li1 way an output needs across a contact channel (inv_x1, nand2_x1, nor2_x1,
   the inverters' and shifters' outputs are li1 only); where an output must cross on met1, that
-  met1 is on the track grid and part of the pin.
+  met1 is on the track grid and part of the pin (those outputs are listed in
+  `reports/not-yet-met.md`).
 * **Inputs**: a gate contact of an input is placed where its li1 holds an x track (out to a site
   from its gate), and an input with a single track crossing gets a second gate contact in the
   other channel where one fits, joined through the gate's poly: two access points. The inputs
