@@ -116,14 +116,11 @@ def test_vmid_cell_left_off_its_strap_is_caught(arr):
     VMID check (abut.vmid_open; hierarchical LVS cannot see it, see there)."""
     top, rows, sites = arr
     assert abut.vmid_open(top, rows, sites) == []
-    x, row = 0.0, rows[0]
-    for k, nm in enumerate(row):
-        if nm != "tap_vmid" and cells.has_vmid_pin(nm):
-            break
-        x += sites[nm] * T.SITE
-    else:
-        raise AssertionError("no cell that uses VMID in row 0")
-    x0, x1 = x * 1000, (x + sites[nm] * T.SITE) * 1000
+    row = rows[0]
+    k = next((k for k, nm in enumerate(row) if nm != "tap_vmid" and cells.has_vmid_pin(nm)), None)
+    assert k is not None, "no cell that uses VMID in row 0"
+    nm, (x0, x1) = row[k], abut.row_spans(row, sites)[k]
+    x0, x1 = x0 * 1000, x1 * 1000
     y = round(T.VMID_Y * 1000)
     vias = [b for b in top.boxes if b.layer == "via2" and x0 <= b.x0 and b.x1 <= x1 and b.y0 < y < b.y1]
     assert vias

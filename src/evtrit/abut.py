@@ -124,18 +124,23 @@ def array(names: list[str], name: str = "abutment_array") -> tuple[Layout, list[
     for r, row in enumerate(rows):
         flip = r % 2 == 1
         y = (r + 1) * T.HEIGHT if flip else r * T.HEIGHT
-        x = 0.0
-        tracks = []
-        for nm in row:
-            top.place(cellmap[nm], round(x, 3), round(y, 3), mirror_x=flip)
-            w = sites[nm] * T.SITE
-            if cells.has_vmid_pin(nm):
-                tracks.append((round(x, 3), round(x + w, 3)))
-            x += w
+        spans = row_spans(row, sites)
+        for nm, (x0, _) in zip(row, spans):
+            top.place(cellmap[nm], x0, round(y, 3), mirror_x=flip)
         # VMID reaches the cells that use it as in the P&R flow: the row's met3 strap, a via2
         # onto each VMID track (the cells without VMID carry no track)
-        T.vmid_strap(top, 0.0, round(x, 3), r * T.HEIGHT + T.VMID_Y, tracks)
+        T.vmid_strap(top, 0.0, spans[-1][1], r * T.HEIGHT + T.VMID_Y,
+                     [sp for nm, sp in zip(row, spans) if cells.has_vmid_pin(nm)])
     return top, rows
+
+
+def row_spans(row: list[str], sites: dict[str, int]) -> list[tuple[float, float]]:
+    """(x0, x1) of each cell of a row of the array, abutting from x = 0."""
+    out, x = [], 0
+    for nm in row:
+        out.append((round(x * T.SITE, 3), round((x + sites[nm]) * T.SITE, 3)))
+        x += sites[nm]
+    return out
 
 
 def vmid_open(top: Layout, rows: list[list[str]], sites: dict[str, int]) -> list[str]:
@@ -146,14 +151,10 @@ def vmid_open(top: Layout, rows: list[list[str]], sites: dict[str, int]) -> list
     out = []
     for r, row in enumerate(rows):
         y = round((r * T.HEIGHT + T.VMID_Y) * 1000)
-        x = 0.0
-        for k, nm in enumerate(row):
-            w = sites[nm] * T.SITE
-            if cells.has_vmid_pin(nm):
-                x0, x1 = round(x * 1000), round((x + w) * 1000)
-                if not any(x0 <= b.x0 and b.x1 <= x1 and b.y0 < y < b.y1 for b in v2):
-                    out.append(f"r{r}c{k} {nm}")
-            x += w
+        for k, (nm, (x0, x1)) in enumerate(zip(row, row_spans(row, sites))):
+            if cells.has_vmid_pin(nm) and not any(
+                    round(x0 * 1000) <= b.x0 and b.x1 <= round(x1 * 1000) and b.y0 < y < b.y1 for b in v2):
+                out.append(f"r{r}c{k} {nm}")
     return out
 
 

@@ -64,6 +64,8 @@ class BlockResult:
     sta: dict = field(default_factory=dict)            # corner -> worst slack (ns) etc.
     times: dict = field(default_factory=dict)
     stages: dict = field(default_factory=dict)         # flow.tcl stage -> seconds
+    last_stage: str = ""                               # the last stage OpenROAD reached
+    routed: bool = False                               # OpenROAD got past detailed routing
     pr_s: float = 0.0                                  # OpenROAD, floorplan to routed (PR_STAGES)
     route_iterations: list = field(default_factory=list)  # violations after each detailed-route iteration
     threads: int = 0
@@ -332,10 +334,20 @@ def run_streaming(cmd: list[str], cwd: Path, logname: str, env: dict, timeout: i
     return text
 
 
-def stage_seconds(text: str) -> dict[str, float]:
-    """Seconds spent in each stage of flow.tcl, from its EVTRIT_STAGE lines (name, time in ms)."""
+def stage_seconds(text: str, end_ms: int | None = None) -> dict[str, float]:
+    """Seconds spent in each stage of flow.tcl, from its EVTRIT_STAGE lines (name, time in ms).
+    ``end_ms``: when the run stopped inside its last stage (the guard), that stage lasted at
+    least until then."""
     marks = [(n, int(t)) for n, t in re.findall(r"^EVTRIT_STAGE (\S+) (\d+)", text, re.M)]
-    return {a: round((tb - ta) / 1000.0, 2) for (a, ta), (_, tb) in zip(marks, marks[1:])}
+    out = {a: round((tb - ta) / 1000.0, 2) for (a, ta), (_, tb) in zip(marks, marks[1:])}
+    if end_ms is not None and marks:
+        out[marks[-1][0]] = round((end_ms - marks[-1][1]) / 1000.0, 2)
+    return out
+
+
+def violations(text: str) -> list[int]:
+    """Violations after each detailed-route iteration (TritonRoute's `Number of violations = N`)."""
+    return [int(v) for v in re.findall(r"Number of violations = (\d+)", text)]
 
 
 # the stages of flow.tcl from the floorplan to the routed block (the figure compared with the
@@ -351,7 +363,6 @@ def threads() -> int:
 
 def openroad(env_vars: dict, workdir: Path, timeout: int = 3600) -> str:
     env = dict(os.environ, **{k: str(v) for k, v in env_vars.items()})
-    env.setdefault("EVTRIT_THREADS", str(threads()))
     return run_streaming(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "flow.tcl")],
                          workdir, "openroad.log", env, timeout)
 
@@ -602,21 +613,29 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
             env["EVTRIT_RCX_RULES"] = pdk.tech_file(RCX_RULES)
         except pdk.PdkError:
             log(f"no {RCX_RULES} in the kit: parasitics estimated from global routing")
+        res.threads = env["EVTRIT_THREADS"]
         try:
             text = openroad(env, root, timeout)
         finally:
-            logtext = (root / "openroad.log").read_text() if (root / "openroad.log").exists() else ""
+            # what OpenROAD reached, also when it failed or the guard stopped it
+            orlog = root / "openroad.log"
+            logtext = orlog.read_text(errors="replace") if orlog.exists() else ""
             res.pin_access = sorted(set(f"{m}/{p.split('/')[-1]}" for p, m in
                                         re.findall(r"No access point for (\S+) \((\w+)\)", logtext)))
+            marks = re.findall(r"^EVTRIT_STAGE (\S+) ", logtext, re.M)
+            res.last_stage = marks[-1] if marks else ""
+            res.routed = "parasitics" in marks
+            done = not marks or marks[-1] == "done"
+            res.stages = stage_seconds(logtext, None if done else round(orlog.stat().st_mtime * 1000))
+            res.pr_s = round(sum(res.stages.get(k, 0.0) for k in PR_STAGES), 1)
+            res.route_iterations = violations(logtext)
+            d = re.search(r"^EVTRIT_FLOORPLAN .* die=([\d.]+)x([\d.]+)", logtext, re.M)
+            res.die_um = (float(d.group(1)), float(d.group(2))) if d else res.die_um
         lap("openroad")
-        res.stages = stage_seconds(text)
-        res.pr_s = round(sum(res.stages.get(k, 0.0) for k in PR_STAGES), 1)
-        res.threads = int(env.get("EVTRIT_THREADS") or threads())
-        res.route_iterations = [int(v) for v in re.findall(r"Number of violations = (\d+)", text)]
-        res.masters = {m: int(n) for m, n in re.findall(r"^EVTRIT_MASTER (\S+) (\d+)", text, re.M)}
-        res.instances = int(re.search(r"^EVTRIT_INSTANCES (\d+)", text, re.M).group(1))
         d = re.search(r"^EVTRIT_DIE (\S+) (\S+)", text, re.M)
         res.die_um = (float(d.group(1)), float(d.group(2)))
+        res.masters = {m: int(n) for m, n in re.findall(r"^EVTRIT_MASTER (\S+) (\d+)", text, re.M)}
+        res.instances = int(re.search(r"^EVTRIT_INSTANCES (\d+)", text, re.M).group(1))
         row_cells = [c.name for c in cells.all_cells() if c.row]
         res.not_in_lef = sorted(n for n in row_cells if n not in in_lef)
         res.missing_cells = sorted(n for n in row_cells if n in in_lef and n not in res.masters)

@@ -26,12 +26,12 @@ from .rules import rule
 
 # pin access keep-out: the kit's M1M2_PR_M pad (met1 0.32 x 0.26), room for an mcon and a via1
 PIN_KEEPOUT = (0.32, 0.26)
-PDN_PAD = "~pdn_rail_via"
+PDN_PAD = "~pdn_rail_via"   # reserved met2 over the rails (the power grid's via pads), not a net
 # in-cell met1, from the strictest to the loosest: "tracks" all met1 on the track grid (every
 # cell, but for the dense ones that declare a looser grid in Spec.met1_grids); "jumpers"
 # horizontal met1 and every landing on the y tracks, vertical jumpers also on S/D columns;
 # "free" any point of the half-track grid (build() takes the first the cell routes on)
-MET1_GRIDS = ("tracks", "jumpers", "free")   # reserved met2 over the rails (the power grid's via pads), not a net
+MET1_GRIDS = ("tracks", "jumpers", "free")
 
 HALF = T.SITE / 2           # 0.23: column pitch
 # S/D li1 strips keep li.3 from the li1 strips under the rails
@@ -439,8 +439,7 @@ def build(spec: Spec) -> Built:
     # other channel, or elsewhere in the same one), clear of every drop: two access points for
     # the P&R router, joined through the gate's poly
     def crossings(net: str) -> set:
-        return {(T.track_x(i), round(p[2].y0 + p[2].y1, 3) / 2) for p in pads if p[0] == net
-                for i in range(spec.sites) if p[2].x0 + 0.085 - 1e-9 <= T.track_x(i) <= p[2].x1 - 0.085 + 1e-9}
+        return set(T.track_points([(lp.x0, lp.y0, lp.x1, lp.y1) for n, _, lp in pads if n == net], spec.sites))
     second: set[int] = set()     # indices in pads of the second contacts
     for net in sorted(inputs if spec.track_pads else ()):
         if len(crossings(net)) >= 2:
@@ -520,9 +519,7 @@ def build(spec: Spec) -> Built:
         for net, r in pad_terms + alt_terms:
             if net not in spec.pins or not pin_access:
                 continue
-            pts = [(T.track_x(i), T.track_y(k)) for i in range(spec.sites) for k in range(T.TRACKS)
-                   if r.x0 + 0.085 - 1e-9 <= T.track_x(i) <= r.x1 - 0.085 + 1e-9
-                   and r.y0 + 0.085 - 1e-9 <= T.track_y(k) <= r.y1 - 0.085 + 1e-9]
+            pts = list(T.track_points([(r.x0, r.y0, r.x1, r.y1)], spec.sites))
             if pts:
                 cx, cy = (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2
                 x, y = min(pts, key=lambda q: abs(q[0] - cx) + abs(q[1] - cy))
@@ -679,14 +676,7 @@ def build(spec: Spec) -> Built:
                     cell.rect("met1", *b, purpose="pin")
         pin_m1[p] = m1
         # the label sits on a track-grid point inside the pin
-        spot = None
-        for (x0, y0, x1, y1) in rects:
-            for i in range(spec.sites):
-                x = T.track_x(i)
-                for k in range(T.TRACKS):
-                    y = T.track_y(k)
-                    if x0 + 0.085 - 1e-9 <= x <= x1 - 0.085 + 1e-9 and y0 + 0.085 - 1e-9 <= y <= y1 - 0.085 + 1e-9:
-                        spot = spot or (x, y)
+        spot = next(T.track_points(rects, spec.sites), None)
         if spot is None:
             raise CellError(f"{spec.name}: pin {p} has no li1 on the track grid")
         cell.label("li1", p, *spot)

@@ -75,9 +75,7 @@ def elapsed_seconds(text: str) -> float | None:
     return sum(float(f) * 60 ** i for i, f in enumerate(reversed(m[-1].split(":"))))
 
 
-def violations(text: str) -> list[int]:
-    """Violations after each detailed-route iteration (TritonRoute's `Number of violations = N`)."""
-    return [int(v) for v in re.findall(r"Number of violations = (\d+)", text)]
+violations = block.violations     # TritonRoute's violations per iteration, in either flow's log
 
 
 def kit_steps(logdir: Path) -> dict[str, float]:
@@ -120,6 +118,8 @@ def run_kit(root: Path, cores: int, timeout: int = 7200) -> dict:
     if "5_2_route" not in r["steps"]:
         r["error"] = r["error"] or f"no 5_2_route log in {logdir}"
     r["pr_s"] = round(sum(r["steps"].values()), 2)
+    if r["pr_s"] > r["make_s"] + 1:   # the steps' own clocks against the wall time of the make
+        r["error"] = r["error"] or f"steps sum to {r['pr_s']} s, more than the whole make ({r['make_s']} s)"
     r["droute_s"] = r["steps"].get("5_2_route", 0.0)
     text = "".join(f.read_text(errors="replace") for f in sorted(logdir.glob("5_2_route*.log")))
     r["route_iterations"] = violations(text)
@@ -137,26 +137,15 @@ def run_ours(root: Path, rtl: Path, cores: int, timeout: int) -> dict:
     log(f"synthesized {len(net.insts)} cells, {len(net.ports)} ports -> {netlist}")
     res = block.run(root / "ours", top=TOP, verilog=netlist, sdc=SDC, every_cell=False, timeout=timeout)
     print(res.summary(), flush=True)
+    if res.pr_s > res.times.get("openroad", res.pr_s) + 1:   # stage stamps against the process wall time
+        raise ToolError(f"OpenROAD stages sum to {res.pr_s} s, more than its wall time {res.times['openroad']} s")
     r = {"cores": cores, "timeout_s": timeout, "cells": len(net.insts), "instances": res.instances,
          "die_um": list(res.die_um), "threads": res.threads or cores, "error": res.error,
-         "ok": res.ok, "finished": bool(res.pr_s), "pr_s": res.pr_s, "stages": res.stages,
+         "ok": res.ok, "finished": res.routed, "pr_s": res.pr_s, "stages": res.stages,
          "droute_s": res.stages.get("detailed_route", 0.0), "route_iterations": res.route_iterations,
          "route_drc": res.route_drc, "drc_magic": res.drc_magic.get("count"),
          "drc_klayout": res.drc_klayout.get("count"), "lvs": res.lvs.get("summary", ""),
-         "lvs_clean": res.lvs.get("clean"), "sta": res.sta}
-    if not res.pr_s:                                # stopped (guard): read the stages it reached
-        orlog = root / "ours" / "block" / "openroad.log"
-        text = orlog.read_text(errors="replace") if orlog.exists() else ""
-        r["stages"] = block.stage_seconds(text)
-        marks = re.findall(r"^EVTRIT_STAGE (\S+) (\d+)", text, re.M)
-        if marks:                                   # the last stage ran at least until the last line
-            r["stages"][marks[-1][0]] = round(orlog.stat().st_mtime - int(marks[-1][1]) / 1000.0, 1)
-            r["last_stage"] = marks[-1][0]
-        r["pr_s"] = round(sum(r["stages"].get(k, 0.0) for k in block.PR_STAGES), 1)
-        r["droute_s"] = r["stages"].get("detailed_route", 0.0)
-        r["route_iterations"] = violations(text)
-        m = re.search(r"^EVTRIT_FLOORPLAN .* die=([\d.]+)x([\d.]+)", text, re.M)
-        r["die_um"] = [float(m.group(1)), float(m.group(2))] if m else r["die_um"]
+         "lvs_clean": res.lvs.get("clean"), "sta": res.sta, "last_stage": res.last_stage}
     return r
 
 

@@ -73,6 +73,25 @@ def track_x(i: int) -> float:
     return round(SITE / 2 + i * SITE, 3)
 
 
+CONTACT_HALF = 0.085    # half an mcon landing on li1 (ct.1 / 2): a track point is usable inside li1
+
+
+def track_points(rects, sites: int):
+    """The track intersections (x, y) whose contact square lies inside one of ``rects``
+    (x0, y0, x1, y1 in um) of a cell ``sites`` wide, in rect, x, y order: where a router lands an
+    mcon on that li1 without a jog."""
+    h = CONTACT_HALF
+    for x0, y0, x1, y1 in rects:
+        for i in range(sites):
+            x = track_x(i)
+            if not (x0 + h - 1e-9 <= x <= x1 - h + 1e-9):
+                continue
+            for k in range(TRACKS):
+                y = track_y(k)
+                if y0 + h - 1e-9 <= y <= y1 - h + 1e-9:
+                    yield x, y
+
+
 # -- bands (derived from the rule table; see docs/template.md) --------------------------------
 CH_LO = track_y(4)      # 1.53: gate-contact channel between VMID pFETs and nFETs
 CH_HI = track_y(9)      # 3.23: gate-contact channel between nFETs and VDD pFETs
