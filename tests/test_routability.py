@@ -66,25 +66,49 @@ def test_met1_off_the_grid_is_caught():
     assert cellgen.met1_off_grid(lay, "jumpers") == [(0.6, 2.605, 0.9, 2.835)]
 
 
+def test_met1_grid_limits():
+    """Each limit of the grid check, just inside (passes) and just past (fails)."""
+    base = abut.built("inv_x1").cell
+    y, x = T.track_y(8), T.track_x(1)                  # 2.89, 0.69
+    cases = [  # (box, off the grid?)
+        ((0.5, y - 0.13, 0.8, y + 0.13), False),       # a landing 0.26 tall on a y track
+        ((0.5, y - 0.135, 0.8, y + 0.135), True),      # 0.27 tall: reaches the next track
+        ((0.5, y - 0.125, 0.8, y + 0.135), True),      # 0.26 tall, centred 5 nm off the track
+        ((x - 0.07, 3.6, x + 0.07, 4.4), False),       # a vertical wire 0.14 wide on an x track
+        ((x - 0.07, 3.6, x + 0.075, 4.4), True),       # 0.145 wide
+        ((x - 0.065, 3.6, x + 0.075, 4.4), True),      # 0.14 wide, 5 nm off the track
+    ]
+    for box, off in cases:
+        lay = copy.deepcopy(base)
+        lay.rect("met1", *box)
+        got = cellgen.met1_off_grid(lay)
+        assert (tuple(round(v, 3) for v in box) in got) == off, (box, got)
+
+
+def test_track_point_limits():
+    x, y = T.track_x(1), T.track_y(4)
+    h = T.CONTACT_HALF
+    assert list(T.track_points([(x - h, y - h, x + h, y + h)], 3)) == [(x, y)]   # exactly the contact
+    for d in ((0.005, 0, 0, 0), (0, 0.005, 0, 0), (0, 0, -0.005, 0), (0, 0, 0, -0.005)):
+        r = (x - h + d[0], y - h + d[1], x + h + d[2], y + h + d[3])
+        assert list(T.track_points([r], 3)) == [], r        # 5 nm short on one side
+
+
 def test_vmid_via_positions():
     assert T.vmid_via_xs(0.0, 0.92) == [0.46]
     xs = T.vmid_via_xs(1.0, 23.08)                     # a 48-site cell: one per 5 um
     assert len(xs) == 4 and all(1.14 <= x <= 22.94 for x in xs)
     assert all(round(x * 1000) % 5 == 0 for x in xs)
+    # one via per VMID_VIA_PITCH of track: a 10 um track takes two, 5 nm less takes one
+    assert len(T.vmid_via_xs(0.0, 2 * T.VMID_VIA_PITCH)) == 2
+    assert len(T.vmid_via_xs(0.0, 2 * T.VMID_VIA_PITCH - 0.005)) == 1
 
 
 def crossings(name: str, pin: str) -> int:
     """Track intersections (x 0.23 + 0.46 i, y 0.17 + 0.34 k) whose contact square lies in the
     pin's li1: the points a P&R router can land an mcon on without an li1 jog."""
     b = abut.built(name)
-    pts = set()
-    for x0, y0, x1, y1 in b.pin_shapes[pin]:
-        for i in range(b.spec.sites):
-            for k in range(T.TRACKS):
-                x, y = T.track_x(i), T.track_y(k)
-                if x0 + 0.085 - 1e-9 <= x <= x1 - 0.085 + 1e-9 and y0 + 0.085 - 1e-9 <= y <= y1 - 0.085 + 1e-9:
-                    pts.add((x, y))
-    return len(pts)
+    return len(set(T.track_points(b.pin_shapes[pin], b.spec.sites)))
 
 
 def test_every_pin_has_a_track_crossing():

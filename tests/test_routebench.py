@@ -97,3 +97,14 @@ def test_gcd_routes_to_zero_violations(tmp_path):
     assert len(r.route_iterations) <= 10, r.route_iterations
     assert r.power_grid == {"VDD": True, "VSS": True, "VMID": True}
     assert r.instances >= len(net.insts)
+    # the floorplan-to-routed figure (OpenROAD's own stage stamps) against the wall time of the
+    # OpenROAD process measured by Python: never more, and most of it (gcd's parasitics and
+    # writing take a second or two)
+    assert 0.8 * r.times["openroad"] <= r.pr_s <= r.times["openroad"] + 0.5, (r.pr_s, r.times)
+
+
+def test_stage_seconds_of_a_stopped_run():
+    text = "EVTRIT_STAGE floorplan 1000\nEVTRIT_STAGE global_route 3500\nEVTRIT_STAGE detailed_route 4000\n"
+    assert block.stage_seconds(text) == {"floorplan": 2.5, "global_route": 0.5}
+    # stopped inside detailed routing: that stage lasted at least until the guard fired
+    assert block.stage_seconds(text, end_ms=10000)["detailed_route"] == 6.0
