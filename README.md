@@ -134,7 +134,7 @@ GDS is DRC-clean in both tools and LVS-matched.
 | ls_hi2full | shifters | 21 | 52.55 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 | tclamp0 | isolation | 12 | 30.03 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 
-Last landing check: 2026-12-16 21:25 UTC, PASS, 28.6 min wall with 2 jobs on 2 cores (stages: unit 1103 s, cells 645 s, abut 99 s, views 946 s, xor 26 s; unit runs beside the others); damaged cases caught 24/24; unit tests 261/261.
+Last landing check: 2026-12-16 22:43 UTC, PASS, 28.8 min wall with 2 jobs on 2 cores (stages: unit 1075 s, cells 557 s, abut 103 s, views 1047 s, xor 23 s; unit runs beside the others); damaged cases caught 24/24; unit tests 265/265.
 <!-- cells:end -->
 
 ### Ternary cells (evtrit sim, extracted, tt / ss)
