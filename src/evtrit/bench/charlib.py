@@ -24,17 +24,35 @@ Stimulus and measurement (the convention, also printed in every Liberty header):
 * A table (cell_rise, rise_transition, ...) is the worst (largest) value over every measured
   transition of that direction (output rising: T->0, 0->+1, T->+1) and every sensitizing
   side-input vector.
-* Internal energy of a transition: the energy from all supplies of the copy over the window,
-  minus its static power times the window, minus the energy the load took from the supply
-  of the final level, C * (V_final - V_start) * V_final (binary rise: C*VDD^2; fall: 0).
+* Internal energy of a transition (rise_power / fall_power, pJ): the energy delivered by the
+  copy's sources - VDD, VMID and the inputs held constant (a side input is a rail for the cell:
+  tclamp0's A charges the load when EN releases the clamp), not the switching input - from just
+  before the input ramp begins until the next edge (by then the output has settled within 1% of
+  its swing, else the window is doubled), minus the static power of those sources at the
+  operating point (op) of the input state before the edge up to the input's 50% point, and of
+  the state after it from there on, minus the energy the load took from the source of the
+  final level, C * (V_end - V_start) * V_final (binary rise: about C*VDD^2; fall: 0), V_end the
+  output at the window's end (the < 1% still to come is outside both terms).
+  Pass-gate edges (tgate A -> Y, tclamp0 A -> Y): the switching input's driver charges the load
+  through the channel, so nothing is subtracted for the load; power tools count that energy as
+  the output net's switching power. An edge is a pass-gate edge when the switching input
+  delivers more than 80% of the extra load charge from the smallest to the largest load (less
+  than 20%: the cell's sources do; between: the characterization stops). The pass-gate edges
+  are listed in a comment in the internal_power group.
 * Input capacitance: the charge from the input source over an edge / the input swing, at the
   smallest load, averaged over the slews and groups (rise and fall separately); pin
   capacitance is their mean. A pin with no arc (an enable whose effect is high impedance) gets
   one group of its own for its capacitance.
-* Leakage: ``op`` with gmin 1e-15 for every input state, power = -sum(V_s * I_s) over VDD and
-  VMID (a value below 0, numerical floor of a few 1e-6 nW, is written as 0).
+* Leakage: ``op`` with gmin 1e-15 for every input state; the power dissipated in the cell,
+  -sum(V_s * I_s) over every source connected to it: VDD, VMID and the input drivers (a
+  clamp's input delivers power into VMID). A value below 0 (numerical floor, a few 1e-6 nW)
+  is written as 0. cell_leakage_power is the mean over the states.
 * max_capacitance: the load at which the worst output transition at the largest input slew
-  reaches default_max_transition (1.5 ns), at most the largest load of the table.
+  reaches default_max_transition (1.5 ns), linear between table loads, clamped to the table:
+  at most the largest load, and the smallest load if the limit is passed even there.
+* Function: from the model; an input always driven as the complement of another (ls_dcvs:
+  B = !A) is not a variable of the function, which is written in the true pin, and the cell
+  carries pin_opposite.
 
 Sequential cells (dff_x1: D, CLK -> Q on the rising edge of CLK), one interactive ngspice
 (pipe mode) per corner with two copies of the cell; Python drives the runs (``characterize_seq``):
@@ -46,7 +64,7 @@ Sequential cells (dff_x1: D, CLK -> Q on the rising edge of CLK), one interactiv
   load grids of the other cells. Internal energy of the arc: as above, minus the energy of the
   same clock edge with D = Q (the CLK pin's own internal energy), so that the two add up.
 * CLK and D internal energy (tables over the pin's own transition): supply energy over the edge
-  minus static; CLK with D = Q (Q does not change), mean of Q = 0 and Q = 1; D with CLK low (the
+  minus the static power of the states before and after it (their leakage runs); CLK with D = Q (Q does not change), mean of Q = 0 and Q = 1; D with CLK low (the
   master follows D, Q does not change). Their capacitance: charge over the same edges / swing.
 * Setup and hold (setup_rising, hold_rising; rise_constraint / fall_constraint for D rising /
   falling; index_1 = D transition, index_2 = CLK transition, both 0.01, 0.2, 1.2 ns; Q load
@@ -58,8 +76,9 @@ Sequential cells (dff_x1: D, CLK -> Q on the rising edge of CLK), one interactiv
   found by a bracketed search on [-H/2, H/2] (bisection, then regula falsi with the Illinois
   step once both ends have a delay) down to 2 ps; the passing end is written.
 * Leakage of each state (D, CLK, Q: all 8 reachable): the copy is brought to the state (from
-  D = Q, a clock edge if CLK = 1, then D), left 1 ms at rest, and the supply currents are read at
-  the end (an op cannot choose the state of a latch); they must have settled to 1%.
+  D = Q, a clock edge if CLK = 1, then D), left 1 ms at rest, and the currents of the supplies
+  and of the D and CLK drivers are read at the end (an op cannot choose the state of a latch);
+  they must have settled to 1%. The supplies' part is the static power of the energy tables.
 * Every cell (combinational and sequential) is simulated on its extracted netlist with the elements in a canonical order (Magic's order
   varies between extractions and would move the last printed digit).
 * ff (IQ, IQN) { next_state : "D"; clocked_on : "CLK"; }, Q function "IQ". Minimum pulse
@@ -143,6 +162,8 @@ class Group:
     a: str
     b: str
     outs: tuple          # ((out, level at a, level at b), ...) for outputs that change
+    state_a: tuple = ()  # the input vector (levels in plan()'s input order) at a, and at b
+    state_b: tuple = ()
 
     @property
     def key(self) -> str:
@@ -185,7 +206,7 @@ def plan(c) -> dict:
                     s = sense.setdefault((o, pin), set())
                     s.add("positive" if ORDER[y] > ORDER[x] else "negative")
                 if ch:
-                    groups.append(Group(pin, side, a, b, ch))
+                    groups.append(Group(pin, side, a, b, ch, ka, kb))
     for pin in ins:
         if not any(g.pin == pin for g in groups):
             # no arc (an enable whose effect is z, or a pin that changes nothing alone): one
@@ -197,18 +218,24 @@ def plan(c) -> dict:
                  "negative_unate" if v == {"negative"} else "non_unate") for k, v in sense.items()}
     funcs, tristate = {}, {}
     if all(p not in c.ternary_pins for p in ins):
-        full = list(itertools.product("01", repeat=len(ins)))
+        # a pin driven as the complement of another (ls_dcvs: B = !A) is not a variable of the
+        # function: it is written in the true pin, with pin_opposite in the cell
+        names = [p for p in ins if p not in c.complement]
+        full = list(itertools.product("01", repeat=len(names)))
+        proj = {}
+        for k, o in table.items():
+            proj.setdefault(tuple(v for q, v in zip(ins, k) if q in names), o)
         for o in outs:
             if o in c.ternary_pins:
                 continue
-            val = {k: table[k][o] if k in table else "X" for k in full}   # illegal: don't care
+            val = {k: proj[k][o] if k in proj else "X" for k in full}   # illegal: don't care
             on = [k for k in full if val[k] == "1"]
             off = [k for k in full if val[k] == "0"]
             z = [k for k in full if val[k] == "z"]
             dc = [k for k in full if val[k] not in ("0", "1", "z")]
-            funcs[o] = boolean(ins, on, dc + z, off)
+            funcs[o] = boolean(names, on, dc + z, off)
             if z:
-                tristate[o] = boolean(ins, z, dc, on + off)
+                tristate[o] = boolean(names, z, dc, on + off)
     return {"inputs": ins, "outputs": outs, "table": table, "groups": groups, "unate": unate,
             "functions": funcs, "three_state": tristate,
             "vectors": [tuple(v[p] for p in ins) for v in vecs]}
@@ -305,8 +332,10 @@ def deck(c, pex: Path, ports: list[str], corner, p: dict, half_ns: float, data_d
             x = level_volts(c, q, corner)[v]
             K.append(f"alter @vin_{g0}_{q}[pulse] = {_pulse(x, x, SLEWS_NS[0], half_ns)}"
                      if q in (groups[0].pin, mate.get(groups[0].pin)) else f"alter vin_{g0}_{q} = {x:g}")
-        K += ["op", f"let leak{k}_vdd = i(vdd_{g0})", f"let leak{k}_vmid = i(vmid_{g0})",
-              f"print leak{k}_vdd leak{k}_vmid", "destroy all"]
+        lets = [f"leak{k}_vdd = i(vdd_{g0})", f"leak{k}_vmid = i(vmid_{g0})"] + [
+            f"leak{k}_in_{q} = i(vin_{g0}_{q})" for q in ins]
+        K += ["op"] + [f"let {x}" for x in lets] + [
+            "print " + " ".join(x.split(" =")[0] for x in lets), "destroy all"]
     for q, v in groups[0].side:
         K.append(f"alter vin_{g0}_{q} = {level_volts(c, q, corner)[v]:g}")
     if groups[0].pin in mate:      # the leakage states left the complement's pulse flat
@@ -314,6 +343,7 @@ def deck(c, pex: Path, ports: list[str], corner, p: dict, half_ns: float, data_d
         lq = level_volts(c, q, corner)
         K.append(f"alter @vin_{g0}_{q}[pulse] = {_pulse(lq[_not(g.a)], lq[_not(g.b)], SLEWS_NS[0], half_ns)}")
     vecs = ["v(in_{t}_{q}) i(vin_{t}_{q}) i(vdd_{t}) i(vmid_{t}) " .format(t=g.key, q=g.pin)
+            + " ".join(f"i(vin_{g.key}_{q})" for q in ins if q != g.pin) + " "
             + " ".join(f"v(o_{g.key}_{o})" for o in outs) for g in groups]
     for i, slew in enumerate(SLEWS_NS):
         for g in groups:
@@ -396,27 +426,62 @@ class _Lower(dict):
         return dict.__getitem__(self, k.lower())
 
 
+SETTLE = 0.01           # an output has settled within 1% of its swing of the final level
+PASS_SPLIT = (0.2, 0.8)  # share of the load's charge delivered by the inputs: supply edge / pass edge
+
+
+def static_power(c, p: dict, corner, leak_vals: dict) -> list[dict[str, float]]:
+    """Static power (W) delivered by each source at the operating point of each input vector:
+    {"VDD": .., "VMID": .., <input pin>: ..}, each -V * I."""
+    vals = _Lower(leak_vals)
+    out = []
+    for k, vec in enumerate(p["vectors"]):
+        d = {"VDD": -corner.vdd * vals[f"leak{k}_vdd"], "VMID": -corner.vmid * vals[f"leak{k}_vmid"]}
+        for q, v in zip(p["inputs"], vec):
+            d[q] = -level_volts(c, q, corner)[v] * vals[f"leak{k}_in_{q}"]
+        out.append(d)
+    return out
+
+
 def measure(c, p: dict, corner, points: dict, leak_vals: dict, half_ns: float) -> dict:
     """Tables (ns, pJ), pin caps (pF) and leakage (nW) from the waveforms of every point."""
     H = half_ns * 1e-9
-    te = [T_EDGE_NS * 1e-9, T_EDGE_NS * 1e-9 + H]
+    # edge e's window: from just before its input ramp begins to just before the next one
+    w0 = [T_EDGE_NS * 1e-9 - 1e-12, T_EDGE_NS * 1e-9 + H - 1e-12]
     vdd, vmid = corner.vdd, corner.vmid
-    leak_vals = _Lower(leak_vals)
-    res = {"leakage": [], "arcs": {}, "cap": {}, "unsettled": []}
-    for k, vec in enumerate(p["vectors"]):
-        pw = -(vdd * leak_vals[f"leak{k}_vdd"] + vmid * leak_vals[f"leak{k}_vmid"])
-        res["leakage"].append((vec, max(pw * 1e9, 0.0)))   # below 0: the op's numerical floor
-    n_s, n_l = len(SLEWS_NS), len(loads_pf(c))
-    for (i, j), data in sorted(points.items()):
-        data = _Lower(data)
+    static = static_power(c, p, corner, leak_vals)
+    index = {vec: k for k, vec in enumerate(p["vectors"])}
+    res = {"leakage": [], "arcs": {}, "cap": {}, "unsettled": [], "pass_edges": []}
+    for vec, st in zip(p["vectors"], static):
+        res["leakage"].append((vec, max(sum(st.values()) * 1e9, 0.0)))   # below 0: numerical floor
+    loads = loads_pf(c)
+    n_s, n_l = len(SLEWS_NS), len(loads)
+    data_of = {k: _Lower(v) for k, v in points.items()}
+    mate = partner(c)
+
+    def switching(g) -> list[str]:
+        return [g.pin] + ([mate[g.pin]] if g.pin in mate else [])
+
+    def q_switching(g, e, i, j) -> float:
+        """Charge (C) delivered by the switching input source(s) of group g over edge e."""
+        d = data_of[(i, j)]
+        return -sum(integral(d["time"], d[f"i(vin_{g.key}_{q})"], w0[e], w0[e] + H) for q in switching(g))
+
+    for (i, j), data in sorted(data_of.items()):
         t = data["time"]
-        cl = loads_pf(c)[j] * 1e-12
+        cl = loads[j] * 1e-12
         for g in p["groups"]:
             tag = g.key
             lvi = level_volts(c, g.pin, corner)
-            pwr = [-(vdd * a + vmid * b) for a, b in zip(data[f"i(vdd_{tag})"], data[f"i(vmid_{tag})"])]
+            # the copy's sources: VDD, VMID and the inputs held constant (a side input at +1 is a
+            # rail for the cell: tclamp0's A charges the load when EN releases the clamp)
+            side = [q for q in p["inputs"] if q not in switching(g)]
+            sd = dict(g.side)
+            cols = [(vdd, data[f"i(vdd_{tag})"]), (vmid, data[f"i(vmid_{tag})"])] + [
+                (level_volts(c, q, corner)[sd[q]], data[f"i(vin_{tag}_{q})"]) for q in side]
+            pwr = [-sum(v * col[n] for v, col in cols) for n in range(len(t))]
             for e, (x, y) in enumerate(((g.a, g.b), (g.b, g.a))):
-                t0, t1 = te[e], te[e] + H
+                t0, t1 = w0[e], w0[e] + H
                 if j == 0:     # input capacitance at the smallest load (a pass gate sees its load)
                     q = -integral(t, data[f"i(vin_{tag}_{g.pin})"], t0, t1)
                     in_dir = "rise" if ORDER[y] > ORDER[x] else "fall"
@@ -424,31 +489,51 @@ def measure(c, p: dict, corner, points: dict, leak_vals: dict, half_ns: float) -
                         q / (lvi[y] - lvi[x]) * 1e12)
                 if not g.outs:
                     continue
-                e_tot = integral(t, pwr, t0, t1)
-                p_static = (value_at(t, pwr, t0) + value_at(t, pwr, t1 - 0.002e-9)) / 2
+                before, after = (g.state_a, g.state_b) if e == 0 else (g.state_b, g.state_a)
+                t_in50 = t0 + 1e-12 + SLEWS_NS[i] / 0.6 / 2 * 1e-9
+                srcs = ["VDD", "VMID"] + side
+                e_static = (sum(static[index[before]][k] for k in srcs) * (t_in50 - t0)
+                            + sum(static[index[after]][k] for k in srcs) * (t1 - t_in50))
+                e_sup = integral(t, pwr, t0, t1)
                 for o, oa, ob in g.outs:
                     lo = level_volts(c, o, corner)
                     va, vb = (lo[oa], lo[ob]) if e == 0 else (lo[ob], lo[oa])
                     vo = data[f"v(o_{tag}_{o})"]
-                    m = edge(t, vo, t0, SLEWS_NS[i], (va, vb))
-                    v_end = value_at(t, vo, t1 - 0.002e-9)
-                    if m is None or abs(v_end - vb) > 0.05 * abs(vb - va):
+                    m = edge(t, vo, t0 + 1e-12, SLEWS_NS[i], (va, vb))    # the ramp's start
+                    v_end = value_at(t, vo, t1)
+                    if m is None or abs(v_end - vb) > SETTLE * abs(vb - va):
                         res["unsettled"].append(f"{tag} {o} point {i},{j} edge {e}")
                         continue
+                    # who charged the load: the share of its charge that the switching input
+                    # delivered, from the smallest to the largest load of this slew
+                    share = ((q_switching(g, e, i, n_l - 1) - q_switching(g, e, i, 0))
+                             / ((loads[-1] - loads[0]) * 1e-12 * (vb - va)))
+                    if PASS_SPLIT[0] < share < PASS_SPLIT[1]:
+                        raise CharError(f"{c.name}: edge {x}->{y} of {g.pin} (group {tag}, slew {SLEWS_NS[i]}): "
+                                        f"the input delivers {share:.0%} of the load's charge, neither "
+                                        "the supplies' nor a pass gate's")
+                    passing = share >= PASS_SPLIT[1]
+                    # the load's energy over the window: its charge so far (within 1% of the
+                    # swing) from the source of the final level; the rest comes after the window
+                    e_load = 0.0 if passing else cl * (v_end - va) * vb
                     direction = "rise" if vb > va else "fall"
-                    e_int = e_tot - p_static * H - cl * (vb - va) * vb
+                    e_int = e_sup - e_static - e_load
                     arc = res["arcs"].setdefault(f"{o}|{g.pin}", {})
                     for name, val in ((f"cell_{direction}", m["delay"] * 1e9),
                                       (f"{direction}_transition", m["transition"] * 1e9),
                                       (f"{direction}_power", e_int * 1e12)):
                         tab = arc.setdefault(name, [[None] * n_l for _ in range(n_s)])
                         tab[i][j] = val if tab[i][j] is None else max(tab[i][j], val)
-                    arc.setdefault("edges", set()).add(
-                        f"{x}->{y}:{oa if e == 0 else ob}->{ob if e == 0 else oa}")
+                    label = f"{x}->{y}:{oa if e == 0 else ob}->{ob if e == 0 else oa}"
+                    arc.setdefault("edges", set()).add(label)
+                    if passing:
+                        arc.setdefault("pass_edges", set()).add(label)
     for arc in res["arcs"].values():
         arc["edges"] = sorted(arc["edges"])
+        if "pass_edges" in arc:
+            arc["pass_edges"] = sorted(arc["pass_edges"])
         for k, tab in arc.items():
-            if k != "edges" and any(v is None for row in tab for v in row):
+            if k not in ("edges", "pass_edges") and any(v is None for row in tab for v in row):
                 res["unsettled"].append(f"{k} incomplete")
     return res
 
@@ -502,8 +587,8 @@ def finish(c, p, corner, res) -> dict:
             if not arc:
                 continue
             timing.append({"related_pin": pin, "timing_sense": p["unate"][(o, pin)],
-                           "edges": arc["edges"],
-                           **{k: v for k, v in arc.items() if k != "edges"}})
+                           "edges": arc["edges"], "pass_edges": arc.get("pass_edges", []),
+                           **{k: v for k, v in arc.items() if k not in ("edges", "pass_edges")}})
         pins[o] = {"direction": "output", "function": p["functions"].get(o),
                    "three_state": p["three_state"].get(o), "timing": timing,
                    "max_capacitance": _max_cap(c, timing)}
@@ -521,12 +606,14 @@ def _mean(x):
 
 def _max_cap(c, timing) -> float | None:
     """Load at which the worst output transition at the largest input slew reaches
-    MAX_TRANSITION_NS (linear between grid loads), capped at the largest grid load."""
+    MAX_TRANSITION_NS (linear between grid loads), clamped to [smallest, largest] grid load."""
     loads = loads_pf(c)
     if not timing:
         return None
     worst = [max(tab[-1][j] for t in timing for k in ("rise_transition", "fall_transition")
                  if (tab := t.get(k)) and tab[-1][j] is not None) for j in range(len(loads))]
+    if worst[0] >= MAX_TRANSITION_NS:
+        return loads[0]     # past the limit at every load: clamped to the table, never below it
     for j in range(1, len(loads)):
         if worst[j] >= MAX_TRANSITION_NS:
             f = (MAX_TRANSITION_NS - worst[j - 1]) / (worst[j] - worst[j - 1])
@@ -827,7 +914,7 @@ def _seq_session(c, ext, corner, workdir: Path, half: float) -> dict:
                 K.append(f"alter @vc_{tag}[pulse] = {_pulse_vec(0.0, ck, tm.TE, r, long, 2 * long)}")
                 K.append(f"alter @vd_{tag}[pulse] = {_pulse_vec(q, dv, tm.TF, r, long, 2 * long)}")
             data = run(batch, K, f"tran 10p {LEAK_SETTLE_NS:g}n 0 {LEAK_SETTLE_NS / 20:g}n",
-                       [f"i(vdd_{tag}) i(vmid_{tag}) v(q_{tag})" for tag, _ in batch])
+                       [f"i(vdd_{tag}) i(vmid_{tag}) i(vc_{tag}) i(vd_{tag}) v(q_{tag})" for tag, _ in batch])
             for tag, st in batch:
                 vq = data[f"v(q_{tag})"][-1]
                 if abs(vq - vdd * int(st["Q"])) > 0.05 * vdd:
@@ -839,8 +926,16 @@ def _seq_session(c, ext, corner, workdir: Path, half: float) -> dict:
                 if abs(pw - half_way) > 0.01 * abs(pw) + 1e-15:
                     raise CharError(f"{c.name}: leakage of state {st} still moving after {LEAK_SETTLE_NS:g} ns "
                                     f"({half_way:.4g} W -> {pw:.4g} W)")
-                leak[tuple(sorted(st.items()))] = {"state": st, "nW": max(pw * 1e9, 0.0)}
+                # dissipated in the cell: the supplies and the D and CLK drivers
+                every = pw - vdd * (int(st["D"]) * data[f"i(vd_{tag})"][-1]
+                                    + int(st[CLOCK_PIN]) * data[f"i(vc_{tag})"][-1])
+                leak[tuple(sorted(st.items()))] = {"state": st, "nW": max(every * 1e9, 0.0), "supplies_w": pw}
+        static = {k: v.pop("supplies_w") for k, v in leak.items()}
         leakage = [leak[k] for k in sorted(leak)]
+
+        def p_static(d, ck, q) -> float:
+            """Static power (W) of the supplies in state (D, CLK, Q)."""
+            return static[tuple(sorted({"D": str(d), CLOCK_PIN: str(ck), "Q": str(q)}.items()))]
 
         # -- CLK->Q tables, clock-only energy and the D pin, per CLK slew: a copy per Q direction
         # and load, and two with D = Q (the clock toggles and Q does not change)
@@ -871,10 +966,13 @@ def _seq_session(c, ext, corner, workdir: Path, half: float) -> dict:
                     pwr = [-(vdd * x + vmid * y) for x, y in zip(data[f"i(vdd_{tag})"], data[f"i(vmid_{tag})"])]
                     got[it] = (t, data[f"v(q_{tag})"], pwr, data[f"i(vc_{tag})"], data[f"i(vd_{tag})"])
 
-            def energy(g, a, b):
+            def energy(g, a, b, mid, before, after):
+                """Supply energy over [a, b] minus the static power of the state before the
+                input's 50% point ``mid`` and of the state after it."""
                 t, pwr = g[0], g[2]
-                st = (value_at(t, pwr, a) + value_at(t, pwr, b - 2e-12)) / 2
-                return integral(t, pwr, a, b) - st * (b - a)
+                return integral(t, pwr, a, b) - p_static(*before) * (mid - a) - p_static(*after) * (b - mid)
+            c50 = tm.te50(slew) * 1e-9                   # the clock's rising 50% point
+            f50 = c50 + tm.H * 1e-9                      # and its falling one
             er, ef = [], []
             for lv in "01":
                 g = got[("clk", lv, 0)]
@@ -882,8 +980,8 @@ def _seq_session(c, ext, corner, workdir: Path, half: float) -> dict:
                 for when in (te, tf, end - 2e-12):
                     if abs(value_at(t, q, when) - vdd * int(lv)) > 0.05 * vdd:
                         raise CharError(f"{c.name}: Q moved with D = Q = {lv} (state not held)")
-                er.append(energy(g, te, tf))
-                ef.append(energy(g, tf, end))
+                er.append(energy(g, te, tf, c50, (lv, 0, lv), (lv, 1, lv)))
+                ef.append(energy(g, tf, end, f50, (lv, 1, lv), (lv, 0, lv)))
                 cap[CLOCK_PIN]["rise"].append(-integral(t, g[3], te, tf) / vdd * 1e12)
                 cap[CLOCK_PIN]["fall"].append(-integral(t, g[3], tf, end) / -vdd * 1e12)
             clk_e["rise"].append(_mean(er) * 1e12)
@@ -894,16 +992,19 @@ def _seq_session(c, ext, corner, workdir: Path, half: float) -> dict:
                     g = got[("arc", d, j)]
                     t, q = g[0], g[1]
                     m = edge(t, q, te, slew, (v0, v1))
-                    if m is None or abs(value_at(t, q, tf - 2e-12) - v1) > 0.05 * vdd:
+                    q_end = value_at(t, q, tf - 2e-12)
+                    if m is None or abs(q_end - v1) > SETTLE * vdd:
                         raise _Unsettled(f"slew {slew} load {loads[j]}: Q does not settle before CLK falls")
                     cl = loads[j] * 1e-12
+                    b0, b1 = int(v0 > 0), int(v1 > 0)
                     arc[f"cell_{d}"][i][j] = m["delay"] * 1e9
                     arc[f"{d}_transition"][i][j] = m["transition"] * 1e9
-                    arc[f"{d}_power"][i][j] = ((energy(g, te, tf) - cl * (v1 - v0) * v1) * 1e12
-                                               - clk_e["rise"][-1])
+                    arc[f"{d}_power"][i][j] = ((energy(g, te, tf, c50, (b1, 0, b0), (b1, 1, b1))
+                                                - cl * (q_end - v0) * v1) * 1e12 - clk_e["rise"][-1])
                     if j == 0:   # the D edge, W before the clock edge, CLK low (the master follows D)
                         a = (tm.te50(slew) - tm.W - slew / 0.6 / 2) * 1e-9
-                        d_e[d].append(energy(g, a, te) * 1e12)
+                        d_e[d].append(energy(g, a, te, a + slew / 0.6 / 2 * 1e-9, (b0, 0, b0),
+                                             (b1, 0, b0)) * 1e12)
                         cap["D"][d].append(-integral(t, g[4], a, te) / (v1 - v0) * 1e12)
 
         # -- setup and hold: a bracketed search on the separation of every table point

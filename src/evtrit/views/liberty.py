@@ -120,6 +120,8 @@ def cell_text(name: str, area: float, d: dict) -> str:
     c = cells.get(name)
     n = d["drive"]
     L = [f"  cell ({name}) {{", f"    area : {area:.4f};"]
+    for a, b in sorted(c.complement.items()):     # B is always driven as not A (ls_dcvs)
+        L.append(f"    pin_opposite ({_q(b)}, {_q(a)});")
     # leakage: every state in a comment; leakage_power groups over the binary pins
     leak = d["leakage"]
     mean = sum(x["nW"] for x in leak) / len(leak) if leak else 0.0
@@ -181,6 +183,9 @@ def cell_text(name: str, area: float, d: dict) -> str:
             if "rise_power" not in t and "fall_power" not in t:
                 continue
             L += ["      internal_power () {", f"        related_pin : {_q(t['related_pin'])};"]
+            if t.get("pass_edges"):
+                L.append("        /* pass-gate edges, the load charged by an input's driver (no load "
+                         "energy subtracted): " + ", ".join(t["pass_edges"]) + " */")
             for k in ("rise_power", "fall_power"):
                 if k in t:
                     L += _table(k, f"energy_x{n}", t[k], E_FMT, "        ")
