@@ -1,6 +1,6 @@
-"""Liberty: OpenSTA reads every library and times a path; one arc re-simulated by the independent
-bench lands within 10% of the table and a copy with a halved delay table is caught;
-re-characterization gives the committed bytes."""
+"""Liberty: OpenSTA and OpenROAD read every library and time a path; re-characterization gives
+the committed bytes; the characterizer's plan, search and definitions (the independent checker
+of every entry is tests/test_libcheck.py)."""
 import re
 import shutil
 import subprocess
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from evtrit.bench import charlib as C
+from evtrit.charlib import constraints, grid, plan, run
 from evtrit.views import liberty
 
 CASES = Path(__file__).parent / "cases"
@@ -20,10 +20,9 @@ COMMITTED = sorted(LIB.glob("evtrit__*.lib"))
 def fresh(tmp_path_factory):
     """inv_x1 characterized at tt into a library of its own (about 10 s)."""
     d = tmp_path_factory.mktemp("charlib")
-    data = C.characterize("inv_x1", d / "build", corners=("tt",))
+    data = run.characterize("inv_x1", d / "build", corners=("tt",))
     paths = liberty.write_libraries({"inv_x1": data}, d / "lib")
-    _, ext = C.extract_cell("inv_x1", d / "check")
-    return d, data, paths[0], ext
+    return d, data, paths[0]
 
 
 def _sta(tmp: Path, lib: Path, verilog: Path, top: str) -> str:
@@ -51,7 +50,7 @@ def _check_sta(out: str, cells: list[str]):
 
 
 def test_sta_reads_fresh_library(fresh, tmp_path):
-    _, _, lib, _ = fresh
+    _, _, lib = fresh
     _check_sta(_sta(tmp_path, lib, CASES / "sta_inv.v", "sta_inv"), ["inv_x1"])
 
 
@@ -71,40 +70,10 @@ def test_committed_libraries_share_one_grid():
     assert all(g == grids[0] for g in grids[1:])
 
 
-def test_resim_within_10_percent(fresh):
-    d, _, lib, ext = fresh
-    r = C.check_arc("inv_x1", lib.parent, "tt", d / "resim_good", ext=ext)
-    assert r["ok"] and len(r["points"]) == 2, r["detail"]
-
-
-def _halve(text: str, cell: str, table: str) -> str:
-    """The damaged copy: one cell_rise table of one cell halved."""
-    head, cells = liberty.split_library(text)
-    body = cells[cell]
-    i = body.index(f"{table} (")
-    j = body.index("}", i)
-    part = re.sub(r"-?\d+\.\d+", lambda m: f"{float(m.group()) / 2:.4f}", body[i:j])
-    cells[cell] = body[:i] + part + body[j:]
-    return head + "".join(cells[k] for k in cells) + "}\n"
-
-
-def test_halved_delay_is_caught(fresh):
-    d, _, lib, ext = fresh
-    dam = d / "damaged"
-    dam.mkdir(exist_ok=True)
-    bad = _halve(lib.read_text(), "inv_x1", "cell_rise")
-    assert bad != lib.read_text()
-    (dam / lib.name).write_text(bad)
-    r = C.check_arc("inv_x1", dam, "tt", d / "resim_bad", ext=ext)
-    assert not r["ok"], r["detail"]
-    rise = [p for p in r["points"] if p["table"] == "cell_rise"][0]
-    assert rise["error"] < -0.3, r["detail"]
-
-
 def test_regeneration_is_identical(fresh, tmp_path):
     """The same data gives the same bytes, and the re-characterized inv_x1 equals the committed
     one (deterministic simulation, fixed precision)."""
-    d, data, lib, _ = fresh
+    d, data, lib = fresh
     again = liberty.write_libraries({"inv_x1": data}, tmp_path)[0]
     assert again.read_bytes() == lib.read_bytes()
     committed = liberty.lib_path(LIB, "tt_025C_1v80")
@@ -115,7 +84,7 @@ def test_regeneration_is_identical(fresh, tmp_path):
 
 
 def test_cell_views_cut_from_library(fresh):
-    _, _, lib, _ = fresh
+    _, _, lib = fresh
     v = liberty.cell_views("inv_x1", lib.parent)
     assert set(v) == {"tt_025C_1v80"}
     assert v["tt_025C_1v80"].startswith("library (evtrit_tt_025C_1v80)")
@@ -124,10 +93,10 @@ def test_cell_views_cut_from_library(fresh):
 
 def test_function_and_arcs_from_model():
     from evtrit import cells
-    p = C.plan(cells.get("inv_x1"))
+    p = plan.plan(cells.get("inv_x1"))
     assert p["functions"] == {"Y": "!A"}
     assert p["unate"] == {("Y", "A"): "negative_unate"}
-    assert C.boolean(["A", "B"], [("1", "1")], [], [("0", "0"), ("0", "1"), ("1", "0")]) == "A&B"
+    assert plan.boolean(["A", "B"], [("1", "1")], [], [("0", "0"), ("0", "1"), ("1", "0")]) == "A&B"
 
 
 @pytest.mark.parametrize("lib", COMMITTED, ids=[p.name for p in COMMITTED])
@@ -175,7 +144,7 @@ def test_dff_sequential_groups(lib):
     arc = re.search(r'(?ms)timing \(\) {\s*related_pin : "CLK";\s*timing_sense : non_unate;\s*'
                     r'timing_type : rising_edge;(.*?)^      }$', q)
     assert arc, "no CLK -> Q rising_edge arc"
-    n_s, n_l = len(C.SLEWS_NS), len(C.LOADS_X1_PF)
+    n_s, n_l = len(grid.SLEWS_NS), len(grid.LOADS_X1_PF)
     for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         tab = _rows(arc.group(1), t)
         assert len(tab) == n_s and all(len(r) == n_l for r in tab), t
@@ -188,7 +157,7 @@ def test_dff_sequential_groups(lib):
         assert g, f"no {kind} group on D"
         for t in ("rise_constraint", "fall_constraint"):
             tab = _rows(g.group(1), t)
-            n = len(C.CONSTRAINT_SLEWS_NS)
+            n = len(grid.CONSTRAINT_SLEWS_NS)
             assert len(tab) == n and all(len(r) == n for r in tab), (kind, t)
             cons[kind, t] = tab
     # the sampling window of each D transition is not empty: setup + hold > 0 at every point
@@ -214,40 +183,6 @@ def test_sta_times_dff_setup_and_hold(lib, tmp_path):
     assert "(dff_x1)" in out and out.count("slack (MET)") == 2, out
 
 
-@pytest.fixture(scope="module")
-def dff_ext(tmp_path_factory):
-    d = tmp_path_factory.mktemp("dff")
-    _, ext = C.extract_cell("dff_x1", d / "ext")
-    return d, ext
-
-
-def test_dff_resim_within_10_percent(dff_ext):
-    d, ext = dff_ext
-    lib = liberty.lib_path(LIB, "tt_025C_1v80")
-    if "dff_x1" not in _cells_in(lib):
-        pytest.fail("dff_x1 is not in the committed tt library")
-    r = C.check_arc("dff_x1", LIB, "tt", d / "resim_good", ext=ext)
-    assert r["arc"] == "CLK -> Q", r
-    assert r["ok"] and len(r["points"]) == 2, r["detail"]
-
-
-def test_dff_halved_clk_to_q_is_caught(dff_ext, tmp_path):
-    d, ext = dff_ext
-    lib = liberty.lib_path(LIB, "tt_025C_1v80")
-    text = lib.read_text()
-    bad = _halve(text, "dff_x1", "cell_rise")
-    assert bad != text
-    assert liberty.split_library(bad)[1]["inv_x1"] == liberty.split_library(text)[1]["inv_x1"]
-    (tmp_path / lib.name).write_text(bad)
-    r = C.check_arc("dff_x1", tmp_path, "tt", d / "resim_bad", ext=ext)
-    assert r["arc"] == "CLK -> Q", r
-    assert not r["ok"], r["detail"]
-    rise = [p for p in r["points"] if p["table"] == "cell_rise"][0]
-    assert rise["error"] < -0.3, r["detail"]
-    fall = [p for p in r["points"] if p["table"] == "cell_fall"][0]
-    assert fall["ok"], r["detail"]
-
-
 def test_setup_hold_search_finds_the_threshold():
     """The bracketed search on a model flip-flop whose CLK->Q delay grows as 1 + k/(s - s0) and
     which fails (None) at or below s0: the 10% point is s0 + 10 k, found to within SEARCH_NS
@@ -266,9 +201,67 @@ def test_setup_hold_search_finds_the_threshold():
     w = 3.0
     far = {p: delay(p, w) for p in s0}
     limit = {p: v * 1.1 for p, v in far.items()}
-    found, untested = C._search(trial, list(s0), limit, far, -w, w)
+    found, untested = constraints.search(trial, list(s0), limit, far, -w, w)
     assert untested == []
     for p in s0:
         exact = s0[p] + k[p] / (limit[p] / ref - 1)
-        assert exact <= found[p] <= exact + C.SEARCH_NS, (p, found[p], exact)
+        assert exact <= found[p] <= exact + constraints.SEARCH_NS, (p, found[p], exact)
     assert len(calls) <= 14, calls
+
+
+# ---- signs: no negative leakage or max_capacitance; a negative internal energy only where the
+# physics gives one (README "Liberty"): the edge returns charge that the opposite edge of the same
+# arc draws again, so the pair (rise + fall at the same point) is positive --------------------
+def _groups(body: str, kind: str) -> list[tuple[str, str, str]]:
+    """(pin, related pin or '', group text) of every ``kind`` group of a cell."""
+    out = []
+    for pin, pb in _pins(body).items():
+        for g in re.findall(rf"(?ms)^      {kind} \(\) {{(.*?)^      }}$", pb):
+            rel = re.search(r'related_pin : "(\w+)"', g)
+            out.append((pin, rel.group(1) if rel else "", g))
+    return out
+
+
+PAIR_FLOOR = 0.01    # rise + fall may fall below 0 by 1% of the larger (a pass gate's pair: ~0)
+
+
+def sign_errors(text: str) -> list[str]:
+    bad = []
+    for cell, body in liberty.split_library(text)[1].items():
+        for what, v in re.findall(r"(?m)^\s*(cell_leakage_power|value|max_capacitance) : (-?[\d.]+);", body):
+            if float(v) < 0:
+                bad.append(f"{cell}: {what} {v}")
+        for pin, rel, g in _groups(body, "internal_power"):
+            tabs = {k: [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', vals)]
+                    for k, vals in re.findall(r"(?ms)(\w+_power) \(\w+\) {\s*values \((.*?)\);", g)}
+            if set(tabs) != {"rise_power", "fall_power"}:
+                bad.append(f"{cell} {pin}<-{rel}: internal_power without both tables")
+                continue
+            for r_row, f_row in zip(tabs["rise_power"], tabs["fall_power"]):
+                for r, f in zip(r_row, f_row):
+                    # the pair returns what it draws (a pass gate: about 0) or burns energy
+                    if (r < 0 or f < 0) and r + f < -PAIR_FLOOR * max(abs(r), abs(f)):
+                        bad.append(f"{cell} {pin}<-{rel or 'own'}: rise {r} + fall {f} < 0")
+    return bad
+
+
+@pytest.mark.parametrize("lib", COMMITTED, ids=[p.name for p in COMMITTED])
+def test_signs_of_committed_library(lib):
+    assert sign_errors(lib.read_text()) == []
+
+
+def test_sign_check_catches_negative_entries():
+    text = liberty.lib_path(LIB, "tt_025C_1v80").read_text()
+    head, cells = liberty.split_library(text)
+    for cell, pattern, new in (
+            ("inv_x1", r"cell_leakage_power : [\d.]+;", "cell_leakage_power : -0.001000;"),
+            ("nand2_x1", r"max_capacitance : [\d.]+;", "max_capacitance : -0.010000;"),
+            ("nor2_x1", r'(rise_power \(\w+\) {\s*values \( \\\s*")([\d.]+)', None)):
+        body = cells[cell]
+        if new is None:   # the first rise_power entry made negative and larger than its fall
+            body = re.sub(pattern, lambda m: m.group(1) + "-" + str(float(m.group(2)) * 10), body, count=1)
+        else:
+            body = re.sub(pattern, new, body, count=1)
+        assert body != cells[cell]
+        bad = sign_errors(head + body + "}\n")
+        assert len(bad) == 1 and bad[0].startswith(cell), bad

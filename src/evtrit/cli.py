@@ -262,8 +262,8 @@ def main(argv=None) -> int:
         argv = list(sys.argv[1:] if argv is None else argv)
         if argv and argv[0] in ("liberty", "compare"):   # their own parsers take the rest
             if argv[0] == "liberty":
-                from .bench import charlib
-                return charlib.main(argv[1:])
+                from .charlib import run
+                return run.main(argv[1:])
             from .bench import compare
             return compare.main(argv[1:])
         a = p.parse_args(argv)

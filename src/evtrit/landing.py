@@ -116,7 +116,7 @@ def stages(jobs: int, build: Path) -> tuple[Stage, list[Stage]]:
         Stage("abut", [[py, "-m", "evtrit.cli", "abut", "--build", str(build)]], land / "abut.log", env),
         Stage("views", [[py, "-m", "evtrit.cli", "library", "--out", str(regen)],
                         [py, "-m", "evtrit.cli", "liberty", "-j", str(jobs), "--out", str(regen),
-                         "--build", str(build / "charlib"), "--check"]], land / "views.log", env),
+                         "--build", str(build / "charlib"),]], land / "views.log", env),
         Stage("xor", [[py, "-m", "evtrit.verify.xor", "--workdir", str(build / "xor"), "-j", str(jobs)]],
               land / "xor.log", env),
     ]

@@ -58,7 +58,8 @@ from typing import Callable
 from .. import cells, pdk
 from ..verify import spice
 from ..verify.run import ToolError
-from .charlib import crossing, integral, rails, read_wrdata, value_at
+from ..charlib.waves import crossing, integral, read_wrdata, value_at
+from .levels import rails
 
 KIT_LIB = "sky130_fd_sc_hd"
 KIT_GDS = f"{KIT_LIB}/gds/{KIT_LIB}.gds"

@@ -1,5 +1,5 @@
 """Liberty views: one library per corner in lib/evtrit__<corner>.lib, written from the
-characterizer's data (bench/charlib.py). Deterministic: cells and pins sorted, fixed precision,
+characterizer's data (evtrit.charlib). Deterministic: cells and pins sorted, fixed precision,
 no dates.
 
 Units: time ns, capacitance pF, voltage V, leakage nW; internal power tables are energies per
@@ -11,6 +11,9 @@ import re
 from pathlib import Path
 
 from .. import cells
+from .. import charlib
+from ..bench.levels import rails
+from ..charlib.grid import CONSTRAINT_SLEWS_NS, LOADS_X1_PF, MAX_TRANSITION_NS, SLEWS_NS
 
 LIB_DIR = Path(__file__).resolve().parents[3] / "lib"
 PREFIX = "evtrit"
@@ -32,12 +35,11 @@ def _q(s: str) -> str:
 
 
 def header_comment() -> str:
-    from ..bench import charlib as C
-    doc = C.__doc__.split("Stimulus and measurement", 1)[1].split("\n", 1)[1]
+    doc = charlib.__doc__.split("Stimulus and measurement", 1)[1].split("\n", 1)[1]
     doc = doc.replace("*/", "* /")
     return ("/*\n evtrit: binary and balanced-ternary standard cells for SKY130A.\n"
             " Characterized by ngspice on the Magic-extracted netlist (R and C) of every cell, with\n"
-            " the kit's combined model library, by src/evtrit/bench/charlib.py.\n\n"
+            " the kit's combined model library, by src/evtrit/charlib/.\n\n"
             " How arcs are measured (binary and ternary pins):\n" + doc.rstrip() + "\n"
             " Ternary pins (one wire, three levels T = VSS, 0 = VMID, +1 = VDD) have no Liberty\n"
             " function: their arcs carry the worst-case tables described above, and the measured\n"
@@ -50,7 +52,6 @@ def header_comment() -> str:
 
 
 def library_head(corner, drives: list[int], sequential: bool = False) -> str:
-    from ..bench import charlib as C
     name = f"{PREFIX}_{corner.name}"
     L = [f"library ({name}) {{", header_comment(),
          "  delay_model : table_lookup;",
@@ -69,13 +70,13 @@ def library_head(corner, drives: list[int], sequential: bool = False) -> str:
         L += [f"  input_threshold_pct_{d} : 50.0;", f"  output_threshold_pct_{d} : 50.0;",
               f"  slew_lower_threshold_pct_{d} : 20.0;", f"  slew_upper_threshold_pct_{d} : 80.0;"]
     L += ["  slew_derate_from_library : 1.0;",
-          f"  default_max_transition : {C.MAX_TRANSITION_NS:.4f};",
+          f"  default_max_transition : {MAX_TRANSITION_NS:.4f};",
           "  default_fanout_load : 1.0;", "  default_input_pin_cap : 0.0;",
           "  default_inout_pin_cap : 0.0;", "  default_output_pin_cap : 0.0;",
           "  default_cell_leakage_power : 0.0;", "  default_leakage_power_density : 0.0;"]
-    slews = ", ".join(_n(T_FMT, s) for s in C.SLEWS_NS)
+    slews = ", ".join(_n(T_FMT, s) for s in SLEWS_NS)
     for n in sorted(set(drives)):
-        loads = ", ".join(_n(C_FMT, x * n) for x in C.LOADS_X1_PF)
+        loads = ", ".join(_n(C_FMT, x * n) for x in LOADS_X1_PF)
         L += [f"  lu_table_template (delay_x{n}) {{", "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",
               f'    index_1 ("{slews}");', f'    index_2 ("{loads}");', "  }",
@@ -83,7 +84,7 @@ def library_head(corner, drives: list[int], sequential: bool = False) -> str:
               "    variable_2 : total_output_net_capacitance;",
               f'    index_1 ("{slews}");', f'    index_2 ("{loads}");', "  }"]
     if sequential:
-        cs = ", ".join(_n(T_FMT, x) for x in C.CONSTRAINT_SLEWS_NS)
+        cs = ", ".join(_n(T_FMT, x) for x in CONSTRAINT_SLEWS_NS)
         L += [f"  lu_table_template ({constraint_template()}) {{",
               "    variable_1 : constrained_pin_transition;",
               "    variable_2 : related_pin_transition;",
@@ -97,8 +98,7 @@ ENERGY_IN = "energy_in"      # internal energy of an input pin's own transition 
 
 
 def constraint_template() -> str:
-    from ..bench import charlib as C
-    n = len(C.CONSTRAINT_SLEWS_NS)
+    n = len(CONSTRAINT_SLEWS_NS)
     return f"constraint_{n}x{n}"
 
 
@@ -116,7 +116,6 @@ def _when(state: dict, pins: list[str]) -> str:
 
 def cell_text(name: str, area: float, d: dict) -> str:
     """One ``cell`` group from the characterizer's data of one corner."""
-    from ..bench import charlib as C
     c = cells.get(name)
     n = d["drive"]
     L = [f"  cell ({name}) {{", f"    area : {area:.4f};"]
@@ -151,7 +150,7 @@ def cell_text(name: str, area: float, d: dict) -> str:
     for pin in sorted(c.pins):
         direction = c.pins[pin]
         pd = d["pins"].get(pin, {})
-        lo, hi = C.rails(c, pin)
+        lo, hi = rails(c, pin)
         L += [f"    pin ({pin}) {{", f"      direction : {direction};",
               f"      related_power_pin : {hi};", f"      related_ground_pin : {lo};"]
         if pin in c.ternary_pins:
