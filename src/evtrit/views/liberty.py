@@ -50,7 +50,8 @@ def header_comment() -> str:
             " Three-state enable arcs and the reverse direction of the transmission gate (Y -> A)\n"
             " are not characterized.\n"
             " Negative internal energies are physical here, and each is paid back by the opposite\n"
-            " edge of the same arc at the same point (rise + fall >= 0): the fall of an inverting\n"
+            " edge of the same arc at the same point (rise + fall is positive, or about 0 for a pass\n"
+            " gate, which burns nothing of its own): the fall of an inverting\n"
             " output, where the rising input pushes the PMOS channel and overlap charge back into\n"
             " VDD, drawn again at the next rise; and the rise of a pass-gate edge, where the charge\n"
             " of the on NMOS channel returns to its gate's driver (EN) as the passed level rises.\n*/\n")
