@@ -4,7 +4,7 @@ JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 BUILD  ?= build
 export EVTRIT_JOBS := $(JOBS)
 
-.PHONY: all setup library liberty views-check compare test unit cells abut xor block routebench macro verify sheet docs clean
+.PHONY: all setup library liberty libcheck views-check compare test unit cells abut xor block routebench macro verify sheet docs clean
 
 all: setup library cells liberty macro verify sheet
 
@@ -23,13 +23,16 @@ library: setup
 	  $(PYTHON) -m evtrit.cli cell $$c --out $(BUILD)/lib >/dev/null || exit 1; done
 	@echo "views of every cell in $(BUILD)/lib"
 
-# characterize every row cell at tt and ss into lib/ (Liberty), then re-simulate one arc per
-# cell with the independent bench
+# characterize every row cell at tt and ss into lib/ (Liberty), then check every entry with the
+# independent checker (evtrit.libcheck: its own decks and measurements; reports/libcheck.md)
 liberty: setup
 	$(PYTHON) -m evtrit.cli liberty -j $(JOBS) --build $(BUILD)/charlib
+	$(MAKE) libcheck
 
-# the committed views in lib/ must equal freshly regenerated ones (same bytes), and one arc per
-# cell re-simulated off the table grid must land within 10 % of the table
+libcheck: setup
+	$(PYTHON) -m evtrit.libcheck --lib lib -j $(JOBS) --build $(BUILD)/libcheck --markdown reports/libcheck.md
+
+# the committed views in lib/ must equal freshly regenerated ones (same bytes)
 views-check: setup
 	@rm -rf $(BUILD)/lib_regen
 	$(PYTHON) -m evtrit.cli library --out $(BUILD)/lib_regen

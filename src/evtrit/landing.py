@@ -10,8 +10,9 @@ cells    every cell rebuilt from source: DRC (Magic full, KLayout deck) between 
          extracted simulation against the Verilog model at tt and ss (evtrit check)
 abut     the abutment array: both DRC decks, and LVS of the array (evtrit abut)
 views    committed lib/ (LEF, stubs, Liberty) equal to freshly regenerated ones (the Liberty
-         re-characterized from the extracted cells), and one arc per cell re-simulated by the
-         independent bench within 10 % of its table
+         re-characterized from the extracted cells, evtrit.charlib)
+libcheck every entry type of every row cell's Liberty at tt and ss against the independent
+         checker's own simulation (evtrit.libcheck), within its stated tolerances
 xor      KLayout XOR of diff, poly and met1 of every cell against every same-width
          sky130_fd_sc_hd cell: none equal, none contained
 =======  =======================================================================================
@@ -116,7 +117,10 @@ def stages(jobs: int, build: Path) -> tuple[Stage, list[Stage]]:
         Stage("abut", [[py, "-m", "evtrit.cli", "abut", "--build", str(build)]], land / "abut.log", env),
         Stage("views", [[py, "-m", "evtrit.cli", "library", "--out", str(regen)],
                         [py, "-m", "evtrit.cli", "liberty", "-j", str(jobs), "--out", str(regen),
-                         "--build", str(build / "charlib"),]], land / "views.log", env),
+                         "--build", str(build / "charlib")]], land / "views.log", env),
+        Stage("libcheck", [[py, "-m", "evtrit.libcheck", "--lib", str(REPO / "lib"), "-j", str(jobs),
+                            "--build", str(build / "libcheck"), "--report", str(land / "libcheck.json")]],
+              land / "libcheck.log", env),
         Stage("xor", [[py, "-m", "evtrit.verify.xor", "--workdir", str(build / "xor"), "-j", str(jobs)]],
               land / "xor.log", env),
     ]
@@ -156,10 +160,10 @@ def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[
     if (build / "status.json").exists():
         recs = {r["cell"]: r for r in json.loads((build / "status.json").read_text())}
     abut = json.loads((build / "abut" / "result.json").read_text()) if (build / "abut" / "result.json").exists() else {}
-    views = next(s for s in chain if s.name == "views")
-    arcs: dict[str, list[bool]] = {}
-    for m in re.finditer(r"^check (\S+) (\S+): (ok|FAIL)", views.out, re.M):
-        arcs.setdefault(m.group(1), []).append(m.group(3) == "ok")
+    lc = next(s for s in chain if s.name == "libcheck")
+    libchk: dict[str, list[bool]] = {}
+    for m in re.finditer(r"^libcheck (\S+) (\S+): (ok|FAIL)", lc.out, re.M):
+        libchk.setdefault(m.group(1), []).append(m.group(3) == "ok")
     xor_st = next(s for s in chain if s.name == "xor")
     xor = {m.group(1): m.group(2) == "ok" for m in re.finditer(r"^(\S+)\s+\d+ sites .*\s(ok|FAIL)\s*$", xor_st.out, re.M)}
     blk = {}
@@ -167,19 +171,18 @@ def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[
     if bj.exists():
         blk = json.loads(bj.read_text())
     masters = blk.get("masters", {})
-    head = ["cell", "DRC Magic", "DRC KLayout", "LVS", "PEX tt", "PEX ss", "abut", "arc 10%", "XOR", "block"]
+    head = ["cell", "DRC Magic", "DRC KLayout", "LVS", "PEX tt", "PEX ss", "abut", "Liberty", "XOR", "block"]
     rows = []
     for c in cells.all_cells():
         r = recs.get(c.name, {})
         sim = r.get("sim", {})
-        liberty = c.family != "sequential" or c.name in arcs
         row = [c.name,
                _mark(r["drc_magic"]["count"] == 0) if "drc_magic" in r else "-",
                _mark(r["drc_klayout"]["count"] == 0) if "drc_klayout" in r else "-",
                _mark(r["lvs"]["clean"]) if "lvs" in r else "-",
                _mark(sim.get("tt_025C_1v80", {}).get("ok")), _mark(sim.get("ss_100C_1v60", {}).get("ok")),
                _mark(abut.get("ok")) if abut else "-",
-               _mark(all(arcs[c.name]) if c.name in arcs else (None if not liberty else False)),
+               _mark(len(libchk.get(c.name, [])) == 2 and all(libchk[c.name])) if c.row else "-",
                _mark(xor.get(c.name)),
                (_mark(blk.get("ok")) if c.name in masters else ("FAIL" if blk else "-"))]
         ok &= bool(r.get("ok")) and all(v != "FAIL" for v in row[1:]) and "-" not in row[1:7]
@@ -203,6 +206,22 @@ def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[
         ok &= bool(blk.get("ok")) and not blk.get("placeholder_liberty")
     else:
         L.append("block: no result (the unit stage did not run the block flow)")
+        ok = False
+    lj = land / "libcheck.json"
+    libsum = json.loads(lj.read_text()).get("summary", {}) if lj.exists() else {}
+    if libsum:
+        n = sum(v["points"] for v in libsum.values())
+        nf = sum(v["failed"] for v in libsum.values())
+        L.append(f"Liberty check (evtrit.libcheck): {n} points, {nf} outside tolerance; "
+                 "entry: points, worst disagreement")
+        for entry, v in sorted(libsum.items()):
+            w = v.get("worst") or {}
+            err = w.get("err")
+            es = "-" if err is None else (f"{100 * err:+.2f}%" if isinstance(err, (int, float))
+                                          and abs(err) != float("inf") else str(err))
+            L.append(f"  {entry:22} {v['points']:5}  {es:>9}  {w.get('cell')} {w.get('corner')} {w.get('where') or ''}")
+    else:
+        L.append("Liberty check: no report (the libcheck stage did not run)")
         ok = False
     # -- damaged cases ---------------------------------------------------------------------------
     tests = junit(land / "unit.xml")
@@ -229,7 +248,7 @@ def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[
         "head": head, "rows": rows, "ok": ok, "wall_s": round(wall), "jobs": os.environ.get("EVTRIT_JOBS"),
         "cores": cores(), "stages": {s.name: {"ok": s.rc == 0, "seconds": round(s.seconds)} for s in [unit] + chain},
         "damaged": {"caught": n_caught, "total": len(DAMAGED)}, "unit": [n_pass, n_tests],
-        "views_equal": eq, "block": {k: blk.get(k) for k in ("ok", "instances", "sta", "die_um")} if blk else None,
+        "views_equal": eq, "libcheck": libsum, "block": {k: blk.get(k) for k in ("ok", "instances", "sta", "die_um")} if blk else None,
         "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}, indent=1))
     return "\n".join(L), ok
 
