@@ -49,12 +49,12 @@ def header_comment() -> str:
             " function, so that no tool takes it for a tie-low or tie-high cell.\n"
             " Three-state enable arcs and the reverse direction of the transmission gate (Y -> A)\n"
             " are not characterized.\n"
-            " Negative internal energies are physical here, and each is paid back by the opposite\n"
-            " edge of the same arc at the same point (rise + fall is positive, or about 0 for a pass\n"
-            " gate, which burns nothing of its own): the fall of an inverting\n"
-            " output, where the rising input pushes the PMOS channel and overlap charge back into\n"
-            " VDD, drawn again at the next rise; and the rise of a pass-gate edge, where the charge\n"
-            " of the on NMOS channel returns to its gate's driver (EN) as the passed level rises.\n*/\n")
+            " Negative internal energies are physical here. Each is paid back by the opposite edge of\n"
+            " the same arc at the same point (rise + fall is positive; about 0 for a pass gate, which\n"
+            " burns nothing of its own): the fall of an inverting output, where the rising input pushes\n"
+            " the PMOS channel and overlap charge back into VDD, drawn again at the next rise; and the\n"
+            " rise of a pass-gate edge, where the charge of the on NMOS channel returns to its gate's\n"
+            " driver (EN) as the passed level rises.\n*/\n")
 
 
 def library_head(corner, drives: list[int], sequential: bool = False) -> str:
