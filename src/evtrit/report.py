@@ -172,6 +172,15 @@ def _splice(text: str, begin: str, end: str, body: str) -> str:
 
 
 NBEGIN, NEND = "<!-- not-yet-met:begin -->", "<!-- not-yet-met:end -->"
+LBEGIN, LEND = "<!-- libcheck:begin -->", "<!-- libcheck:end -->"
+
+
+def libcheck_text(path: Path) -> str:
+    """reports/libcheck.md (the independent Liberty checker's last result) without its title."""
+    if not path.exists():
+        return "(reports/libcheck.md is missing: run `make libcheck`)\n"
+    lines = path.read_text().splitlines()
+    return "\n".join(ln for ln in lines if not ln.startswith("# ")).strip() + "\n"
 
 
 def not_yet_met_table(path: Path) -> str:
@@ -185,6 +194,8 @@ def update_readme(readme: Path, landing: dict, recs: dict[str, dict], cmp: dict 
     text = _splice(readme.read_text(), BEGIN, END, readme_table(landing, recs))
     if NBEGIN in text:
         text = _splice(text, NBEGIN, NEND, not_yet_met_table(readme.parent / "reports" / "not-yet-met.md"))
+    if LBEGIN in text:
+        text = _splice(text, LBEGIN, LEND, libcheck_text(readme.parent / "reports" / "libcheck.md"))
     if sims and SBEGIN in text:
         text = _splice(text, SBEGIN, SEND, sim_table(sims))
     if cmp is not None and KBEGIN in text:

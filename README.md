@@ -28,7 +28,8 @@ the cells' routability and gcd routed to 0 violations)
 beside the per-cell stages: every cell rebuilt from source, DRC in both tools between taps, LVS,
 extracted simulation against the Verilog model at tt and ss (`cells`); the abutment array, DRC
 in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LEF, stubs and
-Liberty, and one arc per cell re-simulated within 10 % (`views`); the KLayout XOR against every
+Liberty (`views`); every entry type of every row cell's Liberty at tt and ss against the
+independent checker's own simulation (`libcheck`, below); the KLayout XOR against every
 same-width sky130_fd_sc_hd cell (`xor`). Measured: **29 min on 2 cores** (a run pinned to 2
 cores with `taskset`, `JOBS=2`; the last run is stated under the cell table).
 
@@ -47,7 +48,8 @@ KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `mak
 | `evtrit sim NAME --corners tt,ss` | ternary bench on the extracted netlist: DC window and noise margins, state-0 level, arcs, mid-band crossing, static power per state (reports/sim/) |
 | `evtrit abut` | abutment array of every cell: DRC in both tools, LVS of the array |
 | `evtrit library` | lib/evtrit.lef (SITE + every MACRO) and lib/evtrit_blackbox.v |
-| `evtrit liberty [--cells ...] [--check]` | characterize into lib/evtrit__<corner>.lib; `--check` re-simulates one arc per cell |
+| `evtrit liberty [--cells ...]` | characterize into lib/evtrit__<corner>.lib (`make liberty` also runs the checker) |
+| `python -m evtrit.libcheck --lib lib` | the independent Liberty checker: every entry type of every row cell at tt and ss (`make libcheck`, reports/libcheck.md) |
 | `evtrit compare` | our cells beside sky130_fd_sc_hd through one bench (reports/compare.md) |
 | `evtrit ro / chain / array` | one test structure: GDS, netlist, LEF, report (DRC, LVS, extracted simulation) |
 | `evtrit macro`, `make verify` | the shuttle macro and its sign-off |
@@ -72,7 +74,9 @@ code 2, and leaves nothing half-written (views are written to temporary files an
 | a cell's Verilog model (ternary pins in the 2-bit ABI) | `src/evtrit/cells/verilog/<cell>.v` |
 | a cell's bench | `src/evtrit/bench/logic.py` (binary), `ternary.py` (ternary, shifters, clamp), `sequential.py` (dff) |
 | decoding windows (one place) | `src/evtrit/bench/levels.py` |
-| characterizer and Liberty | `src/evtrit/bench/charlib.py`, `src/evtrit/views/liberty.py`, `reports/charlib-crosscheck.md` |
+| characterizer (one module per measured quantity: delay, power, capacitance, leakage, limits, constraints) | `src/evtrit/charlib/` (definitions in its `__init__.py`, printed in every Liberty header) |
+| Liberty writer | `src/evtrit/views/liberty.py` |
+| independent Liberty checker (own reader, decks and measurements; imports nothing of the characterizer) | `src/evtrit/libcheck/`, `tests/test_libcheck.py`, `reports/libcheck.md` |
 | kit comparison | `src/evtrit/bench/compare.py`, `reports/compare.md` |
 | verification wrappers (one per tool) | `src/evtrit/verify/{magic_drc,klayout_drc,extract,lvs,spice,xor}.py` |
 | views | `src/evtrit/views/{lef,verilog,liberty,render}.py` |
@@ -96,8 +100,8 @@ ss_100C_1v60 over every input value against the Verilog model, decoded through t
 VMID, +1 >= 0.8 VDD); ternary cells also noise margin >= 10 % VDD and state 0 within 9.51 mV of
 VMID, shifters full swing within 10 mV of the rails; ties, decap, fill and taps a stated DC test.
 abut: the abutment array (every placeable ordered pair, alternate rows flipped) clean in both
-DRC decks and LVS. arc 10%: one arc per corner re-simulated by the independent bench within 10 %
-of the Liberty table. XOR: no sky130_fd_sc_hd cell of the same width equal to or contained in
+DRC decks and LVS. Liberty: every entry of the cell at tt and ss within the independent
+checker's tolerances (below, "Liberty"). XOR: no sky130_fd_sc_hd cell of the same width equal to or contained in
 the cell. block: the cell placed and routed by OpenROAD in `tests/cases/block.v`, whose merged
 GDS is DRC-clean in both tools and LVS-matched.
 
@@ -197,6 +201,47 @@ Where we lose:
   by design (the DCVS shifter, 3 pW, does not). ls_dcvs's rising output (2.80 ns in the Liberty
   table, slew 0.13 ns, 14 fF) does not settle within the compare bench's 8 ns window to the
   bench's criterion, and is shown as `-`.
+
+## Liberty
+
+`lib/evtrit__tt_025C_1v80.lib` and `lib/evtrit__ss_100C_1v60.lib`, characterized by ngspice on
+each cell's Magic-extracted netlist (R and C) by `src/evtrit/charlib/`; the definitions are
+stated once, in `src/evtrit/charlib/__init__.py`, and printed in every Liberty header. In short:
+delay 50 % to 50 % and transition 20-80 % of each transition's own swing (ternary pins between
+the two levels), each table the worst over every transition and sensitizing state; internal
+energy = the energy of the copy's sources (VDD, VMID and the inputs held constant) from the
+input edge until the output has settled within 1 %, minus their static power at the operating
+point of the state before and after the input's 50 % point, minus the load's energy from the
+source of its final level, C (V_end - V_start) V_final, except on a pass-gate edge (tgate and
+tclamp0 A -> Y, measured: the switching input delivers the load's charge), where power tools
+count the load's energy as the output net's switching power; leakage = the power dissipated in
+the cell, summed over every source (VDD, VMID and the input drivers: tclamp0 with A = +1 burns
+1.5 nW at tt, delivered by A into VMID), cell_leakage_power their mean over the states;
+max_capacitance = the load where the worst output transition at the largest input slew reaches
+1.5 ns, clamped to the table (sti and sti_subrail: the smallest load, because at 1.2 ns input
+slew their output is slower than 1.5 ns at any load); ls_dcvs's B is always not A: function
+"A" and `pin_opposite`.
+
+Negative internal energies, and why they are physical: the fall of an inverting output (inv,
+nor2, nti, pti; inv_x1 about -0.0007 pJ, inv_x16 down to -0.03 pJ at tt), where the rising
+input pushes the PMOS channel and overlap charge back into VDD, which the next rise draws again
+(in rise_power); and the rise of a pass-gate edge (tgate -0.0063 pJ, tclamp0 -0.0078 pJ at tt),
+where the on NMOS channel's charge returns to its gate's driver (EN) as the passed level rises
+and is drawn again at the fall. At every such point rise + fall is positive (about 0 for a pass
+gate, which burns nothing of its own): `tests/test_liberty.py::test_signs_of_committed_library`
+checks it (within 1 % of the larger entry), and the independent checker measures the same
+negative values. No leakage or max_capacitance is negative.
+
+The independent checker (`src/evtrit/libcheck/`, run by the landing check on the committed
+`lib/`) shares nothing with the characterizer but the extracted netlist and the kit's models:
+its own Liberty reader (the `liberty-parser` package), its own corner header taken from the
+Liberty, its own decks with ngspice `.meas` measurements, its own DC decisions of the
+sensitizing states, timing senses and three-state outputs. For every row cell, tt and ss, every
+arc and every entry type it measures table corner points and an interior off-grid point and
+fails beyond these tolerances (last run, `reports/libcheck.md`):
+
+<!-- libcheck:begin -->
+<!-- libcheck:end -->
 
 ## Routing in a real block
 
