@@ -218,9 +218,9 @@ count the load's energy as the output net's switching power; leakage = the power
 the cell, summed over every source (VDD, VMID and the input drivers: tclamp0 with A = +1 burns
 1.5 nW at tt, delivered by A into VMID), cell_leakage_power their mean over the states;
 max_capacitance = the load where the worst output transition at the largest input slew reaches
-1.5 ns, clamped to the table (sti and sti_subrail: the smallest load, because at 1.2 ns input
-slew their output is slower than 1.5 ns at any load); ls_dcvs's B is always not A: function
-"A" and `pin_opposite`.
+1.5 ns, clamped to the table (sti at tt and ss and ls_dcvs at ss get the smallest load, 0.5 fF:
+at 1.2 ns input slew their output is slower than 1.5 ns at any load); ls_dcvs's B is always not
+A: function "A" and `pin_opposite`.
 
 Negative internal energies, and why they are physical: the fall of an inverting output (inv,
 nor2, nti, pti; inv_x1 about -0.0007 pJ, inv_x16 down to -0.03 pJ at tt), where the rising
