@@ -265,3 +265,55 @@ def test_sign_check_catches_negative_entries():
         assert body != cells[cell]
         bad = sign_errors(head + body + "}\n")
         assert len(bad) == 1 and bad[0].startswith(cell), bad
+
+
+# ---- the characterizer's own gates, each with a case just inside and just past -----------------
+def test_pass_gate_split_at_its_limits():
+    from evtrit.charlib import CharError, power
+    lo, hi = power.PASS_SPLIT
+    assert power.is_pass_edge(hi + 0.01, "x") is True
+    assert power.is_pass_edge(lo - 0.01, "x") is False
+    for share in (hi - 0.01, lo + 0.01):
+        with pytest.raises(CharError):
+            power.is_pass_edge(share, "x")
+
+
+def test_max_capacitance_clamped_to_the_table():
+    from evtrit.charlib.limits import max_capacitance
+    loads = (0.001, 0.01, 0.1)
+    lim = grid.MAX_TRANSITION_NS
+
+    def timing(row):     # worst transition at the largest slew = ``row``
+        return [{"rise_transition": [[0.0] * 3, list(row)], "fall_transition": [[0.0] * 3, [0.0] * 3]}]
+    assert max_capacitance(loads, timing([lim * 1.001, 2, 3])) == loads[0]     # past at every load
+    m = max_capacitance(loads, timing([lim * 0.999, 2, 3]))
+    assert loads[0] < m < loads[1]
+    assert max_capacitance(loads, timing([0.1, 0.2, lim * 0.999])) == loads[-1]
+    assert loads[1] < max_capacitance(loads, timing([0.1, 0.2, lim * 1.001])) < loads[-1]
+
+
+def test_load_energy_of_pass_and_supply_edges():
+    from evtrit.charlib import power
+    c = 10e-15
+    assert power.load_energy(c, 0.0, 1.8, 1.8, passing=False) == pytest.approx(c * 1.8 * 1.8)
+    assert power.load_energy(c, 1.8, 0.0, 0.0, passing=False) == 0.0
+    assert power.load_energy(c, 0.0, 1.8, 1.8, passing=True) == 0.0
+    # a ternary fall onto VMID gives the load's charge back to the VMID source
+    assert power.load_energy(c, 1.8, 0.9, 0.9, passing=False) == pytest.approx(-c * 0.9 * 0.9)
+
+
+def test_pair_floor_at_its_limit():
+    """A negative entry passes when rise + fall is above -1% of the larger entry, not below."""
+    text = liberty.lib_path(LIB, "tt_025C_1v80").read_text()
+    head, cells = liberty.split_library(text)
+    body = cells["tgate"]
+    rp = re.search(r'(?ms)rise_power \(\w+\) {\s*values \( \\\s*"([^"]*)"', body)
+    fp = re.search(r'(?ms)fall_power \(\w+\) {\s*values \( \\\s*"([^"]*)"', body)
+    f0 = float(fp.group(1).split(",")[0])
+    for scale, n_bad in ((1 + 0.9 * PAIR_FLOOR, 0), (1 + 1.1 * PAIR_FLOOR, 1)):
+        r0 = -abs(f0) * scale             # rise = -(fall x scale): the pair just inside / past
+        row = rp.group(1).split(",")
+        row[0] = f"{r0:.6f}"
+        b = body[:rp.start(1)] + ",".join(row) + body[rp.end(1):]
+        bad = sign_errors(head + b + "}\n")
+        assert len(bad) == n_bad, (scale, bad)
