@@ -1,0 +1,343 @@
+"""Simulation of a combinational cell (and of a cell with no logic) for the checker.
+
+One ngspice session per cell and corner holds
+* a static copy of the cell per legal input state (own VDD, VMID and input sources, output
+  open): three ``op`` runs give its leakage (-sum V*I over every source), its static supply
+  power, and its output levels with the output open, pulled weakly (10 MOhm) to VSS and to VDD:
+  an output that follows the pull is floating (three-state, e.g. tgate with EN off);
+* a transient copy per candidate group (an input pin, a pair of its levels a < b, a legal state
+  of the other inputs; a complementary input moves mirrored) and per point (slew, load): the
+  input goes a -> b at TE[0] and back at TE[1]. Every output-level pair a transition could have
+  is measured by ``meas`` (delay 50 %-50 %, transition 20-80 %, settling to 1 % of the swing,
+  supply energy to that time, input charge over the edge), so one deck serves every cell before
+  its DC operating points are known; Python keeps the pairs the operating points select.
+
+The points: the table's corners (smallest slew and load; largest slew and load), one interior
+point off the grid (geometric middle of the 3rd and 4th index of both axes), and the largest slew
+at every load (max_capacitance, and the pass-gate test: the charge from the input sources grows
+with the load by about C*dV when the load is charged through the cell from an input's driver).
+"""
+from __future__ import annotations
+
+import itertools
+import math
+from dataclasses import dataclass
+
+from . import decks as D
+
+ORDER = {"T": 0, "0": 1, "1": 2}
+PULL_OHM = 1e7
+T0 = 0.2          # ns, start of the first input ramp
+TSTEP = "5p"     # maximum time step: the 20-80 % of a 10 ps edge within 1 %
+
+
+def half_period(corner: D.Corner) -> float:
+    """ns from one input edge to the next: long enough to settle to 1 % at the largest load."""
+    return 10.0 if corner.process in ("tt", "ff") else 16.0
+
+
+def levels(c, pin: str) -> tuple[str, ...]:
+    return ("T", "0", "1") if pin in c.ternary_pins else ("0", "1")
+
+
+def volts(c, pin: str, level: str, corner: D.Corner) -> float:
+    if pin in c.ternary_pins:
+        return {"T": 0.0, "0": corner.vmid, "1": corner.vdd}[level]
+    lo, hi = c.pin_rails.get(pin, ("VSS", "VDD"))
+    return corner.rail(hi if level == "1" else lo)
+
+
+def ins_outs(c) -> tuple[list[str], list[str]]:
+    return ([p for p, d in c.pins.items() if d == "input"], [p for p, d in c.pins.items() if d == "output"])
+
+
+def mate(c, pin: str) -> str | None:
+    m = {**c.complement, **{v: k for k, v in c.complement.items()}}
+    return m.get(pin)
+
+
+def _not(level: str) -> str:
+    return {"0": "1", "1": "0"}[level]
+
+
+def states(c) -> list[dict[str, str]]:
+    ins, _ = ins_outs(c)
+    free = [p for p in ins if p not in c.complement]
+    out = []
+    for combo in itertools.product(*(levels(c, p) for p in free)):
+        s = dict(zip(free, combo))
+        for p, src in c.complement.items():
+            s[p] = _not(s[src])
+        s = {p: s[p] for p in ins}
+        if c.legal is None or c.legal(s):
+            out.append(s)
+    return out
+
+
+def state_key(s: dict[str, str]) -> str:
+    return ",".join(f"{p}={v}" for p, v in s.items())
+
+
+@dataclass
+class Group:
+    pin: str
+    a: str
+    b: str
+    side: dict[str, str]
+    cap_only: bool = False
+
+    def state(self, c, level: str) -> dict[str, str]:
+        ins, _ = ins_outs(c)
+        s = dict(self.side)
+        s[self.pin] = level
+        m = mate(c, self.pin)
+        if m:
+            s[m] = _not(level)
+        return {p: s[p] for p in ins}
+
+
+def groups(c) -> list[Group]:
+    ins, _ = ins_outs(c)
+    legal = {state_key(s) for s in states(c)}
+    out = []
+    for pin in ins:
+        others = [p for p in ins if p not in (pin, mate(c, pin))]
+        mine = []
+        for side in itertools.product(*(levels(c, p) for p in others)):
+            for a, b in itertools.combinations(levels(c, pin), 2):
+                g = Group(pin, a, b, dict(zip(others, side)))
+                if state_key(g.state(c, a)) in legal and state_key(g.state(c, b)) in legal:
+                    mine.append(g)
+        if not mine:    # a pin with no legal change alone (tgate EN): its capacitance only
+            lv = levels(c, pin)
+            mine.append(Group(pin, lv[0], lv[-1], {p: levels(c, p)[0] for p in others}, cap_only=True))
+        out += mine
+    return out
+
+
+def points(cell: str) -> list[tuple[str, float, float]]:
+    s, l = D.SLEWS, D.loads(cell)
+    mid = ("mid", round(math.sqrt(s[2] * s[3]), 4), round(math.sqrt(l[2] * l[3]), 7))
+    return [("lo", s[0], l[0]), mid] + [(f"s5l{j}", s[-1], l[j]) for j in range(len(l))]
+
+
+def out_pairs(c, o: str) -> list[tuple[str, str]]:
+    return [(x, y) for x in levels(c, o) for y in levels(c, o) if x != y]
+
+
+def _static_block(c, x, corner, sts, ins, outs, L, ctl):
+    for k, s in enumerate(sts):
+        n = f"s{k}"
+        L += [f"VDD{n} vdd{n} 0 {corner.vdd:g}", f"VMID{n} vmid{n} 0 {corner.vmid:g}"]
+        conn = {"VDD": f"vdd{n}", "VMID": f"vmid{n}", "VSS": "0"}
+        for p in ins:
+            L.append(f"VI{n}{p} i{n}{p} 0 {volts(c, p, s[p], corner):g}")
+            conn[p] = f"i{n}{p}"
+        for o in outs:
+            conn[o] = f"o{n}{o}"
+            L.append(f"RP{n}{o} o{n}{o} vpull 1e15")
+        L.append(D.instance(n, x, conn))
+    L.append(f"VPULL vpull 0 0")
+    lets = []
+    for k, s in enumerate(sts):
+        n = f"s{k}"
+        lets += [f"let ivdd_{n} = i(vdd{n})", f"let ivmid_{n} = i(vmid{n})"]
+        lets += [f"let iin_{n}_{p} = i(vi{n}{p})" for p in ins]
+        lets += [f"let vo_{n}_{o} = v(o{n}{o})" for o in outs]
+    names = [ln.split()[1] for ln in lets]
+    ctl += ["op"] + lets + [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
+    if outs and sts:
+        ctl += [f"alter rp{f's{k}'}{o} = {PULL_OHM:g}" for k in range(len(sts)) for o in outs]
+        for tag, v in (("dn", 0.0), ("up", corner.vdd)):
+            ctl += [f"alter vpull dc = {v:g}", "op"]
+            pl = [f"let {tag}_s{k}_{o} = v(os{k}{o})" for k in range(len(sts)) for o in outs]
+            ctl += pl + [f"print {' '.join(ln.split()[1] for ln in pl[i:i + 8])}" for i in range(0, len(pl), 8)]
+        ctl += [f"alter rp{f's{k}'}{o} = 1e15" for k in range(len(sts)) for o in outs]
+
+
+def deck(c, x, corner: D.Corner) -> tuple[list[str], dict]:
+    ins, outs = ins_outs(c)
+    sts = states(c)
+    grs = groups(c) if ins else []
+    pts = points(c.name)
+    H = half_period(corner)
+    L = D.header(corner, c.name) + [f".include {x.spice}"]
+    ctl = [".control"]
+    _static_block(c, x, corner, sts, ins, outs, L, ctl)
+    meas = []
+    te = (T0, T0 + H)
+    for gi, g in enumerate(grs):
+        m = mate(c, g.pin)
+        use = pts if not g.cap_only else [p for p in pts if p[0] in ("lo", "s5l0")]
+        for pj, (tag, slew, load) in enumerate(pts):
+            if (tag, slew, load) not in use:
+                continue
+            n = f"g{gi}p{pj}"
+            tr = slew / 0.6
+            L += [f"VDD{n} vdd{n} 0 {corner.vdd:g}", f"VMID{n} vmid{n} 0 {corner.vmid:g}"]
+            conn = {"VDD": f"vdd{n}", "VMID": f"vmid{n}", "VSS": "0"}
+            for p in ins:
+                conn[p] = f"i{n}{p}"
+                if p in (g.pin, m):
+                    va = volts(c, p, g.a if p == g.pin else _not(g.a), corner)
+                    vb = volts(c, p, g.b if p == g.pin else _not(g.b), corner)
+                    src = D.pwl([(0, va), (te[0], va), (te[0] + tr, vb), (te[1], vb), (te[1] + tr, va)])
+                    L.append(f"VI{n}{p} i{n}{p} 0 {src}")
+                else:
+                    L.append(f"VI{n}{p} i{n}{p} 0 {volts(c, p, g.side[p], corner):g}")
+            for o in outs:
+                conn[o] = f"o{n}{o}"
+                L.append(f"CL{n}{o} o{n}{o} 0 {load:g}p")
+            L.append(D.instance(n, x, conn))
+            va, vb = volts(c, g.pin, g.a, corner), volts(c, g.pin, g.b, corner)
+            meas.append(f"let p_{n} = -({corner.vdd:g}*i(vdd{n}) + {corner.vmid:g}*i(vmid{n}))")
+            meas.append(f"let ec_{n} = integ(p_{n})")
+            for e in (0, 1):
+                t0, tw = te[e], te[e] + H * 0.98
+                vin50 = (va + vb) / 2
+                for p in ins:
+                    meas.append(f"meas tran q_{n}_{e}_{p} integ i(vi{n}{p}) from={t0:g}n to={t0 + H * 0.98:g}n")
+                if g.cap_only:
+                    continue
+                meas.append(f"meas tran es_{n}_{e} find ec_{n} at={t0:g}n")
+                for o in outs:
+                    meas.append(f"meas tran ve_{n}_{e}_{o} find v(o{n}{o}) at={tw:g}n")
+                    meas.append(f"let w_{n}_{e}_{o} = (v(o{n}{o}) - ve_{n}_{e}_{o}) * (time lt {tw:g}n)")
+                    for xo, yo in out_pairs(c, o):
+                        v0, v1 = volts(c, o, xo, corner), volts(c, o, yo, corner)
+                        k = f"{n}_{e}_{o}{xo}{yo}".lower()
+                        band = 0.01 * (v0 - v1)      # on the start side of the final level
+                        meas += [
+                            f"meas tran d_{k} trig v(i{n}{g.pin}) val={vin50:g} cross=1 td={t0:g}n "
+                            f"targ v(o{n}{o}) val={(v0 + v1) / 2:g} cross=1 td={t0:g}n",
+                            f"meas tran t_{k} trig v(o{n}{o}) val={v0 + 0.2 * (v1 - v0):g} cross=1 td={t0:g}n "
+                            f"targ v(o{n}{o}) val={v0 + 0.8 * (v1 - v0):g} cross=1 td={t0:g}n",
+                            f"meas tran ts_{k} when w_{n}_{e}_{o}={band:g} cross=last",
+                            f"meas tran ee_{k} find ec_{n} when w_{n}_{e}_{o}={band:g} cross=last"]
+    if grs:
+        tstop = T0 + 2 * H
+        ctl += [f"tran {TSTEP} {tstop:g}n"] + meas
+    ctl += ["echo evtrit_done", ".endc"]
+    info = {"states": sts, "groups": grs, "points": pts, "H": H, "te": te}
+    return L + ctl, info
+
+
+def decode(c, o: str, v: float, corner: D.Corner) -> str:
+    best = min(levels(c, o), key=lambda lv: abs(volts(c, o, lv, corner) - v))
+    return best if abs(volts(c, o, best, corner) - v) < 0.15 * corner.vdd else "X"
+
+
+class _Lower(dict):
+    """ngspice prints names in lower case."""
+    def __getitem__(self, k):
+        return dict.__getitem__(self, k.lower())
+
+    def get(self, k, d=None):
+        return dict.get(self, k.lower(), d)
+
+
+def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
+    """Records (plain data) from the measured values: per state leakage and output levels, per
+    arc and point every measured transition, per pin the input capacitances."""
+    ins, outs = ins_outs(c)
+    vdd, vmid = corner.vdd, corner.vmid
+    vals = _Lower(vals)
+    rec = {"cell": c.name, "corner": corner.name, "kind": "combinational", "leakage": {},
+           "levels": {}, "static_w": {}, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}}
+    for k, s in enumerate(info["states"]):
+        n, key = f"s{k}", state_key(s)
+        ps = -(vdd * vals[f"ivdd_{n}"] + vmid * vals[f"ivmid_{n}"])
+        pin = -sum(volts(c, p, s[p], corner) * vals[f"iin_{n}_{p}"] for p in ins)
+        rec["static_w"][key] = ps
+        rec["leakage"][key] = (ps + pin) * 1e9
+        lv = {}
+        for o in outs:
+            v = vals[f"vo_{n}_{o}"]
+            dn, up = vals.get(f"dn_{n}_{o}", v), vals.get(f"up_{n}_{o}", v)
+            lv[o] = "Z" if abs(up - dn) > 0.1 * vdd else decode(c, o, v, corner)
+        rec["levels"][key] = lv
+    H, te = info["H"], info["te"]
+    pts = info["points"]
+    for gi, g in enumerate(info["groups"]):
+        sa, sb = g.state(c, g.a), g.state(c, g.b)
+        ka, kb = state_key(sa), state_key(sb)
+        swing = volts(c, g.pin, g.b, corner) - volts(c, g.pin, g.a, corner)
+        sens = [o for o in outs if rec["levels"][ka][o] != rec["levels"][kb][o]
+                and rec["levels"][ka][o] in ORDER and rec["levels"][kb][o] in ORDER]
+        if not g.cap_only:
+            for o in sens:
+                up = ORDER[rec["levels"][kb][o]] > ORDER[rec["levels"][ka][o]]
+                arc = rec["arcs"].setdefault(f"{o}|{g.pin}", {"senses": [], "points": {}})
+                arc["senses"].append("positive" if up else "negative")
+        # input capacitance: sensitizing groups, or a pin's capacitance-only group
+        if g.cap_only or sens:
+            for pj, (tag, slew, load) in enumerate(pts):
+                if tag not in ("lo", "s5l0"):
+                    continue
+                for e in (0, 1):
+                    q = -vals.get(f"q_g{gi}p{pj}_{e}_{g.pin}".lower(), float("nan"))
+                    sw = swing if e == 0 else -swing
+                    rec["caps"].setdefault(g.pin, {"rise": [], "fall": []})["rise" if sw > 0 else "fall"].append(
+                        q / sw * 1e12)
+        for o in sens:
+            ends = (rec["levels"][ka][o], rec["levels"][kb][o])
+            for e in (0, 1):
+                xo, yo = ends if e == 0 else ends[::-1]
+                v0, v1 = volts(c, o, xo, corner), volts(c, o, yo, corner)
+                # pass-gate edge: input sources' charge grows with the load by about C*dV
+                jl = [pj for pj, p in enumerate(pts) if p[0].startswith("s5l")]
+                qs = [-sum(vals.get(f"q_g{gi}p{pj}_{e}_{p}".lower(), float("nan")) for p in ins) for pj in (jl[0], jl[-1])]
+                ratio = (qs[1] - qs[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
+                passgate = ratio > 0.5
+                s_before, s_after = (ka, kb) if e == 0 else (kb, ka)
+                for pj, (tag, slew, load) in enumerate(pts):
+                    n = f"g{gi}p{pj}"
+                    k = f"{n}_{e}_{o}{xo}{yo}".lower()
+                    got = {m: vals.get(f"{m}_{k}") for m in ("d", "t", "ts", "ee")}
+                    ve = vals.get(f"ve_{n}_{e}_{o}".lower())
+                    es = vals.get(f"es_{n}_{e}".lower())
+                    t0 = te[e] * 1e-9
+                    what = f"{o}|{g.pin} {g.pin}:{(g.a, g.b)[e]}->{(g.b, g.a)[e]} side {state_key(g.side)} {tag}"
+                    if None in got.values() or ve is None or es is None:
+                        rec["errors"].append(f"{what}: no measurement ({[m for m, v in got.items() if v is None]})")
+                        continue
+                    if abs(ve - v1) > 0.05 * abs(v1 - v0) or got["ts"] > t0 + 0.9 * H * 1e-9:
+                        rec["errors"].append(f"{what}: output not settled ({ve:.4f} V against {v1:.4f} V)")
+                        continue
+                    t50 = t0 + slew / 0.6 / 2 * 1e-9
+                    e_static = (rec["static_w"][s_before] * (t50 - t0) + rec["static_w"][s_after] * (got["ts"] - t50))
+                    e_load = 0.0 if passgate else load * 1e-12 * (v1 - v0) * v1
+                    energy = got["ee"] - es - e_static - e_load
+                    arc = rec["arcs"][f"{o}|{g.pin}"]
+                    pt = arc["points"].setdefault(tag, {"slew": slew, "load": load, "edges": []})
+                    pt["edges"].append({"in": f"{(g.a, g.b)[e]}->{(g.b, g.a)[e]}", "out": f"{xo}->{yo}",
+                                        "side": state_key(g.side), "dir": "rise" if v1 > v0 else "fall",
+                                        "delay": got["d"] * 1e9, "transition": got["t"] * 1e9,
+                                        "energy": energy * 1e12, "pass": passgate,
+                                        "pass_ratio": round(ratio, 3)})
+    for key, arc in rec["arcs"].items():
+        s = set(arc.pop("senses"))
+        arc["sense"] = ("positive_unate" if s == {"positive"} else "negative_unate" if s == {"negative"}
+                        else "non_unate")
+        arc["type"] = "combinational"
+    for o in outs:      # worst transition at the largest slew, per load (max_capacitance)
+        curve = {}
+        for key, arc in rec["arcs"].items():
+            if key.split("|")[0] != o:
+                continue
+            for tag, pt in arc["points"].items():
+                if tag.startswith("s5l"):
+                    curve[pt["load"]] = max([curve.get(pt["load"], 0.0)] + [ed["transition"] for ed in pt["edges"]])
+        if curve:
+            rec["maxtran"][o] = sorted(curve.items())
+    return rec
+
+
+def measure(c, corner: D.Corner, workdir, x: D.Extracted | None = None) -> dict:
+    """Extract (unless given), simulate and analyse one combinational cell at one corner."""
+    from pathlib import Path
+    workdir = Path(workdir)
+    x = x or D.extract(c.name, workdir / "extract")
+    lines, info = deck(c, x, corner)
+    vals = D.run(lines, workdir / corner.name, f"{c.name}")
+    return analyse(c, corner, info, vals)

@@ -1,0 +1,156 @@
+"""Decks of the independent checker: corner header, the extracted cell, running ngspice.
+
+The corner comes from the Liberty itself (``Corner.from_library``): library name
+``evtrit_tt_025C_1v80`` -> model section ``tt`` of ``$PDK_ROOT/$PDK/libs.tech/combined/
+sky130.lib.spice``, temperature from ``operating_conditions``, VDD from ``nom_voltage``,
+VMID = VDD / 2. Every deck runs one ngspice in batch mode with one thread (``.spiceinit`` in
+its directory, OMP_NUM_THREADS=1) and measures with ngspice's own ``meas``/``op`` in a
+``.control`` block; values come back as ``name = value`` lines.
+
+The extracted netlist (Magic, with R and C) is the one thing shared with the characterizer; its
+elements are written in a canonical (sorted) order so that a re-extraction cannot move the last
+digit. Ports are connected by name.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+# the Liberty grid the checker simulates (the spec's grid; compare.py checks the Liberty has it)
+SLEWS = (0.01, 0.03, 0.08, 0.2, 0.5, 1.2)                 # ns, 20-80 %
+LOADS_X1 = (0.0005, 0.0025, 0.008, 0.025, 0.07)           # pF, times the drive N of _xN
+CONSTRAINT_SLEWS = (0.01, 0.2, 1.2)                        # ns (D slew x CLK slew)
+SEQ_LOAD = 0.0025                                          # pF, Q load of setup/hold
+RAILS = ("VSS", "VMID", "VDD")
+SPICEINIT = "* evtrit.libcheck: one thread per ngspice\nset num_threads=1\n"
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str          # tt_025C_1v80
+    process: str       # section of the combined model library
+    temp: float
+    vdd: float
+
+    @property
+    def vmid(self) -> float:
+        return self.vdd / 2
+
+    def rail(self, name: str) -> float:
+        return {"VSS": 0.0, "VMID": self.vmid, "VDD": self.vdd}[name]
+
+    @classmethod
+    def from_library(cls, lib) -> "Corner":
+        return cls(lib.corner_name, lib.process, lib.temperature, lib.voltage)
+
+
+def drive(cell: str) -> int:
+    m = re.search(r"_x(\d+)$", cell)
+    return int(m.group(1)) if m else 1
+
+
+def loads(cell: str) -> tuple[float, ...]:
+    return tuple(round(x * drive(cell), 9) for x in LOADS_X1)
+
+
+def model_lib() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set")
+    p = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not p.exists():
+        raise SimError(f"no model library {p}")
+    return p
+
+
+def header(corner: Corner, title: str) -> list[str]:
+    return [f"* evtrit.libcheck {title} at {corner.name}",
+            f".lib {model_lib()} {corner.process}",
+            f".temp {corner.temp:g}",
+            ".option method=gear reltol=1e-4 gmin=1e-15"]
+
+
+@dataclass
+class Extracted:
+    cell: str
+    spice: Path        # canonical subckt file
+    ports: list[str]
+
+
+def extract(cell: str, workdir: Path) -> Extracted:
+    """Magic extraction with R and C of the cell's layout (the same flow as every bench)."""
+    from ..flow import built
+    from ..verify import extract as ex
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    b = built(cell)
+    gds = workdir / f"{cell}.gds"
+    b.cell.write_gds(gds)
+    e = ex.extract(gds, cell, workdir / "ext")
+    text = re.sub(r"\n\+", " ", Path(e.pex_spice).read_text())
+    out, body, inside = [], [], False
+    for ln in text.splitlines():
+        if ln.lower().startswith(".subckt"):
+            inside = True
+            out.append(ln)
+        elif ln.lower().startswith(".ends"):
+            inside = False
+            out += sorted(body) + [ln]
+            body = []
+        elif inside and ln.strip() and not ln.startswith("*"):
+            body.append(ln)
+    canon = workdir / f"{cell}.sub.spice"
+    canon.write_text("\n".join(out) + "\n")
+    return Extracted(cell, canon, list(e.ports))
+
+
+def instance(name: str, x: Extracted, conn: dict[str, str]) -> str:
+    missing = [p for p in x.ports if p not in conn]
+    if missing:
+        raise SimError(f"{x.cell}: port(s) {missing} left unconnected")
+    return f"X{name} {' '.join(conn[p] for p in x.ports)} {x.cell}"
+
+
+def pwl(points: list[tuple[float, float]]) -> str:
+    """PWL source text from (time ns, volts) points."""
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+_VAL = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
+_FATAL = ("could not find a valid modelname", "error on line", "fatal error", "unknown subckt",
+          "too few parameters", "simulation(s) aborted", "timestep too small", "singular matrix",
+          "no such vector")
+
+
+def run(lines: list[str], workdir: Path, name: str, timeout: int = 1800) -> dict[str, float]:
+    """Run one deck; returns every ``name = value`` the control block printed (lower case).
+    A failed measurement is simply absent; the simulator's own errors raise."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck = workdir / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True, timeout=timeout, env=env)
+    except FileNotFoundError:
+        raise SimError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimError(f"ngspice {name} timed out after {timeout} s") from None
+    (workdir / f"{name}.log").write_text(p.stdout)
+    low = p.stdout.lower()
+    for bad in _FATAL:
+        if bad in low:
+            line = next(ln for ln in p.stdout.splitlines() if bad in ln.lower())
+            raise SimError(f"ngspice {name} ({workdir}): {line.strip()}")
+    if "evtrit_done" not in low:
+        raise SimError(f"ngspice {name} did not finish; see {workdir / (name + '.log')}")
+    return {m.group(1).lower(): float(m.group(2)) for m in _VAL.finditer(p.stdout)}
