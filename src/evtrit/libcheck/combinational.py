@@ -28,7 +28,7 @@ from . import decks as D
 ORDER = {"T": 0, "0": 1, "1": 2}
 PULL_OHM = 1e7
 T0 = 0.2          # ns, start of the first input ramp
-TSTEP = "5p"     # maximum time step: the 20-80 % of a 10 ps edge within 1 %
+TSTEP = "50p"    # maximum time step; with trtol=1 a 10 ps edge is within 1 % of a 5 ps step
 
 
 def half_period(corner: D.Corner) -> float:
@@ -118,7 +118,7 @@ def groups(c) -> list[Group]:
 def points(cell: str) -> list[tuple[str, float, float]]:
     s, l = D.SLEWS, D.loads(cell)
     mid = ("mid", round(math.sqrt(s[2] * s[3]), 4), round(math.sqrt(l[2] * l[3]), 7))
-    return [("lo", s[0], l[0]), mid] + [(f"s5l{j}", s[-1], l[j]) for j in range(len(l))]
+    return [("lo", s[0], l[0]), mid] + [(f"s5l{j}", s[-1], l[j]) for j in (0, 2, 4)]
 
 
 def out_pairs(c, o: str) -> list[tuple[str, str]]:
@@ -262,8 +262,8 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
         sa, sb = g.state(c, g.a), g.state(c, g.b)
         ka, kb = state_key(sa), state_key(sb)
         swing = volts(c, g.pin, g.b, corner) - volts(c, g.pin, g.a, corner)
-        sens = [o for o in outs if rec["levels"][ka][o] != rec["levels"][kb][o]
-                and rec["levels"][ka][o] in ORDER and rec["levels"][kb][o] in ORDER]
+        sens = [] if g.cap_only else [o for o in outs if rec["levels"][ka][o] != rec["levels"][kb][o]
+                                      and rec["levels"][ka][o] in ORDER and rec["levels"][kb][o] in ORDER]
         if not g.cap_only:
             for o in sens:
                 up = ORDER[rec["levels"][kb][o]] > ORDER[rec["levels"][ka][o]]

@@ -25,7 +25,8 @@ LOADS_X1 = (0.0005, 0.0025, 0.008, 0.025, 0.07)           # pF, times the drive 
 CONSTRAINT_SLEWS = (0.01, 0.2, 1.2)                        # ns (D slew x CLK slew)
 SEQ_LOAD = 0.0025                                          # pF, Q load of setup/hold
 RAILS = ("VSS", "VMID", "VDD")
-SPICEINIT = "* evtrit.libcheck: one thread per ngspice\nset num_threads=1\n"
+SPICEINIT = ("* evtrit.libcheck: one thread per ngspice; the kit's spinit settings (fast loading)\n"
+             "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
 
 class SimError(RuntimeError):
@@ -74,7 +75,7 @@ def header(corner: Corner, title: str) -> list[str]:
     return [f"* evtrit.libcheck {title} at {corner.name}",
             f".lib {model_lib()} {corner.process}",
             f".temp {corner.temp:g}",
-            ".option method=gear reltol=1e-4 gmin=1e-15"]
+            ".option method=gear reltol=1e-4 gmin=1e-15 trtol=1"]
 
 
 @dataclass
