@@ -125,9 +125,28 @@ def out_pairs(c, o: str) -> list[tuple[str, str]]:
     return [(x, y) for x in levels(c, o) for y in levels(c, o) if x != y]
 
 
-def _static_block(c, x, corner, sts, ins, outs, L, ctl):
+@dataclass
+class Part:
+    """One cell's share of a batch deck: elements, op lets, pull resistors, transient meas."""
+    elements: list
+    op_lets: list
+    pulls: list            # (resistor name, let name of the dn/up read, node)
+    meas: list
+    tstop: float           # ns
+    info: dict
+
+
+def part(c, x, corner: D.Corner, pre: str, H: float | None = None) -> Part:
+    """The copies of a combinational cell (or of a cell with no logic: static copies only);
+    every name starts with ``pre``."""
+    ins, outs = ins_outs(c)
+    sts = states(c)
+    grs = groups(c) if ins else []
+    pts = points(c.name)
+    H = H or half_period(corner)
+    L, lets, pulls, meas = [], [], [], []
     for k, s in enumerate(sts):
-        n = f"s{k}"
+        n = f"{pre}s{k}"
         L += [f"VDD{n} vdd{n} 0 {corner.vdd:g}", f"VMID{n} vmid{n} 0 {corner.vmid:g}"]
         conn = {"VDD": f"vdd{n}", "VMID": f"vmid{n}", "VSS": "0"}
         for p in ins:
@@ -136,43 +155,18 @@ def _static_block(c, x, corner, sts, ins, outs, L, ctl):
         for o in outs:
             conn[o] = f"o{n}{o}"
             L.append(f"RP{n}{o} o{n}{o} vpull 1e15")
+            pulls.append((f"rp{n}{o}", f"{n}_{o}", f"o{n}{o}"))
         L.append(D.instance(n, x, conn))
-    L.append(f"VPULL vpull 0 0")
-    lets = []
-    for k, s in enumerate(sts):
-        n = f"s{k}"
         lets += [f"let ivdd_{n} = i(vdd{n})", f"let ivmid_{n} = i(vmid{n})"]
         lets += [f"let iin_{n}_{p} = i(vi{n}{p})" for p in ins]
         lets += [f"let vo_{n}_{o} = v(o{n}{o})" for o in outs]
-    names = [ln.split()[1] for ln in lets]
-    ctl += ["op"] + lets + [f"print {' '.join(names[i:i + 8])}" for i in range(0, len(names), 8)]
-    if outs and sts:
-        ctl += [f"alter rp{f's{k}'}{o} = {PULL_OHM:g}" for k in range(len(sts)) for o in outs]
-        for tag, v in (("dn", 0.0), ("up", corner.vdd)):
-            ctl += [f"alter vpull dc = {v:g}", "op"]
-            pl = [f"let {tag}_s{k}_{o} = v(os{k}{o})" for k in range(len(sts)) for o in outs]
-            ctl += pl + [f"print {' '.join(ln.split()[1] for ln in pl[i:i + 8])}" for i in range(0, len(pl), 8)]
-        ctl += [f"alter rp{f's{k}'}{o} = 1e15" for k in range(len(sts)) for o in outs]
-
-
-def deck(c, x, corner: D.Corner) -> tuple[list[str], dict]:
-    ins, outs = ins_outs(c)
-    sts = states(c)
-    grs = groups(c) if ins else []
-    pts = points(c.name)
-    H = half_period(corner)
-    L = D.header(corner, c.name) + [f".include {x.spice}"]
-    ctl = [".control"]
-    _static_block(c, x, corner, sts, ins, outs, L, ctl)
-    meas = []
     te = (T0, T0 + H)
     for gi, g in enumerate(grs):
         m = mate(c, g.pin)
-        use = pts if not g.cap_only else [p for p in pts if p[0] in ("lo", "s5l0")]
         for pj, (tag, slew, load) in enumerate(pts):
-            if (tag, slew, load) not in use:
+            if g.cap_only and tag not in ("lo", "s5l0"):
                 continue
-            n = f"g{gi}p{pj}"
+            n = f"{pre}g{gi}p{pj}"
             tr = slew / 0.6
             L += [f"VDD{n} vdd{n} 0 {corner.vdd:g}", f"VMID{n} vmid{n} 0 {corner.vmid:g}"]
             conn = {"VDD": f"vdd{n}", "VMID": f"vmid{n}", "VSS": "0"}
@@ -196,7 +190,7 @@ def deck(c, x, corner: D.Corner) -> tuple[list[str], dict]:
                 t0, tw = te[e], te[e] + H * 0.98
                 vin50 = (va + vb) / 2
                 for p in ins:
-                    meas.append(f"meas tran q_{n}_{e}_{p} integ i(vi{n}{p}) from={t0:g}n to={t0 + H * 0.98:g}n")
+                    meas.append(f"meas tran q_{n}_{e}_{p} integ i(vi{n}{p}) from={t0:g}n to={tw:g}n")
                 if g.cap_only:
                     continue
                 meas.append(f"meas tran es_{n}_{e} find ec_{n} at={t0:g}n")
@@ -214,12 +208,8 @@ def deck(c, x, corner: D.Corner) -> tuple[list[str], dict]:
                             f"targ v(o{n}{o}) val={v0 + 0.8 * (v1 - v0):g} cross=1 td={t0:g}n",
                             f"meas tran ts_{k} when w_{n}_{e}_{o}={band:g} cross=last",
                             f"meas tran ee_{k} find ec_{n} when w_{n}_{e}_{o}={band:g} cross=last"]
-    if grs:
-        tstop = T0 + 2 * H
-        ctl += [f"tran {TSTEP} {tstop:g}n"] + meas
-    ctl += ["echo evtrit_done", ".endc"]
-    info = {"states": sts, "groups": grs, "points": pts, "H": H, "te": te}
-    return L + ctl, info
+    info = {"states": sts, "groups": grs, "points": pts, "H": H, "te": te, "pre": pre}
+    return Part(L, lets, pulls, meas, (T0 + 2 * H) if grs else 0.0, info)
 
 
 def decode(c, o: str, v: float, corner: D.Corner) -> str:
@@ -243,9 +233,10 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
     vdd, vmid = corner.vdd, corner.vmid
     vals = _Lower(vals)
     rec = {"cell": c.name, "corner": corner.name, "kind": "combinational", "leakage": {},
-           "levels": {}, "static_w": {}, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}}
+           "levels": {}, "static_w": {}, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}, "unsettled": False, "H": info["H"]}
+    pre = info["pre"]
     for k, s in enumerate(info["states"]):
-        n, key = f"s{k}", state_key(s)
+        n, key = f"{pre}s{k}", state_key(s)
         ps = -(vdd * vals[f"ivdd_{n}"] + vmid * vals[f"ivmid_{n}"])
         pin = -sum(volts(c, p, s[p], corner) * vals[f"iin_{n}_{p}"] for p in ins)
         rec["static_w"][key] = ps
@@ -275,7 +266,7 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
                 if tag not in ("lo", "s5l0"):
                     continue
                 for e in (0, 1):
-                    q = -vals.get(f"q_g{gi}p{pj}_{e}_{g.pin}".lower(), float("nan"))
+                    q = -vals.get(f"q_{pre}g{gi}p{pj}_{e}_{g.pin}", float("nan"))
                     sw = swing if e == 0 else -swing
                     rec["caps"].setdefault(g.pin, {"rise": [], "fall": []})["rise" if sw > 0 else "fall"].append(
                         q / sw * 1e12)
@@ -286,12 +277,12 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
                 v0, v1 = volts(c, o, xo, corner), volts(c, o, yo, corner)
                 # pass-gate edge: input sources' charge grows with the load by about C*dV
                 jl = [pj for pj, p in enumerate(pts) if p[0].startswith("s5l")]
-                qs = [-sum(vals.get(f"q_g{gi}p{pj}_{e}_{p}".lower(), float("nan")) for p in ins) for pj in (jl[0], jl[-1])]
+                qs = [-sum(vals.get(f"q_{pre}g{gi}p{pj}_{e}_{p}", float("nan")) for p in ins) for pj in (jl[0], jl[-1])]
                 ratio = (qs[1] - qs[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
                 passgate = ratio > 0.5
                 s_before, s_after = (ka, kb) if e == 0 else (kb, ka)
                 for pj, (tag, slew, load) in enumerate(pts):
-                    n = f"g{gi}p{pj}"
+                    n = f"{pre}g{gi}p{pj}"
                     k = f"{n}_{e}_{o}{xo}{yo}".lower()
                     got = {m: vals.get(f"{m}_{k}") for m in ("d", "t", "ts", "ee")}
                     ve = vals.get(f"ve_{n}_{e}_{o}".lower())
@@ -299,9 +290,11 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
                     t0 = te[e] * 1e-9
                     what = f"{o}|{g.pin} {g.pin}:{(g.a, g.b)[e]}->{(g.b, g.a)[e]} side {state_key(g.side)} {tag}"
                     if None in got.values() or ve is None or es is None:
+                        rec["unsettled"] = True
                         rec["errors"].append(f"{what}: no measurement ({[m for m, v in got.items() if v is None]})")
                         continue
                     if abs(ve - v1) > 0.05 * abs(v1 - v0) or got["ts"] > t0 + 0.9 * H * 1e-9:
+                        rec["unsettled"] = True
                         rec["errors"].append(f"{what}: output not settled ({ve:.4f} V against {v1:.4f} V)")
                         continue
                     t50 = t0 + slew / 0.6 / 2 * 1e-9
@@ -333,11 +326,3 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
     return rec
 
 
-def measure(c, corner: D.Corner, workdir, x: D.Extracted | None = None) -> dict:
-    """Extract (unless given), simulate and analyse one combinational cell at one corner."""
-    from pathlib import Path
-    workdir = Path(workdir)
-    x = x or D.extract(c.name, workdir / "extract")
-    lines, info = deck(c, x, corner)
-    vals = D.run(lines, workdir / corner.name, f"{c.name}")
-    return analyse(c, corner, info, vals)

@@ -121,7 +121,10 @@ def instance(name: str, x: Extracted, conn: dict[str, str]) -> str:
 
 def pwl(points: list[tuple[float, float]]) -> str:
     """PWL source text from (time ns, volts) points."""
-    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+    for (t0, _), (t1, _) in zip(points, points[1:]):
+        if t1 <= t0:
+            raise SimError(f"PWL times not increasing: {t0} ns then {t1} ns")
+    return "PWL(" + " ".join(f"{t:.10g}n {v:.6g}" for t, v in points) + ")"
 
 
 _VAL = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)

@@ -1,0 +1,313 @@
+"""Simulation of the flip-flop (dff_x1: D, CLK -> Q on the rising CLK edge) for the checker.
+
+Two ngspice sessions per corner:
+* ``main`` (independent of any Liberty): CLK -> Q copies at the table points (smallest slew and
+  load; an interior point off the grid; the largest slew at three loads), each capturing 0, then
+  1 (Q rises), then 0 (Q falls), D changing half a clock-high time before each edge; and per slew
+  and stored value q a copy with D = q whose CLK edges then leave Q unchanged (CLK pin energy and
+  capacitance) and whose D then toggles with CLK low (D pin energy and capacitance).
+* ``constraints``: setup and hold are checked without a search. For each checked point of the
+  setup_rising / hold_rising tables (``probes``, taken from the Liberty under test) a test with
+  D changing s + tol before (setup) or after (hold) the edge must capture as the definition says,
+  and one with s - tol must not (all tests one after the other on one copy). A pass: Q crosses 50 % once after the edge, ends within 10 % of
+  its new level, with a CLK -> Q delay at most 10 % above the delay with D half a clock-high time
+  away. The same session brings a second copy to the 8 (D, CLK, Q) states one after the other
+  and reads its supply and input currents after 1 ms at rest in each (an op cannot choose the
+  state of a latch).
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from . import decks as D
+
+T1 = 0.5                      # ns, first CLK ramp start
+
+
+def clock_high(corner: D.Corner) -> float:
+    return 5.0 if corner.process in ("tt", "ff") else 8.0
+
+
+def _ramp(t: float, v0: float, v1: float, slew: float) -> list[tuple[float, float]]:
+    return [(t, v0), (t + slew / 0.6, v1)]
+
+
+def _src(v_init: float, edges: list[tuple[float, float, float]]) -> str:
+    """PWL from an initial value and (ramp start ns, new value, slew ns) edges."""
+    pts, v = [(0.0, v_init)], v_init
+    for t, nv, s in edges:
+        if nv != v:
+            pts += _ramp(t, v, nv, s)
+            v = nv
+    return D.pwl(pts)
+
+
+def _copy(L, x, n, corner, clk, dsrc, load):
+    L += [f"VDD{n} vdd{n} 0 {corner.vdd:g}", f"VMID{n} vmid{n} 0 {corner.vmid:g}",
+          f"VC{n} c{n} 0 {clk}", f"VD{n} d{n} 0 {dsrc}", f"CL{n} q{n} 0 {load:g}p",
+          D.instance(n, x, {"VDD": f"vdd{n}", "VMID": f"vmid{n}", "VSS": "0", "CLK": f"c{n}",
+                            "D": f"d{n}", "Q": f"q{n}"})]
+    return [f"let p_{n} = -({corner.vdd:g}*i(vdd{n}) + {corner.vmid:g}*i(vmid{n}))",
+            f"let ec_{n} = integ(p_{n})"]
+
+
+def _energy_meas(n, tag, t0, t1):
+    return [f"meas tran ea_{n}_{tag} find ec_{n} at={t0:.10g}n", f"meas tran eb_{n}_{tag} find ec_{n} at={t1:.10g}n",
+            f"meas tran ps_{n}_{tag} find p_{n} at={t0 - 0.01:.10g}n",
+            f"meas tran qc_{n}_{tag} integ i(vc{n}) from={t0:.10g}n to={t1:.10g}n",
+            f"meas tran qd_{n}_{tag} integ i(vd{n}) from={t0:.10g}n to={t1:.10g}n"]
+
+
+def main_points() -> list[tuple[str, float, float]]:
+    s, l = D.SLEWS, D.loads("dff_x1")
+    mid = ("mid", round(math.sqrt(s[2] * s[3]), 4), round(math.sqrt(l[2] * l[3]), 7))
+    return [("lo", s[0], l[0]), mid] + [(f"s5l{j}", s[-1], l[j]) for j in (0, 2, 4)]
+
+
+def pin_slews() -> list[tuple[str, float]]:
+    s = D.SLEWS
+    return [("lo", s[0]), ("mid", round(math.sqrt(s[2] * s[3]), 4)), ("hi", s[-1])]
+
+
+def main_deck(x, corner: D.Corner):
+    W, vdd = clock_high(corner), corner.vdd
+    L = D.header(corner, "dff main") + [f".include {x.spice}"]
+    M = []
+    for k, (tag, sc, load) in enumerate(main_points()):
+        n = f"a{k}"
+        clk = _src(0, [(T1 + 2 * W * i + dt, v, sc) for i in range(3) for dt, v in ((0, vdd), (W, 0))])
+        dsrc = _src(0, [(T1 + 1.5 * W, vdd, 0.05), (T1 + 3.5 * W, 0, 0.05)])
+        M += _copy(L, x, n, corner, clk, dsrc, load)
+        for e, (te, v0, v1) in enumerate(((T1 + 2 * W, 0, vdd), (T1 + 4 * W, vdd, 0))):
+            k2 = f"{n}_{e}"
+            tw = te + 0.9 * W
+            M += [f"meas tran d_{k2} trig v(c{n}) val={vdd / 2:g} rise=1 td={te:.10g}n "
+                  f"targ v(q{n}) val={vdd / 2:g} cross=1 td={te:.10g}n",
+                  f"meas tran t_{k2} trig v(q{n}) val={v0 + 0.2 * (v1 - v0):g} cross=1 td={te:.10g}n "
+                  f"targ v(q{n}) val={v0 + 0.8 * (v1 - v0):g} cross=1 td={te:.10g}n",
+                  f"meas tran ve_{k2} find v(q{n}) at={tw:.10g}n",
+                  f"let w_{k2} = (v(q{n}) - ve_{k2}) * (time lt {tw:.10g}n) * (time gt {te:.10g}n)",
+                  f"meas tran ts_{k2} when w_{k2}={0.01 * (v0 - v1):g} cross=last",
+                  f"meas tran ee_{k2} find ec_{n} when w_{k2}={0.01 * (v0 - v1):g} cross=last",
+                  f"meas tran es_{k2} find ec_{n} at={te:.10g}n", f"meas tran ps_{k2} find p_{n} at={te - 0.01:.10g}n"]
+        # Q must not move on a falling CLK edge (rising_edge) : Q after each falling edge
+        M += [f"meas tran qf_{n}_{i} find v(q{n}) at={T1 + (2 * i + 1) * W + 0.9 * W:.10g}n" for i in range(3)]
+        M += [f"meas tran qr_{n}_{i} find v(q{n}) at={T1 + 2 * i * W + 0.9 * W:.10g}n" for i in range(3)]
+    for k, (tag, s) in enumerate(pin_slews()):
+        for q in (0, 1):
+            n = f"b{k}{q}"
+            vq = q * vdd
+            clk = _src(0, [(T1, vdd, s), (T1 + W, 0, s), (T1 + 2 * W, vdd, s), (T1 + 3 * W, 0, s)])
+            dsrc = _src(vq, [(T1 + 3.5 * W, vdd - vq, s), (T1 + 4.25 * W, vq, s)])
+            M += _copy(L, x, n, corner, clk, dsrc, D.loads("dff_x1")[0])
+            for tag2, t0, t1 in (("cf", T1 + W, T1 + 1.9 * W), ("cr", T1 + 2 * W, T1 + 2.9 * W),
+                                 ("d1", T1 + 3.5 * W, T1 + 4.2 * W), ("d2", T1 + 4.25 * W, T1 + 4.95 * W)):
+                M += _energy_meas(n, tag2, t0, t1)
+            M += [f"meas tran qmin_{n} min v(q{n}) from={T1 + W:.10g}n to={T1 + 5 * W:.10g}n",
+                  f"meas tran qmax_{n} max v(q{n}) from={T1 + W:.10g}n to={T1 + 5 * W:.10g}n"]
+    ctl = [".control", f"tran 50p {T1 + 6 * W:.10g}n"] + M + ["echo evtrit_done", ".endc"]
+    return L + ctl
+
+
+def analyse_main(corner: D.Corner, vals: dict) -> dict:
+    from .combinational import _Lower
+    v = _Lower(vals)
+    W, vdd = clock_high(corner), corner.vdd
+    rec = {"arcs": {}, "caps": {}, "pin_power": {}, "errors": []}
+    pin_e = {"CLK": {}, "D": {}}
+    for k, (tag, s) in enumerate(pin_slews()):
+        for q in (0, 1):
+            n = f"b{k}{q}"
+            if v.get(f"qmax_{n}") is None or abs(v[f"qmax_{n}"] - v[f"qmin_{n}"]) > 0.1 * vdd:
+                rec["errors"].append(f"CLK/D pin copy q={q} slew {s}: Q moved")
+            for tag2, t0, t1 in (("cf", T1 + W, T1 + 1.9 * W), ("cr", T1 + 2 * W, T1 + 2.9 * W),
+                                 ("d1", T1 + 3.5 * W, T1 + 4.2 * W), ("d2", T1 + 4.25 * W, T1 + 4.95 * W)):
+                e = v[f"eb_{n}_{tag2}"] - v[f"ea_{n}_{tag2}"] - v[f"ps_{n}_{tag2}"] * (t1 - t0) * 1e-9
+                pin = "CLK" if tag2.startswith("c") else "D"
+                if pin == "CLK":
+                    d = "rise" if tag2 == "cr" else "fall"
+                    sw = vdd if d == "rise" else -vdd
+                    qch = -v[f"qc_{n}_{tag2}"]
+                else:
+                    d = ("rise" if q == 0 else "fall") if tag2 == "d1" else ("fall" if q == 0 else "rise")
+                    sw = vdd if d == "rise" else -vdd
+                    qch = -v[f"qd_{n}_{tag2}"]
+                pin_e[pin].setdefault((tag, s), {}).setdefault(d, []).append(e * 1e12)
+                if tag == "lo" or tag == "hi":
+                    rec["caps"].setdefault(pin, {"rise": [], "fall": []})[d].append(qch / sw * 1e12)
+    for pin, byslew in pin_e.items():
+        rec["pin_power"][pin] = [{"tag": t, "slew": s, "rise_power": sum(d["rise"]) / len(d["rise"]),
+                                  "fall_power": sum(d["fall"]) / len(d["fall"])} for (t, s), d in byslew.items()]
+    clk_rise = {s: sum(d["rise"]) / len(d["rise"]) for (t, s), d in pin_e["CLK"].items()}
+    arc = rec["arcs"]["Q|CLK"] = {"type": None, "sense": None, "points": {}}
+    moved_on_fall = moved_on_rise = False
+    ups = set()
+    for k, (tag, sc, load) in enumerate(main_points()):
+        n = f"a{k}"
+        qr = [v.get(f"qr_{n}_{i}") for i in range(3)]
+        qf = [v.get(f"qf_{n}_{i}") for i in range(3)]
+        if None in qr + qf:
+            rec["errors"].append(f"CLK->Q {tag}: no Q levels")
+            continue
+        moved_on_fall |= any(abs(qf[i] - qr[i]) > 0.5 * vdd for i in range(3))
+        moved_on_rise |= any(abs(qr[i] - qf[i - 1]) > 0.5 * vdd for i in (1, 2))
+        ups |= {qr[i] > qf[i - 1] for i in (1, 2) if abs(qr[i] - qf[i - 1]) > 0.5 * vdd}
+        pt = arc["points"][tag] = {"slew": sc, "load": load, "edges": []}
+        for e, (te, v0, v1) in enumerate(((T1 + 2 * W, 0, vdd), (T1 + 4 * W, vdd, 0))):
+            k2 = f"{n}_{e}"
+            got = {m: v.get(f"{m}_{k2}") for m in ("d", "t", "ts", "ee", "es", "ps", "ve")}
+            if None in got.values() or abs(got["ve"] - v1) > 0.05 * vdd:
+                rec["errors"].append(f"CLK->Q {tag} edge {e}: no measurement or not settled")
+                continue
+            e_static = got["ps"] * (got["ts"] - te * 1e-9)
+            energy = (got["ee"] - got["es"] - e_static - load * 1e-12 * (v1 - v0) * v1) * 1e12
+            pt["edges"].append({"in": "0->1", "out": "0->1" if v1 > v0 else "1->0", "side": "",
+                                "dir": "rise" if v1 > v0 else "fall", "delay": got["d"] * 1e9,
+                                "transition": got["t"] * 1e9, "energy_total": energy, "pass": False,
+                                "clk_pin_energy": clk_rise_at(clk_rise, sc)})
+    arc["type"] = ("rising_edge" if moved_on_rise and not moved_on_fall else
+                   "falling_edge" if moved_on_fall and not moved_on_rise else "unclocked")
+    arc["sense"] = "non_unate" if ups == {True, False} else "positive_unate" if ups == {True} else "negative_unate"
+    curve = {}
+    for tag, pt in arc["points"].items():
+        if tag.startswith("s5l"):
+            curve[pt["load"]] = max([0.0] + [e["transition"] for e in pt["edges"]])
+    rec["maxtran"] = {"Q": sorted(curve.items())}
+    return rec
+
+
+def clk_rise_at(table: dict, slew: float) -> float:
+    """The CLK pin's rising-edge energy at a slew (linear between the measured slews)."""
+    xs = sorted(table)
+    if slew in table:
+        return table[slew]
+    i = max(j for j in range(len(xs) - 1) if xs[j] <= slew) if slew > xs[0] else 0
+    f = (slew - xs[i]) / (xs[i + 1] - xs[i])
+    return table[xs[i]] + f * (table[xs[i + 1]] - table[xs[i]])
+
+
+def constraint_points() -> list[tuple[str, float, float]]:
+    """(tag, D slew, CLK slew): the table's corners and one interior point off its 3x3 grid."""
+    s = D.CONSTRAINT_SLEWS
+    return [("lo", s[0], s[0]), ("mid", round(math.sqrt(s[0] * s[1]), 4), round(math.sqrt(s[1] * s[2]), 4)),
+            ("hi", s[-1], s[-1])]
+
+
+def probes(lib_cell, tol) -> list[dict]:
+    """The setup/hold tests for a Liberty cell: each checked table point at s + tol (must pass)
+    and s - tol (must fail); ``tol(s)`` is the stated tolerance (compare.TOLERANCES)."""
+    out = []
+    pin = lib_cell.pins.get("D")
+    for arc in (pin.timing if pin else []):
+        kind = {"setup_rising": "setup", "hold_rising": "hold"}.get(arc.timing_type)
+        if not kind:
+            continue
+        for tname, tab in sorted(arc.tables.items()):
+            d = "rise" if tname.startswith("rise") else "fall"
+            for tag, sd, sc in constraint_points():
+                s = tab.at(sd, sc)
+                for expect, probe in (("pass", s + tol(s)), ("fail", s - tol(s))):
+                    out.append({"kind": kind, "dir": d, "tag": tag, "sd": sd, "sc": sc, "s": s,
+                                "probe": probe, "expect": expect})
+    return out
+
+
+LEAK_STATES = [(d, c, q) for c in (0, 1) for d in (0, 1) for q in (0, 1)]
+LEAK_REST = 1.0e6           # ns at rest before the currents are read (1 ms)
+
+
+def constraint_deck(x, corner: D.Corner, tests: list[dict]):
+    """One copy runs every setup/hold test one after the other (two clock cycles each: one to
+    store the initial Q, one tested), after a reference per CLK slew and Q direction with D half
+    a clock-high time from the edge; a second copy visits the 8 leakage states, 1 ms each.
+    Copies whose events fall at different times cost each other's time steps: one chain is
+    far cheaper than a copy per test."""
+    W, vdd = clock_high(corner), corner.vdd
+    L = D.header(corner, "dff constraints and leakage") + [f".include {x.spice}"]
+    scs = sorted({t["sc"] for t in tests})
+    chain = [{"kind": "ref", "dir": d, "sd": 0.05, "sc": sc, "probe": W / 2} for sc in scs for d in ("rise", "fall")]
+    chain += tests
+    clk, dev, M, q = [], [], [], 0
+    for i, t in enumerate(chain):
+        tA = T1 + 4 * W * i
+        tB = tA + 2 * W
+        up = t["dir"] == "rise"
+        kind = "setup" if t["kind"] in ("setup", "ref") else "hold"
+        q_init = (0 if up else 1) if kind == "setup" else (1 if up else 0)
+        q_new = (1 if up else 0) if kind == "setup" else (0 if up else 1)
+        dev.append((tA - W / 2, q_init * vdd, 0.05))
+        if kind == "hold":
+            dev.append((tB - W / 2, (1 - q_init) * vdd, 0.05))     # old D: the value Q must take
+        sc, sd = t["sc"], t["sd"]
+        tm = tB + sc / 0.6 / 2
+        td = (tm - t["probe"] if kind == "setup" else tm + t["probe"]) - sd / 0.6 / 2
+        dev.append((td, (q_new if kind == "setup" else 1 - q_new) * vdd, sd))
+        clk += [(tA, vdd, sc), (tA + W, 0, sc), (tB, vdd, sc), (tB + W, 0, sc)]
+        M += [f"meas tran d_k{i} trig v(ck) val={vdd / 2:g} rise={2 * i + 2} "
+              f"targ v(qk) val={vdd / 2:g} cross=1 td={tB:.10g}n",
+              f"meas tran c2_k{i} when v(qk)={vdd / 2:g} cross=2 td={tB:.10g}n",
+              f"meas tran ve_k{i} find v(qk) at={tB + 0.9 * W:.10g}n"]
+        t["_q_new"], t["_end"] = q_new, tB + 0.9 * W
+    dev.sort()
+    _copy(L, x, "k", corner, _src(0, clk), _src(0, [e for e in dev if True]), D.SEQ_LOAD)
+    # leakage chain: state k from t0 + k*REST; a clock pulse stores q, then CLK and D are set
+    t0 = T1 + 4 * W * len(chain) + W
+    lclk, ld = [], []
+    for k, (d, c, q) in enumerate(LEAK_STATES):
+        ts = t0 + k * LEAK_REST
+        ld.append((ts, q * vdd, 0.05))
+        lclk += [(ts + W, vdd, 0.05), (ts + 2 * W, 0, 0.05)] + ([(ts + 3 * W, vdd, 0.05)] if c else [])
+        ld.append((ts + 4 * W, d * vdd, 0.05))
+        if c:
+            lclk.append((ts + LEAK_REST - W, 0, 0.05))      # back low before the next state
+    _copy(L, x, "l", corner, _src(0, lclk), _src(0, ld), D.loads("dff_x1")[0])
+    M += ["let lk = -({0:g}*i(vddl) + {1:g}*i(vmidl) + v(dl)*i(vdl) + v(cl)*i(vcl))".format(vdd, corner.vmid)]
+    for k, (d, c, q) in enumerate(LEAK_STATES):
+        ts = t0 + k * LEAK_REST
+        M += [f"meas tran lka_{k} find lk at={ts + LEAK_REST / 2:.10g}n",
+              f"meas tran lkb_{k} find lk at={ts + LEAK_REST - 2 * W:.10g}n",
+              f"meas tran lq_{k} find v(ql) at={ts + LEAK_REST - 2 * W:.10g}n"]
+    tstop = t0 + len(LEAK_STATES) * LEAK_REST
+    ctl = [".control", f"tran 10p {tstop:.10g}n 0 10u"] + M + ["echo evtrit_done", ".endc"]
+    return L + ctl, chain
+
+
+def analyse_constraints(corner: D.Corner, chain: list[dict], vals: dict) -> dict:
+    from .combinational import _Lower
+    v = _Lower(vals)
+    vdd = corner.vdd
+    rec = {"constraints": [], "leakage": {}, "errors": []}
+    ref = {}
+    for i, t in enumerate(chain):
+        if t["kind"] == "ref":
+            ref[(t["sc"], t["dir"])] = v.get(f"d_k{i}")
+    for i, t in enumerate(chain):
+        if t["kind"] == "ref":
+            continue
+        d, c2, ve = v.get(f"d_k{i}"), v.get(f"c2_k{i}"), v.get(f"ve_k{i}")
+        d_ref = ref.get((t["sc"], "rise" if t["_q_new"] else "fall"))
+        ok = (d is not None and d_ref is not None and (c2 is None or c2 * 1e9 > t["_end"])
+              and ve is not None and abs(ve - t["_q_new"] * vdd) <= 0.1 * vdd and d <= 1.1 * d_ref)
+        rec["constraints"].append({k: t[k] for k in ("kind", "dir", "tag", "sd", "sc", "s", "probe", "expect")}
+                                  | {"passed": bool(ok), "delay": d, "ref": d_ref})
+    for k, (d, c, q) in enumerate(LEAK_STATES):
+        a, b, lq = v.get(f"lka_{k}"), v.get(f"lkb_{k}"), v.get(f"lq_{k}")
+        key = f"CLK={c},D={d},Q={q}"
+        if b is None or lq is None or abs(lq - q * vdd) > 0.1 * vdd:
+            rec["errors"].append(f"leakage state {key} not reached")
+            continue
+        if abs(a - b) > 0.01 * abs(b) + 1e-15:
+            rec["errors"].append(f"leakage state {key} not settled at 1 ms ({a:.3e} W at 0.5 ms, {b:.3e} W)")
+        rec["leakage"][key] = max(b, 0.0) * 1e9
+    return rec
+
+
+def measure_main(x, corner: D.Corner, workdir) -> dict:
+    vals = D.run(main_deck(x, corner), Path(workdir), "dff_main")
+    return analyse_main(corner, vals)
+
+
+def measure_constraints(x, corner: D.Corner, workdir, tests: list[dict]) -> dict:
+    lines, chain = constraint_deck(x, corner, [dict(t) for t in tests])
+    return analyse_constraints(corner, chain, D.run(lines, Path(workdir), "dff_constraints"))
