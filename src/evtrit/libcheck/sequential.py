@@ -194,9 +194,11 @@ def constraint_points() -> list[tuple[str, float, float]]:
             ("hi", s[-1], s[-1])]
 
 
-def probes(lib_cell, tol) -> list[dict]:
+def probes(lib_cell, tol=None) -> list[dict]:
     """The setup/hold tests for a Liberty cell: each checked table point at s + tol (must pass)
-    and s - tol (must fail); ``tol(s)`` is the stated tolerance (compare.TOLERANCES)."""
+    and s - tol (must fail); ``tol(s, tag)`` defaults to the stated tolerance (compare.TOLERANCES)."""
+    if tol is None:
+        from .compare import constraint_tol as tol
     out = []
     pin = lib_cell.pins.get("D")
     for arc in (pin.timing if pin else []):
@@ -207,7 +209,7 @@ def probes(lib_cell, tol) -> list[dict]:
             d = "rise" if tname.startswith("rise") else "fall"
             for tag, sd, sc in constraint_points():
                 s = tab.at(sd, sc)
-                for expect, probe in (("pass", s + tol(s)), ("fail", s - tol(s))):
+                for expect, probe in (("pass", s + tol(s, tag)), ("fail", s - tol(s, tag))):
                     out.append({"kind": kind, "dir": d, "tag": tag, "sd": sd, "sc": sc, "s": s,
                                 "probe": probe, "expect": expect})
     return out

@@ -1,0 +1,128 @@
+"""python -m evtrit.libcheck --lib DIR [--cells ...] [--corners tt,ss] -j N --build DIR [--report F]
+
+Checks every entry type of the Liberty files evtrit__<corner>.lib in DIR against the checker's
+own simulation of the extracted cells; prints one line per cell and corner, a summary per entry
+type (points, worst disagreement), writes a JSON report; exit 1 on any failure, 2 on bad input.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from .. import cells as C
+from . import compare as CMP
+from . import decks as D
+from . import measure as M
+from . import reader
+from . import sequential as S
+
+
+class InputError(Exception):
+    pass
+
+
+def find_lib(lib_dir: Path, key: str) -> Path:
+    hits = sorted(lib_dir.glob(f"*__{key}_*.lib")) or sorted(lib_dir.glob(f"*{key}*.lib"))
+    if not hits:
+        raise InputError(f"no Liberty file for corner {key!r} in {lib_dir}")
+    return hits[0]
+
+
+def summary(points: list[dict]) -> dict:
+    out = {}
+    for p in points:
+        s = out.setdefault(p["entry"], {"points": 0, "failed": 0, "worst": None, "worst_excess": -1.0})
+        s["points"] += 1
+        s["failed"] += 0 if p["ok"] else 1
+        exc = p.get("excess", 0.0 if p["ok"] else float("inf"))
+        if exc > s["worst_excess"]:
+            s["worst_excess"] = exc
+            s["worst"] = {k: p.get(k) for k in ("cell", "corner", "where", "lib", "meas", "err", "tol", "why")}
+    return out
+
+
+def cell_line(cell: str, corner: str, pts: list[dict]) -> str:
+    bad = [p for p in pts if not p["ok"]]
+    w = max(pts, key=lambda p: p.get("excess", 0.0 if p["ok"] else float("inf")), default=None)
+    if w is None:
+        return f"libcheck {cell} {corner}: ok 0 points"
+    err = w.get("err")
+    es = "-" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.1f}%")
+    return f"libcheck {cell} {corner}: {'FAIL' if bad else 'ok'} {len(pts)} points, worst {w['entry']} {es}"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m evtrit.libcheck", description=__doc__.split("\n\n")[1])
+    ap.add_argument("--lib", required=True, help="directory with evtrit__<corner>.lib files")
+    ap.add_argument("--cells", nargs="*", help="default: every row cell")
+    ap.add_argument("--corners", default="tt,ss")
+    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap.add_argument("--build", default="build/libcheck")
+    ap.add_argument("--report", help="JSON report (default BUILD/libcheck_report.json)")
+    ap.add_argument("--records", help="reuse the records of an earlier run (no simulation)")
+    a = ap.parse_args(argv)
+    t0 = time.time()
+    try:
+        lib_dir = Path(a.lib)
+        if not lib_dir.is_dir():
+            raise InputError(f"no directory {lib_dir}")
+        libs = {}
+        for key in [k.strip() for k in a.corners.split(",") if k.strip()]:
+            path = find_lib(lib_dir, key)
+            try:
+                libs[key] = reader.read(path.read_text())
+            except reader.LibertyError as e:
+                raise InputError(f"{path}: {e}") from None
+        row = [c.name for c in C.all_cells() if c.row]
+        names = a.cells or row
+        unknown = [n for n in names if n not in row]
+        if unknown:
+            raise InputError(f"unknown cell(s) {' '.join(unknown)} (row cells: {' '.join(row)})")
+    except InputError as e:
+        print(f"libcheck: error: {e}", file=sys.stderr)
+        return 2
+    os.environ["OMP_NUM_THREADS"] = "1"
+    build = Path(a.build).resolve()
+    corners = [D.Corner.from_library(l) for l in libs.values()]
+    if a.records:
+        recs = json.loads(Path(a.records).read_text())["records"]
+    else:
+        probes = {D.Corner.from_library(l).name: [t for n in names if n in l.cells and
+                                                  C.get(n).family == "sequential" for t in S.probes(l.cells[n])]
+                  for l in libs.values()}
+        recs = M.measure(names, corners, build, a.jobs, probes=probes)
+    t_sim = time.time() - t0
+    points = []
+    for l in libs.values():
+        cn = D.Corner.from_library(l).name
+        points += CMP.compare([r for r in recs if r["corner"] == cn], l)
+    for cor in corners:
+        for n in names:
+            pts = [p for p in points if p["cell"] == n and p["corner"] == cor.name]
+            if pts or any(r["cell"] == n and r["corner"] == cor.name for r in recs):
+                print(cell_line(n, cor.name, pts))
+    fails = CMP.failures(points)
+    for p in fails:
+        print("  FAIL " + CMP.line(p))
+    summ = summary(points)
+    print(f"libcheck summary ({len(points)} points, {len(fails)} failed, {time.time() - t0:.1f} s wall, "
+          f"simulation {t_sim:.1f} s, -j {a.jobs}):")
+    for entry, s in sorted(summ.items()):
+        w = s["worst"] or {}
+        err = w.get("err")
+        es = "-" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.2f}%")
+        print(f"  {entry:20s} {s['points']:5d} points {s['failed']:4d} failed  worst {es} "
+              f"({w.get('cell')} {w.get('corner')} {w.get('where')}) [{w.get('tol')}]")
+    report = Path(a.report) if a.report else build / "libcheck_report.json"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(json.dumps({"lib": str(Path(a.lib).resolve()), "corners": [c.name for c in corners],
+                                  "cells": names, "seconds": round(time.time() - t0, 1),
+                                  "simulation_seconds": round(t_sim, 1), "jobs": a.jobs,
+                                  "tolerances": CMP.TOLERANCES, "summary": summ, "failures": fails,
+                                  "points": points, "records": recs}, indent=1, default=str))
+    print(f"libcheck: report {report}")
+    return 1 if fails else 0

@@ -1,0 +1,218 @@
+"""Comparison of the checker's records with a Liberty file (pure Python, no simulation).
+
+Every checked value is a *point*: (cell, corner, entry, where, Liberty value, measured value).
+A point fails when |Liberty - measured| > rel * |measured| + abs, with (rel, abs) from
+TOLERANCES for its entry type and kind of point ("grid": a table index point; "offgrid": the
+interior point off the grid, where the Liberty value is its bilinear interpolation). Each
+failure line names the tolerance it broke. Tables take the worst (largest) measured value over
+every transition of the output direction and every sensitizing state (definition 3).
+"""
+from __future__ import annotations
+
+import re
+import statistics
+
+from . import decks as D
+from . import reader
+
+# entry type -> {"grid": (rel, abs), "offgrid": (rel, abs)}; abs in the entry's unit. The
+# measured agreement on a correct library that justifies each is in the module README table
+# (docs in cli.py --help and the report) and in tests/test_libcheck.py.
+TOLERANCES = {
+    "delay":       {"grid": (0.03, 0.002), "offgrid": (0.08, 0.002), "unit": "ns"},
+    "transition":  {"grid": (0.04, 0.002), "offgrid": (0.15, 0.002), "unit": "ns"},
+    "power":       {"grid": (0.08, 0.0003), "offgrid": (0.15, 0.0003), "unit": "pJ"},
+    "capacitance": {"grid": (0.03, 0.0001), "offgrid": (0.03, 0.0001), "unit": "pF"},
+    "leakage":     {"grid": (0.05, 0.00005), "offgrid": (0.05, 0.00005), "unit": "nW"},
+    # max_capacitance M: worst transition at the largest slew <= max_transition at M / f and
+    # >= max_transition at M * f (one side where M is clamped at the table's end); f = rel
+    "max_capacitance": {"grid": (1.25, 0.0), "offgrid": (1.25, 0.0), "unit": "pF"},
+    # setup / hold: a capture with D changing s + tol from the edge must pass and s - tol must
+    # fail; tol = abs + rel * |s| (ns)
+    "constraint":  {"grid": (0.0, 0.025), "offgrid": (0.0, 0.06), "unit": "ns"},
+    # timing_sense, timing_type and the arcs themselves must match exactly
+    "sense":       {"grid": (0.0, 0.0), "offgrid": (0.0, 0.0), "unit": ""},
+}
+ENTRY_TOL = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
+             "fall_transition": "transition", "rise_power": "power", "fall_power": "power",
+             "capacitance": "capacitance", "rise_capacitance": "capacitance",
+             "fall_capacitance": "capacitance", "leakage_power": "leakage",
+             "cell_leakage_power": "leakage", "leakage_state": "leakage",
+             "max_capacitance": "max_capacitance", "setup_rising": "constraint",
+             "hold_rising": "constraint", "timing_sense": "sense", "timing_type": "sense", "arc": "sense",
+             "index": "sense"}
+
+
+def constraint_tol(s: float, tag: str) -> float:
+    rel, ab = TOLERANCES["constraint"]["offgrid" if tag == "mid" else "grid"]
+    return ab + rel * abs(s)
+
+
+def worst(edges: list[dict], direction: str, key: str, pick=max) -> float | None:
+    vals = [e[key] for e in edges if e["dir"] == direction]
+    return pick(vals) if vals else None
+
+
+def energy(e: dict) -> float:
+    return e["energy"] if "energy" in e else e["energy_total"] - e["clk_pin_energy"]
+
+
+class Checker:
+    def __init__(self, cell: str, corner: str):
+        self.cell, self.corner, self.points = cell, corner, []
+
+    def num(self, entry: str, where: str, lib: float | None, meas: float | None, kind: str = "grid"):
+        tname = ENTRY_TOL[entry]
+        rel, ab = TOLERANCES[tname][kind]
+        if lib is None or meas is None:
+            self.points.append({"entry": entry, "where": where, "lib": lib, "meas": meas, "ok": False,
+                                "tol": f"{tname}/{kind}", "err": None,
+                                "why": "missing in the Liberty" if lib is None else "not measured"})
+            return
+        ok = abs(lib - meas) <= rel * abs(meas) + ab
+        err = (lib - meas) / abs(meas) if meas else (0.0 if lib == meas else float("inf"))
+        self.points.append({"entry": entry, "where": where, "lib": lib, "meas": meas, "ok": ok,
+                            "tol": f"{tname}/{kind} ({rel:g} rel + {ab:g} {TOLERANCES[tname]['unit']})",
+                            "err": err, "excess": abs(lib - meas) / (rel * abs(meas) + ab) if (rel or ab) else 0})
+
+    def same(self, entry: str, where: str, lib, meas):
+        self.points.append({"entry": entry, "where": where, "lib": lib, "meas": meas, "ok": lib == meas,
+                            "tol": "sense/exact", "err": None if lib == meas else float("inf")})
+
+    def flag(self, entry: str, where: str, ok: bool, why: str, tol: str):
+        self.points.append({"entry": entry, "where": where, "lib": None, "meas": None, "ok": ok,
+                            "tol": tol, "err": None if ok else float("inf"), "why": why})
+
+
+def _eval_when(expr: str, state: dict[str, str]) -> bool:
+    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("*", " and ")
+    py = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or")
+                else str(state.get(m.group(1)) == "1"), py)
+    return bool(eval(py, {"__builtins__": {}}, {}))
+
+
+def _parse_key(key: str) -> dict[str, str]:
+    return dict(kv.split("=") for kv in key.split(",")) if key else {}
+
+
+def compare_cell(rec: dict, lc: reader.Cell | None, lib: reader.Library) -> Checker:
+    ck = Checker(rec["cell"], rec["corner"])
+    if lc is None:
+        ck.flag("arc", "cell", False, "cell missing in the Liberty", "sense/exact")
+        return ck
+    loads = D.loads(rec["cell"])
+    # --- timing arcs and their power
+    lib_arcs = {(o, a.related): a for o, p in lc.pins.items() for a in p.timing
+                if a.timing_type not in ("setup_rising", "hold_rising")}
+    mine = rec.get("arcs", {})
+    for (o, r) in sorted(set(lib_arcs) | {tuple(k.split("|")) for k in mine}):
+        where = f"{r}->{o}"
+        la, ma = lib_arcs.get((o, r)), mine.get(f"{o}|{r}")
+        if la is None or ma is None:
+            ck.flag("arc", where, False, "arc missing in the Liberty" if la is None else
+                    "arc in the Liberty that the checker's DC analysis does not find", "sense/exact")
+            continue
+        ck.same("timing_sense", where, la.timing_sense, ma["sense"])
+        ck.same("timing_type", where, la.timing_type, ma["type"])
+        for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            tab = la.tables.get(t)
+            if tab and (tab.index_1 != list(D.SLEWS) or tab.index_2 != list(loads)):
+                ck.flag("index", f"{where} {t}", False, f"table index {tab.index_1} x {tab.index_2} is not the "
+                        f"checked grid", "sense/exact")
+        pw = lc.pins[o].power.get(r, {})
+        for tag, pt in sorted(ma["points"].items()):
+            kind = "offgrid" if tag == "mid" else "grid"
+            at = f"{where} @({pt['slew']:g} ns, {pt['load']:g} pF)"
+            for d in ("rise", "fall"):
+                for t, key in ((f"cell_{d}", "delay"), (f"{d}_transition", "transition")):
+                    tab = la.tables.get(t)
+                    ck.num(t, at, tab.at(pt["slew"], pt["load"]) if tab else None,
+                           worst(pt["edges"], d, key), kind)
+                tab = pw.get(f"{d}_power")
+                vals = [energy(e) for e in pt["edges"] if e["dir"] == d]
+                ck.num(f"{d}_power", at, tab.at(pt["slew"], pt["load"]) if tab else None,
+                       max(vals) if vals else None, kind)
+    # --- max_capacitance of each output
+    for o, curve in rec.get("maxtran", {}).items():
+        M = lc.pins[o].max_capacitance if o in lc.pins else None
+        if M is None:
+            ck.flag("max_capacitance", o, False, "no max_capacitance", "max_capacitance")
+            continue
+        f = TOLERANCES["max_capacitance"]["grid"][0]
+        xs, ys = [c[0] for c in curve], [c[1] for c in curve]
+
+        def tr(x):
+            i = 0
+            while i < len(xs) - 2 and x > xs[i + 1]:
+                i += 1
+            return ys[i] + (x - xs[i]) * (ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i])
+        lo, hi, mt = loads[0], loads[-1], lib.max_transition
+        ok, why = True, ""
+        if not (lo * (1 - 1e-6) <= M <= hi * (1 + 1e-6)):
+            ok, why = False, f"{M:g} pF outside the table's loads [{lo:g}, {hi:g}]"
+        else:
+            if M < hi * (1 - 1e-6) and tr(M * f) < mt:
+                ok, why = False, f"worst transition at M*{f:g} = {M * f:g} pF is {tr(M * f):.4f} ns < {mt:g} ns"
+            if M > lo * (1 + 1e-6) and tr(M / f) > mt:
+                ok, why = False, f"worst transition at M/{f:g} = {M / f:g} pF is {tr(M / f):.4f} ns > {mt:g} ns"
+        ck.points.append({"entry": "max_capacitance", "where": o, "lib": M, "meas": None, "ok": ok,
+                          "tol": f"max_capacitance (factor {f:g})", "err": None if ok else float("inf"),
+                          "why": why or f"transition {tr(max(lo, min(hi, M / f))):.3f}..{tr(max(lo, min(hi, M * f))):.3f} ns"})
+    # --- pin capacitance
+    for p, cp in sorted(rec.get("caps", {}).items()):
+        lp = lc.pins.get(p)
+        r = statistics.mean(cp["rise"]) if cp["rise"] else None
+        f_ = statistics.mean(cp["fall"]) if cp["fall"] else None
+        m = (r + f_) / 2 if r is not None and f_ is not None else None
+        for entry, val in (("rise_capacitance", r), ("fall_capacitance", f_), ("capacitance", m)):
+            ck.num(entry, p, getattr(lp, entry) if lp else None, val)
+    # --- leakage
+    leak = rec.get("leakage", {})
+    if leak:
+        ck.num("cell_leakage_power", "cell", lc.leakage, statistics.mean(leak.values()))
+        states = {k: _parse_key(k) for k in leak}
+        for w, val in sorted(lc.when.items()):
+            sel = [leak[k] for k, s in states.items() if _eval_when(w, s)] if w else list(leak.values())
+            ck.num("leakage_power", f"when {w}", val, statistics.mean(sel) if sel else None)
+        tern = any(v not in ("0", "1") for s in states.values() for v in s.values()) or \
+            any(k in lc.states for k in leak)
+        if tern or lc.states:
+            for k in sorted(set(leak) | set(lc.states)):
+                ck.num("leakage_state", f"state {k}", lc.states.get(k), leak.get(k))
+        if any(v < 0 for v in [lc.leakage or 0] + list(lc.when.values()) + list(lc.states.values())):
+            ck.flag("cell_leakage_power", "cell", False, "negative leakage in the Liberty", "leakage")
+    # --- setup / hold
+    for t in rec.get("constraints", []):
+        entry = f"{t['kind']}_rising"
+        kind = "offgrid" if t["tag"] == "mid" else "grid"
+        ok = t["passed"] == (t["expect"] == "pass")
+        ck.flag(entry, f"{t['dir']}_constraint @(D {t['sd']:g} ns, CLK {t['sc']:g} ns) = {t['s']:.4f} ns: "
+                f"D at {t['probe']:.4f} ns {'passes' if t['passed'] else 'fails'}", ok,
+                f"must {t['expect']}", f"constraint/{kind} ({constraint_tol(t['s'], t['tag']):g} ns)")
+    for e in rec.get("errors", []):
+        ck.flag("arc", "simulation", False, e, "sense/exact")
+    return ck
+
+
+def compare(records: list[dict], liberty) -> list[dict]:
+    """All points of every record against a Liberty (text or reader.Library) of the same corner."""
+    lib = liberty if isinstance(liberty, reader.Library) else reader.read(liberty)
+    out = []
+    for rec in records:
+        if rec["corner"] != lib.corner_name:
+            raise ValueError(f"record of {rec['cell']} is for {rec['corner']}, the Liberty for {lib.corner_name}")
+        ck = compare_cell(rec, lib.cells.get(rec["cell"]), lib)
+        for p in ck.points:
+            out.append({"cell": rec["cell"], "corner": rec["corner"], **p})
+    return out
+
+
+def failures(points: list[dict]) -> list[dict]:
+    return [p for p in points if not p["ok"]]
+
+
+def line(p: dict) -> str:
+    err = "" if p.get("err") in (None, float("inf")) else f" error {100 * p['err']:+.1f}%"
+    val = "" if p.get("lib") is None and p.get("meas") is None else f" Liberty {p.get('lib')} measured {p.get('meas')}"
+    why = f" ({p['why']})" if p.get("why") else ""
+    return f"{p['cell']} {p['corner']} {p['entry']} {p['where']}:{val}{err}{why} [tolerance {p['tol']}]"
