@@ -64,7 +64,11 @@ def main(argv=None) -> int:
     ap.add_argument("--build", default="build/libcheck")
     ap.add_argument("--report", help="JSON report (default BUILD/libcheck_report.json)")
     ap.add_argument("--records", help="reuse the records of an earlier run (no simulation)")
+    ap.add_argument("--energy", choices=("supplies", "side"), default="supplies",
+                    help="internal-energy convention: the issue's (VDD and VMID only) or the variant "
+                    "that counts the constant inputs as sources")
     a = ap.parse_args(argv)
+    CMP.ENERGY["convention"] = a.energy
     t0 = time.time()
     try:
         lib_dir = Path(a.lib)

@@ -136,15 +136,33 @@ class Part:
     info: dict
 
 
-def part(c, x, corner: D.Corner, pre: str, H: float | None = None) -> Part:
-    """The copies of a combinational cell (or of a cell with no logic: static copies only);
-    every name starts with ``pre``."""
+def sensitizing(c, dc: dict) -> list[Group]:
+    """The groups whose two states give an output two different driven levels (from the DC
+    operating points), and for a pin with none a capacitance-only group."""
+    _, outs = ins_outs(c)
+    lv = dc["levels"]
+    out, pins = [], set()
+    for g in groups(c):
+        if g.cap_only:
+            continue
+        ka, kb = state_key(g.state(c, g.a)), state_key(g.state(c, g.b))
+        if any(lv[ka][o] != lv[kb][o] and lv[ka][o] in ORDER and lv[kb][o] in ORDER for o in outs):
+            out.append(g)
+            pins.add(g.pin)
+    for g in groups(c):
+        if g.pin not in pins and (g.cap_only or not any(h.pin == g.pin and h.cap_only for h in out)):
+            lvs = levels(c, g.pin)
+            if g.cap_only or (g.a, g.b) == (lvs[0], lvs[-1]) and all(v == levels(c, p)[0] for p, v in g.side.items()):
+                out.append(Group(g.pin, g.a, g.b, g.side, cap_only=True))
+                pins.add(g.pin)
+    return out
+
+
+def static_part(c, x, corner: D.Corner, pre: str) -> Part:
+    """A static copy per legal input state (output open; pulled weakly by ``alter``)."""
     ins, outs = ins_outs(c)
     sts = states(c)
-    grs = groups(c) if ins else []
-    pts = points(c.name)
-    H = H or half_period(corner)
-    L, lets, pulls, meas = [], [], [], []
+    L, lets, pulls = [], [], []
     for k, s in enumerate(sts):
         n = f"{pre}s{k}"
         L += [f"VDD{n} vdd{n} 0 {corner.vdd:g}", f"VMID{n} vmid{n} 0 {corner.vmid:g}"]
@@ -160,11 +178,23 @@ def part(c, x, corner: D.Corner, pre: str, H: float | None = None) -> Part:
         lets += [f"let ivdd_{n} = i(vdd{n})", f"let ivmid_{n} = i(vmid{n})"]
         lets += [f"let iin_{n}_{p} = i(vi{n}{p})" for p in ins]
         lets += [f"let vo_{n}_{o} = v(o{n}{o})" for o in outs]
+    return Part(L, lets, pulls, [], 0.0, {"states": sts, "pre": pre})
+
+
+def part(c, x, corner: D.Corner, pre: str, dc: dict, H: float | None = None, only=None) -> Part:
+    """The transient copies of a combinational cell: every sensitizing group (``dc``: the
+    records of ``analyse_static``) at every point (``only``: those points); every name starts
+    with ``pre``."""
+    ins, outs = ins_outs(c)
+    grs = sensitizing(c, dc) if ins else []
+    pts = points(c.name)
+    H = H or half_period(corner)
+    L, meas = [], []
     te = (T0, T0 + H)
     for gi, g in enumerate(grs):
         m = mate(c, g.pin)
         for pj, (tag, slew, load) in enumerate(pts):
-            if g.cap_only and tag not in ("lo", "s5l0"):
+            if (g.cap_only and tag not in ("lo", "s5l0")) or (only and (g.cap_only or tag not in only)):
                 continue
             n = f"{pre}g{gi}p{pj}"
             tr = slew / 0.6
@@ -194,6 +224,7 @@ def part(c, x, corner: D.Corner, pre: str, H: float | None = None) -> Part:
                 if g.cap_only:
                     continue
                 meas.append(f"meas tran es_{n}_{e} find ec_{n} at={t0:g}n")
+                meas.append(f"meas tran ee_{n}_{e} find ec_{n} at={tw:g}n")
                 for o in outs:
                     meas.append(f"meas tran ve_{n}_{e}_{o} find v(o{n}{o}) at={tw:g}n")
                     meas.append(f"let w_{n}_{e}_{o} = (v(o{n}{o}) - ve_{n}_{e}_{o}) * (time lt {tw:g}n)")
@@ -206,10 +237,9 @@ def part(c, x, corner: D.Corner, pre: str, H: float | None = None) -> Part:
                             f"targ v(o{n}{o}) val={(v0 + v1) / 2:g} cross=1 td={t0:g}n",
                             f"meas tran t_{k} trig v(o{n}{o}) val={v0 + 0.2 * (v1 - v0):g} cross=1 td={t0:g}n "
                             f"targ v(o{n}{o}) val={v0 + 0.8 * (v1 - v0):g} cross=1 td={t0:g}n",
-                            f"meas tran ts_{k} when w_{n}_{e}_{o}={band:g} cross=last",
-                            f"meas tran ee_{k} find ec_{n} when w_{n}_{e}_{o}={band:g} cross=last"]
-    info = {"states": sts, "groups": grs, "points": pts, "H": H, "te": te, "pre": pre}
-    return Part(L, lets, pulls, meas, (T0 + 2 * H) if grs else 0.0, info)
+                            f"meas tran ts_{k} when w_{n}_{e}_{o}={band:g} cross=last"]
+    info = {"groups": grs, "points": pts, "H": H, "te": te, "pre": pre, "only": only}
+    return Part(L, [], [], meas, (T0 + 2 * H) if grs else 0.0, info)
 
 
 def decode(c, o: str, v: float, corner: D.Corner) -> str:
@@ -226,20 +256,22 @@ class _Lower(dict):
         return dict.get(self, k.lower(), d)
 
 
-def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
-    """Records (plain data) from the measured values: per state leakage and output levels, per
-    arc and point every measured transition, per pin the input capacitances."""
+def analyse_static(c, corner: D.Corner, info: dict, vals: dict) -> dict:
+    """Per legal input state: leakage (nW, every source), static supply power (W), output
+    levels (T/0/1, Z for a floating output, X for none)."""
     ins, outs = ins_outs(c)
     vdd, vmid = corner.vdd, corner.vmid
     vals = _Lower(vals)
     rec = {"cell": c.name, "corner": corner.name, "kind": "combinational", "leakage": {},
-           "levels": {}, "static_w": {}, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}, "unsettled": False, "H": info["H"]}
+           "levels": {}, "static_w": {}, "side_w": {}, "vdc": {}}
     pre = info["pre"]
     for k, s in enumerate(info["states"]):
         n, key = f"{pre}s{k}", state_key(s)
         ps = -(vdd * vals[f"ivdd_{n}"] + vmid * vals[f"ivmid_{n}"])
         pin = -sum(volts(c, p, s[p], corner) * vals[f"iin_{n}_{p}"] for p in ins)
         rec["static_w"][key] = ps
+        rec["side_w"][key] = {p: -volts(c, p, s[p], corner) * vals[f"iin_{n}_{p}"] for p in ins}
+        rec["vdc"][key] = {o: vals[f"vo_{n}_{o}"] for o in outs}
         rec["leakage"][key] = (ps + pin) * 1e9
         lv = {}
         for o in outs:
@@ -247,6 +279,18 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
             dn, up = vals.get(f"dn_{n}_{o}", v), vals.get(f"up_{n}_{o}", v)
             lv[o] = "Z" if abs(up - dn) > 0.1 * vdd else decode(c, o, v, corner)
         rec["levels"][key] = lv
+    return rec
+
+
+def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: dict | None = None) -> dict:
+    """Records (plain data): ``dc`` (analyse_static) and, from the transient, per arc and
+    point every measured transition, per pin the input capacitances."""
+    ins, outs = ins_outs(c)
+    vdd = corner.vdd
+    vals = _Lower(vals)
+    rec = {**dc, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}, "unsettled": False, "H": info["H"],
+           "passflags": {}, "unsettled_tags": []}
+    pre, only = info["pre"], info["only"]
     H, te = info["H"], info["te"]
     pts = info["points"]
     for gi, g in enumerate(info["groups"]):
@@ -261,7 +305,7 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
                 arc = rec["arcs"].setdefault(f"{o}|{g.pin}", {"senses": [], "points": {}})
                 arc["senses"].append("positive" if up else "negative")
         # input capacitance: sensitizing groups, or a pin's capacitance-only group
-        if g.cap_only or sens:
+        if (g.cap_only or sens) and not only:
             for pj, (tag, slew, load) in enumerate(pts):
                 if tag not in ("lo", "s5l0"):
                     continue
@@ -277,42 +321,88 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
                 v0, v1 = volts(c, o, xo, corner), volts(c, o, yo, corner)
                 # pass-gate edge: input sources' charge grows with the load by about C*dV
                 jl = [pj for pj, p in enumerate(pts) if p[0].startswith("s5l")]
-                qs = [-sum(vals.get(f"q_{pre}g{gi}p{pj}_{e}_{p}", float("nan")) for p in ins) for pj in (jl[0], jl[-1])]
-                ratio = (qs[1] - qs[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
+                pk = f"{gi}|{e}|{o}"
+                if only:
+                    ratio = passflags[pk]
+                    rec["passflags"][pk + "|sw"] = passflags[pk + "|sw"]
+                else:
+                    qs = [-sum(vals.get(f"q_{pre}g{gi}p{pj}_{e}_{p}", float("nan")) for p in ins)
+                          for pj in (jl[0], jl[-1])]
+                    ratio = (qs[1] - qs[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
+                    qsw = [-sum(vals.get(f"q_{pre}g{gi}p{pj}_{e}_{p}", float("nan")) for p in (g.pin, mate(c, g.pin)) if p)
+                           for pj in (jl[0], jl[-1])]
+                    rec["passflags"][pk + "|sw"] = (qsw[1] - qsw[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
+                rec["passflags"][pk] = ratio
                 passgate = ratio > 0.5
                 s_before, s_after = (ka, kb) if e == 0 else (kb, ka)
                 for pj, (tag, slew, load) in enumerate(pts):
+                    if only and tag not in only:
+                        continue
                     n = f"{pre}g{gi}p{pj}"
                     k = f"{n}_{e}_{o}{xo}{yo}".lower()
-                    got = {m: vals.get(f"{m}_{k}") for m in ("d", "t", "ts", "ee")}
+                    got = {m: vals.get(f"{m}_{k}") for m in ("d", "t", "ts")}
+                    got["ee"] = vals.get(f"ee_{n}_{e}")
                     ve = vals.get(f"ve_{n}_{e}_{o}".lower())
                     es = vals.get(f"es_{n}_{e}".lower())
                     t0 = te[e] * 1e-9
                     what = f"{o}|{g.pin} {g.pin}:{(g.a, g.b)[e]}->{(g.b, g.a)[e]} side {state_key(g.side)} {tag}"
                     if None in got.values() or ve is None or es is None:
                         rec["unsettled"] = True
+                        rec["unsettled_tags"].append(tag)
                         rec["errors"].append(f"{what}: no measurement ({[m for m, v in got.items() if v is None]})")
                         continue
                     if abs(ve - v1) > 0.05 * abs(v1 - v0) or got["ts"] > t0 + 0.9 * H * 1e-9:
                         rec["unsettled"] = True
+                        rec["unsettled_tags"].append(tag)
                         rec["errors"].append(f"{what}: output not settled ({ve:.4f} V against {v1:.4f} V)")
                         continue
-                    t50 = t0 + slew / 0.6 / 2 * 1e-9
-                    e_static = (rec["static_w"][s_before] * (t50 - t0) + rec["static_w"][s_after] * (got["ts"] - t50))
-                    e_load = 0.0 if passgate else load * 1e-12 * (v1 - v0) * v1
-                    energy = got["ee"] - es - e_static - e_load
+                    t50, tw = t0 + slew / 0.6 / 2 * 1e-9, (te[e] + 0.98 * H) * 1e-9
+                    e_static = (rec["static_w"][s_before] * (t50 - t0) + rec["static_w"][s_after] * (tw - t50))
+                    dv = (rec["vdc"][s_after][o] - rec["vdc"][s_before][o])
+                    e_load = load * 1e-12 * dv * v1
+                    energy = got["ee"] - es - e_static - (0.0 if passgate else e_load)
+                    # the characterizer's stated variant: constant (side) inputs count as sources,
+                    # the load is not subtracted only when the switching input delivers its charge
+                    side = [p for p in ins if p not in (g.pin, mate(c, g.pin))]
+                    st = (s_before, s_after)
+                    e_side = sum(volts(c, p, g.side[p], corner) * -vals.get(f"q_{n}_{e}_{p}", 0.0) for p in side)
+                    e_side -= sum(rec["side_w"][st[0]].get(p, 0) * (t50 - t0) + rec["side_w"][st[1]].get(p, 0) * (tw - t50)
+                                  for p in side)
+                    sw_pass = rec["passflags"].get(pk + "|sw", 0.0) > 0.8
+                    energy_alt = got["ee"] - es - e_static + e_side - (0.0 if sw_pass else e_load)
                     arc = rec["arcs"][f"{o}|{g.pin}"]
                     pt = arc["points"].setdefault(tag, {"slew": slew, "load": load, "edges": []})
                     pt["edges"].append({"in": f"{(g.a, g.b)[e]}->{(g.b, g.a)[e]}", "out": f"{xo}->{yo}",
                                         "side": state_key(g.side), "dir": "rise" if v1 > v0 else "fall",
                                         "delay": got["d"] * 1e9, "transition": got["t"] * 1e9,
-                                        "energy": energy * 1e12, "pass": passgate,
+                                        "energy": energy * 1e12, "energy_alt": energy_alt * 1e12, "pass": passgate,
                                         "pass_ratio": round(ratio, 3)})
     for key, arc in rec["arcs"].items():
         s = set(arc.pop("senses"))
         arc["sense"] = ("positive_unate" if s == {"positive"} else "negative_unate" if s == {"negative"}
                         else "non_unate")
         arc["type"] = "combinational"
+    rec["unsettled_tags"] = sorted(set(rec["unsettled_tags"]))
+    max_curves(rec, outs)
+    return rec
+
+
+def merge(rec: dict, again: dict) -> dict:
+    """A record with the points of ``again`` (the same cell simulated again at some points with
+    a longer half period) in place of its own."""
+    tags = set(again["unsettled_only"])
+    for key, arc in again["arcs"].items():
+        for tag, pt in arc["points"].items():
+            rec["arcs"][key]["points"][tag] = pt
+    rec["errors"] = [e for e in rec["errors"] if not any(e.endswith(f" {t}") or f" {t}:" in e for t in tags)]
+    rec["errors"] += again["errors"]
+    rec["unsettled"] = again["unsettled"]
+    rec["H_again"] = again["H"]
+    max_curves(rec, [o for o in rec["maxtran"]] or sorted({k.split("|")[0] for k in rec["arcs"]}))
+    return rec
+
+
+def max_curves(rec: dict, outs) -> None:
     for o in outs:      # worst transition at the largest slew, per load (max_capacitance)
         curve = {}
         for key, arc in rec["arcs"].items():
@@ -323,6 +413,5 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict) -> dict:
                     curve[pt["load"]] = max([curve.get(pt["load"], 0.0)] + [ed["transition"] for ed in pt["edges"]])
         if curve:
             rec["maxtran"][o] = sorted(curve.items())
-    return rec
 
 

@@ -89,7 +89,7 @@ def main_deck(x, corner: D.Corner):
                   f"meas tran ve_{k2} find v(q{n}) at={tw:.10g}n",
                   f"let w_{k2} = (v(q{n}) - ve_{k2}) * (time lt {tw:.10g}n) * (time gt {te:.10g}n)",
                   f"meas tran ts_{k2} when w_{k2}={0.01 * (v0 - v1):g} cross=last",
-                  f"meas tran ee_{k2} find ec_{n} when w_{k2}={0.01 * (v0 - v1):g} cross=last",
+                  f"meas tran ee_{k2} find ec_{n} at={tw:.10g}n",
                   f"meas tran es_{k2} find ec_{n} at={te:.10g}n", f"meas tran ps_{k2} find p_{n} at={te - 0.01:.10g}n"]
         # Q must not move on a falling CLK edge (rising_edge) : Q after each falling edge
         M += [f"meas tran qf_{n}_{i} find v(q{n}) at={T1 + (2 * i + 1) * W + 0.9 * W:.10g}n" for i in range(3)]
@@ -160,7 +160,7 @@ def analyse_main(corner: D.Corner, vals: dict) -> dict:
             if None in got.values() or abs(got["ve"] - v1) > 0.05 * vdd:
                 rec["errors"].append(f"CLK->Q {tag} edge {e}: no measurement or not settled")
                 continue
-            e_static = got["ps"] * (got["ts"] - te * 1e-9)
+            e_static = got["ps"] * 0.9 * W * 1e-9      # the window: ramp start + 0.9 W (all settled)
             energy = (got["ee"] - got["es"] - e_static - load * 1e-12 * (v1 - v0) * v1) * 1e12
             pt["edges"].append({"in": "0->1", "out": "0->1" if v1 > v0 else "1->0", "side": "",
                                 "dir": "rise" if v1 > v0 else "fall", "delay": got["d"] * 1e9,
