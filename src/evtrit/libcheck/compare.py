@@ -15,21 +15,33 @@ import statistics
 from . import decks as D
 from . import reader
 
-# entry type -> {"grid": (rel, abs), "offgrid": (rel, abs)}; abs in the entry's unit. The
-# measured agreement on a correct library that justifies each is in the module README table
-# (docs in cli.py --help and the report) and in tests/test_libcheck.py.
+# entry type -> {"grid": (rel, abs), "offgrid": (rel, abs)}; abs in the entry's unit. Measured
+# agreement on a correct library (the corrected characterizer's tt and ss files of 2026-12-17,
+# every row cell, 1966 points; largest error beyond the abs floor, grid / off-grid) and what each
+# tolerance must still catch:
+#   entry          agreement (grid / off-grid)   tolerance        must catch
+#   delay          1.9 % / 4.1 %  (interpolation) 3 % / 8 %  +2 ps  x2, x0.5, swap, best-of (sti)
+#   transition     2.9 % / 10.6 % (tgate, interp.) 4 % / 15 % +2 ps  x2, x0.5, swap, best-of
+#   power          2.1 % / 2.6 %, 0.9 fJ abs       5 % / 8 % +0.3 fJ x2, sign (values > 0.3 fJ)
+#   capacitance    1.5 %                          3 % +0.1 fF       x2
+#   leakage        3.6 % (8.8 % below 5e-5 nW)    5 % +5e-5 nW      x2
+#   max_capacitance all inside the 1.25 bracket   factor 1.25       x2, x0.5, negative
+#   constraint     grid: 8 ps (tt), 26 ps (ss hold rise at 1.2/1.2 ns); off-grid: 40 ps
+#                  (interpolation of the 3x3 table)  20 ps + 2 % of (D + CLK slew) grid,
+#                  40 ps + 4 % off-grid             setup<->hold swap, x2
+#   sense          exact                          exact              a flipped sense / type
 TOLERANCES = {
     "delay":       {"grid": (0.03, 0.002), "offgrid": (0.08, 0.002), "unit": "ns"},
     "transition":  {"grid": (0.04, 0.002), "offgrid": (0.15, 0.002), "unit": "ns"},
-    "power":       {"grid": (0.08, 0.0003), "offgrid": (0.15, 0.0003), "unit": "pJ"},
+    "power":       {"grid": (0.05, 0.0003), "offgrid": (0.08, 0.0003), "unit": "pJ"},
     "capacitance": {"grid": (0.03, 0.0001), "offgrid": (0.03, 0.0001), "unit": "pF"},
     "leakage":     {"grid": (0.05, 0.00005), "offgrid": (0.05, 0.00005), "unit": "nW"},
     # max_capacitance M: worst transition at the largest slew <= max_transition at M / f and
     # >= max_transition at M * f (one side where M is clamped at the table's end); f = rel
     "max_capacitance": {"grid": (1.25, 0.0), "offgrid": (1.25, 0.0), "unit": "pF"},
     # setup / hold: a capture with D changing s + tol from the edge must pass and s - tol must
-    # fail; tol = abs + rel * |s| (ns)
-    "constraint":  {"grid": (0.0, 0.025), "offgrid": (0.0, 0.06), "unit": "ns"},
+    # fail; tol = abs + rel * (D slew + CLK slew) (ns)
+    "constraint":  {"grid": (0.02, 0.020), "offgrid": (0.04, 0.040), "unit": "ns"},
     # timing_sense, timing_type and the arcs themselves must match exactly
     "sense":       {"grid": (0.0, 0.0), "offgrid": (0.0, 0.0), "unit": ""},
 }
@@ -44,8 +56,11 @@ ENTRY_TOL = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "tra
 
 
 def constraint_tol(s: float, tag: str) -> float:
+    """The setup/hold tolerance at a checked point (tag lo / mid / hi of sequential.constraint_points)."""
+    from .sequential import constraint_points
     rel, ab = TOLERANCES["constraint"]["offgrid" if tag == "mid" else "grid"]
-    return ab + rel * abs(s)
+    _, sd, sc = next(p for p in constraint_points() if p[0] == tag)
+    return ab + rel * (sd + sc)
 
 
 def worst(edges: list[dict], direction: str, key: str, pick=max) -> float | None:

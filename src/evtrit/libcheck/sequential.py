@@ -291,7 +291,7 @@ def analyse_constraints(corner: D.Corner, chain: list[dict], vals: dict) -> dict
         d_ref = ref.get((t["sc"], "rise" if t["_q_new"] else "fall"))
         ok = (d is not None and d_ref is not None and (c2 is None or c2 * 1e9 > t["_end"])
               and ve is not None and abs(ve - t["_q_new"] * vdd) <= 0.1 * vdd and d <= 1.1 * d_ref)
-        rec["constraints"].append({k: t[k] for k in ("kind", "dir", "tag", "sd", "sc", "s", "probe", "expect")}
+        rec["constraints"].append({k: v for k, v in t.items() if not k.startswith("_")}
                                   | {"passed": bool(ok), "delay": d, "ref": d_ref})
     for k, (d, c, q) in enumerate(LEAK_STATES):
         a, b, lq = v.get(f"lka_{k}"), v.get(f"lkb_{k}"), v.get(f"lq_{k}")

@@ -1,0 +1,390 @@
+"""The independent Liberty checker (evtrit.libcheck, issue 11): damaged Liberty copies are caught,
+and every tolerance has a case just inside it (must pass) and just past it (must fail).
+
+A few cells are simulated once per module at tt (inv_x1; sti, the ternary cell whose rise
+transitions differ most; tgate, a pass gate with a three-state output and a max_capacitance inside
+the table; dff_x1). The baseline Liberty is the committed one with every checked table entry
+replaced by the checker's own measurement (the committed power, max_capacitance and some leakage
+are wrong: issue 11); damaged copies are made from it, so they cost no simulation, except the
+setup/hold tests, which are simulated at the damaged table values (one chain for all of them).
+"""
+from __future__ import annotations
+
+import copy
+import math
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from evtrit.libcheck import compare as CMP
+from evtrit.libcheck import decks as D
+from evtrit.libcheck import measure as M
+from evtrit.libcheck import reader
+from evtrit.libcheck import sequential as S
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib" / "evtrit__tt_025C_1v80.lib"
+CELLS = ["inv_x1", "sti", "tgate", "dff_x1"]
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                                reason="needs ngspice and the kit")
+
+
+@pytest.fixture(scope="module")
+def committed():
+    return reader.read(LIB.read_text())
+
+
+@pytest.fixture(scope="module")
+def work(tmp_path_factory):
+    return Path(os.environ.get("EVTRIT_LIBCHECK_TEST_BUILD", tmp_path_factory.mktemp("libcheck")))
+
+
+@pytest.fixture(scope="module")
+def sim(committed, work):
+    """Records of the four cells at tt. The flip-flop's setup/hold tests: those of the committed
+    table values, of damaged variants, and a ladder (2 ps steps) around the committed setup
+    rise_constraint at the largest slews, which locates the checker's own threshold there."""
+    cor = D.Corner.from_library(committed)
+    tests = []
+    for name, lib in constraint_variants(committed).items():
+        tests += [{**t, "variant": name} for t in S.probes(lib.cells["dff_x1"])]
+    s = ladder_point(committed)
+    tests += [{"kind": "setup", "dir": "rise", "tag": "hi", "sd": 1.2, "sc": 1.2, "s": s, "expect": "pass",
+               "probe": s + 0.002 * k, "variant": "ladder"} for k in range(-6, 7)]
+    recs = M.measure(CELLS, [cor], work, jobs=2, probes={cor.name: tests}, log=lambda *a: None)
+    return {r["cell"]: r for r in recs}
+
+
+def ladder_point(lib):
+    d = lib.cells["dff_x1"].pins["D"]
+    return next(a for a in d.timing if a.timing_type == "setup_rising").tables["rise_constraint"].values[2][2]
+
+
+@pytest.fixture(scope="module")
+def edge_sim(committed, sim, work):
+    """Setup tests at the checker's own threshold s* + k * tol (k = +-0.9, +-1.1): a table
+    value just inside the tolerance must pass both tests, just past it must fail one."""
+    ladder = sorted((t["probe"], t["passed"]) for t in sim["dff_x1"]["constraints"] if t.get("variant") == "ladder")
+    first = next(i for i, (p, ok) in enumerate(ladder) if ok and all(o for _, o in ladder[i:]))
+    assert 0 < first, "the ladder does not bracket the threshold"
+    s_star = ladder[first][0]
+    tol = CMP.constraint_tol(s_star, "hi")
+    cor = D.Corner.from_library(committed)
+    x = D.extract("dff_x1", work / "edge_extract")
+    tests, libs = [], {}
+    for k in (0.9, -0.9, 1.1, -1.1):
+        lib = copy.deepcopy(committed)
+        arc = next(a for a in lib.cells["dff_x1"].pins["D"].timing if a.timing_type == "setup_rising")
+        arc.tables["rise_constraint"].values[2][2] = s_star + k * tol
+        libs[k] = lib
+        tests += [{**t, "variant": f"edge{k:+g}"} for t in S.probes(lib.cells["dff_x1"])
+                  if t["kind"] == "setup" and t["dir"] == "rise" and t["tag"] == "hi"]
+    rec = S.measure_constraints(x, cor, work / "edges", tests)
+    return libs, {"dff_x1": {**sim["dff_x1"], "constraints": rec["constraints"]}}
+
+
+# ---- a baseline that agrees with the measurement at every checked point ----------------------
+def set_points(tab: reader.Table, values: dict) -> None:
+    """Write values at checked points: a grid point directly; the off-grid point on the four
+    grid nodes around it (their bilinear interpolation is then exactly the value)."""
+    for (x, y), v in values.items():
+        i = _node(tab.index_1, x)
+        if tab.index_2 is None:
+            cols = [i] if i is not None else _around(tab.index_1, x)
+            for c in cols:
+                tab.values[0][c] = v
+            continue
+        j = _node(tab.index_2, y)
+        rows = [i] if i is not None else _around(tab.index_1, x)
+        cols = [j] if j is not None else _around(tab.index_2, y)
+        for r in rows:
+            for c in cols:
+                tab.values[r][c] = v
+
+
+def _node(xs, x):
+    for i, v in enumerate(xs):
+        if abs(v - x) <= 1e-9 * max(1.0, abs(x)):
+            return i
+    return None
+
+
+def _around(xs, x):
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
+    return [i, i + 1]
+
+
+def table_values(rec, arc, table, pick=max):
+    out = {}
+    d = "rise" if "rise" in table else "fall"
+    for pt in rec["arcs"][arc]["points"].values():
+        if table.endswith("power"):
+            vals = [CMP.energy(e) for e in pt["edges"] if e["dir"] == d]
+        else:
+            key = "delay" if table.startswith("cell_") else "transition"
+            vals = [e[key] for e in pt["edges"] if e["dir"] == d]
+        out[(pt["slew"], pt["load"])] = pick(vals)
+    return out
+
+
+def baseline(committed, sim) -> reader.Library:
+    lib = copy.deepcopy(committed)
+    for name, rec in sim.items():
+        lc = lib.cells[name]
+        for key in rec.get("arcs", {}):
+            o, r = key.split("|")
+            arc = next(a for a in lc.pins[o].timing if a.related == r)
+            for t, tab in arc.tables.items():
+                set_points(tab, table_values(rec, key, t))
+            for t, tab in lc.pins[o].power[r].items():
+                set_points(tab, table_values(rec, key, t))
+        for row in (rec.get("pin_power") or {}).items():
+            pin, rows = row
+            for t in ("rise_power", "fall_power"):
+                set_points(lc.pins[pin].power[""][t], {(r["slew"], None): r[t] for r in rows})
+        for p, cp in rec.get("caps", {}).items():
+            r, f = sum(cp["rise"]) / len(cp["rise"]), sum(cp["fall"]) / len(cp["fall"])
+            lc.pins[p].rise_capacitance, lc.pins[p].fall_capacitance, lc.pins[p].capacitance = r, f, (r + f) / 2
+        leak = rec["leakage"]
+        lc.leakage = sum(leak.values()) / len(leak)
+        states = {k: CMP._parse_key(k) for k in leak}
+        for w in lc.when:
+            sel = [leak[k] for k, s in states.items() if CMP._eval_when(w, s)]
+            lc.when[w] = sum(sel) / len(sel)
+        for k in lc.states:
+            lc.states[k] = leak[k]
+        for o, curve in rec["maxtran"].items():
+            lc.pins[o].max_capacitance = own_max_cap(curve, lib.max_transition, D.loads(name))
+    return lib
+
+
+def own_max_cap(curve, mt, loads):
+    for (x0, y0), (x1, y1) in zip(curve, curve[1:]):
+        if y0 <= mt < y1:
+            return x0 + (mt - y0) * (x1 - x0) / (y1 - y0)
+    return loads[0] if curve[0][1] >= mt else loads[-1]
+
+
+def check(lib, sim, cells=CELLS):
+    recs = [r for n, r in sim.items() if n in cells]
+    return CMP.failures(CMP.compare(recs, lib))
+
+
+def constraint_variants(committed) -> dict:
+    """Liberty variants whose setup/hold tests are simulated in the module fixture."""
+    out = {"committed": committed}
+    sw = copy.deepcopy(committed)
+    d = sw.cells["dff_x1"].pins["D"]
+    for a in d.timing:
+        a.timing_type = {"setup_rising": "hold_rising", "hold_rising": "setup_rising"}[a.timing_type]
+    out["swapped"] = sw
+    x2 = copy.deepcopy(committed)
+    for a in x2.cells["dff_x1"].pins["D"].timing:
+        for tab in a.tables.values():
+            tab.values = [[2 * s for s in row] for row in tab.values]
+    out["x2"] = x2
+    return out
+
+
+def only_variant(sim, name):
+    out = {}
+    for n, r in sim.items():
+        r = dict(r)
+        if "constraints" in r:
+            r["constraints"] = [t for t in r["constraints"] if t.get("variant") == name]
+        out[n] = r
+    return out
+
+
+def entries(fails):
+    return {f["entry"] for f in fails}
+
+
+@pytest.fixture(scope="module")
+def base(committed, sim):
+    return baseline(committed, sim)
+
+
+def tab_of(lib, cell, pin, rel, table):
+    lc = lib.cells[cell]
+    if table.endswith("_power"):
+        return lc.pins[pin].power[rel][table]
+    return next(a for a in lc.pins[pin].timing if a.related == rel).tables[table]
+
+
+# ---- the committed timing and the measurement-consistent baseline pass -------------------------
+def test_committed_timing_passes(committed, sim):
+    bad = check(committed, only_variant(sim, "committed"))
+    timing = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_sense", "timing_type",
+              "capacitance", "rise_capacitance", "fall_capacitance", "setup_rising", "hold_rising", "arc", "index"}
+    assert not [CMP.line(f) for f in bad if f["entry"] in timing]
+
+
+def test_baseline_passes(base, sim):
+    assert not [CMP.line(f) for f in check(base, only_variant(sim, "committed"))]
+
+
+def test_committed_power_and_max_capacitance_fail(committed, sim):
+    """The committed library's known errors (issue 11) are caught."""
+    bad = check(committed, only_variant(sim, "committed"))
+    assert {"rise_power", "max_capacitance"} <= entries(bad)
+    assert any(f["cell"] == "sti" and f["entry"] == "max_capacitance" for f in bad)
+
+
+# ---- damaged copies -----------------------------------------------------------------------------
+def damaged(base, fn):
+    lib = copy.deepcopy(base)
+    fn(lib)
+    return lib
+
+
+def scale(tab, k):
+    tab.values = [[v * k for v in row] for row in tab.values]
+
+
+@pytest.mark.parametrize("cell,pin,rel,table,k", [
+    ("inv_x1", "Y", "A", "cell_rise", 2.0), ("sti", "Y", "A", "cell_fall", 0.5),
+    ("tgate", "Y", "A", "fall_transition", 0.5), ("dff_x1", "Q", "CLK", "rise_transition", 2.0),
+    ("inv_x1", "Y", "A", "rise_power", -1.0), ("sti", "Y", "A", "fall_power", 2.0),
+    ("dff_x1", "Q", "CLK", "fall_power", 2.0), ("tgate", "Y", "A", "rise_power", -1.0)])
+def test_table_damage_caught(base, sim, cell, pin, rel, table, k):
+    lib = damaged(base, lambda l: scale(tab_of(l, cell, pin, rel, table), k))
+    assert table in entries(check(lib, only_variant(sim, "committed")))
+
+
+@pytest.mark.parametrize("cell", ["inv_x1", "sti", "tgate", "dff_x1"])
+def test_rise_fall_swapped_caught(base, sim, cell):
+    def swap(l):
+        for p in l.cells[cell].pins.values():
+            for a in p.timing:
+                t = a.tables
+                if "cell_rise" in t:
+                    t["cell_rise"], t["cell_fall"] = t["cell_fall"], t["cell_rise"]
+                    t["rise_transition"], t["fall_transition"] = t["fall_transition"], t["rise_transition"]
+    assert entries(check(damaged(base, swap), only_variant(sim, "committed"))) & {"cell_rise", "cell_fall"}
+
+
+@pytest.mark.parametrize("cell,flip", [("inv_x1", "positive_unate"), ("tgate", "negative_unate"),
+                                       ("sti", "non_unate"), ("dff_x1", "positive_unate")])
+def test_timing_sense_flipped_caught(base, sim, cell, flip):
+    def f(l):
+        next(a for p in l.cells[cell].pins.values() for a in p.timing if a.timing_sense).timing_sense = flip
+    assert "timing_sense" in entries(check(damaged(base, f), only_variant(sim, "committed")))
+
+
+@pytest.mark.parametrize("cell", ["inv_x1", "sti", "tgate", "dff_x1"])
+def test_leakage_x2_caught(base, sim, cell):
+    def f(l):
+        c = l.cells[cell]
+        c.when = {k: 2 * v for k, v in c.when.items()}
+        c.states = {k: 2 * v for k, v in c.states.items()}
+        c.leakage *= 2
+    got = entries(check(damaged(base, f), only_variant(sim, "committed")))
+    assert "cell_leakage_power" in got and got & {"leakage_power", "leakage_state"}
+
+
+@pytest.mark.parametrize("cell,pin", [("inv_x1", "A"), ("tgate", "EN"), ("sti", "A"), ("dff_x1", "CLK")])
+def test_pin_capacitance_x2_caught(base, sim, cell, pin):
+    def f(l):
+        p = l.cells[cell].pins[pin]
+        p.capacitance, p.rise_capacitance, p.fall_capacitance = (2 * p.capacitance, 2 * p.rise_capacitance,
+                                                                 2 * p.fall_capacitance)
+    assert {"capacitance", "rise_capacitance", "fall_capacitance"} <= entries(
+        check(damaged(base, f), only_variant(sim, "committed")))
+
+
+@pytest.mark.parametrize("cell,k", [("tgate", 2.0), ("tgate", 0.5), ("tgate", -1.0), ("inv_x1", 0.5),
+                                    ("sti", -1.0), ("sti", 2.0), ("dff_x1", 0.5)])
+def test_max_capacitance_damage_caught(base, sim, cell, k):
+    def f(l):
+        p = next(p for p in l.cells[cell].pins.values() if p.direction == "output")
+        p.max_capacitance *= k
+    assert "max_capacitance" in entries(check(damaged(base, f), only_variant(sim, "committed")))
+
+
+def test_setup_hold_swapped_caught(committed, sim):
+    lib = constraint_variants(committed)["swapped"]
+    got = entries(check(lib, only_variant(sim, "swapped"), ["dff_x1"]))
+    assert {"setup_rising", "hold_rising"} <= got
+
+
+def test_setup_hold_x2_caught(committed, sim):
+    lib = constraint_variants(committed)["x2"]
+    assert "setup_rising" in entries(check(lib, only_variant(sim, "x2"), ["dff_x1"]))
+
+
+def test_ternary_best_instead_of_worst_caught(base, sim):
+    """sti: the tables at the checked points built from the best (smallest) transition."""
+    rec = sim["sti"]
+    spread = {t: max(abs(a - b) / max(a, b) for a, b in zip(table_values(rec, "Y|A", t, max).values(),
+                                                            table_values(rec, "Y|A", t, min).values()))
+              for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    for t in spread:
+        lib = damaged(base, lambda l: set_points(tab_of(l, "sti", "Y", "A", t), table_values(rec, "Y|A", t, min)))
+        bad = entries(check(lib, only_variant(sim, "committed"), ["sti"]))
+        assert t in bad, f"{t}: best-of table not caught (spread of the transitions {spread[t]:.1%})"
+
+
+# ---- every tolerance: just inside passes, just past fails --------------------------------------
+def _shifted(meas, tol_key, kind, k):
+    rel, ab = CMP.TOLERANCES[tol_key][kind]
+    return meas + k * (rel * abs(meas) + ab)
+
+
+@pytest.mark.parametrize("table,tol_key", [("cell_rise", "delay"), ("fall_transition", "transition"),
+                                           ("rise_power", "power"), ("fall_power", "power")])
+@pytest.mark.parametrize("cell,tag", [("inv_x1", "lo"), ("inv_x1", "mid"), ("sti", "s5l4"), ("sti", "mid")])
+@pytest.mark.parametrize("k", [0.9, -0.9, 1.1, -1.1])
+def test_table_tolerance_edges(base, sim, cell, tag, table, tol_key, k):
+    rec = sim[cell]
+    pt = rec["arcs"]["Y|A"]["points"][tag]
+    meas = table_values(rec, "Y|A", table)[(pt["slew"], pt["load"])]
+    kind = "offgrid" if tag == "mid" else "grid"
+    lib = damaged(base, lambda l: set_points(tab_of(l, cell, "Y", "A", table),
+                                             {(pt["slew"], pt["load"]): _shifted(meas, tol_key, kind, k)}))
+    bad = [f for f in check(lib, only_variant(sim, "committed"), [cell]) if f["entry"] == table]
+    assert bool(bad) == (abs(k) > 1), [CMP.line(f) for f in bad]
+
+
+@pytest.mark.parametrize("entry", ["capacitance", "rise_capacitance", "leakage"])
+@pytest.mark.parametrize("k", [0.9, -0.9, 1.1, -1.1])
+def test_cap_and_leakage_tolerance_edges(base, sim, entry, k):
+    lib = copy.deepcopy(base)
+    if entry == "leakage":
+        c = lib.cells["sti"]
+        key = max(c.states, key=c.states.get)
+        c.states[key] = _shifted(c.states[key], "leakage", "grid", k)
+        want = "leakage_state"
+    else:
+        p = lib.cells["tgate"].pins["A"]
+        setattr(p, entry, _shifted(getattr(p, entry), "capacitance", "grid", k))
+        want = entry
+    bad = [f for f in check(lib, only_variant(sim, "committed")) if f["entry"] == want]
+    assert bool(bad) == (abs(k) > 1)
+
+
+@pytest.mark.parametrize("k", [0.9, -0.9, 1.1, -1.1])
+def test_max_capacitance_tolerance_edges(base, sim, k):
+    f = CMP.TOLERANCES["max_capacitance"]["grid"][0]
+    lib = copy.deepcopy(base)
+    p = lib.cells["tgate"].pins["Y"]
+    p.max_capacitance *= f ** k
+    bad = [x for x in check(lib, only_variant(sim, "committed"), ["tgate"]) if x["entry"] == "max_capacitance"]
+    assert bool(bad) == (abs(k) > 1)
+
+
+@pytest.mark.parametrize("k", [0.9, -0.9, 1.1, -1.1])
+def test_constraint_tolerance_edges(edge_sim, k):
+    libs, recs = edge_sim
+    bad = [f for f in check(libs[k], only_variant(recs, f"edge{k:+g}"), ["dff_x1"])
+           if f["entry"] == "setup_rising"]
+    assert bool(bad) == (abs(k) > 1), [CMP.line(f) for f in bad]
+
+
+def test_bad_input_exits_2(tmp_path):
+    from evtrit.libcheck.cli import main
+    assert main(["--lib", str(tmp_path / "none")]) == 2
+    assert main(["--lib", str(LIB.parent), "--cells", "no_such_cell"]) == 2
