@@ -4,7 +4,7 @@ JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 BUILD  ?= build
 export EVTRIT_JOBS := $(JOBS)
 
-.PHONY: all setup library liberty views-check compare test unit cells abut xor block routebench macro verify sheet docs clean
+.PHONY: all setup library liberty libcheck views-check compare test unit cells abut xor block routebench macro verify sheet docs clean
 
 all: setup library cells liberty macro verify sheet
 
@@ -27,6 +27,12 @@ library: setup
 # cell with the independent bench
 liberty: setup
 	$(PYTHON) -m evtrit.cli liberty -j $(JOBS) --build $(BUILD)/charlib --check
+
+# issue 11: every Liberty entry type of every row cell at tt and ss against the independent
+# checker's own simulation of the extracted cells (src/evtrit/libcheck); LIB=dir to check another
+LIB ?= lib
+libcheck: setup
+	$(PYTHON) -m evtrit.libcheck --lib $(LIB) -j $(JOBS) --build $(BUILD)/libcheck
 
 # the committed views in lib/ must equal freshly regenerated ones (same bytes), and one arc per
 # cell re-simulated off the table grid must land within 10 % of the table

@@ -249,7 +249,9 @@ def scale(tab, k):
     ("inv_x1", "Y", "A", "cell_rise", 2.0), ("sti", "Y", "A", "cell_fall", 0.5),
     ("tgate", "Y", "A", "fall_transition", 0.5), ("dff_x1", "Q", "CLK", "rise_transition", 2.0),
     ("inv_x1", "Y", "A", "rise_power", -1.0), ("sti", "Y", "A", "fall_power", 2.0),
-    ("dff_x1", "Q", "CLK", "fall_power", 2.0), ("tgate", "Y", "A", "rise_power", -1.0)])
+    ("dff_x1", "Q", "CLK", "fall_power", 2.0), ("tgate", "Y", "A", "rise_power", -1.0),
+    ("dff_x1", "CLK", "", "rise_power", -1.0), ("dff_x1", "CLK", "", "fall_power", 2.0),
+    ("dff_x1", "D", "", "fall_power", 0.5)])
 def test_table_damage_caught(base, sim, cell, pin, rel, table, k):
     lib = damaged(base, lambda l: scale(tab_of(l, cell, pin, rel, table), k))
     assert table in entries(check(lib, only_variant(sim, "committed")))

@@ -119,7 +119,9 @@ def main(argv=None) -> int:
         w = s["worst"] or {}
         err = w.get("err")
         es = "-" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.2f}%")
-        print(f"  {entry:20s} {s['points']:5d} points {s['failed']:4d} failed  worst {es} "
+        ex = s["worst_excess"]
+        exs = "" if ex in (None, float("inf")) or ex < 0 else f", {ex:.2f} of the tolerance"
+        print(f"  {entry:20s} {s['points']:5d} points {s['failed']:4d} failed  worst {es}{exs} "
               f"({w.get('cell')} {w.get('corner')} {w.get('where')}) [{w.get('tol')}]")
     report = Path(a.report) if a.report else build / "libcheck_report.json"
     report.parent.mkdir(parents=True, exist_ok=True)

@@ -1,21 +1,30 @@
-"""Simulation of a combinational cell (and of a cell with no logic) for the checker.
+"""Copies and measurements of a combinational cell (and of a cell with no logic) for the checker.
 
-One ngspice session per cell and corner holds
-* a static copy of the cell per legal input state (own VDD, VMID and input sources, output
-  open): three ``op`` runs give its leakage (-sum V*I over every source), its static supply
-  power, and its output levels with the output open, pulled weakly (10 MOhm) to VSS and to VDD:
-  an output that follows the pull is floating (three-state, e.g. tgate with EN off);
-* a transient copy per candidate group (an input pin, a pair of its levels a < b, a legal state
-  of the other inputs; a complementary input moves mirrored) and per point (slew, load): the
-  input goes a -> b at TE[0] and back at TE[1]. Every output-level pair a transition could have
-  is measured by ``meas`` (delay 50 %-50 %, transition 20-80 %, settling to 1 % of the swing,
-  supply energy to that time, input charge over the edge), so one deck serves every cell before
-  its DC operating points are known; Python keeps the pairs the operating points select.
+* ``static_part``: a copy per legal input state (own VDD, VMID and input sources, output open).
+  Three ``op`` runs give its leakage (-sum V*I over every source), its static supply power and
+  its output levels with the output open, and pulled weakly (10 MOhm) to VSS and to VDD: an
+  output that follows the pull is floating (three-state, e.g. tgate with EN off).
+* ``sensitizing``: from those operating points, the groups (an input pin, a pair of its levels
+  a < b, a legal state of the other inputs; a complementary input moves mirrored) for which an
+  output goes between two driven levels; the timing sense follows from the level order.
+* ``part``: per group and point (slew, load) a transient copy whose input goes a -> b at TE[0]
+  and back at TE[1]. Every output-level pair is measured by ``meas`` (delay 50 %-50 %,
+  transition 20-80 %, settling to 1 % of the swing), the supply energy over the edge window and
+  every input's charge over it; ``analyse`` keeps the pairs the operating points select.
 
 The points: the table's corners (smallest slew and load; largest slew and load), one interior
-point off the grid (geometric middle of the 3rd and 4th index of both axes), and the largest slew
-at every load (max_capacitance, and the pass-gate test: the charge from the input sources grows
-with the load by about C*dV when the load is charged through the cell from an input's driver).
+point off the grid (geometric middle of the 3rd and 4th index of both axes), and the largest
+slew at the smallest and middle loads (max_capacitance; pin capacitance at two slews; the
+pass-gate test: the charge from the input sources grows with the load by about C*dV when the
+load is charged through the cell from an input's driver).
+
+Internal energy (definition 4 of the issue): the VDD and VMID energy over the edge window (from
+the input ramp's start to the end of the half period: the output has settled to 1 % well before
+and so has the input ramp, which can outlast the output), minus the static power of the state
+before the edge up to the input's 50 % point and of the state after from there, minus
+C * (V_end - V_start) * V_final unless the edge is a pass-gate edge. ``energy_alt`` is the
+characterizer's stated variant: the constant (side) inputs count as sources too, and the load is
+not subtracted only when the switching input itself delivers the load's charge.
 """
 from __future__ import annotations
 
@@ -247,21 +256,12 @@ def decode(c, o: str, v: float, corner: D.Corner) -> str:
     return best if abs(volts(c, o, best, corner) - v) < 0.15 * corner.vdd else "X"
 
 
-class _Lower(dict):
-    """ngspice prints names in lower case."""
-    def __getitem__(self, k):
-        return dict.__getitem__(self, k.lower())
-
-    def get(self, k, d=None):
-        return dict.get(self, k.lower(), d)
-
-
 def analyse_static(c, corner: D.Corner, info: dict, vals: dict) -> dict:
     """Per legal input state: leakage (nW, every source), static supply power (W), output
     levels (T/0/1, Z for a floating output, X for none)."""
     ins, outs = ins_outs(c)
     vdd, vmid = corner.vdd, corner.vmid
-    vals = _Lower(vals)
+    vals = D.Values(vals)
     rec = {"cell": c.name, "corner": corner.name, "kind": "combinational", "leakage": {},
            "levels": {}, "static_w": {}, "side_w": {}, "vdc": {}}
     pre = info["pre"]
@@ -287,7 +287,7 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: di
     point every measured transition, per pin the input capacitances."""
     ins, outs = ins_outs(c)
     vdd = corner.vdd
-    vals = _Lower(vals)
+    vals = D.Values(vals)
     rec = {**dc, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}, "unsettled": False, "H": info["H"],
            "passflags": {}, "unsettled_tags": []}
     pre, only = info["pre"], info["only"]

@@ -155,6 +155,14 @@ def compare_cell(rec: dict, lc: reader.Cell | None, lib: reader.Library) -> Chec
                 vals = [energy(e) for e in pt["edges"] if e["dir"] == d]
                 ck.num(f"{d}_power", at, tab.at(pt["slew"], pt["load"]) if tab else None,
                        max(vals) if vals else None, kind)
+    # --- an input pin's own internal energy (the flip-flop's CLK with Q unchanged, D with CLK low)
+    for pin, rows in sorted(rec.get("pin_power", {}).items()):
+        own = lc.pins[pin].power.get("") if pin in lc.pins else None
+        for r in rows:
+            kind = "offgrid" if r["tag"] == "mid" else "grid"
+            for t in ("rise_power", "fall_power"):
+                tab = (own or {}).get(t)
+                ck.num(t, f"{pin} pin @({r['slew']:g} ns)", tab.at(r["slew"]) if tab else None, r[t], kind)
     # --- max_capacitance of each output
     for o, curve in rec.get("maxtran", {}).items():
         M = lc.pins[o].max_capacitance if o in lc.pins else None

@@ -127,6 +127,15 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.10g}n {v:.6g}" for t, v in points) + ")"
 
 
+class Values(dict):
+    """Measured values by name (ngspice prints names in lower case)."""
+    def __getitem__(self, k):
+        return dict.__getitem__(self, k.lower())
+
+    def get(self, k, d=None):
+        return dict.get(self, k.lower(), d)
+
+
 _VAL = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
 _FATAL = ("could not find a valid modelname", "error on line", "fatal error", "unknown subckt",
           "too few parameters", "simulation(s) aborted", "timestep too small", "singular matrix",

@@ -111,8 +111,7 @@ def main_deck(x, corner: D.Corner):
 
 
 def analyse_main(corner: D.Corner, vals: dict) -> dict:
-    from .combinational import _Lower
-    v = _Lower(vals)
+    v = D.Values(vals)
     W, vdd = clock_high(corner), corner.vdd
     rec = {"arcs": {}, "caps": {}, "pin_power": {}, "errors": []}
     pin_e = {"CLK": {}, "D": {}}
@@ -276,8 +275,7 @@ def constraint_deck(x, corner: D.Corner, tests: list[dict]):
 
 
 def analyse_constraints(corner: D.Corner, chain: list[dict], vals: dict) -> dict:
-    from .combinational import _Lower
-    v = _Lower(vals)
+    v = D.Values(vals)
     vdd = corner.vdd
     rec = {"constraints": [], "leakage": {}, "errors": []}
     ref = {}
