@@ -52,7 +52,9 @@ def cell_line(cell: str, corner: str, pts: list[dict]) -> str:
         return f"libcheck {cell} {corner}: ok 0 points"
     err = w.get("err")
     es = "-" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.1f}%")
-    return f"libcheck {cell} {corner}: {'FAIL' if bad else 'ok'} {len(pts)} points, worst {w['entry']} {es}"
+    ex = w.get("excess")
+    frac = f" ({ex:.2f} of its tolerance)" if ex is not None and ex != float("inf") else ""
+    return f"libcheck {cell} {corner}: {'FAIL' if bad else 'ok'} {len(pts)} points, worst {w['entry']} {es}{frac}"
 
 
 def main(argv=None) -> int:
