@@ -148,33 +148,43 @@ def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int 
     comb = [n for n in names if n not in seq]
     recs: dict[tuple[str, str], dict] = {}
     dcs: dict[str, dict] = {}
+    # a task: (priority, kind, what, corner); the most expensive pending task runs first (the
+    # DC sessions before everything, since the transient tasks wait for them), at most ``jobs``
+    # sessions at a time; the unsettled points of a corner run together once its transient
+    # sessions are done
+    pending, again = [], {c.name: [] for c in corners}
+    open_tran = {c.name: 0 for c in corners}
+    for cor in corners:
+        if comb:
+            pending.append((1e12, "static", comb, cor))
+        for n in seq:
+            pending.append((cost(C.get(n), xs[n]), "dff_main", n, cor))
+            if probes is not None and cor.name in probes:
+                pending.append((cost(C.get(n), xs[n]) / 2, "dff_cons", n, cor))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
         futs = {}
 
-        def submit(kind, what, cor, *args):
+        def submit(kind, what, cor):
             wd = str(workdir / cor.name)
-            fn = {"static": run_static, "tran": run_batch, "slow": run_batch, "dff_main": run_dff,
-                  "dff_cons": run_dff}[kind]
             if kind == "static":
-                f = ex.submit(fn, what, xs, cor, wd)
+                f = ex.submit(run_static, what, xs, cor, wd)
             elif kind == "tran":
-                f = ex.submit(fn, what, xs, cor, wd, dcs[cor.name])
+                f = ex.submit(run_batch, what, xs, cor, wd, dcs[cor.name])
             elif kind == "slow":
-                f = ex.submit(fn, what, xs, cor, wd, dcs[cor.name], K.half_period(cor) * SLOW,
+                f = ex.submit(run_batch, what, xs, cor, wd, dcs[cor.name], K.half_period(cor) * SLOW,
                               {n: recs[(n, cor.name)] for n in what})
             elif kind == "dff_main":
-                f = ex.submit(fn, "main", xs[what], cor, wd)
+                f = ex.submit(run_dff, "main", xs[what], cor, wd)
             else:
-                f = ex.submit(fn, "cons", xs[what], cor, wd, probes[cor.name])
+                f = ex.submit(run_dff, "cons", xs[what], cor, wd, probes[cor.name])
             futs[f] = (kind, what, cor)
-        for cor in corners:
-            if comb:
-                submit("static", comb, cor)
-        for cor in corners:
-            for n in seq:
-                submit("dff_main", n, cor)
-                if probes is not None and cor.name in probes:
-                    submit("dff_cons", n, cor)
+
+        def dispatch():
+            pending.sort(key=lambda t: (-t[0], t[1], t[3].name, str(t[2])))
+            while pending and len(futs) < max(1, jobs):
+                _, kind, what, cor = pending.pop(0)
+                submit(kind, what, cor)
+        dispatch()
         while futs:
             f = next(as_completed(futs))
             kind, what, cor = futs.pop(f)
@@ -189,19 +199,24 @@ def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int 
                     else:
                         recs[(n, cor.name)] = {**r, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}}
                 for b in _batches(trans):
-                    submit("tran", b, cor)
+                    pending.append((sum(trans[n] for n in b), "tran", b, cor))
+                    open_tran[cor.name] += 1
                 log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} DC operating points of {len(what)} cells")
             elif kind in ("tran", "slow"):
-                again = [n for n, r in res.items() if r["unsettled"] and kind == "tran"]
+                late = [n for n, r in res.items() if r["unsettled"] and kind == "tran"]
                 recs.update({(n, cor.name): r for n, r in res.items()})
-                if again:
-                    submit("slow", again, cor)
                 log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} {kind} {' '.join(what)}"
-                    + (f" (not settled: again with a {SLOW:g}x half period: {' '.join(again)})" if again else ""))
+                    + (f" (not settled: again with a {SLOW:g}x half period: {' '.join(late)})" if late else ""))
+                if kind == "tran":
+                    again[cor.name] += late
+                    open_tran[cor.name] -= 1
+                    if open_tran[cor.name] == 0 and again[cor.name]:
+                        pending.append((0.0, "slow", sorted(again[cor.name]), cor))
             else:
                 r = recs.setdefault((what, cor.name), {"cell": what, "corner": cor.name, "kind": "sequential",
                                                        "errors": []})
                 r["errors"] = r.get("errors", []) + res.pop("errors", [])
                 r.update(res)
                 log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} {kind} {what}")
+            dispatch()
     return [recs[(n, c.name)] for c in corners for n in names if (n, c.name) in recs]
