@@ -29,8 +29,11 @@ liberty: setup
 	$(PYTHON) -m evtrit.cli liberty -j $(JOBS) --build $(BUILD)/charlib
 	$(MAKE) libcheck
 
+# every Liberty entry type of every row cell at tt and ss against the independent checker's own
+# simulation of the extracted cells (src/evtrit/libcheck); LIB=dir checks another directory
+LIB ?= lib
 libcheck: setup
-	$(PYTHON) -m evtrit.libcheck --lib lib -j $(JOBS) --build $(BUILD)/libcheck --markdown reports/libcheck.md
+	$(PYTHON) -m evtrit.libcheck --lib $(LIB) -j $(JOBS) --build $(BUILD)/libcheck --markdown reports/libcheck.md
 
 # the committed views in lib/ must equal freshly regenerated ones (same bytes)
 views-check: setup

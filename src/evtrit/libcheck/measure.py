@@ -1,0 +1,222 @@
+"""The simulation side of the checker: extraction, batch decks, scheduling, records.
+
+Loading the kit's model library costs ngspice about 8 s per session on this machine, more than
+most cells' own simulation, so the combinational cells of a corner share a few sessions (each
+cell's copies carry their own name prefix; all edges fall at the same times, so the copies share
+their time steps). The flip-flop has its own two sessions per corner (``sequential``). The points
+of a cell whose output has not settled within the half period are simulated again with a 5x
+longer one.
+Records are plain data (JSON); ``compare`` needs nothing else.
+"""
+from __future__ import annotations
+
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from .. import cells as C
+from . import combinational as K
+from . import decks as D
+from . import sequential as S
+
+SLOW = 5.0       # half-period factor for the points of a cell that did not settle
+
+
+def _size(x: D.Extracted) -> int:
+    return sum(1 for ln in x.spice.read_text().splitlines() if ln[:1] in "XRC")
+
+
+def cost(c, x: D.Extracted, dc: dict | None = None) -> float:
+    """Relative simulation cost: copies x netlist size."""
+    if c.family == "sequential":
+        return 40.0 * _size(x)
+    ins, _ = K.ins_outs(c)
+    if not ins or dc is None:
+        return len(K.states(c)) * _size(x) * 0.1
+    n = sum(2 if g.cap_only else len(K.points(c.name)) for g in K.sensitizing(c, dc))
+    return n * _size(x)
+
+
+BATCH_COST = 3000       # cells cheaper than this share a session (about 8 s of model loading each)
+
+
+def _extract(name: str, root: str) -> D.Extracted:
+    return D.extract(name, Path(root) / name)
+
+
+def extract_all(names: list[str], root: Path, jobs: int) -> dict[str, D.Extracted]:
+    out = {}
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {ex.submit(_extract, n, str(root)): n for n in names}
+        for f in as_completed(futs):
+            out[futs[f]] = f.result()
+    return out
+
+
+def _deck(corner: D.Corner, title: str, cells: list, xs: dict, parts: list) -> list[str]:
+    L = D.header(corner, title) + [f".include {xs[c.name].spice}" for c in cells]
+    lets, pulls, meas = [], [], []
+    for p in parts:
+        L += p.elements
+        lets += p.op_lets
+        pulls += p.pulls
+        meas += p.meas
+    ctl = [".control"]
+    if lets:
+        L.append("VPULL vpull 0 0")
+        ctl += ["op"] + lets + _prints([ln.split()[1] for ln in lets])
+    if pulls:
+        ctl += [f"alter {r} = {K.PULL_OHM:g}" for r, _, _ in pulls]
+        for tag, v in (("dn", 0.0), ("up", corner.vdd)):
+            pl = [f"let {tag}_{n} = v({node})" for _, n, node in pulls]
+            ctl += [f"alter vpull dc = {v:g}", "op"] + pl + _prints([ln.split()[1] for ln in pl])
+    tstop = max([p.tstop for p in parts] + [0.0])
+    if tstop:
+        ctl += [f"tran {K.TSTEP} {tstop:g}n"] + meas
+    return L + ctl + ["echo evtrit_done", ".endc"]
+
+
+def _prints(names: list[str]) -> list[str]:
+    return [f"print {' '.join(names[i:i + 10])}" for i in range(0, len(names), 10)]
+
+
+def run_static(names: list[str], xs: dict, corner: D.Corner, workdir: str) -> dict:
+    """One session of static copies of the cells: their DC records."""
+    os.environ["OMP_NUM_THREADS"] = "1"
+    cells = [C.get(n) for n in names]
+    parts = [K.static_part(c, xs[c.name], corner, f"c{i}") for i, c in enumerate(cells)]
+    vals = D.run(_deck(corner, "static", cells, xs, parts), Path(workdir), "static")
+    return {c.name: K.analyse_static(c, corner, p.info, vals) for c, p in zip(cells, parts)}
+
+
+def run_batch(names: list[str], xs: dict, corner: D.Corner, workdir: str, dcs: dict, H: float | None = None,
+              first: dict | None = None) -> dict:
+    """Transient records of the cells; with ``first`` (their records of a first run) only the
+    points that did not settle there, with the half period H."""
+    os.environ["OMP_NUM_THREADS"] = "1"
+    cells = [C.get(n) for n in names]
+    only = {n: set(first[n]["unsettled_tags"]) for n in names} if first else {n: None for n in names}
+    parts = [K.part(c, xs[c.name], corner, f"c{i}", dcs[c.name], H, only[c.name]) for i, c in enumerate(cells)]
+    tag = "tran_" + "_".join(names) if len(names) <= 3 else f"tran_{names[0]}_{len(names)}"
+    vals = D.run(_deck(corner, "batch " + " ".join(names), cells, xs, parts), Path(workdir),
+                 tag[:80] + ("_slow" if H else ""))
+    out = {}
+    for c, p in zip(cells, parts):
+        r = K.analyse(c, corner, p.info, vals, dcs[c.name], first[c.name]["passflags"] if first else None)
+        if first:
+            r["unsettled_only"] = sorted(only[c.name])
+            r = K.merge(first[c.name], r)
+        out[c.name] = r
+    return out
+
+
+def run_dff(kind: str, x, corner: D.Corner, workdir: str, tests=None) -> dict:
+    os.environ["OMP_NUM_THREADS"] = "1"
+    if kind == "main":
+        return S.measure_main(x, corner, workdir)
+    return S.measure_constraints(x, corner, workdir, tests)
+
+
+def _batches(costs: dict[str, float]) -> list[list[str]]:
+    """Expensive cells alone, cheap ones together up to BATCH_COST (most expensive first)."""
+    out, cur, acc = [], [], 0.0
+    for n, w in sorted(costs.items(), key=lambda t: (-t[1], t[0])):
+        if w >= BATCH_COST:
+            out.append([n])
+        elif acc + w > BATCH_COST and cur:
+            out.append(cur)
+            cur, acc = [n], w
+        else:
+            cur.append(n)
+            acc += w
+    return out + ([cur] if cur else [])
+
+
+def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int = 2,
+            probes: dict | None = None, xs: dict | None = None, log=print) -> list[dict]:
+    """Records of the given cells at the given corners. ``probes``: {corner name: setup/hold
+    tests} for the flip-flop (from ``sequential.probes`` of the Liberty under test); without
+    them its constraints and leakage are not simulated. Per corner: one session of static copies
+    of every combinational cell (DC operating points: levels, leakage, sensitizing states), then
+    the transient sessions; the flip-flop's sessions run alongside."""
+    t0 = time.time()
+    workdir = Path(workdir).resolve()
+    xs = xs or extract_all(names, workdir / "extract", jobs)
+    log(f"libcheck: extracted {len(names)} cells in {time.time() - t0:.1f} s")
+    seq = [n for n in names if C.get(n).family == "sequential"]
+    comb = [n for n in names if n not in seq]
+    recs: dict[tuple[str, str], dict] = {}
+    dcs: dict[str, dict] = {}
+    # a task: (priority, kind, what, corner); the most expensive pending task runs first (the
+    # DC sessions before everything, since the transient tasks wait for them), at most ``jobs``
+    # sessions at a time; the unsettled points of a corner run together once its transient
+    # sessions are done
+    pending, again = [], {c.name: [] for c in corners}
+    open_tran = {c.name: 0 for c in corners}
+    for cor in corners:
+        if comb:
+            pending.append((1e12, "static", comb, cor))
+        for n in seq:
+            pending.append((cost(C.get(n), xs[n]), "dff_main", n, cor))
+            if probes is not None and cor.name in probes:
+                pending.append((cost(C.get(n), xs[n]) / 2, "dff_cons", n, cor))
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
+        futs = {}
+
+        def submit(kind, what, cor):
+            wd = str(workdir / cor.name)
+            if kind == "static":
+                f = ex.submit(run_static, what, xs, cor, wd)
+            elif kind == "tran":
+                f = ex.submit(run_batch, what, xs, cor, wd, dcs[cor.name])
+            elif kind == "slow":
+                f = ex.submit(run_batch, what, xs, cor, wd, dcs[cor.name], K.half_period(cor) * SLOW,
+                              {n: recs[(n, cor.name)] for n in what})
+            elif kind == "dff_main":
+                f = ex.submit(run_dff, "main", xs[what], cor, wd)
+            else:
+                f = ex.submit(run_dff, "cons", xs[what], cor, wd, probes[cor.name])
+            futs[f] = (kind, what, cor)
+
+        def dispatch():
+            pending.sort(key=lambda t: (-t[0], t[1], t[3].name, str(t[2])))
+            while pending and len(futs) < max(1, jobs):
+                _, kind, what, cor = pending.pop(0)
+                submit(kind, what, cor)
+        dispatch()
+        while futs:
+            f = next(as_completed(futs))
+            kind, what, cor = futs.pop(f)
+            res = f.result()
+            if kind == "static":
+                dcs[cor.name] = res
+                trans = {}
+                for n, r in res.items():
+                    c = C.get(n)
+                    if K.ins_outs(c)[0]:
+                        trans[n] = cost(c, xs[n], r)
+                    else:
+                        recs[(n, cor.name)] = {**r, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}}
+                for b in _batches(trans):
+                    pending.append((sum(trans[n] for n in b), "tran", b, cor))
+                    open_tran[cor.name] += 1
+                log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} DC operating points of {len(what)} cells")
+            elif kind in ("tran", "slow"):
+                late = [n for n, r in res.items() if r["unsettled"] and kind == "tran"]
+                recs.update({(n, cor.name): r for n, r in res.items()})
+                log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} {kind} {' '.join(what)}"
+                    + (f" (not settled: again with a {SLOW:g}x half period: {' '.join(late)})" if late else ""))
+                if kind == "tran":
+                    again[cor.name] += late
+                    open_tran[cor.name] -= 1
+                    if open_tran[cor.name] == 0 and again[cor.name]:
+                        pending.append((0.0, "slow", sorted(again[cor.name]), cor))
+            else:
+                r = recs.setdefault((what, cor.name), {"cell": what, "corner": cor.name, "kind": "sequential",
+                                                       "errors": []})
+                r["errors"] = r.get("errors", []) + res.pop("errors", [])
+                r.update(res)
+                log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} {kind} {what}")
+            dispatch()
+    return [recs[(n, c.name)] for c in corners for n in names if (n, c.name) in recs]
