@@ -4,8 +4,8 @@ and every tolerance has a case just inside it (must pass) and just past it (must
 A few cells are simulated once per module at tt (inv_x1; sti, the ternary cell whose rise
 transitions differ most; tgate, a pass gate with a three-state output and a max_capacitance inside
 the table; dff_x1). The baseline Liberty is the committed one with every checked table entry
-replaced by the checker's own measurement (the committed power, max_capacitance and some leakage
-are wrong: issue 11); damaged copies are made from it, so they cost no simulation, except the
+replaced by the checker's own measurement (so that the damaged copies do not depend on how close
+the characterizer came); damaged copies are made from it, so they cost no simulation, except the
 setup/hold tests, which are simulated at the damaged table values (one chain for all of them).
 """
 from __future__ import annotations
@@ -216,22 +216,27 @@ def tab_of(lib, cell, pin, rel, table):
 
 
 # ---- the committed timing and the measurement-consistent baseline pass -------------------------
-def test_committed_timing_passes(committed, sim):
-    bad = check(committed, only_variant(sim, "committed"))
-    timing = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "timing_sense", "timing_type",
-              "capacitance", "rise_capacitance", "fall_capacitance", "setup_rising", "hold_rising", "arc", "index"}
-    assert not [CMP.line(f) for f in bad if f["entry"] in timing]
+def test_committed_library_passes(committed, sim):
+    """Every checked entry of the committed library of these cells agrees with the checker."""
+    assert not [CMP.line(f) for f in check(committed, only_variant(sim, "committed"))]
 
 
 def test_baseline_passes(base, sim):
     assert not [CMP.line(f) for f in check(base, only_variant(sim, "committed"))]
 
 
-def test_committed_power_and_max_capacitance_fail(committed, sim):
-    """The committed library's known errors (issue 11) are caught."""
-    bad = check(committed, only_variant(sim, "committed"))
-    assert {"rise_power", "max_capacitance"} <= entries(bad)
-    assert any(f["cell"] == "sti" and f["entry"] == "max_capacitance" for f in bad)
+def test_issue_examples_caught(base, sim):
+    """The kinds of wrong entry issue 11 found in the library before its fix, planted in a good
+    one: inv_x1 rise_power at the smallest slew with its sign flipped (the old tt table held
+    -0.000623 pJ at 2.5 fF against about +0.008) and sti max_capacitance negative (it was
+    -0.0566 pF at tt)."""
+    def f(lib):
+        tab = tab_of(lib, "inv_x1", "Y", "A", "rise_power")
+        tab.values[0][0] = -tab.values[0][0]
+        next(p for p in lib.cells["sti"].pins.values() if p.direction == "output").max_capacitance = -0.0566
+    bad = check(damaged(base, f), only_variant(sim, "committed"))
+    assert any(x["cell"] == "inv_x1" and x["entry"] == "rise_power" for x in bad), bad
+    assert any(x["cell"] == "sti" and x["entry"] == "max_capacitance" for x in bad), bad
 
 
 # ---- damaged copies -----------------------------------------------------------------------------

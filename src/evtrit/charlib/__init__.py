@@ -40,6 +40,10 @@ Stimulus and measurement (the convention, also printed in every Liberty header):
 * A table (cell_rise, rise_transition, ...) is the worst (largest) value over every measured
   transition of that direction (output rising: T->0, 0->+1, T->+1) and every sensitizing
   side-input vector.
+* Simulation: gear integration, reltol 1e-4, trtol 0.5, gmin 1e-15; largest time step 20 ps
+  at tt and 27 ps at ss whatever the window. Each input edge has a window (half period) of 6 ns
+  at tt and 8 ns at ss (4x for cells with a ternary or sub-rail pin), doubled until every output
+  has settled within 1% of its swing before the next edge.
 * Internal energy of a transition (rise_power / fall_power, pJ): the energy delivered by the
   copy's sources - VDD, VMID and the inputs held constant (a side input is a rail for the cell:
   tclamp0's A charges the load when EN releases the clamp), not the switching input - from just
@@ -74,7 +78,7 @@ Sequential cells (dff_x1: D, CLK -> Q on the rising edge of CLK), one interactiv
 (pipe mode) per corner with two copies of the cell; Python drives the runs (``characterize_seq``):
 * State: a copy starts with CLK low and Q chosen by a .nodeset (the slave holds it). The
   measured rising CLK edge begins H after time 0 and CLK stays high for H (H = 6 ns at tt,
-  8 ns at ss); maximum time step H / 300, as above.
+  8 ns at ss); largest time step as above.
 * CLK -> Q (timing_type rising_edge, timing_sense non_unate): D changes H/2 before the edge
   (50% to 50%); delay from CLK 50% to Q 50%, transition Q 20-80%, over the slew (of CLK) and
   load grids of the other cells. Internal energy of the arc: as above, minus the energy of the

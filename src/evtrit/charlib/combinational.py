@@ -82,7 +82,7 @@ def deck(c, pex: Path, ports: list[str], corner, p: dict, half_ns: float, data_d
                 K.append(f"alter @vin_{g.key}_{q}[pulse] = {_pulse(lq[inverse(g.a)], lq[inverse(g.b)], slew, half_ns)}")
         for j, cl in enumerate(loads_pf(c)):
             K += [f"alter c_{g.key}_{o} = {cl:g}p" for g in groups for o in outs]
-            K.append(f"tran 1p {T_EDGE_NS + 2 * half_ns:.6g}n 0 {half_ns * 1000 / STEPS_PER_HALF:.4g}p")
+            K.append(f"tran 1p {T_EDGE_NS + 2 * half_ns:.6g}n 0 {_base_half(corner) * 1000 / STEPS_PER_HALF:.4g}p")
             K.append(f"wrdata {data_dir}/p{i}{j}.data {' '.join(vecs)}")
             K.append("destroy all")
     K += [".endc", ".end", ""]
@@ -97,7 +97,7 @@ def measure(c, p: dict, corner, points: dict, leak_vals: dict, half_ns: float) -
     vdd, vmid = corner.vdd, corner.vmid
     static = leakage.static_power(c, p["inputs"], p["vectors"], corner, leak_vals)
     index = {vec: k for k, vec in enumerate(p["vectors"])}
-    res = {"leakage": [], "arcs": {}, "cap": {}, "unsettled": [], "pass_edges": []}
+    res = {"leakage": [], "arcs": {}, "cap": {}, "unsettled": []}
     for vec, st in zip(p["vectors"], static):
         res["leakage"].append((vec, leakage.leakage_nw(st)))
     loads = loads_pf(c)
@@ -179,13 +179,17 @@ def measure(c, p: dict, corner, points: dict, leak_vals: dict, half_ns: float) -
     return res
 
 
+def _base_half(corner) -> float:
+    """The half period (ns) of a binary cell; the largest time step is this / STEPS_PER_HALF
+    (20 ps at tt, 27 ps at ss) whatever the window: a longer window must not coarsen the edges."""
+    return (4.0 if corner.lib == "tt" else 6.0) + SLEWS_NS[-1] / 0.6
+
+
 def _settle_estimate(c, corner) -> float:
     """First guess of the half period (ns), doubled until every output settles within 1%. Idle
-    time is cheap (the step grows), so the guess is generous: 4x for cells with a ternary or
-    sub-rail pin, whose outputs creep onto VMID or switch from a weak sub-rail drive (measured:
-    12 to 64 ns)."""
-    slow = bool(c.ternary_pins or c.pin_rails)
-    return ((4.0 if corner.lib == "tt" else 6.0) + SLEWS_NS[-1] / 0.6) * (4 if slow else 1)
+    time is cheap, so the guess is generous: 4x for cells with a ternary or sub-rail pin, whose
+    outputs creep onto VMID or switch from a weak sub-rail drive (measured: 12 to 64 ns)."""
+    return _base_half(corner) * (4 if (c.ternary_pins or c.pin_rails) else 1)
 
 
 def characterize_corner(c, ext, corner, workdir: Path) -> dict:

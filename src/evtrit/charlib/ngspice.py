@@ -12,7 +12,7 @@ from . import CharError
 # time step: the truncation-error control is tightened (trtol 0.5, default 7) instead of forcing
 # a small fixed step: against a 0.5 ps step the tables differ by < 1% (delay) and < 2.5%
 # (transition, power) at 30x fewer time points; idle time between edges then costs little.
-STEPS_PER_HALF = 300     # largest time step = half period / 300
+STEPS_PER_HALF = 300     # largest time step = a binary cell's half period / 300 (20-27 ps)
 TRTOL = 0.5
 
 def extract_cell(name: str, workdir: Path):

@@ -94,7 +94,7 @@ class SeqBench:
         self.dd.mkdir(parents=True)
         pex, ports = canonical_netlist(ext.pex_spice, self.dd / f"{c.name}.canonical.spice")
         self.s = Session(seq_deck(c, pex, ports, corner), self.dd, f"char_{corner.lib}")
-        self.tmax = f"{half * 1000 / STEPS_PER_HALF:.4g}p"
+        self.tmax = f"{_seq_half(corner) * 1000 / STEPS_PER_HALF:.4g}p"   # not coarser when H doubles
         self.runs = 0
 
     def batches(self, items: list, q_of) -> list[list]:

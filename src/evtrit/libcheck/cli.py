@@ -14,6 +14,7 @@ import time
 from pathlib import Path
 
 from .. import cells as C
+from ..geom import atomic_path
 from . import compare as CMP
 from . import decks as D
 from . import measure as M
@@ -57,6 +58,32 @@ def cell_line(cell: str, corner: str, pts: list[dict]) -> str:
     return f"libcheck {cell} {corner}: {'FAIL' if bad else 'ok'} {len(pts)} points, worst {w['entry']} {es}{frac}"
 
 
+def markdown(summ: dict, corners: list[str], names: list[str], seconds: float, jobs: int) -> str:
+    """The short committed report: the tolerance of each entry type and the last result."""
+    n = sum(v["points"] for v in summ.values())
+    nf = sum(v["failed"] for v in summ.values())
+    L = ["# Independent Liberty check (evtrit.libcheck)", "",
+         f"Last run {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}: {len(names)} row cells at "
+         f"{', '.join(corners)}, {n} points, {nf} outside tolerance, {seconds:.0f} s wall with {jobs} jobs. "
+         "A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; "
+         "off-grid: the interior point, against the table's bilinear interpolation).", "",
+         "| entry | tolerance grid / off-grid | points | failed | worst disagreement (cell, corner, point) |",
+         "|---|---|---|---|---|"]
+    for entry, v in sorted(summ.items()):
+        t = CMP.TOLERANCES[CMP.ENTRY_TOL.get(entry, "sense")]
+        (rg, ag), (ro, ao) = t["grid"], t["offgrid"]
+        tol = {"sense": "exact", "max_capacitance": f"transition at the largest slew <= 1.5 ns at M / {rg:g}, "
+               f">= 1.5 ns at M x {rg:g}", "constraint": f"capture passes at the table value + tol, fails at "
+               f"- tol; tol = {ag * 1000:g} ps + {rg:g} x (D + CLK slew) / {ao * 1000:g} ps + {ro:g} x (...)"}.get(
+            CMP.ENTRY_TOL.get(entry, "sense"), f"{100 * rg:g} % + {ag:g} / {100 * ro:g} % + {ao:g} {t['unit']}")
+        w = v.get("worst") or {}
+        err = w.get("err")
+        es = "-" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.2f} %")
+        L.append(f"| {entry} | {tol} | {v['points']} | {v['failed']} | {es} ({w.get('cell')}, {w.get('corner')}, "
+                 f"{w.get('where') or '-'}) |")
+    return "\n".join(L) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m evtrit.libcheck", description=__doc__.split("\n\n")[1])
     ap.add_argument("--lib", required=True, help="directory with evtrit__<corner>.lib files")
@@ -66,11 +93,8 @@ def main(argv=None) -> int:
     ap.add_argument("--build", default="build/libcheck")
     ap.add_argument("--report", help="JSON report (default BUILD/libcheck_report.json)")
     ap.add_argument("--records", help="reuse the records of an earlier run (no simulation)")
-    ap.add_argument("--energy", choices=("supplies", "side"), default="supplies",
-                    help="internal-energy convention: the issue's (VDD and VMID only) or the variant "
-                    "that counts the constant inputs as sources")
+    ap.add_argument("--markdown", help="also write the summary as a short Markdown report (reports/libcheck.md)")
     a = ap.parse_args(argv)
-    CMP.ENERGY["convention"] = a.energy
     t0 = time.time()
     try:
         lib_dir = Path(a.lib)
@@ -127,10 +151,14 @@ def main(argv=None) -> int:
               f"({w.get('cell')} {w.get('corner')} {w.get('where')}) [{w.get('tol')}]")
     report = Path(a.report) if a.report else build / "libcheck_report.json"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(json.dumps({"lib": str(Path(a.lib).resolve()), "corners": [c.name for c in corners],
-                                  "cells": names, "seconds": round(time.time() - t0, 1),
-                                  "simulation_seconds": round(t_sim, 1), "jobs": a.jobs,
-                                  "tolerances": CMP.TOLERANCES, "summary": summ, "failures": fails,
-                                  "points": points, "records": recs}, indent=1, default=str))
+    if a.markdown:
+        with atomic_path(Path(a.markdown)) as tmp:
+            tmp.write_text(markdown(summ, [c.name for c in corners], names, time.time() - t0, a.jobs))
+    with atomic_path(report) as tmp:
+        tmp.write_text(json.dumps({"lib": str(Path(a.lib).resolve()), "corners": [c.name for c in corners],
+                                   "cells": names, "seconds": round(time.time() - t0, 1),
+                                   "simulation_seconds": round(t_sim, 1), "jobs": a.jobs,
+                                   "tolerances": CMP.TOLERANCES, "summary": summ, "failures": fails,
+                                   "points": points, "records": recs}, indent=1, default=str))
     print(f"libcheck: report {report}")
     return 1 if fails else 0

@@ -18,13 +18,13 @@ slew at the smallest and middle loads (max_capacitance; pin capacitance at two s
 pass-gate test: the charge from the input sources grows with the load by about C*dV when the
 load is charged through the cell from an input's driver).
 
-Internal energy (definition 4 of the issue): the VDD and VMID energy over the edge window (from
-the input ramp's start to the end of the half period: the output has settled to 1 % well before
-and so has the input ramp, which can outlast the output), minus the static power of the state
-before the edge up to the input's 50 % point and of the state after from there, minus
-C * (V_end - V_start) * V_final unless the edge is a pass-gate edge. ``energy_alt`` is the
-characterizer's stated variant: the constant (side) inputs count as sources too, and the load is
-not subtracted only when the switching input itself delivers the load's charge.
+Internal energy (the characterizer's stated definition, measured here by its own means): the
+energy of the copy's sources - VDD, VMID and the inputs held constant (side inputs), not the
+switching input - over the edge window (from the input ramp's start to the end of the half
+period: the output has settled to 1 % well before, and so has the input ramp, which can outlast
+the output), minus their static power in the state before the edge up to the input's 50 % point
+and in the state after from there, minus C * (V_end - V_start) * V_final unless the edge is a
+pass-gate edge (the switching input delivers more than PASS_SHARE of the extra load charge).
 """
 from __future__ import annotations
 
@@ -37,6 +37,7 @@ from . import decks as D
 ORDER = {"T": 0, "0": 1, "1": 2}
 PULL_OHM = 1e7
 T0 = 0.2          # ns, start of the first input ramp
+PASS_SHARE = 0.5  # a pass-gate edge: the switching input delivers most of the extra load charge
 TSTEP = "50p"    # maximum time step; with trtol=1 a 10 ps edge is within 1 % of a 5 ps step
 
 
@@ -319,21 +320,18 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: di
             for e in (0, 1):
                 xo, yo = ends if e == 0 else ends[::-1]
                 v0, v1 = volts(c, o, xo, corner), volts(c, o, yo, corner)
-                # pass-gate edge: input sources' charge grows with the load by about C*dV
+                # pass-gate edge: the switching input's charge grows with the load by about C*dV
+                # (the load is charged through the cell from that input's driver)
                 jl = [pj for pj, p in enumerate(pts) if p[0].startswith("s5l")]
                 pk = f"{gi}|{e}|{o}"
-                if only:
-                    ratio = passflags[pk]
-                    rec["passflags"][pk + "|sw"] = passflags[pk + "|sw"]
+                if only:     # a re-run of unsettled points: the first run measured the loads
+                    rec["passflags"][pk] = passflags[pk]
                 else:
-                    qs = [-sum(vals.get(f"q_{pre}g{gi}p{pj}_{e}_{p}", float("nan")) for p in ins)
-                          for pj in (jl[0], jl[-1])]
-                    ratio = (qs[1] - qs[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
                     qsw = [-sum(vals.get(f"q_{pre}g{gi}p{pj}_{e}_{p}", float("nan")) for p in (g.pin, mate(c, g.pin)) if p)
                            for pj in (jl[0], jl[-1])]
-                    rec["passflags"][pk + "|sw"] = (qsw[1] - qsw[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
-                rec["passflags"][pk] = ratio
-                passgate = ratio > 0.5
+                    rec["passflags"][pk] = (qsw[1] - qsw[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
+                ratio = rec["passflags"][pk]
+                passgate = ratio > PASS_SHARE
                 s_before, s_after = (ka, kb) if e == 0 else (kb, ka)
                 for pj, (tag, slew, load) in enumerate(pts):
                     if only and tag not in only:
@@ -360,22 +358,20 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: di
                     e_static = (rec["static_w"][s_before] * (t50 - t0) + rec["static_w"][s_after] * (tw - t50))
                     dv = (rec["vdc"][s_after][o] - rec["vdc"][s_before][o])
                     e_load = load * 1e-12 * dv * v1
-                    energy = got["ee"] - es - e_static - (0.0 if passgate else e_load)
-                    # the characterizer's stated variant: constant (side) inputs count as sources,
-                    # the load is not subtracted only when the switching input delivers its charge
+                    # the constant (side) inputs are sources of the copy too: their energy over
+                    # the window less their static power (tclamp0's A charges the load)
                     side = [p for p in ins if p not in (g.pin, mate(c, g.pin))]
                     st = (s_before, s_after)
                     e_side = sum(volts(c, p, g.side[p], corner) * -vals.get(f"q_{n}_{e}_{p}", 0.0) for p in side)
                     e_side -= sum(rec["side_w"][st[0]].get(p, 0) * (t50 - t0) + rec["side_w"][st[1]].get(p, 0) * (tw - t50)
                                   for p in side)
-                    sw_pass = rec["passflags"].get(pk + "|sw", 0.0) > 0.8
-                    energy_alt = got["ee"] - es - e_static + e_side - (0.0 if sw_pass else e_load)
+                    energy = got["ee"] - es - e_static + e_side - (0.0 if passgate else e_load)
                     arc = rec["arcs"][f"{o}|{g.pin}"]
                     pt = arc["points"].setdefault(tag, {"slew": slew, "load": load, "edges": []})
                     pt["edges"].append({"in": f"{(g.a, g.b)[e]}->{(g.b, g.a)[e]}", "out": f"{xo}->{yo}",
                                         "side": state_key(g.side), "dir": "rise" if v1 > v0 else "fall",
                                         "delay": got["d"] * 1e9, "transition": got["t"] * 1e9,
-                                        "energy": energy * 1e12, "energy_alt": energy_alt * 1e12, "pass": passgate,
+                                        "energy": energy * 1e12, "pass": passgate,
                                         "pass_ratio": round(ratio, 3)})
     for key, arc in rec["arcs"].items():
         s = set(arc.pop("senses"))

@@ -68,15 +68,9 @@ def worst(edges: list[dict], direction: str, key: str, pick=max) -> float | None
     return pick(vals) if vals else None
 
 
-# which internal-energy convention the comparison uses: "supplies" (the definition: VDD
-# and VMID only; no load term on a pass-gate edge) or "side" (the characterizer's stated variant:
-# the constant inputs count as sources too; no load term only when the switching input delivers it)
-ENERGY = {"convention": "supplies"}
-
-
 def energy(e: dict) -> float:
     if "energy" in e:
-        return e["energy_alt"] if ENERGY["convention"] == "side" and "energy_alt" in e else e["energy"]
+        return e["energy"]
     return e["energy_total"] - e["clk_pin_energy"]
 
 
