@@ -167,3 +167,14 @@ def run(lines: list[str], workdir: Path, name: str, timeout: int = 1800) -> dict
     if "evtrit_done" not in low:
         raise SimError(f"ngspice {name} did not finish; see {workdir / (name + '.log')}")
     return {m.group(1).lower(): float(m.group(2)) for m in _VAL.finditer(p.stdout)}
+
+
+@dataclass
+class Part:
+    """One cell's share of a batch deck: elements, op lets, pull resistors, transient meas."""
+    elements: list
+    op_lets: list
+    pulls: list            # (resistor name, let name of the dn/up read, node)
+    meas: list
+    tstop: float           # ns
+    info: dict

@@ -19,6 +19,7 @@ from .. import cells as C
 from . import combinational as K
 from . import decks as D
 from . import sequential as S
+from . import static as ST
 
 SLOW = 5.0       # half-period factor for the points of a cell that did not settle
 
@@ -31,10 +32,10 @@ def cost(c, x: D.Extracted, dc: dict | None = None) -> float:
     """Relative simulation cost: copies x netlist size."""
     if c.family == "sequential":
         return 40.0 * _size(x)
-    ins, _ = K.ins_outs(c)
+    ins, _ = ST.ins_outs(c)
     if not ins or dc is None:
-        return len(K.states(c)) * _size(x) * 0.1
-    n = sum(2 if g.cap_only else len(K.points(c.name)) for g in K.sensitizing(c, dc))
+        return len(ST.states(c)) * _size(x) * 0.1
+    n = sum(2 if g.cap_only else len(K.points(c.name)) for g in ST.sensitizing(c, dc))
     return n * _size(x)
 
 
@@ -67,7 +68,7 @@ def _deck(corner: D.Corner, title: str, cells: list, xs: dict, parts: list) -> l
         L.append("VPULL vpull 0 0")
         ctl += ["op"] + lets + _prints([ln.split()[1] for ln in lets])
     if pulls:
-        ctl += [f"alter {r} = {K.PULL_OHM:g}" for r, _, _ in pulls]
+        ctl += [f"alter {r} = {ST.PULL_OHM:g}" for r, _, _ in pulls]
         for tag, v in (("dn", 0.0), ("up", corner.vdd)):
             pl = [f"let {tag}_{n} = v({node})" for _, n, node in pulls]
             ctl += [f"alter vpull dc = {v:g}", "op"] + pl + _prints([ln.split()[1] for ln in pl])
@@ -85,9 +86,9 @@ def run_static(names: list[str], xs: dict, corner: D.Corner, workdir: str) -> di
     """One session of static copies of the cells: their DC records."""
     os.environ["OMP_NUM_THREADS"] = "1"
     cells = [C.get(n) for n in names]
-    parts = [K.static_part(c, xs[c.name], corner, f"c{i}") for i, c in enumerate(cells)]
+    parts = [ST.static_part(c, xs[c.name], corner, f"c{i}") for i, c in enumerate(cells)]
     vals = D.run(_deck(corner, "static", cells, xs, parts), Path(workdir), "static")
-    return {c.name: K.analyse_static(c, corner, p.info, vals) for c, p in zip(cells, parts)}
+    return {c.name: ST.analyse_static(c, corner, p.info, vals) for c, p in zip(cells, parts)}
 
 
 def run_batch(names: list[str], xs: dict, corner: D.Corner, workdir: str, dcs: dict, H: float | None = None,
@@ -194,7 +195,7 @@ def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int 
                 trans = {}
                 for n, r in res.items():
                     c = C.get(n)
-                    if K.ins_outs(c)[0]:
+                    if ST.ins_outs(c)[0]:
                         trans[n] = cost(c, xs[n], r)
                     else:
                         recs[(n, cor.name)] = {**r, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}}
