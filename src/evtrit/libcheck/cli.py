@@ -67,7 +67,7 @@ def markdown(summ: dict, corners: list[str], names: list[str], seconds: float, j
          f"{', '.join(corners)}, {n} points, {nf} outside tolerance, {seconds:.0f} s wall with {jobs} jobs. "
          "A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; "
          "off-grid: the interior point, against the table's bilinear interpolation).", "",
-         "| entry | tolerance grid / off-grid | points | failed | worst disagreement (cell, corner, point) |",
+         "| entry | tolerance grid / off-grid | points | failed | worst point: error, share of its tolerance (cell, corner, point) |",
          "|---|---|---|---|---|"]
     for entry, v in sorted(summ.items()):
         t = CMP.TOLERANCES[CMP.ENTRY_TOL.get(entry, "sense")]
@@ -78,7 +78,10 @@ def markdown(summ: dict, corners: list[str], names: list[str], seconds: float, j
             CMP.ENTRY_TOL.get(entry, "sense"), f"{100 * rg:g} % + {ag:g} / {100 * ro:g} % + {ao:g} {t['unit']}")
         w = v.get("worst") or {}
         err = w.get("err")
-        es = "-" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.2f} %")
+        es = "pass" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.2f} %")
+        ex = v.get("worst_excess")
+        if err is not None and isinstance(ex, (int, float)) and 0 <= ex < float("inf"):
+            es += f", {ex:.2f}"
         L.append(f"| {entry} | {tol} | {v['points']} | {v['failed']} | {es} ({w.get('cell')}, {w.get('corner')}, "
                  f"{w.get('where') or '-'}) |")
     return "\n".join(L) + "\n"
