@@ -395,3 +395,42 @@ def test_bad_input_exits_2(tmp_path):
     from evtrit.libcheck.cli import main
     assert main(["--lib", str(tmp_path / "none")]) == 2
     assert main(["--lib", str(LIB.parent), "--cells", "no_such_cell"]) == 2
+
+
+BANNED = ("..charlib", "..bench", "..views", "..verify.spice", "evtrit.charlib", "evtrit.bench")
+
+
+def imports(path: Path) -> set[str]:
+    """Every module a Python file imports, as written (relative ones with their dots)."""
+    import ast
+    out = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom):
+            base = "." * node.level + (node.module or "")
+            for a in node.names:    # the module, and the name imported from it
+                out |= {base + a.name} if not node.module else {base, f"{base}.{a.name}"}
+        elif isinstance(node, ast.Import):
+            out |= {a.name for a in node.names}
+    return out
+
+
+def test_checker_imports_nothing_of_the_characterizer():
+    """The checker shares only the extracted netlist and the kit's models with the characterizer:
+    no module of it imports evtrit.charlib, evtrit.bench, evtrit.views.liberty or
+    evtrit.verify.spice; and the Liberty writer imports only the characterizer's grid (no circle
+    charlib -> flow -> views/liberty -> charlib)."""
+    src = ROOT / "src" / "evtrit"
+    for f in sorted((src / "libcheck").glob("*.py")):
+        bad = [m for m in imports(f) if m.startswith(BANNED)]
+        assert not bad, (f.name, bad)
+    lib_writer = imports(src / "views" / "liberty.py")
+    assert all(m == "..charlib" or m.startswith("..charlib.grid") for m in lib_writer if "charlib" in m), lib_writer
+    assert not [m for m in lib_writer if m.startswith(("..flow", "..charlib.run"))]
+
+
+@pytest.mark.parametrize("line", ["from ..charlib import grid", "from ..bench.levels import rails",
+                                  "from ..verify import spice", "import evtrit.charlib.power"])
+def test_a_characterizer_import_in_the_checker_is_caught(tmp_path, line):
+    f = tmp_path / "mod.py"
+    f.write_text(f"from . import reader\n{line}\n")
+    assert [m for m in imports(f) if m.startswith(BANNED)]

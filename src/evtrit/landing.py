@@ -70,6 +70,8 @@ DAMAGED = [
      "test_ternary_best_instead_of_worst_caught"),
     ("Liberty: the wrong entries issue 11 found, planted in a good library (libcheck)", "test_libcheck",
      "test_issue_examples_caught"),
+    ("Liberty checker importing the characterizer (import check)", "test_libcheck",
+     "test_a_characterizer_import_in_the_checker_is_caught"),
     ("cell met2 on a rail, under the power grid's vias", "test_foundation", "test_met2_on_a_rail_is_caught"),
     ("kit cell copied under our name (XOR)", "test_xor", "test_kit_copy_at_origin_is_equal"),
     ("kit cell hidden in half of a cell (XOR)", "test_xor", "test_kit_copy_hidden_in_half_is_contained"),
