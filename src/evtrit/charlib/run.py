@@ -64,8 +64,16 @@ def merge(parts: list[dict]) -> dict:
     return out
 
 
-# the slow benches first, so that the pool does not end on one long cell (same results in any order)
+# the slow benches first, so that the pool does not end on one long cell (same results in any
+# order): sequential and ternary cells, then shifters and the clamp, the larger schematic first
 WEIGHT = {"sequential": 0, "ternary": 0, "shifter": 1, "clamp": 1}
+
+
+def cost_order(name: str, names: list[str]) -> tuple:
+    c = cells.get(name)
+    text = c.cdl.read_text() if c.cdl.exists() else ""
+    devices = sum(1 for ln in text.splitlines() if ln[:1].upper() in ("M", "X"))
+    return WEIGHT.get(c.bench, 2), -devices, names.index(name)
 
 
 def run(names: list[str], jobs: int, root: Path | None = None, out: Path | None = None,
@@ -75,8 +83,7 @@ def run(names: list[str], jobs: int, root: Path | None = None, out: Path | None 
     ``keep_others``); return the data."""
     from ..views import liberty
     t0 = time.time()
-    tasks = sorted(((n, k) for n in names for k in corners),
-                   key=lambda t: (WEIGHT.get(cells.get(t[0]).bench, 2), names.index(t[0])))
+    tasks = sorted(((n, k) for n in names for k in corners), key=lambda t: cost_order(t[0], names))
     parts: dict[str, list] = {}
     failed = []
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:

@@ -191,7 +191,7 @@ def state_leakage(b: SeqBench) -> tuple[list, dict]:
             K.append(f"alter @vc_{tag}[pulse] = {pulse_vec(0.0, ck, tm.TE, r, long, 2 * long)}")
             K.append(f"alter @vd_{tag}[pulse] = {pulse_vec(q, dv, tm.TF, r, long, 2 * long)}")
         data = b.run(batch, K, f"tran 10p {LEAK_SETTLE_NS:g}n 0 {LEAK_SETTLE_NS / 20:g}n",
-                   [f"i(vdd_{tag}) i(vmid_{tag}) i(vc_{tag}) i(vd_{tag}) v(q_{tag})" for tag, _ in batch])
+                     [f"i(vdd_{tag}) i(vmid_{tag}) i(vc_{tag}) i(vd_{tag}) v(q_{tag})" for tag, _ in batch])
         for tag, st in batch:
             vq = data[f"v(q_{tag})"][-1]
             if abs(vq - vdd * int(st["Q"])) > 0.05 * vdd:
@@ -211,7 +211,6 @@ def state_leakage(b: SeqBench) -> tuple[list, dict]:
     return [leak[k] for k in sorted(leak)], static
 
 
-
 def clock_to_q(b: SeqBench, static: dict):
     """CLK->Q tables, the clock-only energy and the D pin's, per CLK slew: a copy per Q direction
     and load, and two with D = Q (the clock toggles and Q does not change)."""
@@ -220,6 +219,7 @@ def clock_to_q(b: SeqBench, static: dict):
     def p_static(d, ck, q) -> float:
         """Static power (W) of the supplies in state (D, CLK, Q)."""
         return static[tuple(sorted({"D": str(d), CLOCK_PIN: str(ck), "Q": str(q)}.items()))]
+
     n_s, n_l = len(SLEWS_NS), len(loads)
     arc = {k: [[None] * n_l for _ in range(n_s)] for k in
            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
@@ -241,7 +241,7 @@ def clock_to_q(b: SeqBench, static: dict):
                     v0, v1 = (0.0, vdd) if d == "rise" else (vdd, 0.0)
                     K.append(f"alter @vd_{tag}[pulse] = {tm.data(v0, v1, slew, slew, -tm.W)}")
             data = b.run(batch, K, f"tran 1p {tm.END:.9g}n 0 {tmax}",
-                       ["v(q_{0}) i(vc_{0}) i(vd_{0}) i(vdd_{0}) i(vmid_{0})".format(tag) for tag, _ in batch])
+                         ["v(q_{0}) i(vc_{0}) i(vd_{0}) i(vdd_{0}) i(vmid_{0})".format(tag) for tag, _ in batch])
             t = data["time"]
             for tag, it in batch:
                 pwr = [-(vdd * x + vmid * y) for x, y in zip(data[f"i(vdd_{tag})"], data[f"i(vmid_{tag})"])]
