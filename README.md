@@ -18,8 +18,8 @@ make test   # the tests: the landing check (python -m evtrit.landing), which CI 
 
 `.ci/run` calls `make test`. Needs on PATH: magic, netgen, klayout, ngspice, openroad, sta,
 yosys, iverilog, verilator; the kit at `$PDK_ROOT` (`$PDK` = sky130A). The project installs its
-own Python package dependencies (gdstk; pytest for the tests); no Debian package is needed
-beyond the tools above. `JOBS=N` sets the parallelism (default: `nproc`).
+own Python package dependencies (gdstk; liberty-parser, the Liberty checker's reader; pytest
+for the tests); no Debian package is needed beyond the tools above. `JOBS=N` sets the parallelism (default: `nproc`).
 
 **`make test` (the landing check)** runs, in one entry point with a summary table at the end
 (cells x checks, damaged cases caught, wall time per stage; also `build/landing/summary.txt`):
@@ -30,8 +30,9 @@ extracted simulation against the Verilog model at tt and ss (`cells`); the abutm
 in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LEF, stubs and
 Liberty (`views`); every entry type of every row cell's Liberty at tt and ss against the
 independent checker's own simulation (`libcheck`, below); the KLayout XOR against every
-same-width sky130_fd_sc_hd cell (`xor`). Measured: **29 min on 2 cores** (a run pinned to 2
-cores with `taskset`, `JOBS=2`; the last run is stated under the cell table).
+same-width sky130_fd_sc_hd cell (`xor`). Measured: **37 to 42 min on 2 cores** (runs pinned to 2
+cores with `taskset`, `JOBS=2`, 36.8 and 41.5 min on the same code but the characterizer's
+task order; the last run is stated under the cell table).
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
@@ -106,7 +107,7 @@ the cell. block: the cell placed and routed by OpenROAD in `tests/cases/block.v`
 GDS is DRC-clean in both tools and LVS-matched.
 
 <!-- cells:begin -->
-| cell | family | sites | area um2 | DRC Magic | DRC KLayout | LVS | PEX tt | PEX ss | abut | arc 10% | XOR | block |
+| cell | family | sites | area um2 | DRC Magic | DRC KLayout | LVS | PEX tt | PEX ss | abut | Liberty | XOR | block |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tap_vdd | taps | 2 | 5.00 | pass | pass | pass (pins; no devices) | pass | pass | pass | pass | pass | pass |
 | tap_vss | taps | 2 | 5.00 | pass | pass | pass (pins; no devices) | pass | pass | pass | pass | pass | pass |
@@ -138,7 +139,7 @@ GDS is DRC-clean in both tools and LVS-matched.
 | ls_hi2full | shifters | 21 | 52.55 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 | tclamp0 | isolation | 12 | 30.03 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 
-Last landing check: 2026-12-16 22:43 UTC, PASS, 28.8 min wall with 2 jobs on 2 cores (stages: unit 1075 s, cells 557 s, abut 103 s, views 1047 s, xor 23 s; unit runs beside the others); damaged cases caught 24/24; unit tests 265/265.
+Last landing check: 2026-12-17 02:25 UTC, PASS, 41.5 min wall with 2 jobs on 2 cores (stages: unit 1522 s, cells 904 s, abut 188 s, views 1152 s, libcheck 226 s, xor 18 s; unit runs beside the others); damaged cases caught 35/35; unit tests 398/398.
 <!-- cells:end -->
 
 ### Ternary cells (evtrit sim, extracted, tt / ss)
@@ -241,6 +242,27 @@ arc and every entry type it measures table corner points and an interior off-gri
 fails beyond these tolerances (last run, `reports/libcheck.md`):
 
 <!-- libcheck:begin -->
+Last run 2026-12-17 01:02 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 1990 points, 0 outside tolerance, 305 s wall with 2 jobs. A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; off-grid: the interior point, against the table's bilinear interpolation).
+
+| entry | tolerance grid / off-grid | points | failed | worst point: error, share of its tolerance (cell, corner, point) |
+|---|---|---|---|---|
+| capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.70 %, 0.18 (ls_dcvs, tt_025C_1v80, A) |
+| cell_fall | 3 % + 0.002 / 8 % + 0.002 ns | 240 | 0 | +14.08 %, 0.51 (inv_x1, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
+| cell_leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 58 | 0 | +3.05 %, 0.61 (tclamp0, ss_100C_1v60, cell) |
+| cell_rise | 3 % + 0.002 / 8 % + 0.002 ns | 240 | 0 | -4.14 %, 0.40 (tclamp0, tt_025C_1v80, A->Y @(0.1265 ns, 0.0141421 pF)) |
+| fall_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.50 %, 0.13 (dff_x1, ss_100C_1v60, D) |
+| fall_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 252 | 0 | -6.12 %, 0.37 (inv_x8, tt_025C_1v80, A->Y @(1.2 ns, 0.004 pF)) |
+| fall_transition | 4 % + 0.002 / 15 % + 0.002 ns | 240 | 0 | +4.06 %, 0.88 (ls_lo2full, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
+| hold_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 24 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.0021 ns: D at 0.0225 ns passes) |
+| leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 88 | 0 | +3.59 %, 0.72 (ls_hi2full, ss_100C_1v60, when !A) |
+| leakage_state | 5 % + 5e-05 / 5 % + 5e-05 nW | 36 | 0 | +3.06 %, 0.61 (tclamp0, ss_100C_1v60, state A=1,EN=1) |
+| max_capacitance | transition at the largest slew <= 1.5 ns at M / 1.25, >= 1.5 ns at M x 1.25 | 38 | 0 | pass (inv_x1, tt_025C_1v80, Y) |
+| rise_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +1.49 %, 0.39 (ls_dcvs, ss_100C_1v60, A) |
+| rise_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 252 | 0 | +2.62 %, 0.29 (inv_x4, tt_025C_1v80, A->Y @(0.1265 ns, 0.0565685 pF)) |
+| rise_transition | 4 % + 0.002 / 15 % + 0.002 ns | 240 | 0 | -2.90 %, 0.55 (inv_x1, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
+| setup_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 24 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.1041 ns: D at 0.1245 ns passes) |
+| timing_sense | exact | 48 | 0 | pass (inv_x1, tt_025C_1v80, A->Y) |
+| timing_type | exact | 48 | 0 | pass (inv_x1, tt_025C_1v80, A->Y) |
 <!-- libcheck:end -->
 
 ## Routing in a real block
