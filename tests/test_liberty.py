@@ -317,3 +317,13 @@ def test_pair_floor_at_its_limit():
         b = body[:rp.start(1)] + ",".join(row) + body[rp.end(1):]
         bad = sign_errors(head + b + "}\n")
         assert len(bad) == n_bad, (scale, bad)
+
+
+def test_settle_criterion_at_its_limit():
+    """An output is settled within 1% of its swing: 0.9% short passes, 1.1% short does not
+    (a rise and a ternary fall onto VMID)."""
+    from evtrit.charlib import power
+    for v0, v1 in ((0.0, 1.8), (1.8, 0.9)):
+        swing = v1 - v0
+        assert power.settled(v1 - 0.9 * power.SETTLE * swing, v0, v1)
+        assert not power.settled(v1 - 1.1 * power.SETTLE * swing, v0, v1)

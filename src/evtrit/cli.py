@@ -31,7 +31,7 @@ def _writable_dir(p: str) -> Path:
 
 
 def cmd_list(a) -> int:
-    from . import cells
+    from . import cells, flow
     status = {}
     if Path(a.status).exists():
         status = {r["cell"]: r for r in json.loads(Path(a.status).read_text())}
@@ -78,10 +78,10 @@ def cmd_check(a) -> int:
 
 def cmd_sim(a) -> int:
     """One ngspice session per corner on the extracted netlist: DC window, arcs, power."""
-    from . import cells
+    from . import cells, flow
     from .bench import ternary
     from .geom import write_text
-    from .verify import extract, spice
+    from .verify import spice
     try:
         c = cells.get(a.name)
     except KeyError as e:
@@ -95,10 +95,7 @@ def cmd_sim(a) -> int:
     out = _writable_dir(a.out)
     wd = Path(a.build) / "sim" / a.name
     print(f"[sim] building and extracting {a.name} ...", flush=True)
-    wd.mkdir(parents=True, exist_ok=True)
-    gds = wd / f"{a.name}.gds"
-    c.build().cell.write_gds(gds)
-    ex = extract.extract(gds, a.name, wd / "ext")
+    _, ex = flow.extracted(a.name, wd)
     print(f"[sim] extracted: {ex.n_dev} devices, {ex.n_res} R, {ex.n_cap} C", flush=True)
     res = {}
     for cor in corners:
@@ -221,7 +218,7 @@ def main(argv=None) -> int:
     s = sub.add_parser("library", help="write the library LEF and Verilog stubs (lib/)")
     s.add_argument("--out", default="lib")
     s.set_defaults(fn=cmd_library)
-    s = sub.add_parser("liberty", help="characterize cells into Liberty files (lib/), --check re-simulates one arc per cell",
+    s = sub.add_parser("liberty", help="characterize cells into Liberty files (lib/); python -m evtrit.libcheck checks them",
                        add_help=False)
     s.set_defaults(fn=None, passthrough="liberty")
     s = sub.add_parser("compare", help="our binary cells beside the nearest sky130_fd_sc_hd cells (reports/compare.md)",

@@ -29,6 +29,19 @@ def built(name: str):
     return cells.get(name).build()
 
 
+def extracted(name: str, workdir: Path):
+    """The cell built from source, its GDS written to ``workdir`` and extracted by Magic with R
+    and C: (Built, Extraction). The one netlist the characterizer, the independent Liberty
+    checker and ``evtrit sim`` share."""
+    from .verify import extract
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    b = built(name)
+    gds = workdir / f"{name}.gds"
+    b.cell.write_gds(gds)
+    return b, extract.extract(gds, name, workdir / "ext")
+
+
 def view_texts(name: str) -> dict[str, bytes]:
     """Every view of a cell, in memory (written only once all of them exist)."""
     c = cells.get(name)

@@ -224,6 +224,7 @@ def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[
     else:
         L.append("block: no result (the unit stage did not run the block flow)")
         ok = False
+    from .libcheck.cli import error_text
     lj = land / "libcheck.json"
     libsum = json.loads(lj.read_text()).get("summary", {}) if lj.exists() else {}
     if libsum:
@@ -233,10 +234,8 @@ def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[
                  "entry: points, worst disagreement")
         for entry, v in sorted(libsum.items()):
             w = v.get("worst") or {}
-            err = w.get("err")
-            es = "-" if err is None else (f"{100 * err:+.2f}%" if isinstance(err, (int, float))
-                                          and abs(err) != float("inf") else str(err))
-            L.append(f"  {entry:22} {v['points']:5}  {es:>9}  {w.get('cell')} {w.get('corner')} {w.get('where') or ''}")
+            L.append(f"  {entry:22} {v['points']:5}  {error_text(w)}  {w.get('cell')} {w.get('corner')} "
+                     f"{w.get('where') or ''}")
     else:
         L.append("Liberty check: no report (the libcheck stage did not run)")
         ok = False

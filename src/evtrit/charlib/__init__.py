@@ -16,7 +16,7 @@ One module per concern (the independent checker, evtrit.libcheck, imports none o
   grid.py          the index grids and limits of every library (identical at every corner)
   plan.py          what the Verilog model says: arcs (groups), timing senses, functions
   waves.py         waveform arithmetic on wrdata columns (crossing, integral, value at)
-  ngspice.py       extraction, the canonical netlist, the interactive ngspice session
+  ngspice.py       the canonical netlist (of flow.extracted), the interactive ngspice session
   delay.py         delay and transition of one edge
   power.py         static power per state and internal energy of one edge (pass-gate edges)
   capacitance.py   pin capacitance from the input's charge

@@ -2,6 +2,7 @@
 tran per table point) and the measurement of every table from its waveforms."""
 from __future__ import annotations
 
+import functools
 import shutil
 import time
 from pathlib import Path
@@ -108,6 +109,7 @@ def measure(c, p: dict, corner, points: dict, leak_vals: dict, half_ns: float) -
     def switching(g) -> list[str]:
         return [g.pin] + ([mate[g.pin]] if g.pin in mate else [])
 
+    @functools.cache     # asked at every load of a slew for the same two loads
     def q_switching(g, e, i, j) -> float:
         """Charge (C) delivered by the switching input source(s) of group g over edge e."""
         d = data_of[(i, j)]
@@ -147,7 +149,7 @@ def measure(c, p: dict, corner, points: dict, leak_vals: dict, half_ns: float) -
                     vo = data[f"v(o_{tag}_{o})"]
                     m = edge(t, vo, t0 + 1e-12, SLEWS_NS[i], (va, vb))    # the ramp's start
                     v_end = value_at(t, vo, t1)
-                    if m is None or abs(v_end - vb) > power.SETTLE * abs(vb - va):
+                    if m is None or not power.settled(v_end, va, vb):
                         res["unsettled"].append(f"{tag} {o} point {i},{j} edge {e}")
                         continue
                     # who charged the load: the share of its charge that the switching input

@@ -1,5 +1,6 @@
-"""The simulator side: a cell's extracted netlist (Magic, with R and C) in a canonical order,
-and one interactive ngspice session per cell and corner; PULSE vectors for ``alter``."""
+"""The simulator side: a cell's extracted netlist (flow.extracted: Magic, with R and C) in a
+canonical order, and one interactive ngspice session per cell and corner; PULSE vectors for
+``alter``."""
 from __future__ import annotations
 
 import subprocess
@@ -14,18 +15,6 @@ from . import CharError
 # (transition, power) at 30x fewer time points; idle time between edges then costs little.
 STEPS_PER_HALF = 300     # largest time step = a binary cell's half period / 300 (20-27 ps)
 TRTOL = 0.5
-
-def extract_cell(name: str, workdir: Path):
-    """The cell built from source, its GDS written and extracted by Magic with R and C."""
-    from ..flow import built
-    from ..verify import extract
-    workdir.mkdir(parents=True, exist_ok=True)
-    b = built(name)
-    gds = workdir / f"{name}.gds"
-    b.cell.write_gds(gds)
-    ex = extract.extract(gds, name, workdir / "ext")
-    return b, ex
-
 
 def canonical_netlist(pex: Path, out: Path) -> tuple[Path, list[str]]:
     """The extracted netlist with its elements sorted and renamed (R and C terminals in order):

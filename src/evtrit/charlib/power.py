@@ -10,6 +10,11 @@ SETTLE = 0.01            # an output has settled within 1% of its swing of the f
 PASS_SPLIT = (0.2, 0.8)  # share of the extra load charge from the switching input: supply / pass edge
 
 
+def settled(v_end: float, v_start: float, v_final: float) -> bool:
+    """Whether an output that goes v_start -> v_final is within SETTLE of its swing at the end."""
+    return abs(v_end - v_final) <= SETTLE * abs(v_final - v_start)
+
+
 def internal_energy(e_sources: float, p_before: float, p_after: float, t0: float, t_in50: float,
                     t1: float, e_load: float) -> float:
     """Energy (J) over the window [t0, t1] less the static power before and after the input's

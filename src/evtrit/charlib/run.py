@@ -15,7 +15,6 @@ from .. import cells
 from ..verify import spice
 from . import CharError
 from .combinational import characterize_corner, no_logic
-from .ngspice import extract_cell
 from .sequential import characterize_seq
 
 BUILD = Path(os.environ.get("EVTRIT_BUILD", "build"))
@@ -33,6 +32,7 @@ def _cpu() -> float:
 def characterize_one(name: str, corner_key: str, root: Path | None = None) -> dict:
     """One cell at one corner, in <root>/<cell>/<corner>: extraction, then the bench of its kind."""
     from .. import template as T
+    from ..flow import extracted
     cor = spice.corner(corner_key)
     work = Path(root or BUILD / "charlib").resolve() / name / cor.lib
     if work.exists():
@@ -40,7 +40,7 @@ def characterize_one(name: str, corner_key: str, root: Path | None = None) -> di
     c = cells.get(name)
     os.environ["OMP_NUM_THREADS"] = "1"     # one thread per ngspice: the pool uses the cores
     t0 = time.time()
-    b, ex = extract_cell(name, work)
+    b, ex = extracted(name, work)
     out = {"cell": name, "area": round(b.spec.sites * T.SITE * T.HEIGHT, 4),
            "extract_s": round(time.time() - t0, 2), "corners": {}}
     fn = (characterize_seq if c.family == "sequential" else

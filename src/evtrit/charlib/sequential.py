@@ -17,7 +17,7 @@ from .delay import edge
 from .grid import CLOCK_PIN, CONSTRAINT_SLEWS_NS, SLEWS_NS, drive, loads_pf
 from .limits import max_capacitance
 from .ngspice import STEPS_PER_HALF, TRTOL, Session, canonical_netlist, const, pulse_vec
-from .power import SETTLE, internal_energy, load_energy
+from .power import internal_energy, load_energy, settled
 from .waves import Lower, integral, read_wrdata, value_at
 
 SEQ_COPIES = 2                           # copies in the session: one starts at Q = 0, one at Q = 1
@@ -274,7 +274,7 @@ def clock_to_q(b: SeqBench, static: dict):
                 t, q = g[0], g[1]
                 m = edge(t, q, te, slew, (v0, v1))
                 q_end = value_at(t, q, tf - 2e-12)
-                if m is None or abs(q_end - v1) > SETTLE * vdd:
+                if m is None or not settled(q_end, v0, v1):
                     raise Unsettled(f"slew {slew} load {loads[j]}: Q does not settle before CLK falls")
                 cl = loads[j] * 1e-12
                 b0, b1 = int(v0 > 0), int(v1 > 0)

@@ -33,6 +33,19 @@ def find_lib(lib_dir: Path, key: str) -> Path:
     return hits[0]
 
 
+def error_text(p: dict) -> str:
+    """A checked point's disagreement: its relative error and its share of the tolerance, or
+    pass / mismatch / missing for a check without a number."""
+    err, ok = p.get("err"), p.get("ok", True)
+    if err is None:
+        return "pass" if ok else "missing"
+    if not isinstance(err, (int, float)) or err == float("inf"):
+        return "mismatch"
+    ex = p.get("excess")
+    share = f", {ex:.2f} of its tolerance" if isinstance(ex, (int, float)) and 0 <= ex < float("inf") else ""
+    return f"{100 * err:+.2f} %{share}"
+
+
 def summary(points: list[dict]) -> dict:
     out = {}
     for p in points:
@@ -42,7 +55,8 @@ def summary(points: list[dict]) -> dict:
         exc = p.get("excess", 0.0 if p["ok"] else float("inf"))
         if exc > s["worst_excess"]:
             s["worst_excess"] = exc
-            s["worst"] = {k: p.get(k) for k in ("cell", "corner", "where", "lib", "meas", "err", "tol", "why")}
+            s["worst"] = {k: p.get(k) for k in ("cell", "corner", "where", "lib", "meas", "err", "tol", "why",
+                                                "ok", "excess")}
     return out
 
 
@@ -51,23 +65,20 @@ def cell_line(cell: str, corner: str, pts: list[dict]) -> str:
     w = max(pts, key=lambda p: p.get("excess", 0.0 if p["ok"] else float("inf")), default=None)
     if w is None:
         return f"libcheck {cell} {corner}: ok 0 points"
-    err = w.get("err")
-    es = "-" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.1f}%")
-    ex = w.get("excess")
-    frac = f" ({ex:.2f} of its tolerance)" if ex is not None and ex != float("inf") else ""
-    return f"libcheck {cell} {corner}: {'FAIL' if bad else 'ok'} {len(pts)} points, worst {w['entry']} {es}{frac}"
+    return f"libcheck {cell} {corner}: {'FAIL' if bad else 'ok'} {len(pts)} points, worst {w['entry']} {error_text(w)}"
 
 
-def markdown(summ: dict, corners: list[str], names: list[str], seconds: float, jobs: int) -> str:
+def markdown(summ: dict, corners: list[str], names: list[str], seconds: float, jobs: int, date: str) -> str:
     """The short committed report: the tolerance of each entry type and the last result."""
     n = sum(v["points"] for v in summ.values())
     nf = sum(v["failed"] for v in summ.values())
     L = ["# Independent Liberty check (evtrit.libcheck)", "",
-         f"Last run {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}: {len(names)} row cells at "
+         f"Last run {date}: {len(names)} row cells at "
          f"{', '.join(corners)}, {n} points, {nf} outside tolerance, {seconds:.0f} s wall with {jobs} jobs. "
          "A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; "
          "off-grid: the interior point, against the table's bilinear interpolation).", "",
-         "| entry | tolerance grid / off-grid | points | failed | worst point: error, share of its tolerance (cell, corner, point) |",
+         "| entry | tolerance grid / off-grid | points | failed | worst point: error, share of its tolerance "
+         "(cell, corner, point) |",
          "|---|---|---|---|---|"]
     for entry, v in sorted(summ.items()):
         t = CMP.TOLERANCES[CMP.ENTRY_TOL.get(entry, "sense")]
@@ -77,13 +88,8 @@ def markdown(summ: dict, corners: list[str], names: list[str], seconds: float, j
                f"- tol; tol = {ag * 1000:g} ps + {rg:g} x (D + CLK slew) / {ao * 1000:g} ps + {ro:g} x (...)"}.get(
             CMP.ENTRY_TOL.get(entry, "sense"), f"{100 * rg:g} % + {ag:g} / {100 * ro:g} % + {ao:g} {t['unit']}")
         w = v.get("worst") or {}
-        err = w.get("err")
-        es = "pass" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.2f} %")
-        ex = v.get("worst_excess")
-        if err is not None and isinstance(ex, (int, float)) and 0 <= ex < float("inf"):
-            es += f", {ex:.2f}"
-        L.append(f"| {entry} | {tol} | {v['points']} | {v['failed']} | {es} ({w.get('cell')}, {w.get('corner')}, "
-                 f"{w.get('where') or '-'}) |")
+        L.append(f"| {entry} | {tol} | {v['points']} | {v['failed']} | {error_text(w)} ({w.get('cell')}, "
+                 f"{w.get('corner')}, {w.get('where') or '-'}) |")
     return "\n".join(L) + "\n"
 
 
@@ -146,17 +152,14 @@ def main(argv=None) -> int:
           f"simulation {t_sim:.1f} s, -j {a.jobs}):")
     for entry, s in sorted(summ.items()):
         w = s["worst"] or {}
-        err = w.get("err")
-        es = "-" if err is None else ("mismatch" if err == float("inf") else f"{100 * err:+.2f}%")
-        ex = s["worst_excess"]
-        exs = "" if ex in (None, float("inf")) or ex < 0 else f", {ex:.2f} of the tolerance"
-        print(f"  {entry:20s} {s['points']:5d} points {s['failed']:4d} failed  worst {es}{exs} "
+        print(f"  {entry:20s} {s['points']:5d} points {s['failed']:4d} failed  worst {error_text(w)} "
               f"({w.get('cell')} {w.get('corner')} {w.get('where')}) [{w.get('tol')}]")
     report = Path(a.report) if a.report else build / "libcheck_report.json"
     report.parent.mkdir(parents=True, exist_ok=True)
     if a.markdown:
         with atomic_path(Path(a.markdown)) as tmp:
-            tmp.write_text(markdown(summ, [c.name for c in corners], names, time.time() - t0, a.jobs))
+            tmp.write_text(markdown(summ, [c.name for c in corners], names, time.time() - t0, a.jobs,
+                                    time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())))
     with atomic_path(report) as tmp:
         tmp.write_text(json.dumps({"lib": str(Path(a.lib).resolve()), "corners": [c.name for c in corners],
                                    "cells": names, "seconds": round(time.time() - t0, 1),

@@ -87,14 +87,9 @@ class Extracted:
 
 def extract(cell: str, workdir: Path) -> Extracted:
     """Magic extraction with R and C of the cell's layout (the same flow as every bench)."""
-    from ..flow import built
-    from ..verify import extract as ex
+    from ..flow import extracted
     workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    b = built(cell)
-    gds = workdir / f"{cell}.gds"
-    b.cell.write_gds(gds)
-    e = ex.extract(gds, cell, workdir / "ext")
+    _, e = extracted(cell, workdir)
     text = re.sub(r"\n\+", " ", Path(e.pex_spice).read_text())
     out, body, inside = [], [], False
     for ln in text.splitlines():

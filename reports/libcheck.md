@@ -1,23 +1,23 @@
 # Independent Liberty check (evtrit.libcheck)
 
-Last run 2026-12-17 01:02 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 1990 points, 0 outside tolerance, 305 s wall with 2 jobs. A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; off-grid: the interior point, against the table's bilinear interpolation).
+Last run 2026-12-17 02:31 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 1990 points, 0 outside tolerance, 198 s wall with 2 jobs. A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; off-grid: the interior point, against the table's bilinear interpolation).
 
 | entry | tolerance grid / off-grid | points | failed | worst point: error, share of its tolerance (cell, corner, point) |
 |---|---|---|---|---|
-| capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.70 %, 0.18 (ls_dcvs, tt_025C_1v80, A) |
-| cell_fall | 3 % + 0.002 / 8 % + 0.002 ns | 240 | 0 | +14.08 %, 0.51 (inv_x1, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
-| cell_leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 58 | 0 | +3.05 %, 0.61 (tclamp0, ss_100C_1v60, cell) |
-| cell_rise | 3 % + 0.002 / 8 % + 0.002 ns | 240 | 0 | -4.14 %, 0.40 (tclamp0, tt_025C_1v80, A->Y @(0.1265 ns, 0.0141421 pF)) |
-| fall_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.50 %, 0.13 (dff_x1, ss_100C_1v60, D) |
-| fall_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 252 | 0 | -6.12 %, 0.37 (inv_x8, tt_025C_1v80, A->Y @(1.2 ns, 0.004 pF)) |
-| fall_transition | 4 % + 0.002 / 15 % + 0.002 ns | 240 | 0 | +4.06 %, 0.88 (ls_lo2full, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
+| capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.70 %, 0.18 of its tolerance (ls_dcvs, tt_025C_1v80, A) |
+| cell_fall | 3 % + 0.002 / 8 % + 0.002 ns | 240 | 0 | +14.08 %, 0.51 of its tolerance (inv_x1, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
+| cell_leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 58 | 0 | +3.05 %, 0.61 of its tolerance (tclamp0, ss_100C_1v60, cell) |
+| cell_rise | 3 % + 0.002 / 8 % + 0.002 ns | 240 | 0 | -4.14 %, 0.40 of its tolerance (tclamp0, tt_025C_1v80, A->Y @(0.1265 ns, 0.0141421 pF)) |
+| fall_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.50 %, 0.13 of its tolerance (dff_x1, ss_100C_1v60, D) |
+| fall_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 252 | 0 | -6.12 %, 0.37 of its tolerance (inv_x8, tt_025C_1v80, A->Y @(1.2 ns, 0.004 pF)) |
+| fall_transition | 4 % + 0.002 / 15 % + 0.002 ns | 240 | 0 | +4.06 %, 0.88 of its tolerance (ls_lo2full, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
 | hold_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 24 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.0021 ns: D at 0.0225 ns passes) |
-| leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 88 | 0 | +3.59 %, 0.72 (ls_hi2full, ss_100C_1v60, when !A) |
-| leakage_state | 5 % + 5e-05 / 5 % + 5e-05 nW | 36 | 0 | +3.06 %, 0.61 (tclamp0, ss_100C_1v60, state A=1,EN=1) |
+| leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 88 | 0 | +3.59 %, 0.72 of its tolerance (ls_hi2full, ss_100C_1v60, when !A) |
+| leakage_state | 5 % + 5e-05 / 5 % + 5e-05 nW | 36 | 0 | +3.06 %, 0.61 of its tolerance (tclamp0, ss_100C_1v60, state A=1,EN=1) |
 | max_capacitance | transition at the largest slew <= 1.5 ns at M / 1.25, >= 1.5 ns at M x 1.25 | 38 | 0 | pass (inv_x1, tt_025C_1v80, Y) |
-| rise_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +1.49 %, 0.39 (ls_dcvs, ss_100C_1v60, A) |
-| rise_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 252 | 0 | +2.62 %, 0.29 (inv_x4, tt_025C_1v80, A->Y @(0.1265 ns, 0.0565685 pF)) |
-| rise_transition | 4 % + 0.002 / 15 % + 0.002 ns | 240 | 0 | -2.90 %, 0.55 (inv_x1, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
+| rise_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +1.49 %, 0.39 of its tolerance (ls_dcvs, ss_100C_1v60, A) |
+| rise_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 252 | 0 | +2.62 %, 0.29 of its tolerance (inv_x4, tt_025C_1v80, A->Y @(0.1265 ns, 0.0565685 pF)) |
+| rise_transition | 4 % + 0.002 / 15 % + 0.002 ns | 240 | 0 | -2.90 %, 0.55 of its tolerance (inv_x1, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
 | setup_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 24 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.1041 ns: D at 0.1245 ns passes) |
 | timing_sense | exact | 48 | 0 | pass (inv_x1, tt_025C_1v80, A->Y) |
 | timing_type | exact | 48 | 0 | pass (inv_x1, tt_025C_1v80, A->Y) |
