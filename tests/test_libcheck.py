@@ -434,3 +434,17 @@ def test_a_characterizer_import_in_the_checker_is_caught(tmp_path, line):
     f = tmp_path / "mod.py"
     f.write_text(f"from . import reader\n{line}\n")
     assert [m for m in imports(f) if m.startswith(BANNED)]
+
+
+def test_output_decoding_at_its_limit():
+    """The checker's own DC decoding: within 15 % of VDD of a level is that level, past it X
+    (a binary 1 and the ternary 0 at VMID, from either side)."""
+    from evtrit import cells
+    from evtrit.libcheck import static as ST
+    cor = D.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
+    lim = ST.DECODE * cor.vdd
+    assert ST.decode(cells.get("inv_x1"), "Y", cor.vdd - 0.9 * lim, cor) == "1"
+    assert ST.decode(cells.get("inv_x1"), "Y", cor.vdd - 1.1 * lim, cor) == "X"
+    for sign in (1, -1):
+        assert ST.decode(cells.get("sti"), "Y", cor.vmid + sign * 0.9 * lim, cor) == "0"
+        assert ST.decode(cells.get("sti"), "Y", cor.vmid + sign * 1.1 * lim, cor) == "X"

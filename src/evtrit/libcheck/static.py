@@ -139,9 +139,12 @@ def static_part(c, x, corner: D.Corner, pre: str) -> Part:
     return Part(L, lets, pulls, [], 0.0, {"states": sts, "pre": pre})
 
 
+DECODE = 0.15    # an output level: within 15 % of VDD of a level's voltage, else X
+
+
 def decode(c, o: str, v: float, corner: D.Corner) -> str:
     best = min(levels(c, o), key=lambda lv: abs(volts(c, o, lv, corner) - v))
-    return best if abs(volts(c, o, best, corner) - v) < 0.15 * corner.vdd else "X"
+    return best if abs(volts(c, o, best, corner) - v) < DECODE * corner.vdd else "X"
 
 
 def analyse_static(c, corner: D.Corner, info: dict, vals: dict) -> dict:
