@@ -30,9 +30,9 @@ extracted simulation against the Verilog model at tt and ss (`cells`); the abutm
 in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LEF, stubs and
 Liberty (`views`); every entry type of every row cell's Liberty at tt and ss against the
 independent checker's own simulation (`libcheck`, below); the KLayout XOR against every
-same-width sky130_fd_sc_hd cell (`xor`). Measured: **37 to 42 min on 2 cores** (runs pinned to 2
-cores with `taskset`, `JOBS=2`, 36.8 and 41.5 min on the same code but the characterizer's
-task order; the last run is stated under the cell table).
+same-width sky130_fd_sc_hd cell (`xor`). Measured: **36 to 42 min on 2 cores** (runs pinned to 2
+cores with `taskset`, `JOBS=2`: 36.8, 41.5 and 36.3 min this session, the spread mostly machine
+load; the last run is stated under the cell table).
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
@@ -139,7 +139,7 @@ GDS is DRC-clean in both tools and LVS-matched.
 | ls_hi2full | shifters | 21 | 52.55 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 | tclamp0 | isolation | 12 | 30.03 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 
-Last landing check: 2026-12-17 02:25 UTC, PASS, 41.5 min wall with 2 jobs on 2 cores (stages: unit 1522 s, cells 904 s, abut 188 s, views 1152 s, libcheck 226 s, xor 18 s; unit runs beside the others); damaged cases caught 35/35; unit tests 398/398.
+Last landing check: 2026-12-17 03:10 UTC, PASS, 36.2 min wall with 2 jobs on 2 cores (stages: unit 1255 s, cells 668 s, abut 153 s, views 1081 s, libcheck 250 s, xor 18 s; unit runs beside the others); damaged cases caught 35/35; unit tests 400/400.
 <!-- cells:end -->
 
 ### Ternary cells (evtrit sim, extracted, tt / ss)
