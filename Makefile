@@ -1,5 +1,9 @@
 # evtrit: the two commands of README.md are `make all` and `make test`.
-PYTHON ?= python3
+# The project runs in its own virtual environment (.venv), made by `make setup` from the system's
+# python3 (a Debian python3 refuses `pip install` outside one).
+SYSPYTHON ?= python3
+VENV   ?= .venv
+PYTHON ?= $(VENV)/bin/python
 JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 BUILD  ?= build
 export EVTRIT_JOBS := $(JOBS)
@@ -8,11 +12,12 @@ export EVTRIT_JOBS := $(JOBS)
 
 all: setup library cells liberty macro verify sheet
 
-# Python packages this project imports (gdstk; pytest for the tests). The EDA tools (magic,
-# netgen, klayout, ngspice, openroad, sta, yosys, iverilog) and the kit are on PATH / $PDK_ROOT.
-setup: $(BUILD)/.setup
-$(BUILD)/.setup: pyproject.toml
-	@mkdir -p $(BUILD)
+# Python packages this project imports (gdstk, liberty-parser; pytest for the tests), installed
+# into $(VENV). The EDA tools (magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog)
+# and the kit are on PATH / $PDK_ROOT.
+setup: $(VENV)/.setup
+$(VENV)/.setup: pyproject.toml
+	@test -x $(PYTHON) || $(SYSPYTHON) -m venv $(VENV) || { echo "setup: $(SYSPYTHON) -m venv failed (on Debian: apt-get install python3-venv)"; exit 2; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	@touch $@
 
@@ -64,7 +69,7 @@ xor: setup
 block: setup
 	$(PYTHON) -m evtrit.block --build $(BUILD) --every-cell
 
-# issue 10: gcd (OpenROAD-flow-scripts, read from $FLOW_HOME) routed on our library and by the kit's
+# gcd (OpenROAD-flow-scripts, read from $FLOW_HOME) routed on our library and by the kit's
 # own flow on sky130hd, same cores; the ratio of OpenROAD floorplan -> routed into reports/routing.md
 routebench: setup
 	$(PYTHON) -m evtrit.routebench --build $(BUILD) -j $(JOBS)
