@@ -1,4 +1,4 @@
-"""The P&R block (issue 6): the flow runs clean, and its checks catch a damaged block.
+"""The P&R block: the flow runs clean, and its checks catch a damaged block.
 
 The whole flow (OpenROAD, OpenSTA, merge, Magic DRC, KLayout deck, LVS) takes about 15 s on the
 block; it runs once per session (two more runs for the damaged power grid)."""

@@ -1,4 +1,4 @@
-"""The independent Liberty checker (evtrit.libcheck, issue 11): damaged Liberty copies are caught,
+"""The independent Liberty checker (evtrit.libcheck): damaged Liberty copies are caught,
 and every tolerance has a case just inside it (must pass) and just past it (must fail).
 
 A few cells are simulated once per module at tt (inv_x1; sti, the ternary cell whose rise
@@ -225,8 +225,8 @@ def test_baseline_passes(base, sim):
     assert not [CMP.line(f) for f in check(base, only_variant(sim, "committed"))]
 
 
-def test_issue_examples_caught(base, sim):
-    """The kinds of wrong entry issue 11 found in the library before its fix, planted in a good
+def test_past_wrong_entries_caught(base, sim):
+    """The kinds of wrong entry once found in the library before the characterizer's fix, planted in a good
     one: inv_x1 rise_power at the smallest slew with its sign flipped (the old tt table held
     -0.000623 pJ at 2.5 fF against about +0.008) and sti max_capacitance negative (it was
     -0.0566 pF at tt)."""
@@ -260,6 +260,17 @@ def scale(tab, k):
 def test_table_damage_caught(base, sim, cell, pin, rel, table, k):
     lib = damaged(base, lambda l: scale(tab_of(l, cell, pin, rel, table), k))
     assert table in entries(check(lib, only_variant(sim, "committed")))
+
+
+@pytest.mark.parametrize("cell,pin,rel", [("inv_x1", "Y", "A"), ("sti", "Y", "A"), ("dff_x1", "Q", "CLK")])
+@pytest.mark.parametrize("table", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("k", [1.11, 0.89], ids=["11pc_slow", "11pc_fast"])
+def test_delay_eleven_percent_off_caught(base, sim, cell, pin, rel, table, k):
+    """The arc re-simulation of the landing check (spec, Checks on every landing: within 10 % of
+    its table) is this checker, whose delay tolerance (3 % + 2 ps on the grid, edges in
+    test_table_tolerance_edges) is tighter: a delay table 11 % too slow or too fast is caught."""
+    lib = damaged(base, lambda l: scale(tab_of(l, cell, pin, rel, table), k))
+    assert table in entries(check(lib, only_variant(sim, "committed"), [cell]))
 
 
 @pytest.mark.parametrize("cell", ["inv_x1", "sti", "tgate", "dff_x1"])

@@ -1,4 +1,4 @@
-"""Routable cells (issue 10): VMID's met2 track only in the cells that use VMID, in-cell met1 on
+"""Routable cells: VMID's met2 track only in the cells that use VMID, in-cell met1 on
 the P&R router's track grid, and pins with track crossings a router can land on. Each check has
 its damaged case."""
 import copy

@@ -1,4 +1,4 @@
-"""The P&R test block (issue 6): OpenROAD places and routes tests/cases/block.v with our LEF and
+"""The P&R test block: OpenROAD places and routes tests/cases/block.v with our LEF and
 Liberty, OpenSTA times it at tt and ss, our cell GDS is merged into the routed layout, and the
 merged GDS goes through Magic DRC (full), the kit's KLayout deck and netgen LVS against the
 block's Verilog-derived netlist with our hand-written cell schematics.
@@ -97,6 +97,8 @@ class BlockResult:
             L.append(f"  LVS: {self.lvs.get('summary')}")
         for c, s in self.sta.items():
             L.append(f"  STA {c}: worst setup slack {s.get('wns_max')} ns, hold {s.get('wns_min')} ns")
+        if self.sta and sta_failing(self.sta):
+            L.append(f"  STA below 0 slack: {', '.join(sta_failing(self.sta))}")
         if self.pr_s:
             L.append(f"  OpenROAD floorplan to routed: {self.pr_s:.1f} s on {self.threads} thread(s) "
                      f"(detailed route {self.stages.get('detailed_route', 0):.1f} s; violations per "
@@ -384,6 +386,16 @@ def sta(corner: str, lib: Path, netlist: Path, top: str, sdc: Path, spef: Path |
             "tns": float(vals["TNS"]), "endpoints": int(vals.get("ENDPOINTS", 0)),
             "warnings": warn[:10], "liberty": str(lib)}
 
+
+
+def sta_failing(results: dict[str, dict]) -> list[str]:
+    """The terms of the timing verdict that fail (spec, Timing setup of the P&R flow: setup and
+    hold slack >= 0 at every corner), as "<corner> setup" / "<corner> hold"; no corner timed at
+    all fails as "none"."""
+    if not results:
+        return ["none"]
+    return [f"{c} {kind}" for c, r in results.items()
+            for kind, key in (("setup", "wns_max"), ("hold", "wns_min")) if not r[key] >= 0]
 
 
 # ---- merging our cell GDS into the routed DEF (KLayout) ------------------------------------------
@@ -687,7 +699,7 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
                    "nets": list(lv.nets), "summary": lv.summary()}
         log(f"  {lv.summary()}")
         lap("lvs")
-        res.ok = (md.clean and kd.clean and lv.clean and res.route_drc == 0
+        res.ok = (md.clean and kd.clean and lv.clean and res.route_drc == 0 and not sta_failing(res.sta)
                   and not (every_cell and res.missing_cells)
                   and len(res.power_grid) == 3 and all(res.power_grid.values()))
     except _Stop:

@@ -153,7 +153,7 @@ def check_cell(name: str, root: Path | None = None, corners=("tt", "ss")) -> dic
                 r = ternary.check(c, ex, cor, root / "sim")
             rec["sim"][cor.name] = {"ok": r.ok, "detail": r.detail}
         rec["times"]["sim"] = round(time.time() - t, 2)
-        rec["ok"] = (md.clean and kd.clean and lv.clean and all(v["ok"] for v in rec["sim"].values()))
+        rec["ok"] = not failing(rec, [spice.corner(k).name for k in corners])
     except Exception as e:  # a broken cell is a failed check, reported, not a crash of the run
         rec["error"] = f"{type(e).__name__}: {e}"
         rec["trace"] = traceback.format_exc()
@@ -178,6 +178,14 @@ def run_checks(names: list[str], jobs: int, root: Path | None = None, fn=check_c
             print(f"[{i}/{len(names)} {time.time() - t0:6.1f}s] {n}: {state}", flush=True)
     order = {n: i for i, n in enumerate(names)}
     return sorted(recs, key=lambda r: order.get(r["cell"], 0))
+
+
+def failing(rec: dict, corners: list[str]) -> list[str]:
+    """The terms of a cell's verdict that fail: Magic and KLayout DRC (0 errors each), LVS clean,
+    and the extracted simulation at every one of ``corners`` (a corner not simulated fails)."""
+    bad = [k for k in ("drc_magic", "drc_klayout") if rec.get(k, {}).get("count") != 0]
+    bad += [] if rec.get("lvs", {}).get("clean") else ["lvs"]
+    return bad + [f"sim {c}" for c in corners if not rec.get("sim", {}).get(c, {}).get("ok")]
 
 
 def _why(r: dict) -> str:

@@ -15,10 +15,14 @@ libcheck every entry type of every row cell's Liberty at tt and ss against the i
          checker's own simulation (evtrit.libcheck), within its stated tolerances
 xor      KLayout XOR of diff, poly and met1 of every cell against every same-width
          sky130_fd_sc_hd cell: none equal, none contained
+ring     the pass mark "a 5-stage STI ring built from extracted cells oscillates rail to rail":
+         the 5-stage sti_subrail ring (evtrit ro: placed, routed, DRC, LVS, extracted) at tt and
+         ss, its tap node below 0.1 and above 0.9 VDD and its dividers within 5 %; the 20T sti
+         ring beside it, reported either way
 =======  =======================================================================================
 
-``unit`` runs beside the others (it is mostly one process); the others run one after another,
-each spread over the cores. A stage that fails does not stop the others: the summary shows all
+``unit`` and then ``ring`` run beside the others (each is mostly one process); the others run
+one after another, each spread over the cores. A stage that fails does not stop the others: the summary shows all
 of them, and the exit code is non-zero if anything failed or a damaged case was not caught.
 """
 from __future__ import annotations
@@ -35,9 +39,11 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
+NOT_YET_MET = REPO / "reports" / "not-yet-met.md"
+RING_CELLS = ("sti_subrail", "sti")     # the ring of the pass mark, then the 20T baseline (reported)
 LIB_FILES = ("evtrit.lef", "evtrit_blackbox.v", "evtrit__tt_025C_1v80.lib", "evtrit__ss_100C_1v60.lib")
 
-# The damaged copies of spec.md and the issues, and the tests that plant them: each test passes
+# The damaged copies (spec, Checks on every landing, and those of our own checks) and the tests that plant them: each test passes
 # only if its checker catches the damage (file::test, a parametrized test counts once per case).
 DAMAGED = [
     ("li1 spacing cut below li.3 (Magic and KLayout DRC)", "test_checkers", "test_drc_reports_spacing_cut"),
@@ -68,8 +74,8 @@ DAMAGED = [
     ("Liberty: setup and hold x2 (libcheck)", "test_libcheck", "test_setup_hold_x2_caught"),
     ("Liberty: a ternary table from the best instead of the worst transition (libcheck)", "test_libcheck",
      "test_ternary_best_instead_of_worst_caught"),
-    ("Liberty: the wrong entries issue 11 found, planted in a good library (libcheck)", "test_libcheck",
-     "test_issue_examples_caught"),
+    ("Liberty: wrong entries the library once held, planted in a good library (libcheck)", "test_libcheck",
+     "test_past_wrong_entries_caught"),
     ("Liberty checker importing the characterizer (import check)", "test_libcheck",
      "test_a_characterizer_import_in_the_checker_is_caught"),
     ("cell met2 on a rail, under the power grid's vias", "test_foundation", "test_met2_on_a_rail_is_caught"),
@@ -93,8 +99,9 @@ DAMAGED = [
 
 
 class Stage:
-    def __init__(self, name: str, cmds: list[list[str]], log: Path, env: dict):
-        self.name, self.cmds, self.log, self.env = name, cmds, log, env
+    def __init__(self, name: str, cmds: list[list[str]], log: Path, env: dict, keep_going: bool = False):
+        """``keep_going``: run every command even after one fails (the stage fails either way)."""
+        self.name, self.cmds, self.log, self.env, self.keep_going = name, cmds, log, env, keep_going
         self.rc: int | None = None
         self.seconds = 0.0
         self.out = ""
@@ -113,14 +120,16 @@ class Stage:
                     f.flush()
                     lines.append(ln)
                     print(f"[{self.name} {time.time() - t0:5.0f}s] {ln.rstrip()}", flush=True)
-                self.rc = p.wait()
-                if self.rc != 0:
+                rc = p.wait()
+                self.rc = rc if not self.rc else self.rc
+                if self.rc != 0 and not self.keep_going:
                     break
         self.out = "".join(lines)
         self.seconds = time.time() - t0
 
 
-def stages(jobs: int, build: Path) -> tuple[Stage, list[Stage]]:
+def stages(jobs: int, build: Path) -> tuple[list[Stage], list[Stage]]:
+    """(the stages run one after another beside the chain, the chain)."""
     py = sys.executable
     land = build / "landing"
     env = dict(os.environ, EVTRIT_JOBS=str(jobs), PYTHONUNBUFFERED="1",
@@ -141,7 +150,9 @@ def stages(jobs: int, build: Path) -> tuple[Stage, list[Stage]]:
         Stage("xor", [[py, "-m", "evtrit.verify.xor", "--workdir", str(build / "xor"), "-j", str(jobs)]],
               land / "xor.log", env),
     ]
-    return unit, chain
+    ring = Stage("ring", [[py, "-m", "evtrit.cli", "ro", "--cell", c, "--stages", "5", "--out", str(build / "ring")]
+                          for c in RING_CELLS], land / "ring.log", env, keep_going=True)
+    return [unit, ring], chain
 
 
 def views_equal(build: Path) -> dict[str, bool]:
@@ -167,7 +178,31 @@ def _mark(v) -> str:
     return "-" if v is None else ("pass" if v else "FAIL")
 
 
-def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[str, bool]:
+def ring_lines(build: Path) -> tuple[list[str], dict, bool]:
+    """The ring pass mark from the ring stage's records: (lines, JSON-able figures, pass)."""
+    L, out, ok = ["rings (5 stages, extracted, evtrit ro): pass mark on sti_subrail; 20T sti reported"], {}, True
+    for cell in RING_CELLS:
+        f = build / "ring" / f"ro_{cell}_5" / "result.json"
+        rec = json.loads(f.read_text()) if f.exists() else {}
+        corners = rec.get("sim", {}).get("corners", {})
+        out[cell] = {k: {x: v.get(x) for x in ("f_MHz", "vmin", "vmax", "rail_to_rail", "divider_ok")}
+                     for k, v in corners.items()}
+        gated = cell == RING_CELLS[0]
+        verdict = ("pass" if rec.get("ok") else "FAIL") if gated else "reported"
+        ok &= bool(rec.get("ok")) or not gated
+        if not rec:
+            L.append(f"  {cell:12} no record ({f})")
+            continue
+        L.append(f"  {cell:12} {verdict:8} " + "; ".join(
+            f"{k}: " + (f"{v['f_MHz']:.2f} MHz, {v['vmin']:.3f}..{v['vmax']:.3f} V, "
+                        f"{'rail to rail' if v['rail_to_rail'] else 'NOT rail to rail'}, "
+                        f"dividers {'ok' if v['divider_ok'] else 'off'}" if v.get("f_MHz") else
+                        f"no oscillation ({v.get('vmin') or 0:.3f}..{v.get('vmax') or 0:.3f} V)")
+            for k, v in corners.items()) + ("" if corners else f" {rec.get('error', 'no simulation')}"))
+    return L, out, ok
+
+
+def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float) -> tuple[str, bool]:
     from . import cells
     land = build / "landing"
     ok = True
@@ -239,6 +274,9 @@ def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[
     else:
         L.append("Liberty check: no report (the libcheck stage did not run)")
         ok = False
+    rl, rings, r_ok = ring_lines(build)
+    L += [""] + rl
+    ok &= r_ok
     # -- damaged cases ---------------------------------------------------------------------------
     tests = junit(land / "unit.xml")
     L.append("")
@@ -253,18 +291,21 @@ def summary(build: Path, unit: Stage, chain: list[Stage], wall: float) -> tuple[
     n_tests = sum(len(v) for v in tests.values())
     n_pass = sum(sum(v) for v in tests.values())
     L.append(f"  {n_caught}/{len(DAMAGED)} damaged cases caught; unit tests {n_pass}/{n_tests} pass")
+    if not NOT_YET_MET.exists():
+        L.append(f"\n{NOT_YET_MET.relative_to(REPO)} is missing: the landing check fails without its list")
+        ok = False
     # -- stages ----------------------------------------------------------------------------------
     L.append("")
     L.append("stages (wall time)")
-    for s in [unit] + chain:
+    for s in beside + chain:
         L.append(f"  {s.name:6} {_mark(s.rc == 0) if s.rc is not None else 'not run':8} {s.seconds:7.0f} s   {s.log}")
         ok &= s.rc == 0
     L.append(f"  total  {wall:.0f} s on {jobs_str()}; landing check: {'PASS' if ok else 'FAIL'}")
     (land / "summary.json").write_text(json.dumps({
         "head": head, "rows": rows, "ok": ok, "wall_s": round(wall), "jobs": os.environ.get("EVTRIT_JOBS"),
-        "cores": cores(), "stages": {s.name: {"ok": s.rc == 0, "seconds": round(s.seconds)} for s in [unit] + chain},
+        "cores": cores(), "stages": {s.name: {"ok": s.rc == 0, "seconds": round(s.seconds)} for s in beside + chain},
         "damaged": {"caught": n_caught, "total": len(DAMAGED)}, "unit": [n_pass, n_tests],
-        "views_equal": eq, "libcheck": libsum, "block": {k: blk.get(k) for k in ("ok", "instances", "sta", "die_um")} if blk else None,
+        "views_equal": eq, "libcheck": libsum, "rings": rings, "block": {k: blk.get(k) for k in ("ok", "instances", "sta", "die_um")} if blk else None,
         "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}, indent=1))
     return "\n".join(L), ok
 
@@ -286,20 +327,20 @@ def main(argv=None) -> int:
     os.environ["EVTRIT_JOBS"] = str(a.jobs)
     build = Path(a.build).resolve()
     (build / "landing").mkdir(parents=True, exist_ok=True)
-    unit, chain = stages(a.jobs, build)
+    beside, chain = stages(a.jobs, build)
     t0 = time.time()
-    th = threading.Thread(target=unit.run)
+    th = threading.Thread(target=lambda: [s.run() for s in beside])
     th.start()
     for s in chain:
         s.run()
     th.join()
     wall = time.time() - t0
-    text, ok = summary(build, unit, chain, wall)
+    text, ok = summary(build, beside, chain, wall)
+    # the one list of what is not yet met, last in every run (summary fails the check without it)
+    if NOT_YET_MET.exists():
+        text += "\n\n" + NOT_YET_MET.read_text().rstrip()
     (build / "landing" / "summary.txt").write_text(text + "\n")
     print("\n" + text, flush=True)
-    # the one list of figures not yet met, at the end of every run
-    nym = REPO / "reports" / "not-yet-met.md"
-    print("\n" + (nym.read_text() if nym.exists() else "reports/not-yet-met.md is missing"), flush=True)
     return 0 if ok else 1
 
 

@@ -1,4 +1,4 @@
-"""Routing benchmark (issue 10: a real block routes as fast as it does on the kit's library).
+"""Routing benchmark (spec, Targets: a real block routes as fast as it does on the kit's library).
 
     python -m evtrit.routebench [--build build] [--kit/--no-kit] [-j N] [--timeout S] [--rtl V]
 
@@ -155,7 +155,7 @@ def report(ours: dict, kit: dict | None, cores: int, cpus: list[int], command: s
     at_least = "" if fin else ">= "
     L = ["# Routing benchmark: gcd on our library and on the kit's sky130hd", "",
          f"Run {date} with `{command}`: OpenROAD on {cores} thread(s) / NUM_CORES={cores}, "
-         f"CPUs allowed {','.join(map(str, cpus))}. Written by evtrit.routebench (issue 10).", "",
+         f"CPUs allowed {','.join(map(str, cpus))}. Written by evtrit.routebench.", "",
          "OpenROAD wall time from the floorplan to the routed block (ours: the stages of "
          "flow/openroad/flow.tcl; kit: OpenROAD-flow-scripts' steps 2_1_floorplan .. 5_2_route).", "",
          "| | floorplan -> routed | detailed route | violations per iteration | cells |",

@@ -1,4 +1,4 @@
-// block: the P&R test block of issue 6. Every row cell of the library at least once, with real
+// block: the P&R test block of the landing check. Every row cell of the library at least once, with real
 // connectivity. Hand-written; structural only (instances of library cells, one wire per pin:
 // a ternary net is one wire carrying T = VSS, 0 = VMID, +1 = VDD).
 //

@@ -5,6 +5,10 @@ Ternary:  T if v <= 0.2*VDD, 0 if |v - VDD/2| <= 0.1*VDD, +1 if v >= 0.8*VDD, ot
           (X is the invalid level; the 2-bit ABI writes it 2'b10).
 Rails "full swing" (level shifters): within FULL_SWING_MV of the rail.
 State 0 of a ternary output is also held to STATE0_MV of VMID (pass mark, stricter than the window).
+
+The pass marks (spec, Pass marks) are the gates below, pure functions of measured values, so that
+each is tested at its edge: noise margin >= NM_MARK of VDD for every state, state 0 within
+STATE0_MV of VMID, a shifter's output within FULL_SWING_MV of each rail.
 """
 from __future__ import annotations
 
@@ -15,6 +19,7 @@ TERN_MID = 0.1
 TERN_HI = 0.8
 FULL_SWING_MV = 10.0
 STATE0_MV = 9.51
+NM_MARK = 0.10
 
 # ternary values as text and as the 2-bit ABI of the Verilog models
 ABI = {"T": "11", "0": "00", "1": "01", "X": "10"}
@@ -37,6 +42,24 @@ def ternary(v: float, vdd: float) -> str:
     if v >= TERN_HI * vdd:
         return "1"
     return "X"
+
+
+def nm_failing(nm_frac: dict[str, float]) -> list[str]:
+    """The states whose noise margin (a fraction of VDD) is below NM_MARK; no margin at all (no
+    transfer curve) fails as "none"."""
+    if not nm_frac:
+        return ["none"]
+    return [k for k, v in nm_frac.items() if v < NM_MARK - 1e-9]
+
+
+def state0_ok(volts_: list[float], vmid: float) -> bool:
+    """Every output level meant as state 0 within STATE0_MV of VMID (above or below)."""
+    return all(abs(v - vmid) * 1000 <= STATE0_MV for v in volts_)
+
+
+def full_swing_ok(lo: float, hi: float, vdd: float) -> bool:
+    """A shifter's lowest output within FULL_SWING_MV of VSS and its highest within it of VDD."""
+    return lo * 1000 <= FULL_SWING_MV and (vdd - hi) * 1000 <= FULL_SWING_MV
 
 
 def volts(level: str, vdd: float) -> float:

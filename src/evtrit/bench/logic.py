@@ -123,7 +123,7 @@ def static(c: CellDef, ext: Extraction, corner: Corner, workdir: Path) -> SimRes
         detail = f"{out} = {v:.4f} V under 10 Mohm to {to}: decodes to {got}, model says {exp}"
         if out in c.ternary_pins and exp == "0":
             dv = abs(v - vdd / 2) * 1000
-            ok &= dv <= levels.STATE0_MV
+            ok &= levels.state0_ok([v], vdd / 2)
             detail += f"; {dv:.2f} mV from VMID (mark {levels.STATE0_MV} mV)"
         return SimResult(c.name, corner.name, ok, detail, values={"v": v})
     deck.append(instance("DUT", c.name, ext.ports, conn))

@@ -22,7 +22,7 @@ hysteresis).
   NM = VIL - v for a state that reads low, v - VIH for one that reads high.
 * the clamp (a pass gate while EN = 0) has no plateaus: Y must follow A over VSS..VDD within
   FULL_SWING_MV; its noise margin is that of the cell it feeds.
-The pass mark is NM >= 10 % of VDD for every state.
+The pass mark is NM >= levels.NM_MARK (10 %) of VDD for every state.
 """
 from __future__ import annotations
 
@@ -39,7 +39,6 @@ from .levels import level_volts
 from .logic import SimResult, truth
 
 LOAD_FF = 15.0
-NM_MARK = 0.10
 PAPER = {"midband_ps": 69.7, "p0_nW": 14.57}
 
 
@@ -251,44 +250,47 @@ def _cross(t, v, level, k0, k1):
 
 
 def check(c: CellDef, ex: Extraction, cor: Corner, wd: Path, full: bool = False) -> SimResult:
-    """The gated marks (used by `evtrit check` and CI): the extracted netlist over every input
-    value against the Verilog model through the decoding windows; the DC window (every noise
-    margin >= 10 % of VDD; for the clamp, Y following A within FULL_SWING_MV while passing);
-    every output in state 0 within 9.51 mV of VMID; shifters at full swing within 10 mV of
-    the rails. ``full`` adds the timing arcs and static power (evtrit sim)."""
+    """The gated marks (used by `evtrit check` and CI) on the extracted netlist: the truth bench
+    over every input value and the DC window, judged by ``verdict``. ``full`` adds the timing
+    arcs and static power (evtrit sim)."""
     wd.mkdir(parents=True, exist_ok=True)
     tr = truth(c, ex, cor, wd, step_ns=20.0 if cor.lib == "ss" else 10.0)
-    notes, ok, values = [tr.detail], tr.ok, {"truth": tr.rows}
-    dc = dc_window(c, ex, cor, wd)
-    values["dc"] = dc
+    r = verdict(c, cor, tr, dc_window(c, ex, cor, wd))
+    if full:
+        r.values["timing"] = timing(c, ex, cor, wd)
+        r.values["power_W"] = static_power(c, ex, cor, wd)
+    return r
+
+
+def verdict(c: CellDef, cor: Corner, tr: SimResult, dc: dict) -> SimResult:
+    """The marks of one corner from measured values: every input value decodes as the Verilog
+    model says (``tr``); the DC window (every state's noise margin >= NM_MARK of VDD; for the
+    clamp, Y following A within FULL_SWING_MV while passing); every output in state 0 within
+    STATE0_MV of VMID; shifters at full swing within FULL_SWING_MV of the rails (bench/levels.py)."""
+    notes, ok, values = [tr.detail], tr.ok, {"truth": tr.rows, "dc": dc}
     if dc["kind"] == "pass":
         err = dc["max_follow_error_V"] * 1000
         ok &= err <= levels.FULL_SWING_MV
         notes.append(f"passing, Y follows A within {err:.2f} mV over VSS..VDD (mark {levels.FULL_SWING_MV} mV)")
     else:
-        worst = min(dc["nm_frac"].values()) if dc["nm_frac"] else 0.0
-        nm_ok = worst >= NM_MARK - 1e-9
-        ok &= nm_ok
+        low = levels.nm_failing(dc["nm_frac"])
+        ok &= not low
         notes.append(f"NM ({dc['sweep']} sweep) " + ", ".join(f"{k}: {v * 100:.1f}%" for k, v in dc["nm_frac"].items())
-                     + (" (mark 10%)" if nm_ok else " BELOW the 10% mark"))
+                     + (f" (mark {levels.NM_MARK:.0%})" if not low else
+                        f" BELOW the {levels.NM_MARK:.0%} mark: {' '.join(low)}"))
     # state 0: every row where the model says 0 on a ternary output, from the truth bench
-    s0 = [abs(r["volts"][p] - cor.vmid) * 1000 for r in tr.rows for p in r["expect"]
-          if p in c.ternary_pins and r["expect"][p] == "0"]
+    s0 = [r["volts"][p] for r in tr.rows for p in r["expect"] if p in c.ternary_pins and r["expect"][p] == "0"]
     if s0:
-        values["state0_mV"] = max(s0)
-        ok &= max(s0) <= levels.STATE0_MV
-        notes.append(f"state 0 within {max(s0):.3f} mV of VMID (mark {levels.STATE0_MV} mV)")
+        values["state0_mV"] = max(abs(v - cor.vmid) for v in s0) * 1000
+        ok &= levels.state0_ok(s0, cor.vmid)
+        notes.append(f"state 0 within {values['state0_mV']:.3f} mV of VMID (mark {levels.STATE0_MV} mV)")
     if c.bench == "shifter":
         outs = [r["volts"][p] for r in tr.rows for p in r["volts"]]
         lo, hi = min(outs), max(outs)
-        sw_ok = lo * 1000 <= levels.FULL_SWING_MV and (cor.vdd - hi) * 1000 <= levels.FULL_SWING_MV
         values["swing"] = (lo, hi)
-        ok &= sw_ok
+        ok &= levels.full_swing_ok(lo, hi, cor.vdd)
         notes.append(f"output {lo * 1000:.2f} mV .. {hi:.4f} V from the sub-rail input "
                      f"(full swing: within {levels.FULL_SWING_MV} mV of the rails)")
-    if full:
-        values["timing"] = timing(c, ex, cor, wd)
-        values["power_W"] = static_power(c, ex, cor, wd)
     return SimResult(c.name, cor.name, ok, "; ".join(notes), values=values)
 
 

@@ -1,4 +1,4 @@
-"""evtrit.libcheck: an independent checker of the Liberty files (issue 11).
+"""evtrit.libcheck: an independent checker of the Liberty files (spec, Targets: Liberty).
 
 Modules, one concept each: ``reader`` (Liberty -> Python data, via liberty-parser), ``decks``
 (corner header from the Liberty, extracted cell, ngspice runs), ``static`` (the legal states and

@@ -126,7 +126,7 @@ def ring(d: Design, ext: Extraction, corner: Corner, workdir: Path, t_stop: floa
         res["f_MHz"] = None
     sw = (res["vmax"] or 0) - (res["vmin"] or 0)
     res["swing_V"] = sw
-    res["rail_to_rail"] = bool(res["f_MHz"]) and res["vmin"] <= 0.1 * vdd and res["vmax"] >= 0.9 * vdd
+    res["rail_to_rail"] = rail_to_rail(res["f_MHz"], res["vmin"], res["vmax"], vdd)
     res["oscillates"] = bool(res["f_MHz"]) and sw >= 0.8 * vdd
     div = []
     for k in range(1, len(d.meta["divided"])):
@@ -139,11 +139,27 @@ def ring(d: Design, ext: Extraction, corner: Corner, workdir: Path, t_stop: floa
             div.append({"k": k, "node": d.meta["divided"][k], "f_MHz": f_calc, "measured": False,
                         "f_calc_MHz": f_calc})
     res["divided"] = div
-    meas = [x for x in div if x["measured"]]
-    res["divider_ok"] = bool(meas) and all(x["f_calc_MHz"] and abs(x["f_MHz"] / x["f_calc_MHz"] - 1) < 0.05
-                                           for x in meas)
+    res["divider_ok"] = divider_ok(div)
     res["f_out_MHz"] = div[-1]["f_MHz"] if div else res["f_MHz"]
     return res
+
+
+# the ring's pass marks (spec, Pass marks: "oscillates rail to rail"): the tap node below
+# RAIL_LO and above RAIL_HI of VDD while oscillating; every divided output that toggled within
+# DIVIDER_TOL of the ring frequency / 2^k
+RAIL_LO, RAIL_HI, DIVIDER_TOL = 0.1, 0.9, 0.05
+
+
+def rail_to_rail(f_mhz: float | None, vmin: float | None, vmax: float | None, vdd: float) -> bool:
+    return bool(f_mhz) and vmin is not None and vmax is not None and vmin <= RAIL_LO * vdd and vmax >= RAIL_HI * vdd
+
+
+def divider_ok(div: list[dict]) -> bool:
+    """At least one divided output measured, and each measured one within DIVIDER_TOL of its
+    computed frequency (the ring's / 2^k)."""
+    meas = [x for x in div if x["measured"]]
+    return bool(meas) and all(x["f_calc_MHz"] and abs(x["f_MHz"] / x["f_calc_MHz"] - 1) < DIVIDER_TOL
+                              for x in meas)
 
 
 def _window_mean(path: Path, t0: float, t1: float) -> tuple[float, float] | None:
@@ -216,14 +232,17 @@ def chain(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
     return res
 
 
+EDGE_GAP_NS = 1.5   # the rise must leave the last tap this long before IN falls
+
+
 def chain_ok(edges: dict, half_ns: float) -> bool:
     """Every node and pin crossed, in order along the chain, and the rising edge through the whole
-    chain before IN falls (else a fall "crossing" is the rise still travelling)."""
+    chain EDGE_GAP_NS before IN falls (else a fall "crossing" is the rise still travelling)."""
     keys = ("node_ps", "pin_ps", "node_step_ps", "pin_step_ps")
     if not all(r[k] is not None and r[k] > 0 for e in edges.values() for r in e for k in keys):
         return False
     rise_end = max(r[k] for r in edges["rise"] for k in ("node_ps", "pin_ps"))
-    return rise_end < (half_ns - 1.5) * 1e3
+    return rise_end < (half_ns - EDGE_GAP_NS) * 1e3
 
 
 def _lvl(v: str, vdd: float, tern: bool) -> float:
@@ -265,6 +284,16 @@ def array_vectors(d: Design) -> list[dict]:
     return rows
 
 
+def array_dc_ok(vecs: list[dict], volts: list[float | None], vdd: float, tern: bool) -> bool:
+    """OUT of every vector decoded through the windows of bench/levels.py equals the model's
+    value (each vector gets its volts, got and ok); a vector without a measured level fails."""
+    for v, volt in zip(vecs, volts, strict=True):
+        v["volts"] = volt
+        v["got"] = None if volt is None else (levels.ternary(volt, vdd) if tern else levels.binary(volt, vdd))
+        v["ok"] = v["got"] == v["expect"]
+    return all(v["ok"] for v in vecs)
+
+
 def array(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
     vdd, vm = corner.vdd, corner.vmid
     tern = d.meta["ternary"]
@@ -302,13 +331,7 @@ def array(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
         near = [p for p in pts_ if abs(p[0] - k) <= DC_HOLD + 1e-9]
         if near:
             vals[f"o{k}"] = min(near, key=lambda p: abs(p[0] - k))[1]
-    ok = True
-    for k, v in enumerate(vecs):
-        volt = vals.get(f"o{k}")
-        v["volts"] = volt
-        v["got"] = None if volt is None else (levels.ternary(volt, vdd) if tern else levels.binary(volt, vdd))
-        v["ok"] = v["got"] == v["expect"]
-        ok &= v["ok"]
+    ok = array_dc_ok(vecs, [vals.get(f"o{k}") for k in range(len(vecs))], vdd, tern)
     # transient: a row step (0,0) -> (R-1,0) and a column step (R-1,0) -> (R-1,C-1); the two
     # cells of each step sit on different bus lines, driven to values with different outputs
     cvals, f, _ = cell_function(d.meta["cell"])

@@ -1,0 +1,301 @@
+"""Every numeric gate of the landing check at its edge, fed with small synthetic inputs: a case
+just past the limit fails and one just inside passes, on each side where the gate has two; a
+gate over several corners, states, rows or terms gets a planted case where one item alone is
+just past the limit while the others pass (spec, Honest figures).
+
+The gates live where the checks use them: decoding windows and the pass marks in
+bench/levels.py, the ternary verdict in bench/ternary.py, a cell's verdict over its checks and
+corners in flow.py, the structures' marks in structures/sim.py, the block's timing verdict in
+block.py, the committed views in landing.py. DRC and LVS limits: tests/test_signoff_edges.py;
+the Liberty tolerances: tests/test_libcheck.py.
+"""
+from __future__ import annotations
+
+import shutil
+
+import pytest
+
+from evtrit import block, cells, flow, landing
+from evtrit.bench import levels, ternary
+from evtrit.bench.logic import SimResult
+from evtrit.structures import sim as ssim
+from evtrit.verify import spice
+
+CORNERS = [spice.corner("tt"), spice.corner("ss")]
+MV = 1e-3
+
+
+# ---- decoding windows -------------------------------------------------------------------------
+@pytest.mark.parametrize("cor", CORNERS, ids=lambda c: c.name)
+def test_ternary_windows_at_their_edges(cor):
+    vdd, d = cor.vdd, MV
+    lo, hi, mid = levels.TERN_LO * vdd, levels.TERN_HI * vdd, levels.TERN_MID * vdd
+    cases = {lo - d: "T", lo + d: "X", hi - d: "X", hi + d: "1",
+             vdd / 2 + mid - d: "0", vdd / 2 + mid + d: "X", vdd / 2 - mid + d: "0", vdd / 2 - mid - d: "X"}
+    assert {v: levels.ternary(v, vdd) for v in cases} == cases
+
+
+@pytest.mark.parametrize("cor", CORNERS, ids=lambda c: c.name)
+def test_binary_windows_at_their_edges(cor):
+    vdd, d = cor.vdd, MV
+    lo, hi = levels.BIN_LO * vdd, levels.BIN_HI * vdd
+    cases = {lo - d: "0", lo + d: "X", hi - d: "X", hi + d: "1"}
+    assert {v: levels.binary(v, vdd) for v in cases} == cases
+
+
+# ---- the pass marks ---------------------------------------------------------------------------
+@pytest.mark.parametrize("state", ["T", "0", "1"])
+def test_noise_margin_one_state_at_the_mark(state):
+    """Each state's margin alone at 9.9 % fails (naming that state) while the others hold 20 %;
+    at 10.1 % it passes."""
+    good = {"T": 0.2, "0": 0.2, "1": 0.2}
+    assert levels.nm_failing({**good, state: 0.099}) == [state]
+    assert levels.nm_failing({**good, state: 0.101}) == []
+    assert levels.nm_failing({}) == ["none"]
+
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["above", "below"])
+def test_state0_at_its_mark(sign):
+    vm = 0.9
+    assert levels.state0_ok([vm + sign * 9.50 * MV], vm)
+    assert not levels.state0_ok([vm + sign * 9.52 * MV], vm)
+    # one row of several just past the mark
+    assert not levels.state0_ok([vm, vm + 1 * MV, vm + sign * 9.52 * MV, vm - 2 * MV], vm)
+
+
+@pytest.mark.parametrize("cor", CORNERS, ids=lambda c: c.name)
+def test_full_swing_at_each_rail(cor):
+    vdd, m = cor.vdd, levels.FULL_SWING_MV * MV
+    assert levels.full_swing_ok(m - 0.1 * MV, vdd - m + 0.1 * MV, vdd)
+    assert not levels.full_swing_ok(m + 0.1 * MV, vdd, vdd)          # low rail missed
+    assert not levels.full_swing_ok(0.0, vdd - m - 0.1 * MV, vdd)    # high rail missed
+
+
+# ---- the ternary verdict from measured values (bench/ternary.verdict) -------------------------
+def _truth(c, cor, s0_off_mv=0.0, lo=0.0, hi=None):
+    """A passing truth record of a one-input ternary cell: T -> hi, 0 -> VMID (+ s0_off_mv), 1 -> lo."""
+    hi = cor.vdd if hi is None else hi
+    rows = []
+    for v, e, volt in (("T", "1", hi), ("0", "0", cor.vmid + s0_off_mv * MV), ("1", "T", lo)):
+        rows.append({"in": {"A": v}, "expect": {"Y": e}, "got": {"Y": e}, "volts": {"Y": volt}, "ok": True})
+    return SimResult(c.name, cor.name, True, "3/3 input values match the Verilog model", rows)
+
+
+def _dc(nm=None):
+    return {"kind": "sti", "sweep": "up", "nm_frac": nm if nm is not None else {"T": 0.2, "0": 0.2, "1": 0.2}}
+
+
+@pytest.mark.parametrize("cor", CORNERS, ids=lambda c: c.name)
+def test_ternary_verdict_at_each_mark(cor):
+    c = cells.get("sti_subrail")
+    assert ternary.verdict(c, cor, _truth(c, cor), _dc()).ok
+    assert ternary.verdict(c, cor, _truth(c, cor, 9.50), _dc()).ok
+    assert not ternary.verdict(c, cor, _truth(c, cor, 9.52), _dc()).ok
+    assert not ternary.verdict(c, cor, _truth(c, cor, -9.52), _dc()).ok
+    r = ternary.verdict(c, cor, _truth(c, cor), _dc({"T": 0.2, "0": 0.099, "1": 0.2}))
+    assert not r.ok and "BELOW" in r.detail and ": 0" in r.detail
+    assert ternary.verdict(c, cor, _truth(c, cor), _dc({"T": 0.101, "0": 0.101, "1": 0.101})).ok
+    bad = _truth(c, cor)
+    bad.ok = False
+    assert not ternary.verdict(c, cor, bad, _dc()).ok
+
+
+def test_shifter_verdict_at_each_rail():
+    c, cor = cells.get("ls_lo2full"), CORNERS[0]
+    m = levels.FULL_SWING_MV * MV
+
+    def rows(lo, hi):
+        return SimResult(c.name, cor.name, True, "ok", [
+            {"in": {"A": "0"}, "expect": {"Y": "0"}, "got": {"Y": "0"}, "volts": {"Y": lo}, "ok": True},
+            {"in": {"A": "1"}, "expect": {"Y": "1"}, "got": {"Y": "1"}, "volts": {"Y": hi}, "ok": True}])
+    dc = {"kind": "two", "sweep": "up", "nm_frac": {"0": 0.3, "1": 0.3}}
+    assert ternary.verdict(c, cor, rows(m - 0.1 * MV, cor.vdd - m + 0.1 * MV), dc).ok
+    assert not ternary.verdict(c, cor, rows(m + 0.1 * MV, cor.vdd), dc).ok
+    assert not ternary.verdict(c, cor, rows(0.0, cor.vdd - m - 0.1 * MV), dc).ok
+
+
+def test_clamp_follow_error_at_its_mark():
+    c, cor = cells.get("tclamp0"), CORNERS[0]
+    m = levels.FULL_SWING_MV * MV
+    ok = SimResult(c.name, cor.name, True, "ok", [])
+    assert ternary.verdict(c, cor, ok, {"kind": "pass", "max_follow_error_V": m - 0.1 * MV}).ok
+    assert not ternary.verdict(c, cor, ok, {"kind": "pass", "max_follow_error_V": m + 0.1 * MV}).ok
+
+
+# ---- a cell's verdict over its checks and corners (flow.failing) ------------------------------
+def _cell_rec():
+    return {"drc_magic": {"count": 0}, "drc_klayout": {"count": 0}, "lvs": {"clean": True},
+            "sim": {c.name: {"ok": True} for c in CORNERS}}
+
+
+@pytest.mark.parametrize("term", ["drc_magic", "drc_klayout", "lvs", "sim tt_025C_1v80", "sim ss_100C_1v60",
+                                  "missing ss_100C_1v60"])
+def test_cell_verdict_one_term_failing(term):
+    names = [c.name for c in CORNERS]
+    rec = _cell_rec()
+    assert flow.failing(rec, names) == []
+    if term.startswith("drc"):
+        rec[term]["count"] = 1
+    elif term == "lvs":
+        rec["lvs"]["clean"] = False
+    elif term.startswith("sim"):
+        rec["sim"][term.split()[1]]["ok"] = False
+    else:
+        del rec["sim"][term.split()[1]]
+    want = "sim " + term.split()[1] if term.startswith("missing") else term
+    assert flow.failing(rec, names) == [want]
+
+
+# ---- rings, chains, the array (structures/sim.py) ---------------------------------------------
+@pytest.mark.parametrize("cor", CORNERS, ids=lambda c: c.name)
+def test_ring_rail_to_rail_at_its_marks(cor):
+    vdd, lo, hi = cor.vdd, ssim.RAIL_LO * cor.vdd, ssim.RAIL_HI * cor.vdd
+    assert ssim.rail_to_rail(40.0, lo - MV, hi + MV, vdd)
+    assert not ssim.rail_to_rail(40.0, lo + MV, hi + MV, vdd)      # the low mark missed
+    assert not ssim.rail_to_rail(40.0, lo - MV, hi - MV, vdd)      # the high mark missed
+    assert not ssim.rail_to_rail(None, 0.0, vdd, vdd)               # no period: not oscillating
+    assert not ssim.rail_to_rail(40.0, None, vdd, vdd)
+
+
+def _div(errors):
+    f = 40.0
+    return [{"k": k, "f_MHz": f / 2 ** k * (1 + e), "f_calc_MHz": f / 2 ** k, "measured": e is not None}
+            if e is not None else {"k": k, "f_MHz": f / 2 ** k, "f_calc_MHz": f / 2 ** k, "measured": False}
+            for k, e in enumerate(errors, 1)]
+
+
+@pytest.mark.parametrize("sign", [+1, -1], ids=["fast", "slow"])
+def test_divider_ratio_at_its_tolerance(sign):
+    t = ssim.DIVIDER_TOL
+    assert ssim.divider_ok(_div([0.0, sign * (t - 0.001), 0.0]))
+    assert not ssim.divider_ok(_div([0.0, sign * (t + 0.001), 0.0]))   # one divider of three off
+    assert ssim.divider_ok(_div([0.0, None, None]))                     # later ones did not toggle
+    assert not ssim.divider_ok(_div([None, None, None]))                # none measured
+
+
+def _edges(rise_ps, fall_ps):
+    def rows(ts):
+        out, prev = [], 0.0
+        for k, t in enumerate(ts, 1):
+            out.append({"tap": k, "node_ps": t, "pin_ps": t + 50, "node_step_ps": t - prev, "pin_step_ps": t - prev})
+            prev = t
+        return out
+    return {"rise": rows(rise_ps), "fall": rows(fall_ps)}
+
+
+def test_chain_edge_separation_at_its_limit():
+    """The rise must leave the last tap (its pin, 50 ps after the node here) EDGE_GAP_NS before
+    IN falls: 1 ps inside passes, 1 ps past fails."""
+    half = 40.0
+    end = (half - ssim.EDGE_GAP_NS) * 1e3 - 50
+    assert ssim.chain_ok(_edges([5000, 10000, end - 1], [5100, 10200, 15300]), half)
+    assert not ssim.chain_ok(_edges([5000, 10000, end + 1], [5100, 10200, 15300]), half)
+
+
+@pytest.mark.parametrize("key", ["node_ps", "pin_ps", "node_step_ps", "pin_step_ps"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_chain_one_crossing_missing_or_out_of_order(edge, key):
+    e = _edges([5000, 10000, 15000], [5100, 10200, 15300])
+    assert ssim.chain_ok(e, 40.0)
+    e[edge][1][key] = None
+    assert not ssim.chain_ok(e, 40.0)
+    e[edge][1][key] = -1.0
+    assert not ssim.chain_ok(e, 40.0)
+
+
+@pytest.mark.parametrize("cor", CORNERS, ids=lambda c: c.name)
+def test_array_output_against_the_model(cor):
+    """Every vector's OUT decoded through the windows equals the model; one vector alone 1 mV
+    past its window fails, 1 mV inside passes; a vector without a level fails."""
+    vdd = cor.vdd
+    vecs = [{"expect": e} for e in ("T", "0", "1", "0")]
+    inside = [levels.TERN_LO * vdd - MV, vdd / 2 + levels.TERN_MID * vdd - MV, levels.TERN_HI * vdd + MV, vdd / 2]
+    assert ssim.array_dc_ok([dict(v) for v in vecs], inside, vdd, True)
+    for k, v in ((0, levels.TERN_LO * vdd + MV), (1, vdd / 2 + levels.TERN_MID * vdd + MV),
+                 (2, levels.TERN_HI * vdd - MV), (3, None)):
+        past = list(inside)
+        past[k] = v
+        got = [dict(x) for x in vecs]
+        assert not ssim.array_dc_ok(got, past, vdd, True)
+        assert [x["ok"] for x in got] == [i != k for i in range(4)]
+    bvecs = [{"expect": "0"}, {"expect": "1"}]
+    assert ssim.array_dc_ok([dict(v) for v in bvecs], [levels.BIN_LO * vdd - MV, levels.BIN_HI * vdd + MV], vdd, False)
+    assert not ssim.array_dc_ok([dict(v) for v in bvecs], [levels.BIN_LO * vdd + MV, levels.BIN_HI * vdd + MV], vdd, False)
+
+
+# ---- the block's timing verdict (block.sta_failing) and OpenSTA at a 1 ps edge ----------------
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("kind,key", [("setup", "wns_max"), ("hold", "wns_min")])
+def test_sta_verdict_one_corner_one_ps_short(corner, kind, key):
+    good = {c: {"wns_max": 0.0, "wns_min": 0.001} for c in ("tt", "ss")}
+    assert block.sta_failing(good) == []
+    bad = {c: dict(v) for c, v in good.items()}
+    bad[corner][key] = -0.001
+    assert block.sta_failing(bad) == [f"{corner} {kind}"]
+    assert block.sta_failing({}) == ["none"]
+
+
+@pytest.fixture(scope="module")
+def sta_tool():
+    if not shutil.which("sta"):
+        pytest.fail("OpenSTA (sta) not on PATH")
+
+
+CASES = landing.REPO / "tests" / "cases"
+LIB_TT = landing.REPO / "lib" / "evtrit__tt_025C_1v80.lib"
+
+
+def _sta(tmp_path, name, verilog, top, sdc_text):
+    sdc = tmp_path / f"{name}.sdc"
+    sdc.write_text(sdc_text)
+    return block.sta("tt", LIB_TT, verilog, top, sdc, None, tmp_path / name)
+
+
+def test_sta_setup_slack_one_ps_short_fails(sta_tool, tmp_path):
+    """A combinational path against a virtual clock: the period that leaves the measured slack
+    0 ps, then 1 ps less (fails) and 1 ps more (passes)."""
+    def sdc(period):
+        return (f"create_clock -name vclk -period {period:.4f}\nset_input_delay 0.1 -clock vclk [all_inputs]\n"
+                "set_output_delay 0.5 -clock vclk [all_outputs]\nset_input_transition 0.05 [all_inputs]\n"
+                "set_load 0.005 [all_outputs]\n")
+    s0 = _sta(tmp_path, "p0", CASES / "sta_path.v", "sta_path", sdc(2.0))["wns_max"]
+    edge = 2.0 - s0
+    short = _sta(tmp_path, "short", CASES / "sta_path.v", "sta_path", sdc(edge - 0.001))
+    inside = _sta(tmp_path, "inside", CASES / "sta_path.v", "sta_path", sdc(edge + 0.001))
+    assert short["wns_max"] == pytest.approx(-0.001, abs=2e-4) and block.sta_failing({"tt": short}) == ["tt setup"]
+    assert inside["wns_max"] == pytest.approx(0.001, abs=2e-4) and block.sta_failing({"tt": inside}) == []
+
+
+def test_sta_hold_slack_one_ps_short_fails(sta_tool, tmp_path):
+    """The flip-flop's D input against its clock: the minimum input delay that leaves the hold
+    slack 0 ps, then 1 ps less (fails) and 1 ps more (passes)."""
+    def sdc(dmin):
+        return ("create_clock -name clk -period 10.0 [get_ports clk]\n"
+                "set_input_delay 2.0 -max -clock clk [get_ports d]\n"
+                f"set_input_delay {dmin:.4f} -min -clock clk [get_ports d]\n"
+                "set_output_delay 0.5 -clock clk [all_outputs]\nset_input_transition 0.05 [all_inputs]\n"
+                "set_load 0.005 [all_outputs]\n")
+    r0 = _sta(tmp_path, "h0", CASES / "sta_dff.v", "sta_dff", sdc(-1.0))
+    assert r0["wns_min"] < 0, r0         # the D input's hold path is the worst one here
+    edge = -1.0 - r0["wns_min"]
+    short = _sta(tmp_path, "short", CASES / "sta_dff.v", "sta_dff", sdc(edge - 0.001))
+    inside = _sta(tmp_path, "inside", CASES / "sta_dff.v", "sta_dff", sdc(edge + 0.001))
+    assert short["wns_min"] == pytest.approx(-0.001, abs=2e-4) and block.sta_failing({"tt": short}) == ["tt hold"]
+    assert inside["wns_min"] >= 0 and block.sta_failing({"tt": inside}) == []
+
+
+# ---- committed views equal to the regenerated ones (landing.views_equal) ----------------------
+@pytest.mark.parametrize("name", landing.LIB_FILES)
+def test_one_changed_byte_in_one_view_fails(name, tmp_path):
+    regen = tmp_path / "lib_regen"
+    regen.mkdir()
+    for f in landing.LIB_FILES:
+        shutil.copyfile(landing.REPO / "lib" / f, regen / f)
+    assert all(landing.views_equal(tmp_path).values())
+    data = bytearray((regen / name).read_bytes())
+    k = len(data) // 2
+    data[k] = data[k] ^ 0x01
+    (regen / name).write_bytes(bytes(data))
+    assert landing.views_equal(tmp_path) == {f: f != name for f in landing.LIB_FILES}
+    (regen / name).unlink()
+    assert landing.views_equal(tmp_path) == {f: f != name for f in landing.LIB_FILES}

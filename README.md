@@ -31,7 +31,7 @@ in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LE
 Liberty (`views`); every entry type of every row cell's Liberty at tt and ss against the
 independent checker's own simulation (`libcheck`, below); the KLayout XOR against every
 same-width sky130_fd_sc_hd cell (`xor`). Measured: **36 to 42 min on 2 cores** (runs pinned to 2
-cores with `taskset`, `JOBS=2`: 36.8, 41.5 and 36.3 min this session, the spread mostly machine
+cores with `taskset`, `JOBS=2`: 36.8, 41.5 and 36.3 min on 2026-12-17, the spread mostly machine
 load; the last run is stated under the cell table).
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
@@ -290,7 +290,7 @@ The landing check's every-cell test block (`tests/cases/block.v`, 229 instances)
 cores: OpenROAD 37 s before this change (one thread, two runs) and 22 s now (two threads, two
 runs; 19 s of it the router's pin access), measured 2026-12-16 beside other work on the machine.
 
-What made it routable (issue 10): the VMID met2 line no longer crosses every cell (only the cells
+What made it routable: the VMID met2 line no longer crosses every cell (only the cells
 that use VMID carry it; a met3 strap of the power grid along each row reaches them by via2), so
 met2 is free for vertical wires; in-cell met1 sits on the router's track grid; outputs are on li1
 where the cell has room; inputs get a second access point where one fits; OpenROAD runs on the

@@ -65,7 +65,7 @@ post-layout run will be slower, mainly on the high-impedance sub-rail nodes (see
 | `ls_dcvs` | 4 | 13.4 / 11.7 | n/a | 0.003 nW | full swing: < 1 uV |
 | `tclamp0` | 6 | pass gate (no NM) | < 1 uV passing and isolated | 6.0 nW from A's driver, 3.0 nW of it into VMID (isolated, A = +1) | isolated Y within 0.03 mV (tt) / 0.21 mV (ss) of VMID for every A |
 
-All marks of the brief are met at tt and ss. The one change from the brief is the transistor
+All pass marks (spec, Pass marks) are met at tt and ss. The one change from the paper's topology is the transistor
 count of `sti_subrail`: **30** instead of about 29 (one added device, `XMHC`, see below).
 Shifter noise margins above are in % of VDD; as a fraction of the 0.9 V (0.8 V) input swing
 they are about twice as large.
@@ -249,7 +249,7 @@ Ring of 5 (`ring.py`, no extra load, kicked once): rail to rail at tt (60.4 MHz,
 -0.03 to 1.81 V, 1 % of the time in the 0 window) and ss (31.8 MHz). Input capacitance
 (effective, full swing, 15 fF load): 16.5 fF.
 
-Beyond the brief's corners (informative, `extra.py`, 20 ns holds): NM >= 16 % at ff, sf,
+Beyond the CI corners (informative, `extra.py`, 20 ns holds): NM >= 16 % at ff, sf,
 tt/-40, ss/-40, sf/-40, ff/125/1.98 V, 11.4 % at fs/25 C and **9.8 % at fs/-40 C/1.62 V**
 (NM_+1: the LVT-helped high detector trips high when pFETs are slow and nFETs fast). Static
 power is leakage only but grows with fast corners and heat: 0.09-0.95 uW at ff and fs (25 C),
@@ -564,7 +564,7 @@ the Y diffusion; A, Y and VMID are the analog nodes.
 
 ## Known limitations and open points
 
-* `sti_subrail` is 30T, one above the "about 29T" of the brief (the H clear device, needed for
+* `sti_subrail` is 30T, one above the 29T of the paper's sub-rail inverter (the H clear device, needed for
   the cold corners only; drop `XMHC` for a 29T cell that still meets every tt/ss mark).
 * Arc delays of `sti_subrail` are 0.8-2.7 ns (tt) and 1.9-5.9 ns (ss) schematic. They are set
   by sub-rail nodes driven with VMID of gate overdrive; +1 -> 0 is the slowest (body effect on
