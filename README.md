@@ -10,16 +10,18 @@ netlist (R and C) at tt and ss, and a real OpenROAD block that places and routes
 ## The two commands
 
 ```sh
-make all    # set-up (pip install -e .[test]) and the main job: every cell built and verified,
-            # the Liberty characterized into lib/, the shuttle macro built, signed off
-            # (make verify) and its bring-up sheet written to reports/
+make all    # set-up (a virtual environment .venv with the project's Python packages) and the
+            # main job: every cell built and verified, the Liberty characterized into lib/, the
+            # shuttle macro built, signed off (make verify) and its bring-up sheet written to reports/
 make test   # the tests: the landing check (python -m evtrit.landing), which CI runs
 ```
 
-`.ci/run` calls `make test`. Needs on PATH: magic, netgen, klayout, ngspice, openroad, sta,
-yosys, iverilog, verilator; the kit at `$PDK_ROOT` (`$PDK` = sky130A). The project installs its
-own Python package dependencies (gdstk; liberty-parser, the Liberty checker's reader; pytest
-for the tests); no Debian package is needed beyond the tools above. `JOBS=N` sets the parallelism (default: `nproc`).
+`.ci/run` installs what it uses on a fresh Debian machine (`apt-get install python3-venv make`)
+and calls `make test`; it passes with an empty HOME. Needs on PATH: magic, netgen, klayout,
+ngspice, openroad, sta, yosys, iverilog, verilator; the kit at `$PDK_ROOT` (`$PDK` = sky130A).
+`make setup` (the first step of both commands) makes `.venv` with `python3 -m venv` and installs
+the project's own Python packages into it from PyPI: gdstk (layout), liberty-parser (the Liberty
+checker's reader) and pytest (the tests). `JOBS=N` sets the parallelism (default: `nproc`).
 
 **`make test` (the landing check)** runs, in one entry point with a summary table at the end
 (cells x checks, damaged cases caught, wall time per stage; also `build/landing/summary.txt`):
@@ -30,7 +32,11 @@ extracted simulation against the Verilog model at tt and ss (`cells`); the abutm
 in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LEF, stubs and
 Liberty (`views`); every entry type of every row cell's Liberty at tt and ss against the
 independent checker's own simulation (`libcheck`, below); the KLayout XOR against every
-same-width sky130_fd_sc_hd cell (`xor`). Measured: **36 to 42 min on 2 cores** (runs pinned to 2
+same-width sky130_fd_sc_hd cell (`xor`); after pytest, beside the chain, the ring pass mark
+(`ring`): the 5-stage `sti_subrail` ring built from extracted cells (`evtrit ro`: placed, routed,
+DRC, LVS, extracted) oscillating rail to rail at tt and ss (its tap node below 0.1 VDD and above
+0.9 VDD, every divider within 5 %), and the 20T `sti` ring reported beside it. The run ends with
+the not-yet-met list (below) and fails if the list is missing. Measured: **36 to 42 min on 2 cores** (runs pinned to 2
 cores with `taskset`, `JOBS=2`: 36.8, 41.5 and 36.3 min on 2026-12-17, the spread mostly machine
 load; the last run is stated under the cell table).
 
