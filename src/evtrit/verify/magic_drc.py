@@ -1,4 +1,5 @@
-"""Magic DRC in the kit's full style: drc(full), counted from ``drc listall why``."""
+"""Magic DRC in the kit's full style: drc(full), counted from ``drc listall why`` over the cell's
+bounding box grown by 2 um (errors at the cell's edge are marked just outside it)."""
 from __future__ import annotations
 
 import re
@@ -46,6 +47,10 @@ load {top}
 select top cell
 set bb [box values]
 puts "EVTRIT_BBOX $bb"
+# Magic marks an error as a sliver beside the faulty shape: where that shape is the cell's edge
+# (a width error of its outermost wire) the sliver lies outside the bounding box, so the box
+# grows by more than the largest rule distance before checking and listing
+box grow c 2um
 drc style drc(full)
 drc euclidean on
 drc check
