@@ -299,3 +299,25 @@ def test_one_changed_byte_in_one_view_fails(name, tmp_path):
     assert landing.views_equal(tmp_path) == {f: f != name for f in landing.LIB_FILES}
     (regen / name).unlink()
     assert landing.views_equal(tmp_path) == {f: f != name for f in landing.LIB_FILES}
+
+
+# ---- the stated DC tests of the cells without logic (bench/logic.py) --------------------------
+@pytest.mark.parametrize("lib", ["tt", "ss"])
+def test_decap_leakage_and_capacitance_at_their_limits(lib):
+    from evtrit.bench import logic
+    lim = logic.DECAP_LEAK_A.get(lib, logic.DECAP_LEAK_OTHER_A)
+    cap = 10 * logic.DECAP_MIN_F
+    assert logic.decap_ok(lim * 0.99, cap, lib)
+    assert not logic.decap_ok(lim * 1.01, cap, lib)
+    assert logic.decap_ok(lim * 0.5, logic.DECAP_MIN_F * 1.01, lib)
+    assert not logic.decap_ok(lim * 0.5, logic.DECAP_MIN_F * 0.99, lib)
+
+
+@pytest.mark.parametrize("supply", ["vdd", "vss", "vmid"])
+def test_no_conduction_one_supply_at_the_limit(supply):
+    from evtrit.bench import logic
+    lim = logic.NO_CONDUCTION_A
+    cur = {"vdd": lim * 0.1, "vss": lim * 0.1, "vmid": lim * 0.1}
+    assert logic.no_conduction({**cur, supply: lim * 0.99})
+    assert not logic.no_conduction({**cur, supply: lim * 1.01})
+    assert not logic.no_conduction({**cur, supply: float("nan")})

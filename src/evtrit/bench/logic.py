@@ -5,8 +5,8 @@ levels.py, and compared with the cell's Verilog model (run in Icarus by model.py
 Cells without logic get a stated DC test instead:
 - tie cells: output under a 10 Mohm load to the opposite supply (tiemid: to VSS) decodes to the
   model's value; tiemid's output also stays within STATE0_MV of VMID;
-- decap: DC leakage from VDD below 10 nA at tt, and the capacitance between VDD and VSS
-  (AC, 1 MHz) is reported;
+- decap: DC leakage from VDD below 10 nA at tt (1 uA at ss), and some capacitance between VDD
+  and VSS (above 1 fF; AC, 1 MHz, reported);
 - fill and taps: no conduction between VDD, VSS and VMID (below 1 pA each).
 An output the model leaves floating (z, the transmission gate when off) is pulled to VMID by
 50 kohm in the bench and reads z when it stays within 0.1 VDD of VMID.
@@ -100,6 +100,23 @@ def truth(c: CellDef, ext: Extraction, corner: Corner, workdir: Path, step_ns: f
     return SimResult(c.name, corner.name, ok, detail, rows)
 
 
+# the stated DC tests of the cells without logic (module docstring)
+DECAP_LEAK_A = {"tt": 10e-9}      # other corners: DECAP_LEAK_OTHER_A
+DECAP_LEAK_OTHER_A = 1e-6
+DECAP_MIN_F = 1e-15
+NO_CONDUCTION_A = 1e-12
+
+
+def decap_ok(leak_a: float, cap_f: float, lib: str) -> bool:
+    """Leakage from VDD below the corner's limit and some capacitance between VDD and VSS."""
+    return leak_a < DECAP_LEAK_A.get(lib, DECAP_LEAK_OTHER_A) and cap_f > DECAP_MIN_F
+
+
+def no_conduction(currents: dict[str, float]) -> bool:
+    """Fill and taps: every supply current below NO_CONDUCTION_A (a missing value fails)."""
+    return all(v < NO_CONDUCTION_A for v in currents.values())
+
+
 def static(c: CellDef, ext: Extraction, corner: Corner, workdir: Path) -> SimResult:
     vdd = corner.vdd
     deck = [f"* static bench {c.name} at {corner.name}", header(corner), f".include {ext.pex_spice}",
@@ -135,14 +152,13 @@ def static(c: CellDef, ext: Extraction, corner: Corner, workdir: Path) -> SimRes
         vals, log = run_deck("\n".join(deck), workdir, f"static_{corner.lib}")
         ileak = abs(vals.get("i(vvdd)", math.nan))
         cap = abs(vals.get("cap", math.nan))
-        ok = ileak < 10e-9 if corner.lib == "tt" else ileak < 1e-6
-        ok &= cap > 1e-15
+        ok = decap_ok(ileak, cap, corner.lib)
         return SimResult(c.name, corner.name, ok,
                          f"leakage {ileak * 1e9:.3f} nA from VDD, {cap * 1e15:.2f} fF between VDD and VSS",
                          values={"leak_A": ileak, "cap_F": cap})
     deck.append(".control\nop\nprint i(VVDD) i(VVSS) i(VVMID)\n.endc\n.end\n")
     vals, log = run_deck("\n".join(deck), workdir, f"static_{corner.lib}")
     cur = {k: abs(vals.get(f"i(v{k})", math.nan)) for k in ("vdd", "vss", "vmid")}
-    ok = all(v < 1e-12 for v in cur.values())
+    ok = no_conduction(cur)
     return SimResult(c.name, corner.name, ok, "supply currents " + ", ".join(
         f"{k.upper()} {v:.2e} A" for k, v in cur.items()) + " (no conduction: all < 1 pA)", values=cur)
