@@ -48,7 +48,10 @@ def test_report_computes_the_ratio():
     text = routebench.report(ours, kit, 2, [6, 7], "python -m evtrit.routebench -j 2", "2026-01-01 00:00")
     assert "Ratio ours / kit: 1.50 (floorplan -> routed), 2.00 (detailed route)" in text
     stopped = dict(ours, finished=False, last_stage="detailed_route")
-    assert "Ratio ours / kit: >= 1.50" in routebench.report(stopped, kit, 2, [6, 7], "c", "d")
+    # a run the wall-clock guard stopped gives no figure, not a lower bound
+    text = routebench.report(dict(stopped, error="openroad killed by the 1200 s wall-clock guard"), kit, 2, [6, 7], "c", "d")
+    assert "Ratio ours / kit: not measured (ours did not finish (stopped in detailed_route" in text, text
+    assert ">=" not in text and "30.0 s" not in text
 
 
 def test_gcd_synthesizes_onto_binary_cells(tmp_path):

@@ -273,4 +273,7 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # run as evtrit.cli, so that the modules the commands import (`from ..cli import ...`) raise
+    # the UsageError this main() catches, not a second copy's
+    from evtrit.cli import main as cli_main
+    sys.exit(cli_main())

@@ -9,6 +9,7 @@ from __future__ import annotations
 import datetime
 import os
 import tempfile
+from contextlib import ExitStack, contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -163,9 +164,26 @@ class atomic_path:
         return False
 
 
+@contextmanager
+def atomic_paths(*paths: str | Path):
+    """Temporary paths beside each of ``paths``, all renamed onto them only when the block
+    succeeds; on an error every temporary file is removed and the old files stay."""
+    with ExitStack() as stack:
+        yield [stack.enter_context(atomic_path(p)) for p in paths]
+
+
 def write_text(path: str | Path, text: str) -> Path:
     """Write a text file atomically (temporary file, then rename)."""
     path = Path(path)
     with atomic_path(path) as tmp:
         tmp.write_text(text)
     return path
+
+
+def write_texts(files: dict[Path, str]) -> list[Path]:
+    """Write several text files as one: every one to a temporary file, renamed only when all are
+    written."""
+    with atomic_paths(*files) as tmps:
+        for tmp, text in zip(tmps, files.values()):
+            tmp.write_text(text)
+    return list(files)

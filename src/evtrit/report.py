@@ -132,9 +132,18 @@ def readme_table(landing: dict, recs: dict[str, dict]) -> str:
     L.append("")
     L.append(f"Last landing check: {landing['date']}, {'PASS' if landing['ok'] else 'FAIL'}, "
              f"{landing['wall_s'] / 60:.1f} min wall with {landing['jobs']} jobs on {landing['cores']} cores "
-             f"(stages: " + ", ".join(f"{k} {v['seconds']} s" for k, v in st.items()) + "; unit runs beside the "
+             f"(stages: " + ", ".join(f"{k} {v['seconds']} s" for k, v in st.items()) + "; unit and ring run beside the "
              f"others); damaged cases caught {landing['damaged']['caught']}/{landing['damaged']['total']}; "
              f"unit tests {landing['unit'][0]}/{landing['unit'][1]}.")
+    rings = landing.get("rings") or {}
+    if rings:
+        L.append("")
+        L.append("Rings of the landing check (5 stages, extracted, pad load): " + "; ".join(
+            f"{cell} " + ", ".join(f"{k.split('_')[0]} {v['f_MHz']:.2f} MHz {v['vmin']:.2f}..{v['vmax']:.2f} V"
+                                   + ("" if v.get("rail_to_rail") else " (not rail to rail)")
+                                   if v.get("f_MHz") else f"{k.split('_')[0]} no oscillation"
+                                   for k, v in corners.items())
+            for cell, corners in rings.items()) + ".")
     return "\n".join(L) + "\n"
 
 

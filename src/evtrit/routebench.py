@@ -20,6 +20,7 @@ import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -108,8 +109,15 @@ def run_kit(root: Path, cores: int, timeout: int = 7200) -> dict:
     r = {"cmd": " ".join(cmd), "cores": cores, "error": ""}
     t0 = time.time()
     with open(root / "kit.log", "w") as logf:
-        p = subprocess.run(cmd, cwd=work, stdin=subprocess.DEVNULL, stdout=logf, stderr=subprocess.STDOUT,
-                           timeout=timeout)
+        # make in a session of its own: the guard kills make and every tool it started
+        p = subprocess.Popen(cmd, cwd=work, stdin=subprocess.DEVNULL, stdout=logf, stderr=subprocess.STDOUT,
+                             start_new_session=True)
+        try:
+            p.wait(timeout=timeout)
+        except subprocess.TimeoutExpired:
+            os.killpg(p.pid, signal.SIGKILL)
+            p.wait()
+            raise ToolError(f"the kit's flow killed by the {timeout} s wall-clock guard; see {root / 'kit.log'}") from None
     r["make_s"] = round(time.time() - t0, 1)
     logdir = work / "logs" / "sky130hd" / TOP / "base"
     if p.returncode != 0:
@@ -152,7 +160,7 @@ def run_ours(root: Path, rtl: Path, cores: int, timeout: int) -> dict:
 # ---- report --------------------------------------------------------------------------------------------
 def report(ours: dict, kit: dict | None, cores: int, cpus: list[int], command: str, date: str) -> str:
     fin = ours.get("finished")
-    at_least = "" if fin else ">= "
+    stop = f"did not finish (stopped in {ours.get('last_stage') or '?'}: {ours.get('error') or 'stopped'})"
     L = ["# Routing benchmark: gcd on our library and on the kit's sky130hd", "",
          f"Run {date} with `{command}`: OpenROAD on {cores} thread(s) / NUM_CORES={cores}, "
          f"CPUs allowed {','.join(map(str, cpus))}. Written by evtrit.routebench.", "",
@@ -160,19 +168,19 @@ def report(ours: dict, kit: dict | None, cores: int, cpus: list[int], command: s
          "flow/openroad/flow.tcl; kit: OpenROAD-flow-scripts' steps 2_1_floorplan .. 5_2_route).", "",
          "| | floorplan -> routed | detailed route | violations per iteration | cells |",
          "|---|---|---|---|---|"]
-    L.append(f"| ours (evtrit) | {at_least}{ours['pr_s']:.1f} s | {at_least}{ours['droute_s']:.1f} s | "
-             f"{ours['route_iterations'] or '-'} | {ours['cells']} |")
+    pr, dr = (f"{ours['pr_s']:.1f} s", f"{ours['droute_s']:.1f} s") if fin else (stop, "-")
+    L.append(f"| ours (evtrit) | {pr} | {dr} | {ours['route_iterations'] or '-'} | {ours['cells']} |")
     if kit:
         L.append(f"| kit (sky130hd) | {kit['pr_s']:.1f} s | {kit['droute_s']:.1f} s | "
                  f"{kit['route_iterations'] or '-'} | {kit['cells'] or '-'} |")
     L.append("")
-    if kit and kit["pr_s"] > 0 and kit["droute_s"] > 0 and not kit.get("error"):
-        L.append(f"Ratio ours / kit: {at_least}{ratio(ours['pr_s'], kit['pr_s']):.2f} (floorplan -> routed), "
-                 f"{at_least}{ratio(ours['droute_s'], kit['droute_s']):.2f} (detailed route)"
-                 + ("" if fin else f"; ours stopped by the {ours['timeout_s']} s guard in "
-                    f"{ours.get('last_stage', '?')}, so its figures are lower bounds") + ".")
+    # a run stopped by the wall-clock guard (a guard against a hung tool) gives no figure
+    if fin and kit and kit["pr_s"] > 0 and kit["droute_s"] > 0 and not kit.get("error"):
+        L.append(f"Ratio ours / kit: {ratio(ours['pr_s'], kit['pr_s']):.2f} (floorplan -> routed), "
+                 f"{ratio(ours['droute_s'], kit['droute_s']):.2f} (detailed route).")
     else:
-        L.append("Ratio ours / kit: not measured (" + ("kit not run" if not kit else kit["error"]) + ").")
+        L.append("Ratio ours / kit: not measured (" + ("kit not run" if not kit else kit["error"] or f"ours {stop}")
+                 + ").")
     L.append("")
     die = ours.get("die_um") or [0, 0]
     if fin:

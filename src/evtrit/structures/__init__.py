@@ -24,8 +24,36 @@ from pathlib import Path
 MACRO_DIR = Path(os.environ.get("EVTRIT_MACRO", "build/macro"))
 
 
+class RecordError(ValueError):
+    """A record of `evtrit macro` or of one structure that cannot be used: the file and what is
+    wrong with it."""
+
+
+def load_record(path: Path) -> dict:
+    """A JSON record (macro.json, a structure's result.json), or RecordError naming the file."""
+    try:
+        rec = json.loads(Path(path).read_bytes())
+    except FileNotFoundError:
+        raise RecordError(f"{path}: missing") from None
+    except OSError as e:
+        raise RecordError(f"{path}: cannot be read ({e.strerror or e})") from None
+    except json.JSONDecodeError as e:
+        raise RecordError(f"{path}: not JSON (line {e.lineno})") from None
+    except UnicodeDecodeError:
+        raise RecordError(f"{path}: not JSON (not UTF-8 text)") from None
+    if not isinstance(rec, dict):
+        raise RecordError(f"{path}: not a record (a JSON {type(rec).__name__}, not an object)")
+    return rec
+
+
 def _jobs() -> int:
     return int(os.environ.get("EVTRIT_JOBS", os.cpu_count() or 2))
+
+
+def _out(a) -> Path:
+    """The command's output directory, made; one line and exit code 2 if it cannot be written."""
+    from ..cli import _writable_dir
+    return _writable_dir(a.out)
 
 
 def _readout(out: Path) -> dict | None:
@@ -33,10 +61,7 @@ def _readout(out: Path) -> dict | None:
     from . import run
     d = run.readout_design()
     f = Path(out).resolve() / d.name / "result.json"
-    if f.exists():
-        rec = json.loads(f.read_text())
-    else:
-        rec = run.run(d, out)
+    rec = load_record(f) if f.exists() else run.run(d, out)
     return rec.get("sim", {}).get("corners")
 
 
@@ -63,27 +88,29 @@ def _finish(rec: dict) -> int:
 def cli_ro(a) -> int:
     from . import designs, run
     d = designs.ring(a.cell, a.stages)
-    ro = _readout(Path(a.out))
-    rec = run.run(d, Path(a.out), readout=ro)
+    out = _out(a)
+    rec = run.run(d, out, readout=_readout(out))
     return _finish(rec)
 
 
 def cli_chain(a) -> int:
     from . import designs, run
-    rec = run.run(designs.chain(a.cell, a.taps), Path(a.out))
+    d = designs.chain(a.cell, a.taps)
+    rec = run.run(d, _out(a))
     return _finish(rec)
 
 
 def cli_array(a) -> int:
     from . import designs, macro, run
     cell = a.cell or ("sti_subrail" if macro.have("sti_subrail") else "inv_x1")
-    rec = run.run(designs.array(a.rows, a.cols, cell), Path(a.out))
+    d = designs.array(a.rows, a.cols, cell)
+    rec = run.run(d, _out(a))
     return _finish(rec)
 
 
 def cli_macro(a) -> int:
     from . import macro
-    res = macro.build_macro(Path(a.out), _jobs(), reuse=a.reuse)
+    res = macro.build_macro(_out(a), _jobs(), reuse=a.reuse)
     if "macro" in res:
         m = res["macro"]
         print(f"macro: {m['gds']} ({m['size_um'][0]:.2f} x {m['size_um'][1]:.2f} um), {m['cdl']}, {m['lef']}, "
@@ -100,10 +127,11 @@ def cli_macro(a) -> int:
 
 
 def cli_sheet(a) -> int:
-    from . import macro, sheet
-    if not (MACRO_DIR / "macro.json").exists():
-        print(f"no {MACRO_DIR / 'macro.json'}: running `evtrit macro` first", flush=True)
-        macro.build_macro(MACRO_DIR, _jobs())
-    for f in sheet.write(MACRO_DIR, Path(a.out)):
+    """The sheet from the records of `evtrit macro` in MACRO_DIR (never starts the macro build)."""
+    from ..geom import write_texts
+    from . import sheet
+    texts = sheet.texts(MACRO_DIR)
+    out = _out(a)
+    for f in write_texts({out / n: t for n, t in texts.items()}):
         print(f)
     return 0

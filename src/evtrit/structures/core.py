@@ -680,13 +680,15 @@ def lef(b: Built) -> str:
 
 
 def write(b: Built, outdir: Path) -> dict[str, Path]:
-    """GDS, netlist (CDL), LEF of a built structure into outdir/NAME.*"""
-    from ..geom import write_text
+    """GDS, netlist (CDL), LEF of a built structure into outdir/NAME.*: each written to a
+    temporary file beside it, all three renamed only when all are written."""
+    from ..geom import atomic_paths
     outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
     n = b.design.name
     files = {"gds": outdir / f"{n}.gds", "cdl": outdir / f"{n}.cdl", "lef": outdir / f"{n}.lef"}
-    b.layout.write_gds(files["gds"])
-    write_text(files["cdl"], netlist(b))
-    write_text(files["lef"], lef(b))
+    cdl_text, lef_text = netlist(b), lef(b)
+    with atomic_paths(*files.values()) as (gds, cdl, lef_file):
+        b.layout.write_gds(gds)
+        cdl.write_text(cdl_text)
+        lef_file.write_text(lef_text)
     return files

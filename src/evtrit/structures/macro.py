@@ -25,7 +25,7 @@ from pathlib import Path
 
 from .. import cells
 from ..geom import Layout, snap, write_text
-from . import core, designs, run
+from . import RecordError, core, designs, load_record, run
 from .core import SUPPLIES
 
 MACRO = "evtrit_macro"
@@ -75,18 +75,20 @@ def _reusable(d: core.Design, width: float, outdir: Path) -> tuple[dict, object]
     """The record of an earlier run in this build directory, if it passed, was made by the same
     verification and bench code (run.bench_source) and its GDS is the same bytes as the
     structure built now from the current source (same cells, same router)."""
-    f = Path(outdir).resolve() / d.name / "result.json"
-    if not f.exists():
+    try:
+        rec = load_record(Path(outdir).resolve() / d.name / "result.json")
+    except RecordError:      # none, or damaged: the structure is built and checked again
         return None
-    rec = json.loads(f.read_text())
     gds = Path(rec.get("files", {}).get("gds", ""))
     if not rec.get("ok") or not gds.exists() or rec.get("bench_source") != run.bench_source():
         return None
     b = core.build(d, min_width=width)
     tmp = gds.with_suffix(".reuse.gds")
-    b.layout.write_gds(tmp)
-    same = tmp.read_bytes() == gds.read_bytes()
-    tmp.unlink()
+    try:
+        b.layout.write_gds(tmp)
+        same = tmp.read_bytes() == gds.read_bytes()
+    finally:
+        tmp.unlink(missing_ok=True)
     return (rec, b.layout) if same else None
 
 
@@ -120,14 +122,14 @@ def structures(outdir: Path, jobs: int, corners=run.CORNERS, sims: bool = True, 
           f"{jobs} worker(s)", flush=True)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as ex:
-        futs = {ex.submit(_one, (d, width, outdir, corners, sims, reuse)): d.name for d in order}
+        futs = {ex.submit(_one, (d, width, outdir, corners, sims, reuse)): d for d in order}
         for i, f in enumerate(as_completed(futs), 1):
-            n = futs[f]
+            n = futs[f].name
             try:
                 rec, lay = f.result()
             except Exception as e:  # pragma: no cover - worker died
-                rec, lay = {"name": n, "ok": False, "error": f"worker failed: {type(e).__name__}: {e}",
-                            "times": {}}, pickle.dumps(None)
+                rec, lay = {"name": n, "kind": futs[f].kind, "ok": False, "times": {},
+                            "error": f"worker failed: {type(e).__name__}: {e}"}, pickle.dumps(None)
             recs[n] = rec
             lays[n] = pickle.loads(lay)
             st = "ok" if rec.get("ok") else "FAIL " + rec.get("error", _why(rec))
@@ -272,7 +274,7 @@ def build_macro(outdir: Path, jobs: int, corners=run.CORNERS, sims: bool = True,
     ro = next((r for r in recs if r["kind"] == "readout" and r.get("sim")), None)
     if ro:
         for r in recs:
-            if r["kind"] == "ro":
+            if r["kind"] == "ro" and "files" in r:
                 r["readout"] = ro["sim"]["corners"]
                 write_text(Path(r["files"]["gds"]).parent / f"{r['name']}.md", run.report(r))
     res = {"structures": recs, "pending": pending, "width": width, "times": {"structures": round(t1 - t0, 1)}}

@@ -1,15 +1,14 @@
 """The bring-up sheet: for every structure on the macro, its pins, how to enable it, and the
 expected frequency (rings) or delay (chains, array select) at tt and ss, every number taken from
-the extracted simulation of that structure (build/macro/structures/NAME/result.json, written by
+the extracted simulation of that structure (its record in build/macro/macro.json, written by
 `evtrit macro`), with the bench stated. Markdown, CSV, and the array's golden vectors."""
 from __future__ import annotations
 
 import csv
 import io
-import json
 from pathlib import Path
 
-from ..geom import write_text
+from . import RecordError, load_record
 from .core import PAD_LOAD_PF
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -32,86 +31,94 @@ def rows(macro: dict) -> list[dict]:
     """One row per quantity: structure, pins, enable, quantity, tt, ss, unit, notes."""
     out = []
     for rec in macro["structures"]:
-        n, kind, m = rec["name"], rec["kind"], rec.get("meta", {})
-        pins = " ".join(f"{n}_{p}" for p in sorted(rec.get("ports", {})))
-        s = rec.get("sim", {}).get("corners", {})
-        tt, ss = s.get(TT, {}), s.get(SS, {})
-        base = {"structure": n, "kind": kind, "pins": pins}
-        if "error" in rec or not s:
-            out.append(base | {"enable": "", "quantity": "status", "tt": "", "ss": "", "unit": "",
-                               "notes": "no simulation: " + rec.get("error", "checks failed")})
-            continue
-        if not rec.get("ok"):
-            why = []
-            for k, nm in (("drc_magic", "Magic DRC"), ("drc_klayout", "KLayout DRC")):
-                if rec.get(k, {}).get("count"):
-                    why.append(f"{nm} {rec[k]['rules']}")
-            if rec.get("lvs") and not rec["lvs"]["clean"]:
-                why.append(rec["lvs"]["summary"])
-            out.append(base | {"enable": "", "quantity": "status", "tt": "", "ss": "", "unit": "",
-                               "notes": "CHECKS FAILED: " + ("; ".join(why) or "below its pass mark")
-                               + " (numbers below are from its extracted netlist all the same)"})
-        if kind == "ro":
-            en = (f"drive {n}_EN high to run (low: stopped, {m['held']}); read {n}_OUT = ring / "
-                  f"2^{m['dividers']}")
-            quench = [f"{c['corner'][:2]}: no oscillation, node {m['tap']} settles at {c['vend']:.3f} V"
-                      for c in (tt, ss) if not c.get("f_MHz") and c.get("vend") is not None]
-            out.append(base | {"enable": en, "quantity": "ring frequency", "tt": _g(tt.get("f_MHz")),
-                               "ss": _g(ss.get("f_MHz")), "unit": "MHz",
-                               "notes": f"{m['stages']} x {m['cell']} + enable stage; internal node {m['tap']}"
-                               + ("; " + "; ".join(quench) if quench else "")})
-            out.append(base | {"enable": en, "quantity": f"OUT frequency (ring / {2 ** m['dividers']})",
-                               "tt": _g(tt.get("f_out_MHz")), "ss": _g(ss.get("f_out_MHz")), "unit": "MHz",
-                               "notes": "the pin to measure"})
-            for dv_t, dv_s in zip(tt.get("divided", []), ss.get("divided", [])):
-                out.append(base | {"enable": en, "quantity": f"divided output /{2 ** dv_t['k']} ({dv_t['node']}, internal)",
-                                   "tt": _g(dv_t["f_MHz"]), "ss": _g(dv_s["f_MHz"]), "unit": "MHz",
-                                   "notes": "measured in the run" if dv_t["measured"] and dv_s["measured"]
-                                   else "ring frequency / 2^k (the divider is verified on its first stages)"})
-            out.append(base | {"enable": en, "quantity": "ring swing (min / max)",
-                               "tt": f"{_g(tt.get('vmin'), '{:.3f}')} / {_g(tt.get('vmax'), '{:.3f}')}",
-                               "ss": f"{_g(ss.get('vmin'), '{:.3f}')} / {_g(ss.get('vmax'), '{:.3f}')}", "unit": "V",
-                               "notes": "rail to rail" if tt.get("rail_to_rail") and ss.get("rail_to_rail")
-                               else "NOT rail to rail (quench or reduced swing)"})
-            out.append(base | {"enable": en, "quantity": "I(VDD) running", "tt": _g(tt.get("idd_uA"), "{:.1f}"),
-                               "ss": _g(ss.get("idd_uA"), "{:.1f}"), "unit": "uA",
-                               "notes": "whole structure incl. dividers and pad driver"})
-            out.append(base | {"enable": en, "quantity": "I(VMID) running", "tt": _g(tt.get("imid_uA"), "{:.3f}"),
-                               "ss": _g(ss.get("imid_uA"), "{:.3f}"), "unit": "uA", "notes": ""})
-        elif kind == "chain":
-            en = f"step {n}_IN; TAPk follow after k x {m['per_tap']} stages"
-            out.append(base | {"enable": en, "quantity": "tap-to-tap delay at the pins",
-                               "tt": _g(tt.get("pin_tap_delay_ps"), "{:.1f}"), "ss": _g(ss.get("pin_tap_delay_ps"), "{:.1f}"),
-                               "unit": "ps", "notes": f"mean over taps and both edges; {m['per_tap']} stages of {m['cell']}"})
-            out.append(base | {"enable": en, "quantity": "per-stage delay", "tt": _g(tt.get("stage_delay_ps"), "{:.1f}"),
-                               "ss": _g(ss.get("stage_delay_ps"), "{:.1f}"), "unit": "ps",
-                               "notes": "internal tap nodes, mean over taps and edges"})
-            for e in ("rise", "fall"):
-                for rt_, rs_ in zip(tt.get("edges", {}).get(e, []), ss.get("edges", {}).get(e, [])):
-                    out.append(base | {"enable": en, "quantity": f"IN {e} to TAP{rt_['tap']}",
-                                       "tt": _g(rt_["pin_ps"], "{:.0f}"), "ss": _g(rs_["pin_ps"], "{:.0f}"),
-                                       "unit": "ps", "notes": "includes the pad driver"})
-        elif kind == "array":
-            en = (f"set {n}_RA / {n}_CA (binary, LSB 0), drive {n}_INA / {n}_INB, read {n}_OUT "
-                  "(see array_golden.csv)")
-            for st_t, st_s in zip(tt["select"]["steps"], ss["select"]["steps"]):
-                out.append(base | {"enable": en, "quantity": f"select to OUT ({st_t['step']} step {st_t['from']} -> {st_t['to']})",
-                                   "tt": _g(st_t["delay_ns"], "{:.1f}"), "ss": _g(st_s["delay_ns"], "{:.1f}"), "unit": "ns",
-                                   "notes": f"50 % point; to 90 %: {_g(st_t['settle_ns'], '{:.0f}')} / "
-                                            f"{_g(st_s['settle_ns'], '{:.0f}')} ns"})
-            ok_t = sum(v["ok"] for v in tt["vectors"])
-            ok_s = sum(v["ok"] for v in ss["vectors"])
-            out.append(base | {"enable": en, "quantity": "addressed outputs as the model (DC)",
-                               "tt": f"{ok_t}/{len(tt['vectors'])}", "ss": f"{ok_s}/{len(ss['vectors'])}", "unit": "",
-                               "notes": f"{m['rows']} x {m['cols']} {m['cell']}"})
-        elif kind == "readout":
-            en = f"drive {n}_IN, read {n}_OUT (inv_x1 -> inv_x4 -> inv_x16, inverting)"
-            for q, key, unit, fmt in (("OUT rise 10-90 %", "t_rise_ns", "ns", "{:.2f}"),
-                                      ("OUT fall 90-10 %", "t_fall_ns", "ns", "{:.2f}"),
-                                      ("IN to OUT delay", "t_pd_ns", "ns", "{:.2f}"),
-                                      ("readout bandwidth", "f_max_MHz", "MHz", "{:.1f}")):
-                out.append(base | {"enable": en, "quantity": q, "tt": _g(tt.get(key), fmt), "ss": _g(ss.get(key), fmt),
-                                   "unit": unit, "notes": "1 / (4 x slower edge)" if key == "f_max_MHz" else ""})
+        try:
+            out += _rows(rec)
+        except KeyError as e:
+            raise RecordError(f"structure {rec.get('name', '?')}: no field {e.args[0]!r}") from None
+    return out
+
+
+def _rows(rec: dict) -> list[dict]:
+    out: list[dict] = []
+    n, kind = rec["name"], rec["kind"]
+    pins = " ".join(f"{n}_{p}" for p in sorted(rec.get("ports", {})))
+    base = {"structure": n, "kind": kind, "pins": pins}
+    if "error" in rec:
+        return [base | {"enable": "", "quantity": "status", "tt": "", "ss": "", "unit": "",
+                        "notes": "no simulation: " + rec["error"]}]
+    m, s = rec["meta"], rec["sim"]["corners"]
+    tt, ss = s[TT], s[SS]
+    if not rec.get("ok"):
+        why = []
+        for k, nm in (("drc_magic", "Magic DRC"), ("drc_klayout", "KLayout DRC")):
+            if rec.get(k, {}).get("count"):
+                why.append(f"{nm} {rec[k]['rules']}")
+        if rec.get("lvs") and not rec["lvs"]["clean"]:
+            why.append(rec["lvs"]["summary"])
+        out.append(base | {"enable": "", "quantity": "status", "tt": "", "ss": "", "unit": "",
+                           "notes": "CHECKS FAILED: " + ("; ".join(why) or "below its pass mark")
+                           + " (numbers below are from its extracted netlist all the same)"})
+    if kind == "ro":
+        en = (f"drive {n}_EN high to run (low: stopped, {m['held']}); read {n}_OUT = ring / "
+              f"2^{m['dividers']}")
+        quench = [f"{c['corner'][:2]}: no oscillation, node {m['tap']} settles at {c['vend']:.3f} V"
+                  for c in (tt, ss) if not c.get("f_MHz") and c.get("vend") is not None]
+        out.append(base | {"enable": en, "quantity": "ring frequency", "tt": _g(tt.get("f_MHz")),
+                           "ss": _g(ss.get("f_MHz")), "unit": "MHz",
+                           "notes": f"{m['stages']} x {m['cell']} + enable stage; internal node {m['tap']}"
+                           + ("; " + "; ".join(quench) if quench else "")})
+        out.append(base | {"enable": en, "quantity": f"OUT frequency (ring / {2 ** m['dividers']})",
+                           "tt": _g(tt.get("f_out_MHz")), "ss": _g(ss.get("f_out_MHz")), "unit": "MHz",
+                           "notes": "the pin to measure"})
+        for dv_t, dv_s in zip(tt.get("divided", []), ss.get("divided", [])):
+            out.append(base | {"enable": en, "quantity": f"divided output /{2 ** dv_t['k']} ({dv_t['node']}, internal)",
+                               "tt": _g(dv_t["f_MHz"]), "ss": _g(dv_s["f_MHz"]), "unit": "MHz",
+                               "notes": "measured in the run" if dv_t["measured"] and dv_s["measured"]
+                               else "ring frequency / 2^k (the divider is verified on its first stages)"})
+        out.append(base | {"enable": en, "quantity": "ring swing (min / max)",
+                           "tt": f"{_g(tt.get('vmin'), '{:.3f}')} / {_g(tt.get('vmax'), '{:.3f}')}",
+                           "ss": f"{_g(ss.get('vmin'), '{:.3f}')} / {_g(ss.get('vmax'), '{:.3f}')}", "unit": "V",
+                           "notes": "rail to rail" if tt.get("rail_to_rail") and ss.get("rail_to_rail")
+                           else "NOT rail to rail (quench or reduced swing)"})
+        out.append(base | {"enable": en, "quantity": "I(VDD) running", "tt": _g(tt.get("idd_uA"), "{:.1f}"),
+                           "ss": _g(ss.get("idd_uA"), "{:.1f}"), "unit": "uA",
+                           "notes": "whole structure incl. dividers and pad driver"})
+        out.append(base | {"enable": en, "quantity": "I(VMID) running", "tt": _g(tt.get("imid_uA"), "{:.3f}"),
+                           "ss": _g(ss.get("imid_uA"), "{:.3f}"), "unit": "uA", "notes": ""})
+    elif kind == "chain":
+        en = f"step {n}_IN; TAPk follow after k x {m['per_tap']} stages"
+        out.append(base | {"enable": en, "quantity": "tap-to-tap delay at the pins",
+                           "tt": _g(tt.get("pin_tap_delay_ps"), "{:.1f}"), "ss": _g(ss.get("pin_tap_delay_ps"), "{:.1f}"),
+                           "unit": "ps", "notes": f"mean over taps and both edges; {m['per_tap']} stages of {m['cell']}"})
+        out.append(base | {"enable": en, "quantity": "per-stage delay", "tt": _g(tt.get("stage_delay_ps"), "{:.1f}"),
+                           "ss": _g(ss.get("stage_delay_ps"), "{:.1f}"), "unit": "ps",
+                           "notes": "internal tap nodes, mean over taps and edges"})
+        for e in ("rise", "fall"):
+            for rt_, rs_ in zip(tt.get("edges", {}).get(e, []), ss.get("edges", {}).get(e, [])):
+                out.append(base | {"enable": en, "quantity": f"IN {e} to TAP{rt_['tap']}",
+                                   "tt": _g(rt_["pin_ps"], "{:.0f}"), "ss": _g(rs_["pin_ps"], "{:.0f}"),
+                                   "unit": "ps", "notes": "includes the pad driver"})
+    elif kind == "array":
+        en = (f"set {n}_RA / {n}_CA (binary, LSB 0), drive {n}_INA / {n}_INB, read {n}_OUT "
+              "(see array_golden.csv)")
+        for st_t, st_s in zip(tt["select"]["steps"], ss["select"]["steps"]):
+            out.append(base | {"enable": en, "quantity": f"select to OUT ({st_t['step']} step {st_t['from']} -> {st_t['to']})",
+                               "tt": _g(st_t["delay_ns"], "{:.1f}"), "ss": _g(st_s["delay_ns"], "{:.1f}"), "unit": "ns",
+                               "notes": f"50 % point; to 90 %: {_g(st_t['settle_ns'], '{:.0f}')} / "
+                                        f"{_g(st_s['settle_ns'], '{:.0f}')} ns"})
+        ok_t = sum(v["ok"] for v in tt["vectors"])
+        ok_s = sum(v["ok"] for v in ss["vectors"])
+        out.append(base | {"enable": en, "quantity": "addressed outputs as the model (DC)",
+                           "tt": f"{ok_t}/{len(tt['vectors'])}", "ss": f"{ok_s}/{len(ss['vectors'])}", "unit": "",
+                           "notes": f"{m['rows']} x {m['cols']} {m['cell']}"})
+    elif kind == "readout":
+        en = f"drive {n}_IN, read {n}_OUT (inv_x1 -> inv_x4 -> inv_x16, inverting)"
+        for q, key, unit, fmt in (("OUT rise 10-90 %", "t_rise_ns", "ns", "{:.2f}"),
+                                  ("OUT fall 90-10 %", "t_fall_ns", "ns", "{:.2f}"),
+                                  ("IN to OUT delay", "t_pd_ns", "ns", "{:.2f}"),
+                                  ("readout bandwidth", "f_max_MHz", "MHz", "{:.1f}")):
+            out.append(base | {"enable": en, "quantity": q, "tt": _g(tt.get(key), fmt), "ss": _g(ss.get(key), fmt),
+                               "unit": unit, "notes": "1 / (4 x slower edge)" if key == "f_max_MHz" else ""})
     return out
 
 
@@ -186,12 +193,24 @@ def golden(rec: dict) -> str:
     return f.getvalue()
 
 
-def write(macro_dir: Path, out: Path) -> list[Path]:
-    macro = json.loads((Path(macro_dir) / "macro.json").read_text())
-    rws = rows(macro)
-    out = Path(out)
-    files = [write_text(out / "sheet.md", markdown(macro, rws)), write_text(out / "sheet.csv", to_csv(rws))]
-    arr = next((r for r in macro["structures"] if r["kind"] == "array" and r.get("sim")), None)
-    if arr:
-        files.append(write_text(out / "array_golden.csv", golden(arr)))
-    return files
+def texts(macro_dir: Path) -> dict[str, str]:
+    """The sheet's files by name, made from macro_dir/macro.json; RecordError (one line: the file
+    and what is wrong) when there are no records or they are damaged."""
+    src = Path(macro_dir) / "macro.json"
+    if not src.is_file():
+        raise RecordError(f"no macro records in {macro_dir} (no macro.json): `evtrit macro` "
+                          "(or `make macro`) makes them")
+    macro = load_record(src)
+    try:
+        rws = rows(macro)
+        out = {"sheet.md": markdown(macro, rws), "sheet.csv": to_csv(rws)}
+        arr = next((r for r in macro["structures"] if r["kind"] == "array" and r.get("sim")), None)
+        if arr:
+            out["array_golden.csv"] = golden(arr)
+    except RecordError as e:
+        raise RecordError(f"{src}: {e}") from None
+    except KeyError as e:
+        raise RecordError(f"{src}: no field {e.args[0]!r}") from None
+    except (TypeError, AttributeError, IndexError, ValueError) as e:
+        raise RecordError(f"{src}: unexpected content ({e})") from None
+    return out
