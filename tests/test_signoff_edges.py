@@ -147,29 +147,24 @@ def _check_passes(r, errs, edited, devs):
     assert r.clean and not r.property_errors and not errs, (r.summary(), errs)
 
 
+@pytest.mark.parametrize("where", ("outside", "inside"))
 @pytest.mark.parametrize("side", ("wider", "narrower"))
 @pytest.mark.parametrize("kind", ("nfet", "pfet"))
-def test_lvs_one_w_just_outside_tolerance_fails(inv_layout, kind, side):
+def test_lvs_one_w_at_the_tolerance(inv_layout, kind, side, where):
+    """One device's W just outside netgen's tolerance is a property error; just inside matches."""
     real = cells.get(CELL).cdl.read_text()
     inst = lvs_edges.instance_of(real, kind)
-    share = OUTSIDE if side == "wider" else -OUTSIDE
-    r, errs, edited, devs = _lvs(inv_layout, f"{kind}_{side}_out", {inst: share})
-    model, w = edited[inst]
-    assert lvs_edges.netgen_delta(w, devs[inst][1]) > lvs_edges.w_tolerance(model)
-    _check_fails(r, errs, edited, devs)
-
-
-@pytest.mark.parametrize("side", ("wider", "narrower"))
-@pytest.mark.parametrize("kind", ("nfet", "pfet"))
-def test_lvs_one_w_just_inside_tolerance_passes(inv_layout, kind, side):
-    real = cells.get(CELL).cdl.read_text()
-    inst = lvs_edges.instance_of(real, kind)
-    share = INSIDE if side == "wider" else -INSIDE
-    r, errs, edited, devs = _lvs(inv_layout, f"{kind}_{side}_in", {inst: share})
+    share = (OUTSIDE if where == "outside" else INSIDE) * (1 if side == "wider" else -1)
+    r, errs, edited, devs = _lvs(inv_layout, f"{kind}_{side}_{where}", {inst: share})
     model, w = edited[inst]
     assert w != devs[inst][1]
-    assert lvs_edges.netgen_delta(w, devs[inst][1]) < lvs_edges.w_tolerance(model)
-    _check_passes(r, errs, edited, devs)
+    delta, tol = lvs_edges.netgen_delta(w, devs[inst][1]), lvs_edges.w_tolerance(model)
+    if where == "outside":
+        assert delta > tol
+        _check_fails(r, errs, edited, devs)
+    else:
+        assert delta < tol
+        _check_passes(r, errs, edited, devs)
 
 
 def test_lvs_both_w_just_outside_tolerance_fail_each(inv_layout):
