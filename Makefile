@@ -8,18 +8,26 @@ JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 BUILD  ?= build
 export EVTRIT_JOBS := $(JOBS)
 
-.PHONY: all setup library liberty libcheck views-check compare test unit cells abut xor block routebench macro verify sheet docs clean
+.PHONY: all setup debian library liberty libcheck views-check compare test unit cells abut xor block routebench macro verify sheet docs clean
 
 all: setup library cells liberty macro verify sheet
 
 # Python packages this project imports (gdstk, liberty-parser; pytest for the tests), installed
-# into $(VENV). The EDA tools (magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog)
-# and the kit are on PATH / $PDK_ROOT.
+# into $(VENV); where $(SYSPYTHON) cannot make a virtual environment (a fresh Debian machine),
+# the Debian packages below are installed first. The EDA tools (magic, netgen, klayout, ngspice,
+# openroad, sta, yosys, iverilog) and the kit are on PATH / $PDK_ROOT.
+DEBIAN_PACKAGES = python3-venv make
+SUDO := $(shell [ "$$(id -u)" = 0 ] || echo sudo)
 setup: $(VENV)/.setup
 $(VENV)/.setup: pyproject.toml
-	@test -x $(PYTHON) || $(SYSPYTHON) -m venv $(VENV) || { echo "setup: $(SYSPYTHON) -m venv failed (on Debian: apt-get install python3-venv)"; exit 2; }
+	@test -x $(PYTHON) || $(SYSPYTHON) -m venv $(VENV) || { $(MAKE) debian && $(SYSPYTHON) -m venv --clear $(VENV); }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	@touch $@
+
+# the Debian packages the project uses beyond the EDA tools (apt-get update once, then install)
+debian:
+	$(SUDO) apt-get update -q
+	$(SUDO) env DEBIAN_FRONTEND=noninteractive apt-get install -y -q $(DEBIAN_PACKAGES)
 
 # every cell's views into build/lib (GDS, CDL, LEF, Verilog)
 library: setup

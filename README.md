@@ -16,8 +16,9 @@ make all    # set-up (a virtual environment .venv with the project's Python pack
 make test   # the tests: the landing check (python -m evtrit.landing), which CI runs
 ```
 
-`.ci/run` installs what it uses on a fresh Debian machine (`apt-get install python3-venv make`)
-and calls `make test`; it passes with an empty HOME. Needs on PATH: magic, netgen, klayout,
+`.ci/run` installs what it uses on a fresh Debian machine (make, then `make debian`: `apt-get
+update` and `apt-get install python3-venv make`) and calls `make test`; it passes with an empty
+HOME. `make setup` also runs `make debian` by itself where `python3 -m venv` fails. Needs on PATH: magic, netgen, klayout,
 ngspice, openroad, sta, yosys, iverilog, verilator; the kit at `$PDK_ROOT` (`$PDK` = sky130A).
 `make setup` (the first step of both commands) makes `.venv` with `python3 -m venv` and installs
 the project's own Python packages into it from PyPI: gdstk (layout), liberty-parser (the Liberty
