@@ -321,3 +321,44 @@ def test_no_conduction_one_supply_at_the_limit(supply):
     assert logic.no_conduction({**cur, supply: lim * 0.99})
     assert not logic.no_conduction({**cur, supply: lim * 1.01})
     assert not logic.no_conduction({**cur, supply: float("nan")})
+
+
+# ---- the ring pass mark over corners and the landing check's verdict on it --------------------
+class _Ring:
+    kind = "ro"
+
+    def __init__(self, cell):
+        self.meta = {"cell": cell}
+
+
+@pytest.mark.parametrize("corner", [c.name for c in CORNERS])
+@pytest.mark.parametrize("term", ["rail_to_rail", "divider_ok"])
+def test_ring_verdict_one_corner_one_term_failing(corner, term):
+    from evtrit.structures import run
+    good = {"corners": {c.name: {"rail_to_rail": True, "divider_ok": True} for c in CORNERS}}
+    assert run._sim_ok(_Ring("sti_subrail"), good)
+    good["corners"][corner][term] = False
+    assert not run._sim_ok(_Ring("sti_subrail"), good)
+    assert run._sim_ok(_Ring("sti"), good)           # the 20T baseline is reported either way
+
+
+def _ring_record(build, cell, ok):
+    import json
+    d = build / "ring" / f"ro_{cell}_5"
+    d.mkdir(parents=True)
+    c = {"f_MHz": 30.0, "vmin": 0.0, "vmax": 1.8, "rail_to_rail": ok, "divider_ok": True}
+    (d / "result.json").write_text(json.dumps({"ok": ok, "sim": {"corners": {"tt_025C_1v80": c}}}))
+
+
+@pytest.mark.parametrize("failing,verdict", [(None, True), ("sti", True), ("sti_subrail", False)])
+def test_landing_ring_verdict(tmp_path, failing, verdict):
+    for cell in landing.RING_CELLS:
+        _ring_record(tmp_path, cell, cell != failing)
+    lines, _, ok = landing.ring_lines(tmp_path)
+    assert ok == verdict, lines
+    assert not landing.ring_lines(tmp_path / "none")[2]      # no record of the gated ring fails
+
+
+def test_landing_fails_without_the_not_yet_met_list(tmp_path):
+    assert landing.not_yet_met(landing.NOT_YET_MET).startswith("# Not yet met")
+    assert landing.not_yet_met(tmp_path / "not-yet-met.md") is None

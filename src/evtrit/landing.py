@@ -22,8 +22,9 @@ ring     the pass mark "a 5-stage STI ring built from extracted cells oscillates
 =======  =======================================================================================
 
 ``unit`` and then ``ring`` run beside the others (each is mostly one process); the others run
-one after another, each spread over the cores. A stage that fails does not stop the others: the summary shows all
-of them, and the exit code is non-zero if anything failed or a damaged case was not caught.
+one after another, each spread over the cores. A stage that fails does not stop the others: the
+summary shows all of them, and the exit code is non-zero if anything failed or a damaged case was
+not caught. The run ends with the not-yet-met list and fails if the list is missing.
 """
 from __future__ import annotations
 
@@ -43,8 +44,9 @@ NOT_YET_MET = REPO / "reports" / "not-yet-met.md"
 RING_CELLS = ("sti_subrail", "sti")     # the ring of the pass mark, then the 20T baseline (reported)
 LIB_FILES = ("evtrit.lef", "evtrit_blackbox.v", "evtrit__tt_025C_1v80.lib", "evtrit__ss_100C_1v60.lib")
 
-# The damaged copies (spec, Checks on every landing, and those of our own checks) and the tests that plant them: each test passes
-# only if its checker catches the damage (file::test, a parametrized test counts once per case).
+# The damaged copies (spec, Checks on every landing, and those of our own checks) and the tests
+# that plant them: each test passes only if its checker catches the damage (file::test, a
+# parametrized test counts once per case).
 DAMAGED = [
     ("li1 spacing cut below li.3 (Magic and KLayout DRC)", "test_checkers", "test_drc_reports_spacing_cut"),
     ("only contact of a node removed (LVS)", "test_checkers", "test_lvs_catches_removed_contact"),
@@ -178,6 +180,11 @@ def _mark(v) -> str:
     return "-" if v is None else ("pass" if v else "FAIL")
 
 
+def not_yet_met(path: Path) -> str | None:
+    """The not-yet-met list as the landing check prints it last, or None where it is missing."""
+    return path.read_text().rstrip() if path.is_file() else None
+
+
 def ring_lines(build: Path) -> tuple[list[str], dict, bool]:
     """The ring pass mark from the ring stage's records: (lines, JSON-able figures, pass)."""
     L, out, ok = ["rings (5 stages, extracted, evtrit ro): pass mark on sti_subrail; 20T sti reported"], {}, True
@@ -291,8 +298,8 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float) -
     n_tests = sum(len(v) for v in tests.values())
     n_pass = sum(sum(v) for v in tests.values())
     L.append(f"  {n_caught}/{len(DAMAGED)} damaged cases caught; unit tests {n_pass}/{n_tests} pass")
-    if not NOT_YET_MET.exists():
-        L.append(f"\n{NOT_YET_MET.relative_to(REPO)} is missing: the landing check fails without its list")
+    if not not_yet_met(NOT_YET_MET):
+        L.append(f"\n{NOT_YET_MET} is missing: the landing check fails without its list")
         ok = False
     # -- stages ----------------------------------------------------------------------------------
     L.append("")
@@ -337,8 +344,7 @@ def main(argv=None) -> int:
     wall = time.time() - t0
     text, ok = summary(build, beside, chain, wall)
     # the one list of what is not yet met, last in every run (summary fails the check without it)
-    if NOT_YET_MET.exists():
-        text += "\n\n" + NOT_YET_MET.read_text().rstrip()
+    text += "\n\n" + (not_yet_met(NOT_YET_MET) or "")
     (build / "landing" / "summary.txt").write_text(text + "\n")
     print("\n" + text, flush=True)
     return 0 if ok else 1
