@@ -459,3 +459,39 @@ def test_output_decoding_at_its_limit():
     for sign in (1, -1):
         assert ST.decode(cells.get("sti"), "Y", cor.vmid + sign * 0.9 * lim, cor) == "0"
         assert ST.decode(cells.get("sti"), "Y", cor.vmid + sign * 1.1 * lim, cor) == "X"
+
+
+# ---- the checker's own classifications at their edges (no simulation) ---------------------------
+def test_pass_gate_share_at_its_edge():
+    from evtrit.libcheck import combinational as C
+    assert C.is_passgate(C.PASS_SHARE + 0.01) and not C.is_passgate(C.PASS_SHARE - 0.01)
+
+
+@pytest.mark.parametrize("v_from,v_to", [(0.0, 1.8), (1.8, 0.0), (0.9, 1.8)], ids=["rise", "fall", "half"])
+def test_settled_at_its_edges(v_from, v_to):
+    from evtrit.libcheck import combinational as C
+    swing, H, t0 = abs(v_to - v_from), 10.0, 1e-9
+    last = t0 + C.SETTLE_BY * H * 1e-9
+    for sign in (+1, -1):
+        assert C.settled(v_to + sign * 0.99 * C.SETTLE * swing, v_from, v_to, last - 1e-12, t0, H)
+        assert not C.settled(v_to + sign * 1.01 * C.SETTLE * swing, v_from, v_to, last - 1e-12, t0, H)
+    assert not C.settled(v_to, v_from, v_to, last + 1e-12, t0, H)
+
+
+@pytest.mark.parametrize("q_new", [0, 1])
+def test_capture_at_its_edges(q_new):
+    """A setup/hold test passes with CLK -> Q 1 % inside PUSH_OUT x its reference and Q within
+    Q_WINDOW of VDD of its level; 1 % past either, a second crossing, or no crossing fails."""
+    vdd, ref, end = 1.8, 200e-12, 30.0
+    lvl = q_new * vdd
+    w = S.Q_WINDOW * vdd
+    good = dict(delay=S.PUSH_OUT * ref * 0.99, ref=ref, q_end=lvl, q_level=lvl, vdd=vdd,
+                second_cross_ns=None, end_ns=end)
+    assert S.captured(**good)
+    assert not S.captured(**(good | {"delay": S.PUSH_OUT * ref * 1.01}))
+    for sign in (+1, -1):
+        assert S.captured(**(good | {"q_end": lvl + sign * 0.99 * w}))
+        assert not S.captured(**(good | {"q_end": lvl + sign * 1.01 * w}))
+    assert not S.captured(**(good | {"second_cross_ns": end - 0.1}))
+    assert S.captured(**(good | {"second_cross_ns": end + 0.1}))
+    assert not S.captured(**(good | {"delay": None}))

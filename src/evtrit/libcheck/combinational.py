@@ -30,6 +30,19 @@ from .static import ORDER, inverse, ins_outs, levels, mate, sensitizing, state_k
 
 T0 = 0.2          # ns, start of the first input ramp
 PASS_SHARE = 0.5  # a pass-gate edge: the switching input delivers most of the extra load charge
+SETTLE = 0.05     # settled: the output's end level within 5 % of its swing of the final level,
+SETTLE_BY = 0.9   # and its settle point within 90 % of the window after the input edge
+
+
+def is_passgate(share: float) -> bool:
+    """An edge whose switching input delivers more than PASS_SHARE of the extra load charge."""
+    return share > PASS_SHARE
+
+
+def settled(v_end: float, v_from: float, v_to: float, t_settle: float, t_edge: float, window_ns: float) -> bool:
+    """The output ends within SETTLE of its swing of ``v_to`` and settles (its 1 % point, s) by
+    SETTLE_BY of the window (ns) after the edge (s)."""
+    return abs(v_end - v_to) <= SETTLE * abs(v_to - v_from) and t_settle <= t_edge + SETTLE_BY * window_ns * 1e-9
 TSTEP = "50p"    # maximum time step; with trtol=1 a 10 ps edge is within 1 % of a 5 ps step
 
 
@@ -157,7 +170,7 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: di
                            for pj in (jl[0], jl[-1])]
                     rec["passflags"][pk] = (qsw[1] - qsw[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
                 ratio = rec["passflags"][pk]
-                passgate = ratio > PASS_SHARE
+                passgate = is_passgate(ratio)
                 s_before, s_after = (ka, kb) if e == 0 else (kb, ka)
                 for pj, (tag, slew, load) in enumerate(pts):
                     if only and tag not in only:
@@ -175,7 +188,7 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: di
                         rec["unsettled_tags"].append(tag)
                         rec["errors"].append(f"{what}: no measurement ({[m for m, v in got.items() if v is None]})")
                         continue
-                    if abs(ve - v1) > 0.05 * abs(v1 - v0) or got["ts"] > t0 + 0.9 * H * 1e-9:
+                    if not settled(ve, v0, v1, got["ts"], t0, H):
                         rec["unsettled"] = True
                         rec["unsettled_tags"].append(tag)
                         rec["errors"].append(f"{what}: output not settled ({ve:.4f} V against {v1:.4f} V)")

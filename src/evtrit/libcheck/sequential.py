@@ -23,6 +23,21 @@ from pathlib import Path
 from . import decks as D
 
 T1 = 0.5                      # ns, first CLK ramp start
+PUSH_OUT = 1.10               # a capture: CLK -> Q at most 10 % above its reference delay,
+Q_WINDOW = 0.1                # and Q (or a leakage state's Q) within 0.1 VDD of its level
+
+
+def captured(delay: float | None, ref: float | None, q_end: float | None, q_level: float, vdd: float,
+             second_cross_ns: float | None, end_ns: float) -> bool:
+    """A setup/hold test passes: Q crossed 50 % (``delay``, s) no more than PUSH_OUT x the
+    reference, did not cross again before the test's end, and ends within Q_WINDOW of VDD of its
+    new level."""
+    return (delay is not None and ref is not None and (second_cross_ns is None or second_cross_ns > end_ns)
+            and q_end is not None and near(q_end, q_level, vdd) and delay <= PUSH_OUT * ref)
+
+
+def near(v: float, level: float, vdd: float) -> bool:
+    return abs(v - level) <= Q_WINDOW * vdd
 
 
 def clock_high(corner: D.Corner) -> float:
@@ -118,7 +133,7 @@ def analyse_main(corner: D.Corner, vals: dict) -> dict:
     for k, (tag, s) in enumerate(pin_slews()):
         for q in (0, 1):
             n = f"b{k}{q}"
-            if v.get(f"qmax_{n}") is None or abs(v[f"qmax_{n}"] - v[f"qmin_{n}"]) > 0.1 * vdd:
+            if v.get(f"qmax_{n}") is None or not near(v[f"qmax_{n}"], v[f"qmin_{n}"], vdd):
                 rec["errors"].append(f"CLK/D pin copy q={q} slew {s}: Q moved")
             for tag2, t0, t1 in (("cf", T1 + W, T1 + 1.9 * W), ("cr", T1 + 2 * W, T1 + 2.9 * W),
                                  ("d1", T1 + 3.5 * W, T1 + 4.2 * W), ("d2", T1 + 4.25 * W, T1 + 4.95 * W)):
@@ -287,14 +302,13 @@ def analyse_constraints(corner: D.Corner, chain: list[dict], vals: dict) -> dict
             continue
         d, c2, ve = v.get(f"d_k{i}"), v.get(f"c2_k{i}"), v.get(f"ve_k{i}")
         d_ref = ref.get((t["sc"], "rise" if t["_q_new"] else "fall"))
-        ok = (d is not None and d_ref is not None and (c2 is None or c2 * 1e9 > t["_end"])
-              and ve is not None and abs(ve - t["_q_new"] * vdd) <= 0.1 * vdd and d <= 1.1 * d_ref)
+        ok = captured(d, d_ref, ve, t["_q_new"] * vdd, vdd, None if c2 is None else c2 * 1e9, t["_end"])
         rec["constraints"].append({k: v for k, v in t.items() if not k.startswith("_")}
                                   | {"passed": bool(ok), "delay": d, "ref": d_ref})
     for k, (d, c, q) in enumerate(LEAK_STATES):
         a, b, lq = v.get(f"lka_{k}"), v.get(f"lkb_{k}"), v.get(f"lq_{k}")
         key = f"CLK={c},D={d},Q={q}"
-        if b is None or lq is None or abs(lq - q * vdd) > 0.1 * vdd:
+        if b is None or lq is None or not near(lq, q * vdd, vdd):
             rec["errors"].append(f"leakage state {key} not reached")
             continue
         if abs(a - b) > 0.01 * abs(b) + 1e-15:
