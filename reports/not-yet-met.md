@@ -55,7 +55,7 @@ read back by a test, which fails when the list and the measurement disagree.
 | Liberty corner ff_n40C_1v95 | one Liberty file per corner, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, identical index grids (spec, Corners) | not built: lib/ holds tt_025C_1v80 and ss_100C_1v60 only; the simulator's corner table knows tt and ss only | ff_n40C_1v95 | evtrit liberty |
 | Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss 1990 points of 29 row cells, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
 | Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V, named as `sf_n40C_1v62` (spec, Release 2; spec, Corners) | not built: no make target, no grid corner in the simulator | 75 PVT corners | - |
-| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 36.2 min on 2 cores (2 jobs) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
+| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 34.5 min on 2 cores (2 jobs; 35.0 min for the whole `bash .ci/run` on a fresh clone) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
 | P&R flow on OpenROAD-flow-scripts | OpenROAD-flow-scripts ($FLOW_HOME) with a platform of ours kept in the repo (spec, Timing setup of the P&R flow) | not built: the block flow is our own OpenROAD script (flow/openroad/flow.tcl); no OpenROAD-flow-scripts platform in the repo | - | make block |
 | a real block from RTL | synthesis, repair, clock tree, timing repair, routing, then DRC in both decks, LVS, setup and hold slack >= 0 and no limit violated at every corner (spec, Targets) | gcd: Yosys synthesis and our flow with no repair_design, clock-tree synthesis or repair_timing; routed to 0 violations, Magic DRC 0, KLayout DRC 0, LVS unique match; its slack and limit violations not reported; no ff corner | tt_025C_1v80, ss_100C_1v60 | make routebench |
 | gcd floorplan to routed beside the kit's | no slower than the kit's gcd on sky130hd, same flow steps, same cores (spec, Targets) | not measured on the same steps: 69.0 s against the kit's 259.4 s (0.27x), ours running no clock-tree synthesis or timing repair, which the kit's steps include | 2 cores | make routebench |
@@ -70,7 +70,7 @@ read back by a test, which fails when the list and the measurement disagree.
 | block verdict with its timing terms | PASS only with setup and hold slack >= 0 at all three corners and 0 limit violations (spec, Timing setup of the P&R flow; spec, Checks on every landing) | setup and hold slack >= 0 at tt and ss are terms of the block verdict (block.sta_failing); ff is not timed and max-transition, max-capacitance and max-fanout violations are not terms; gcd in the landing check runs without sign-off | tt_025C_1v80, ss_100C_1v60 | make block |
 | test of the flow's timing setup | a test compares the flow's files with the values of the timing setup (spec, Timing setup of the P&R flow) | none | - | - |
 | sti_subrail 5-stage ring | >= 81.2 MHz at tt (spec, Targets; Q27-Trilith paper, Post-Layout RC PEX and Ring Oscillator Dynamics) | 36.95 MHz | tt_025C_1v80 | make test (ring stage: evtrit ro --cell sti_subrail --stages 5) |
-| sti_subrail 5-stage ring at ff and sf_n40C_1v62 | rail to rail at tt, ss, ff and sf_n40C_1v62 (spec, Targets) | not measured at ff and sf_n40C_1v62: the structure benches run tt and ss only (tt -0.015 / 1.806 V, ss -0.014 / 1.614 V) | ff, sf_n40C_1v62 | evtrit ro --cell sti_subrail --stages 5 |
+| sti_subrail 5-stage ring at ff and sf_n40C_1v62 | rail to rail at tt, ss, ff and sf_n40C_1v62 (spec, Targets) | not measured at ff and sf_n40C_1v62: the structure benches run tt and ss only (tt -0.016 / 1.807 V, ss -0.014 / 1.613 V in the landing check of 2026-12-17) | ff, sf_n40C_1v62 | evtrit ro --cell sti_subrail --stages 5 |
 | Release 2: triple-well sub-rail STI | `sti_subrail_tw`, the dnwell variant of sti_subrail, passing every landing check (spec, Release 2; spec, Cell names and pins) | not built | - | - |
 | sti_subrail_tw speed at sf_n40C_1v62 | worst arc at least 3x faster than sti_subrail's (spec, Targets; the paper's 3.08x: Q27-Trilith paper, Post-Layout RC PEX and Ring Oscillator Dynamics) | not measured (cell not built) | sf_n40C_1v62 | - |
 | sti_subrail_tw noise margin at 75/75 corners | >= 15.43 % VDD at every corner of the 75-corner grid (spec, Targets) | not measured (cell not built) | 75 PVT corners | - |
