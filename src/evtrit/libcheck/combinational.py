@@ -32,6 +32,7 @@ T0 = 0.2          # ns, start of the first input ramp
 PASS_SHARE = 0.5  # a pass-gate edge: the switching input delivers most of the extra load charge
 SETTLE = 0.05     # settled: the output's end level within 5 % of its swing of the final level,
 SETTLE_BY = 0.9   # and its settle point within 90 % of the window after the input edge
+TSTEP = "50p"     # maximum time step; with trtol=1 a 10 ps edge is within 1 % of a 5 ps step
 
 
 def is_passgate(share: float) -> bool:
@@ -43,7 +44,6 @@ def settled(v_end: float, v_from: float, v_to: float, t_settle: float, t_edge: f
     """The output ends within SETTLE of its swing of ``v_to`` and settles (its 1 % point, s) by
     SETTLE_BY of the window (ns) after the edge (s)."""
     return abs(v_end - v_to) <= SETTLE * abs(v_to - v_from) and t_settle <= t_edge + SETTLE_BY * window_ns * 1e-9
-TSTEP = "50p"    # maximum time step; with trtol=1 a 10 ps edge is within 1 % of a 5 ps step
 
 
 def half_period(corner: D.Corner) -> float:
