@@ -183,3 +183,27 @@ def test_lvt_device_into_the_edge_margin_is_refused():
                          Chain("vdd", 3, ["VDD", "A", "Y"], 1.7, kind="pfet_lvt", l=0.35)], {"A": "input", "Y": "output"})
     with pytest.raises(CellError, match="fingers"):
         build(spec)
+
+
+@pytest.mark.parametrize("section", ["tt", "ss"])
+def test_section_models_give_the_full_sections_values(tmp_path, section):
+    """The benches load a section's parameters and continuous models (pdk.spice_models) instead
+    of the whole section of the kit's combined library: the three devices our cells use give the
+    same printed values, DC and transient, either way."""
+    from evtrit.verify import spice
+    full = f".lib {pdk.tech_file(pdk.SPICE_LIB)} {section}"
+    body = ["XN o i 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15",
+            "XP o i vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15",
+            "XL o2 o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35",
+            "XN2 o2 o 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+            "C1 o 0 5f", "C2 o2 0 5f", "VDD vdd 0 1.8",
+            "VI i 0 PWL(0 0 0.2n 0 0.3n 1.8 2n 1.8 2.1n 0)",
+            ".control", "op", "print i(vdd) v(o) v(o2)", "tran 2p 4n",
+            "meas tran tf when v(o)=0.9 fall=1", "meas tran tr when v(o2)=0.9 rise=1",
+            "meas tran e integ i(vdd) from=0 to=4n", ".endc", ".end"]
+    got = []
+    for k, lib in enumerate((full, f".include {pdk.spice_models(section)}")):
+        deck = "\n".join(["* section models", lib, ".temp 25", ".option method=gear reltol=1e-4 gmin=1e-15"] + body)
+        vals, log = spice.run_deck(deck + "\n", tmp_path, f"m{k}")
+        got.append(vals)
+    assert got[0] and got[0] == got[1], (got[0], got[1])

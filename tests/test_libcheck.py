@@ -3,10 +3,14 @@ and every tolerance has a case just inside it (must pass) and just past it (must
 
 A few cells are simulated once per module at tt (inv_x1; sti, the ternary cell whose rise
 transitions differ most; tgate, a pass gate with a three-state output and a max_capacitance inside
-the table; dff_x1). The baseline Liberty is the committed one with every checked table entry
-replaced by the checker's own measurement (so that the damaged copies do not depend on how close
-the characterizer came); damaged copies are made from it, so they cost no simulation, except the
-setup/hold tests, which are simulated at the damaged table values (one chain for all of them).
+the table; dff_x1). The baseline Liberty is the committed one with every table entry replaced by
+the checker's own measurement at that point (so that the damaged copies do not depend on how
+close the characterizer came); damaged copies are made from it, so they cost no simulation,
+except the setup/hold tests, which are simulated at the damaged table values (one chain for all
+of them). Without simulation: every entry of every table of every row cell, at tt and ss, is
+compared with a point of its own (a record made from the committed tables, one entry damaged at
+a time), and the shared damaged case with two interior entries off by a factor of 2 is run
+through the checker's command.
 """
 from __future__ import annotations
 
@@ -18,6 +22,7 @@ from pathlib import Path
 
 import pytest
 
+from evtrit.libcheck import combinational as K
 from evtrit.libcheck import compare as CMP
 from evtrit.libcheck import decks as D
 from evtrit.libcheck import measure as M
@@ -50,9 +55,12 @@ def sim(committed, work):
     cor = D.Corner.from_library(committed)
     tests = []
     for name, lib in constraint_variants(committed).items():
-        tests += [{**t, "variant": name} for t in S.probes(lib.cells["dff_x1"])]
+        # the committed tables at every point; a damaged variant on the table's diagonal and at
+        # the off-grid point (enough to show the catch), which keeps the chain short
+        tests += [{**t, "variant": name} for t in S.probes(lib.cells["dff_x1"])
+                  if name == "committed" or t["tag"] in ("s0l0", "s1l1", "s2l2", "mid")]
     s = ladder_point(committed)
-    tests += [{"kind": "setup", "dir": "rise", "tag": "hi", "sd": 1.2, "sc": 1.2, "s": s, "expect": "pass",
+    tests += [{"kind": "setup", "dir": "rise", "tag": "s2l2", "sd": 1.2, "sc": 1.2, "s": s, "expect": "pass",
                "probe": s + 0.002 * k, "variant": "ladder"} for k in range(-6, 7)]
     recs = M.measure(CELLS, [cor], work, jobs=2, probes={cor.name: tests}, log=lambda *a: None)
     return {r["cell"]: r for r in recs}
@@ -71,7 +79,7 @@ def edge_sim(committed, sim, work):
     first = next(i for i, (p, ok) in enumerate(ladder) if ok and all(o for _, o in ladder[i:]))
     assert 0 < first, "the ladder does not bracket the threshold"
     s_star = ladder[first][0]
-    tol = CMP.constraint_tol(s_star, "hi")
+    tol = CMP.constraint_tol(s_star, "s2l2")
     cor = D.Corner.from_library(committed)
     x = D.extract("dff_x1", work / "edge_extract")
     tests, libs = [], {}
@@ -81,28 +89,28 @@ def edge_sim(committed, sim, work):
         arc.tables["rise_constraint"].values[2][2] = s_star + k * tol
         libs[k] = lib
         tests += [{**t, "variant": f"edge{k:+g}"} for t in S.probes(lib.cells["dff_x1"])
-                  if t["kind"] == "setup" and t["dir"] == "rise" and t["tag"] == "hi"]
+                  if t["kind"] == "setup" and t["dir"] == "rise" and t["tag"] == "s2l2"]
     rec = S.measure_constraints(x, cor, work / "edges", tests)
-    return libs, {"dff_x1": {**sim["dff_x1"], "constraints": rec["constraints"]}}
+    # every other point of the tables keeps the committed library's tests (all pass)
+    rest = [t for t in sim["dff_x1"]["constraints"] if t.get("variant") == "committed"
+            and not (t["kind"] == "setup" and t["dir"] == "rise" and t["tag"] == "s2l2")]
+    rest = [{**t, "variant": f"edge{k:+g}"} for k in libs for t in rest]
+    return libs, {"dff_x1": {**sim["dff_x1"], "constraints": rec["constraints"] + rest}}
 
 
 # ---- a baseline that agrees with the measurement at every checked point ----------------------
 def set_points(tab: reader.Table, values: dict) -> None:
-    """Write values at checked points: a grid point directly; the off-grid point on the four
-    grid nodes around it (their bilinear interpolation is then exactly the value)."""
+    """Write values at the grid points among ``values`` (the off-grid point is left to the
+    table's interpolation)."""
     for (x, y), v in values.items():
         i = _node(tab.index_1, x)
-        if tab.index_2 is None:
-            cols = [i] if i is not None else _around(tab.index_1, x)
-            for c in cols:
-                tab.values[0][c] = v
+        j = 0 if tab.index_2 is None else _node(tab.index_2, y)
+        if i is None or j is None:
             continue
-        j = _node(tab.index_2, y)
-        rows = [i] if i is not None else _around(tab.index_1, x)
-        cols = [j] if j is not None else _around(tab.index_2, y)
-        for r in rows:
-            for c in cols:
-                tab.values[r][c] = v
+        if tab.index_2 is None:
+            tab.values[0][i] = v
+        else:
+            tab.values[i][j] = v
 
 
 def _node(xs, x):
@@ -110,11 +118,6 @@ def _node(xs, x):
         if abs(v - x) <= 1e-9 * max(1.0, abs(x)):
             return i
     return None
-
-
-def _around(xs, x):
-    i = max(k for k in range(len(xs) - 1) if xs[k] <= x)
-    return [i, i + 1]
 
 
 def table_values(rec, arc, table, pick=max):
@@ -201,6 +204,11 @@ def only_variant(sim, name):
 
 def entries(fails):
     return {f["entry"] for f in fails}
+
+
+def measured(fails):
+    """The failures of a measurement (a point without one, "not measured", left out)."""
+    return [f for f in fails if f.get("why") != "not measured"]
 
 
 @pytest.fixture(scope="module")
@@ -325,13 +333,13 @@ def test_max_capacitance_damage_caught(base, sim, cell, k):
 
 def test_setup_hold_swapped_caught(committed, sim):
     lib = constraint_variants(committed)["swapped"]
-    got = entries(check(lib, only_variant(sim, "swapped"), ["dff_x1"]))
+    got = entries(measured(check(lib, only_variant(sim, "swapped"), ["dff_x1"])))
     assert {"setup_rising", "hold_rising"} <= got
 
 
 def test_setup_hold_x2_caught(committed, sim):
     lib = constraint_variants(committed)["x2"]
-    assert "setup_rising" in entries(check(lib, only_variant(sim, "x2"), ["dff_x1"]))
+    assert "setup_rising" in entries(measured(check(lib, only_variant(sim, "x2"), ["dff_x1"])))
 
 
 def test_ternary_best_instead_of_worst_caught(base, sim):
@@ -354,16 +362,43 @@ def _shifted(meas, tol_key, kind, k):
 
 @pytest.mark.parametrize("table,tol_key", [("cell_rise", "delay"), ("fall_transition", "transition"),
                                            ("rise_power", "power"), ("fall_power", "power")])
-@pytest.mark.parametrize("cell,tag", [("inv_x1", "lo"), ("inv_x1", "mid"), ("sti", "s5l4"), ("sti", "mid")])
+@pytest.mark.parametrize("cell,tag", [("inv_x1", "s0l0"), ("inv_x1", "s1l1"), ("sti", "s5l4"), ("sti", "s2l3")])
 @pytest.mark.parametrize("k", [0.9, -0.9, 1.1, -1.1])
 def test_table_tolerance_edges(base, sim, cell, tag, table, tol_key, k):
+    """One grid entry just inside (0.9) or just past (1.1) its tolerance, above or below the
+    measurement, while every other entry agrees."""
     rec = sim[cell]
     pt = rec["arcs"]["Y|A"]["points"][tag]
     meas = table_values(rec, "Y|A", table)[(pt["slew"], pt["load"])]
-    kind = "offgrid" if tag == "mid" else "grid"
     lib = damaged(base, lambda l: set_points(tab_of(l, cell, "Y", "A", table),
-                                             {(pt["slew"], pt["load"]): _shifted(meas, tol_key, kind, k)}))
+                                             {(pt["slew"], pt["load"]): _shifted(meas, tol_key, "grid", k)}))
     bad = [f for f in check(lib, only_variant(sim, "committed"), [cell]) if f["entry"] == table]
+    assert bool(bad) == (abs(k) > 1), [CMP.line(f) for f in bad]
+
+
+@pytest.mark.parametrize("table,tol_key", [("cell_rise", "delay"), ("fall_transition", "transition"),
+                                           ("rise_power", "power"), ("fall_power", "power")])
+@pytest.mark.parametrize("cell", ["inv_x1", "sti"])
+@pytest.mark.parametrize("k", [0.9, -0.9, 1.1, -1.1])
+def test_offgrid_tolerance_edges(base, sim, cell, table, tol_key, k):
+    """The interior point off the grid: the measurement there set just inside or just past the
+    off-grid tolerance from the table's interpolation (the table's grid entries are measurements,
+    so the Liberty side cannot move alone)."""
+    rel, ab = CMP.TOLERANCES[tol_key]["offgrid"]
+    rec = copy.deepcopy(sim[cell])
+    pt = rec["arcs"]["Y|A"]["points"]["mid"]
+    lv = tab_of(base, cell, "Y", "A", table).at(pt["slew"], pt["load"])
+    # the m with lv - m = k * (rel * |m| + ab): one root, on the side of 0 that its sign gives
+    want = (lv - k * ab) / (1 + k * rel)
+    if want < 0:
+        want = (lv - k * ab) / (1 - k * rel)
+    d = "rise" if "rise" in table else "fall"
+    key = "energy" if table.endswith("power") else "delay" if table.startswith("cell_") else "transition"
+    mine = [e for e in pt["edges"] if e["dir"] == d]
+    top = max(e[key] for e in mine)
+    for e in mine:
+        e[key] = want if e[key] == top else min(e[key], want)
+    bad = [f for f in check(base, {**only_variant(sim, "committed"), cell: rec}, [cell]) if f["entry"] == table]
     assert bool(bad) == (abs(k) > 1), [CMP.line(f) for f in bad]
 
 
@@ -495,3 +530,124 @@ def test_capture_at_its_edges(q_new):
     assert not S.captured(**(good | {"second_cross_ns": end - 0.1}))
     assert S.captured(**(good | {"second_cross_ns": end + 0.1}))
     assert not S.captured(**(good | {"delay": None}))
+
+
+# ---- every entry of every table meets a measurement of its own (no simulation) ------------------
+def record_of(lib: reader.Library, cell: str) -> dict:
+    """A record whose measurements are the Liberty's own tables, at every point the checker
+    simulates (combinational.points, sequential.main_points and pin_slews): compared with that
+    Liberty it must pass, and any one entry changed must fail at that entry."""
+    lc = lib.cells[cell]
+    rec = {"cell": cell, "corner": lib.corner_name, "arcs": {}, "pin_power": {}}
+    pts = S.main_points() if cell == "dff_x1" else K.points(cell)
+    for o, pin in lc.pins.items():
+        for a in pin.timing:
+            if a.timing_type in ("setup_rising", "hold_rising"):
+                continue
+            pw = pin.power.get(a.related, {})
+            arc = rec["arcs"][f"{o}|{a.related}"] = {"sense": a.timing_sense, "type": a.timing_type, "points": {}}
+            for tag, x, y in pts:
+                arc["points"][tag] = {"slew": x, "load": y, "edges": [
+                    {"dir": d, "delay": a.tables[f"cell_{d}"].at(x, y),
+                     "transition": a.tables[f"{d}_transition"].at(x, y),
+                     "energy": pw[f"{d}_power"].at(x, y)} for d in ("rise", "fall")]}
+        own = pin.power.get("")
+        if own:
+            rec["pin_power"][o] = [{"tag": t, "slew": x, **{k: own[k].at(x) for k in ("rise_power", "fall_power")}}
+                                   for t, x in S.pin_slews()]
+    return rec
+
+
+def tables_of(lc: reader.Cell):
+    """(entry, where prefix, table) of every timing and energy table of a cell."""
+    for o, pin in sorted(lc.pins.items()):
+        for a in pin.timing:
+            if a.timing_type not in ("setup_rising", "hold_rising"):
+                for t, tab in sorted(a.tables.items()):
+                    yield t, f"{a.related}->{o}", tab
+        for rel, tabs in sorted(pin.power.items()):
+            for t, tab in sorted(tabs.items()):
+                yield t, f"{rel}->{o}" if rel else f"{o} pin", tab
+
+
+def _timed_cells():
+    lib = reader.read(LIB.read_text())
+    return sorted(c for c, lc in lib.cells.items() if any(p.timing or p.power for p in lc.pins.values()))
+
+
+@pytest.fixture(scope="module")
+def libs():
+    return {k: reader.read((ROOT / "lib" / f"evtrit__{k}.lib").read_text()) for k in ("tt_025C_1v80", "ss_100C_1v60")}
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("cell", _timed_cells())
+def test_every_table_entry_meets_a_measurement(libs, corner, cell):
+    """Every entry of every timing and energy table x2 and x0.5 (each table in two passes: x2
+    at every other entry, x0.5 between, then the other way round; a grid entry is compared with
+    its own point, so the entries do not mix) fails at that entry exactly when the change
+    exceeds its grid tolerance, and nowhere else but at the interior off-grid point; the
+    unchanged library passes. A point the checker did not measure fails as "not measured"."""
+    lib = libs[corner]
+    lc = lib.cells[cell]
+    rec = record_of(lib, cell)
+    assert not [CMP.line(f) for f in CMP.failures(CMP.compare_cell(rec, lc, lib).points)]
+    n = 0
+    for entry, where, tab in tables_of(lc):
+        rel, ab = CMP.TOLERANCES[CMP.ENTRY_TOL[entry]]["grid"]
+        two_d = tab.index_2 is not None
+        if two_d:
+            _, mx, my = next(p for p in (S.main_points() if cell == "dff_x1" else K.points(cell)) if p[0] == "mid")
+            mid = f"{where} @({mx:g} ns, {my:g} pF)"
+        else:
+            mid = f"{where} @({dict(S.pin_slews())['mid']:g} ns)"
+        cells = [(i, j) for i in range(len(tab.index_1)) for j in range(len(tab.index_2) if two_d else 1)]
+        keep = copy.deepcopy(tab.values)
+        for parity in (0, 1):
+            want = set()
+            for i, j in cells:
+                row, col = (i, j) if two_d else (0, i)
+                v = keep[row][col]
+                k = 2.0 if (i + j + parity) % 2 == 0 else 0.5
+                tab.values[row][col] = v * k
+                if abs(v * (k - 1)) > rel * abs(v) + ab:
+                    want.add((entry, f"{where} @({tab.index_1[i]:g} ns, {tab.index_2[j]:g} pF)" if two_d
+                              else f"{where} @({tab.index_1[i]:g} ns)"))
+                n += 1
+            try:
+                bad = {(f["entry"], f["where"]) for f in CMP.failures(CMP.compare_cell(rec, lc, lib).points)}
+            finally:
+                tab.values = copy.deepcopy(keep)
+            assert bad - {(entry, mid)} == want, (entry, where, sorted(bad ^ want))
+    assert n
+    # a record without one of its points: there, and only there, "not measured"
+    key = sorted(rec["arcs"])[0]
+    gone = rec["arcs"][key]["points"].pop("s1l1")
+    bad = CMP.failures(CMP.compare_cell(rec, lc, lib).points)
+    assert bad and all(f.get("why") == "not measured" and f"@({gone['slew']:g} ns, {gone['load']:g} pF)" in f["where"]
+                       for f in bad), [CMP.line(f) for f in bad]
+
+
+# ---- the shared damaged case: two interior entries off by a factor of 2 -------------------------
+CASE = Path(os.environ.get("EVTRIT_LIBERTY_CASE", ROOT / "tests" / "fixtures" / "c-liberty-untested-point"))
+CASE_POINTS = {("inv_x1", "cell_rise", "A->Y @(0.03 ns, 0.0025 pF)"),
+               ("nand2_x1", "cell_fall", "B->Y @(0.5 ns, 0.0025 pF)")}
+
+
+def test_untested_point_case_caught(tmp_path):
+    """The checker's command on the damaged tt library (inv_x1 cell_rise halved and nand2_x1
+    cell_fall doubled at interior grid points) exits 1 and fails exactly those two entries;
+    every other entry of the two cells agrees with its own simulation."""
+    import subprocess
+    import sys
+    report = tmp_path / "report.json"
+    p = subprocess.run([sys.executable, "-m", "evtrit.libcheck", "--lib", str(CASE), "--cells", "inv_x1", "nand2_x1",
+                        "--corners", "tt", "-j", "2", "--build", str(tmp_path / "build"), "--report", str(report)],
+                       capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 1, p.stdout[-2000:] + p.stderr[-2000:]
+    import json
+    fails = json.loads(report.read_text())["failures"]
+    assert {(f["cell"], f["entry"], f["where"]) for f in fails} == CASE_POINTS, [CMP.line(f) for f in fails]
+    for f in fails:
+        assert abs(f["err"]) > 0.4, CMP.line(f)          # a factor of 2: -50 % or +100 %
+        assert f"FAIL {CMP.line(f)}" in p.stdout

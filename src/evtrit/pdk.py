@@ -7,8 +7,10 @@ properties file (libs.tech/klayout/tech/sky130A.lyp), whose entries read
 from __future__ import annotations
 
 import functools
+import hashlib
 import os
 import re
+import tempfile
 from pathlib import Path
 
 
@@ -54,6 +56,43 @@ KLAYOUT_LYP = "klayout/tech/sky130A.lyp"
 KLAYOUT_DRC = "klayout/drc/sky130A_mr.drc"
 NETGEN_SETUP = "netgen/sky130A_setup.tcl"
 SPICE_LIB = "combined/sky130.lib.spice"
+
+
+@functools.lru_cache(maxsize=None)
+def spice_models(section: str) -> Path:
+    """The models of one section (tt, ss, ...) of the kit's combined library, as our benches
+    load them: the section's own ``.param`` lines and its continuous models (``continuous/``:
+    FETs, BJTs, diodes, resistors, capacitors), included where they lie, without the legacy
+    discrete models the section also includes (``corners/``, ``rescap/``: RF devices, vpp
+    capacitors, SONOS and SRAM cells), which no cell of ours or of the compared kit cells uses
+    and which take about 8 s of ngspice's 8.4 s to load the section. A device of those would
+    stop ngspice ("unknown subckt"). Measured: the same printed values with either, for every
+    cell's DC operating points and transient runs at tt and ss. The small file that says this
+    is written once per section to the system's temporary directory (outside the repository)."""
+    lib = tech_file(SPICE_LIB)
+    text = lib.read_text()
+    m = re.search(rf"(?ms)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$", text)
+    if not m:
+        raise PdkError(f"no section {section!r} in {lib}")
+    out = [f"* {pdk_name()} models, section {section} of {lib}: its parameters and continuous models"]
+    for ln in m.group(1).splitlines():
+        f = ln.split()
+        if f and f[0].lower() == ".param":
+            out.append(ln.strip())
+        elif f and f[0].lower() == ".include" and f[1].strip('"').startswith("continuous/"):
+            inc = lib.parent / f[1].strip('"')
+            if not inc.exists():
+                raise PdkError(f"kit file not found: {inc}")
+            out.append(f".include {inc}")
+    body = "\n".join(out) + "\n"
+    d = Path(tempfile.gettempdir()) / "evtrit-models"
+    d.mkdir(parents=True, exist_ok=True)
+    dest = d / f"{pdk_name()}-{section}-{hashlib.sha256(body.encode()).hexdigest()[:12]}.spice"
+    if not dest.exists() or dest.read_text() != body:
+        tmp = d / f".{dest.name}.{os.getpid()}"
+        tmp.write_text(body)
+        os.replace(tmp, dest)
+    return dest
 
 _LYP_ENTRY = re.compile(r"<name>\s*([A-Za-z0-9_]+)\.([A-Za-z0-9_]+)\s*-\s*(\d+)/(\d+)\s*</name>")
 

@@ -6,6 +6,11 @@ TOLERANCES for its entry type and kind of point ("grid": a table index point; "o
 interior point off the grid, where the Liberty value is its bilinear interpolation). Each
 failure line names the tolerance it broke. Tables take the worst (largest) measured value over
 every transition of the output direction and every sensitizing state (definition 3).
+
+The points come from the Liberty, not from the records: every table must have the checked
+index (``index`` fails otherwise), and every entry of it is compared with the measurement at
+its own index point; an entry without one fails as "not measured". So no entry of a table is
+left out, whatever the records hold.
 """
 from __future__ import annotations
 
@@ -16,15 +21,15 @@ from . import decks as D
 from . import reader
 
 # entry type -> {"grid": (rel, abs), "offgrid": (rel, abs)}; abs in the entry's unit. Measured
-# agreement on a correct library (the corrected characterizer's tt and ss files of 2026-12-17,
-# every row cell, 1966 points; largest error beyond the abs floor, grid / off-grid) and what each
-# tolerance must still catch:
+# agreement on a correct library (the committed tt and ss files, every entry of every table of
+# every row cell, 9622 points, 2026-12-17; largest error beyond the abs floor, grid / off-grid)
+# and what each tolerance must still catch:
 #   entry          agreement (grid / off-grid)   tolerance        must catch
-#   delay          1.9 % / 4.1 %  (interpolation) 3 % / 8 %  +2 ps  x2, x0.5, swap, best-of (sti)
-#   transition     2.9 % / 10.6 % (tgate, interp.) 4 % / 15 % +2 ps  x2, x0.5, swap, best-of
-#   power          2.1 % / 2.6 %, 0.9 fJ abs       5 % / 8 % +0.3 fJ x2, sign (values > 0.3 fJ)
-#   capacitance    1.5 %                          3 % +0.1 fF       x2
-#   leakage        3.6 % (8.8 % below 5e-5 nW)    5 % +5e-5 nW      x2
+#   delay          1.2 % / 4.1 %  (interpolation) 3 % / 8 %  +2 ps  x2, x0.5, swap, best-of (sti)
+#   transition     1.0 % / 11.0 % (tgate, interp.) 4 % / 15 % +2 ps  x2, x0.5, swap, best-of
+#   power          0.9 % / 3.2 %                  5 % / 8 % +0.3 fJ x2, sign (values > 0.3 fJ)
+#   capacitance    inside the abs floor           3 % +0.1 fF       x2
+#   leakage        3.6 %                          5 % +5e-5 nW      x2
 #   max_capacitance all inside the 1.25 bracket   factor 1.25       x2, x0.5, negative
 #   constraint     grid: 8 ps (tt), 26 ps (ss hold rise at 1.2/1.2 ns); off-grid: 40 ps
 #                  (interpolation of the 3x3 table)  20 ps + 2 % of (D + CLK slew) grid,
@@ -101,6 +106,34 @@ class Checker:
                             "tol": tol, "err": None if ok else float("inf"), "why": why})
 
 
+def _same(a: float, b: float) -> bool:
+    return abs(a - b) <= 1e-9 * max(1.0, abs(a), abs(b))
+
+
+def _index(ck: Checker, where: str, tab, xs, ys) -> None:
+    """A table's index must be the checked grid (then every entry is one of its points)."""
+    ok = len(tab.index_1) == len(xs) and all(_same(a, b) for a, b in zip(tab.index_1, xs)) and (
+        (ys is None and tab.index_2 is None) or (ys is not None and tab.index_2 is not None and len(tab.index_2) ==
+                                                 len(ys) and all(_same(a, b) for a, b in zip(tab.index_2, ys))))
+    if not ok:
+        ck.flag("index", where, False, f"table index {tab.index_1} x {tab.index_2} is not the checked grid "
+                f"{list(xs)} x {list(ys) if ys else None}", "sense/exact")
+
+
+def _points(measured: dict, xs, ys) -> list[tuple]:
+    """(x, y, kind, measured point or None): every point of the grid xs x ys (ys None: a
+    one-index table) whether measured or not, a missing one with None (a failure: "not
+    measured"), then the measured points off the grid."""
+    on = {}
+    for tag, pt in measured.items():
+        i = next((k for k, x in enumerate(xs) if _same(x, pt["slew"])), None)
+        j = 0 if ys is None else next((k for k, y in enumerate(ys) if _same(y, pt["load"])), None)
+        on[(i, j) if i is not None and j is not None else tag] = pt
+    out = [(x, y, "grid", on.get((i, j))) for i, x in enumerate(xs) for j, y in enumerate(ys or [None])]
+    return out + [(pt["slew"], pt["load"], "offgrid", pt) for k, pt in sorted(on.items(), key=lambda t: str(t[0]))
+                  if not isinstance(k, tuple)]
+
+
 def _eval_when(expr: str, state: dict[str, str]) -> bool:
     py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("*", " and ")
     py = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or")
@@ -131,32 +164,28 @@ def compare_cell(rec: dict, lc: reader.Cell | None, lib: reader.Library) -> Chec
             continue
         ck.same("timing_sense", where, la.timing_sense, ma["sense"])
         ck.same("timing_type", where, la.timing_type, ma["type"])
-        for t in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-            tab = la.tables.get(t)
-            if tab and (tab.index_1 != list(D.SLEWS) or tab.index_2 != list(loads)):
-                ck.flag("index", f"{where} {t}", False, f"table index {tab.index_1} x {tab.index_2} is not the "
-                        f"checked grid", "sense/exact")
         pw = lc.pins[o].power.get(r, {})
-        for tag, pt in sorted(ma["points"].items()):
-            kind = "offgrid" if tag == "mid" else "grid"
-            at = f"{where} @({pt['slew']:g} ns, {pt['load']:g} pF)"
+        for t, tab in list(la.tables.items()) + list(pw.items()):
+            _index(ck, f"{where} {t}", tab, D.SLEWS, loads)
+        for x, y, kind, pt in _points(ma["points"], D.SLEWS, loads):
+            at = f"{where} @({x:g} ns, {y:g} pF)"
+            edges = pt["edges"] if pt else []
             for d in ("rise", "fall"):
                 for t, key in ((f"cell_{d}", "delay"), (f"{d}_transition", "transition")):
                     tab = la.tables.get(t)
-                    ck.num(t, at, tab.at(pt["slew"], pt["load"]) if tab else None,
-                           worst(pt["edges"], d, key), kind)
+                    ck.num(t, at, tab.at(x, y) if tab else None, worst(edges, d, key), kind)
                 tab = pw.get(f"{d}_power")
-                vals = [energy(e) for e in pt["edges"] if e["dir"] == d]
-                ck.num(f"{d}_power", at, tab.at(pt["slew"], pt["load"]) if tab else None,
-                       max(vals) if vals else None, kind)
+                vals = [energy(e) for e in edges if e["dir"] == d]
+                ck.num(f"{d}_power", at, tab.at(x, y) if tab else None, max(vals) if vals else None, kind)
     # --- an input pin's own internal energy (the flip-flop's CLK with Q unchanged, D with CLK low)
     for pin, rows in sorted(rec.get("pin_power", {}).items()):
         own = lc.pins[pin].power.get("") if pin in lc.pins else None
-        for r in rows:
-            kind = "offgrid" if r["tag"] == "mid" else "grid"
+        for t, tab in (own or {}).items():
+            _index(ck, f"{pin} pin {t}", tab, D.SLEWS, None)
+        for x, _, kind, r in _points({row["tag"]: {**row, "load": None} for row in rows}, D.SLEWS, None):
             for t in ("rise_power", "fall_power"):
                 tab = (own or {}).get(t)
-                ck.num(t, f"{pin} pin @({r['slew']:g} ns)", tab.at(r["slew"]) if tab else None, r[t], kind)
+                ck.num(t, f"{pin} pin @({x:g} ns)", tab.at(x) if tab else None, r[t] if r else None, kind)
     # --- max_capacitance of each output
     for o, curve in rec.get("maxtran", {}).items():
         M = lc.pins[o].max_capacitance if o in lc.pins else None
@@ -206,8 +235,23 @@ def compare_cell(rec: dict, lc: reader.Cell | None, lib: reader.Library) -> Chec
                 ck.num("leakage_state", f"state {k}", lc.states.get(k), leak.get(k))
         if any(v < 0 for v in [lc.leakage or 0] + list(lc.when.values()) + list(lc.states.values())):
             ck.flag("cell_leakage_power", "cell", False, "negative leakage in the Liberty", "leakage")
-    # --- setup / hold
-    for t in rec.get("constraints", []):
+    # --- setup / hold: every table on the checked grid, and at each of its points a capture that
+    # must pass and one that must fail
+    cons = rec.get("constraints")
+    for pin in lc.pins.values():
+        for a in pin.timing:
+            kind = {"setup_rising": "setup", "hold_rising": "hold"}.get(a.timing_type)
+            for t, tab in sorted(a.tables.items()) if kind else []:
+                _index(ck, f"{pin.name} {a.timing_type} {t}", tab, D.CONSTRAINT_SLEWS, D.CONSTRAINT_SLEWS)
+                d = "rise" if t.startswith("rise") else "fall"
+                for sd in D.CONSTRAINT_SLEWS if cons is not None else []:
+                    for sc in D.CONSTRAINT_SLEWS:
+                        got = {x["expect"] for x in cons if (x["kind"], x["dir"]) == (kind, d)
+                               and _same(x["sd"], sd) and _same(x["sc"], sc)}
+                        if got != {"pass", "fail"}:
+                            ck.flag(a.timing_type, f"{d}_constraint @(D {sd:g} ns, CLK {sc:g} ns)", False,
+                                    "not measured", "constraint")
+    for t in cons or []:
         entry = f"{t['kind']}_rising"
         kind = "offgrid" if t["tag"] == "mid" else "grid"
         ok = t["passed"] == (t["expect"] == "pass")

@@ -2,7 +2,7 @@
 
 The corner comes from the Liberty itself (``Corner.from_library``): library name
 ``evtrit_tt_025C_1v80`` -> model section ``tt`` of ``$PDK_ROOT/$PDK/libs.tech/combined/
-sky130.lib.spice``, temperature from ``operating_conditions``, VDD from ``nom_voltage``,
+sky130.lib.spice`` (its parameters and continuous models, ``pdk.spice_models``), temperature from ``operating_conditions``, VDD from ``nom_voltage``,
 VMID = VDD / 2. Every deck runs one ngspice in batch mode with one thread (``.spiceinit`` in
 its directory, OMP_NUM_THREADS=1) and measures with ngspice's own ``meas``/``op`` in a
 ``.control`` block; values come back as ``name = value`` lines.
@@ -13,6 +13,7 @@ digit. Ports are connected by name.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import subprocess
@@ -24,6 +25,9 @@ SLEWS = (0.01, 0.03, 0.08, 0.2, 0.5, 1.2)                 # ns, 20-80 %
 LOADS_X1 = (0.0005, 0.0025, 0.008, 0.025, 0.07)           # pF, times the drive N of _xN
 CONSTRAINT_SLEWS = (0.01, 0.2, 1.2)                        # ns (D slew x CLK slew)
 SEQ_LOAD = 0.0025                                          # pF, Q load of setup/hold
+# largest time step of a transient run, each point its own run: against a 1 ps step a 0.35 ns
+# output edge (ls_lo2full, tt) measures 1.3 % short at 25 ps and 5 % short at 50 ps
+TSTEP = "25p"
 RAILS = ("VSS", "VMID", "VDD")
 SPICEINIT = ("* evtrit.libcheck: one thread per ngspice; the kit's spinit settings (fast loading)\n"
              "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -61,19 +65,34 @@ def loads(cell: str) -> tuple[float, ...]:
     return tuple(round(x * drive(cell), 9) for x in LOADS_X1)
 
 
-def model_lib() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimError("PDK_ROOT is not set")
-    p = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not p.exists():
-        raise SimError(f"no model library {p}")
-    return p
+def grid_points(xs, ys=None) -> list[tuple]:
+    """The points the checker simulates for a table over index_1 = ``xs`` (and index_2 = ``ys``):
+    every index point of the table (tags ``s<i>l<j>``, or ``s<i>`` for a one-index table) and one
+    interior point off the grid (``mid``: the geometric middle of the 3rd and 4th index of each
+    axis, or of the 1st and 2nd where an axis has three). A wrong entry anywhere in a table is
+    then compared with a measurement of its own."""
+    def middle(v):
+        k = 2 if len(v) > 3 else 0
+        return round(math.sqrt(v[k] * v[k + 1]), 9)
+    if ys is None:
+        return [(f"s{i}", x) for i, x in enumerate(xs)] + [("mid", middle(xs))]
+    return [(f"s{i}l{j}", x, y) for i, x in enumerate(xs) for j, y in enumerate(ys)] + [
+        ("mid", middle(xs), middle(ys))]
+
+
+def model_lib(section: str) -> Path:
+    """The kit's models of a section of its combined library (``pdk.spice_models``: the
+    section's parameters and continuous models, where they lie)."""
+    from .. import pdk
+    try:
+        return pdk.spice_models(section)
+    except pdk.PdkError as e:
+        raise SimError(str(e)) from None
 
 
 def header(corner: Corner, title: str) -> list[str]:
     return [f"* evtrit.libcheck {title} at {corner.name}",
-            f".lib {model_lib()} {corner.process}",
+            f".include {model_lib(corner.process)}",
             f".temp {corner.temp:g}",
             ".option method=gear reltol=1e-4 gmin=1e-15 trtol=1"]
 
@@ -122,6 +141,13 @@ def pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.10g}n {v:.6g}" for t, v in points) + ")"
 
 
+def alter_pwl(source: str, points: list[tuple[float, float]]) -> str:
+    """A control line that sets a PWL source (as ``pwl`` writes it) to new (time ns, volts) points
+    between transient runs."""
+    pwl(points)
+    return f"alter @{source.lower()}[pwl] = [ " + " ".join(f"{t * 1e-9:.10g} {v:.6g}" for t, v in points) + " ]"
+
+
 class Values(dict):
     """Measured values by name (ngspice prints names in lower case)."""
     def __getitem__(self, k):
@@ -166,10 +192,10 @@ def run(lines: list[str], workdir: Path, name: str, timeout: int = 1800) -> dict
 
 @dataclass
 class Part:
-    """One cell's share of a batch deck: elements, op lets, pull resistors, transient meas."""
+    """One cell's share of a batch deck: elements, op lets, pull resistors, transient runs."""
     elements: list
     op_lets: list
     pulls: list            # (resistor name, let name of the dn/up read, node)
-    meas: list
+    runs: list             # per transient run: (alter lines before it, meas lines after it)
     tstop: float           # ns
     info: dict

@@ -1,11 +1,11 @@
-"""The simulation side of the checker: extraction, batch decks, scheduling, records.
+"""The simulation side of the checker: extraction, decks, scheduling, records.
 
-Loading the kit's model library costs ngspice about 8 s per session on this machine, more than
-most cells' own simulation, so the combinational cells of a corner share a few sessions (each
-cell's copies carry their own name prefix; all edges fall at the same times, so the copies share
-their time steps). The flip-flop has its own two sessions per corner (``sequential``). The points
-of a cell whose output has not settled within the half period are simulated again with a 5x
-longer one.
+One ngspice session per cell and corner (its models, the section's continuous models, load in
+a fraction of a second), every point of the cell one transient run in it
+(``combinational.part``); one static session per corner for the DC operating points of every
+combinational cell; the flip-flop's sessions in ``sequential``. The points of a cell whose
+output has not settled within the half period are simulated again with a half period twice as
+long, up to SLOW_ROUNDS times (a count, not a time).
 Records are plain data (JSON); ``compare`` needs nothing else.
 """
 from __future__ import annotations
@@ -21,7 +21,8 @@ from . import decks as D
 from . import sequential as S
 from . import static as ST
 
-SLOW = 5.0       # half-period factor for the points of a cell that did not settle
+SLOW = 2.0        # half-period factor for the points of a cell that did not settle,
+SLOW_ROUNDS = 3   # applied again to the points still not settled, at most this many times
 
 
 def _size(x: D.Extracted) -> int:
@@ -39,9 +40,6 @@ def cost(c, x: D.Extracted, dc: dict | None = None) -> float:
     return n * _size(x)
 
 
-BATCH_COST = 3000       # cells cheaper than this share a session (about 8 s of model loading each)
-
-
 def _extract(name: str, root: str) -> D.Extracted:
     return D.extract(name, Path(root) / name)
 
@@ -57,12 +55,11 @@ def extract_all(names: list[str], root: Path, jobs: int) -> dict[str, D.Extracte
 
 def _deck(corner: D.Corner, title: str, cells: list, xs: dict, parts: list) -> list[str]:
     L = D.header(corner, title) + [f".include {xs[c.name].spice}" for c in cells]
-    lets, pulls, meas = [], [], []
+    lets, pulls = [], []
     for p in parts:
         L += p.elements
         lets += p.op_lets
         pulls += p.pulls
-        meas += p.meas
     ctl = [".control"]
     if lets:
         L.append("VPULL vpull 0 0")
@@ -73,8 +70,11 @@ def _deck(corner: D.Corner, title: str, cells: list, xs: dict, parts: list) -> l
             pl = [f"let {tag}_{n} = v({node})" for _, n, node in pulls]
             ctl += [f"alter vpull dc = {v:g}", "op"] + pl + _prints([ln.split()[1] for ln in pl])
     tstop = max([p.tstop for p in parts] + [0.0])
-    if tstop:
-        ctl += [f"tran {K.TSTEP} {tstop:g}n"] + meas
+    for i in range(max([len(p.runs) for p in parts] + [0])):
+        # run i of every cell at once: each sets its copies, then one tran, then the measurements
+        run = [p.runs[i] for p in parts if i < len(p.runs)]
+        ctl += [a for alters, _ in run for a in alters] + [f"tran {D.TSTEP} {tstop:g}n"]
+        ctl += [m for _, meas in run for m in meas] + ["destroy all"]
     return L + ctl + ["echo evtrit_done", ".endc"]
 
 
@@ -101,7 +101,7 @@ def run_batch(names: list[str], xs: dict, corner: D.Corner, workdir: str, dcs: d
     parts = [K.part(c, xs[c.name], corner, f"c{i}", dcs[c.name], H, only[c.name]) for i, c in enumerate(cells)]
     tag = "tran_" + "_".join(names) if len(names) <= 3 else f"tran_{names[0]}_{len(names)}"
     vals = D.run(_deck(corner, "batch " + " ".join(names), cells, xs, parts), Path(workdir),
-                 tag[:80] + ("_slow" if H else ""))
+                 tag[:80] + (f"_h{H:g}" if H else ""))
     out = {}
     for c, p in zip(cells, parts):
         r = K.analyse(c, corner, p.info, vals, dcs[c.name], first[c.name]["passflags"] if first else None)
@@ -117,21 +117,6 @@ def run_dff(kind: str, x, corner: D.Corner, workdir: str, tests=None) -> dict:
     if kind == "main":
         return S.measure_main(x, corner, workdir)
     return S.measure_constraints(x, corner, workdir, tests)
-
-
-def _batches(costs: dict[str, float]) -> list[list[str]]:
-    """Expensive cells alone, cheap ones together up to BATCH_COST (most expensive first)."""
-    out, cur, acc = [], [], 0.0
-    for n, w in sorted(costs.items(), key=lambda t: (-t[1], t[0])):
-        if w >= BATCH_COST:
-            out.append([n])
-        elif acc + w > BATCH_COST and cur:
-            out.append(cur)
-            cur, acc = [n], w
-        else:
-            cur.append(n)
-            acc += w
-    return out + ([cur] if cur else [])
 
 
 def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int = 2,
@@ -151,10 +136,9 @@ def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int 
     dcs: dict[str, dict] = {}
     # a task: (priority, kind, what, corner); the most expensive pending task runs first (the
     # DC sessions before everything, since the transient tasks wait for them), at most ``jobs``
-    # sessions at a time; the unsettled points of a corner run together once its transient
-    # sessions are done
-    pending, again = [], {c.name: [] for c in corners}
-    open_tran = {c.name: 0 for c in corners}
+    # sessions at a time; the points of a session's cells that did not settle run again as soon
+    # as it ends
+    pending = []
     for cor in corners:
         if comb:
             pending.append((1e12, "static", comb, cor))
@@ -172,8 +156,8 @@ def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int 
             elif kind == "tran":
                 f = ex.submit(run_batch, what, xs, cor, wd, dcs[cor.name])
             elif kind == "slow":
-                f = ex.submit(run_batch, what, xs, cor, wd, dcs[cor.name], K.half_period(cor) * SLOW,
-                              {n: recs[(n, cor.name)] for n in what})
+                names, H = what
+                f = ex.submit(run_batch, names, xs, cor, wd, dcs[cor.name], H, {n: recs[(n, cor.name)] for n in names})
             elif kind == "dff_main":
                 f = ex.submit(run_dff, "main", xs[what], cor, wd)
             else:
@@ -199,20 +183,20 @@ def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int 
                         trans[n] = cost(c, xs[n], r)
                     else:
                         recs[(n, cor.name)] = {**r, "arcs": {}, "caps": {}, "errors": [], "maxtran": {}}
-                for b in _batches(trans):
-                    pending.append((sum(trans[n] for n in b), "tran", b, cor))
-                    open_tran[cor.name] += 1
+                for n, w in trans.items():
+                    pending.append((w, "tran", [n], cor))
                 log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} DC operating points of {len(what)} cells")
             elif kind in ("tran", "slow"):
-                late = [n for n, r in res.items() if r["unsettled"] and kind == "tran"]
                 recs.update({(n, cor.name): r for n, r in res.items()})
-                log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} {kind} {' '.join(what)}"
-                    + (f" (not settled: again with a {SLOW:g}x half period: {' '.join(late)})" if late else ""))
-                if kind == "tran":
-                    again[cor.name] += late
-                    open_tran[cor.name] -= 1
-                    if open_tran[cor.name] == 0 and again[cor.name]:
-                        pending.append((0.0, "slow", sorted(again[cor.name]), cor))
+                H = what[1] if kind == "slow" else K.half_period(cor)
+                late = [n for n, r in res.items() if r["unsettled"]]
+                more = late and H < K.half_period(cor) * SLOW ** SLOW_ROUNDS * (1 - 1e-9)
+                done = what[0] if kind == "slow" else what
+                log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} {kind} {' '.join(done)} (half period {H:g} ns)"
+                    + (f" (not settled: again with {SLOW * H:g} ns: {' '.join(late)})" if more else ""))
+                if more:
+                    pending.append((sum(len(recs[(n, cor.name)]["unsettled_tags"]) * _size(xs[n]) for n in late),
+                                    "slow", (late, SLOW * H), cor))
             else:
                 r = recs.setdefault((what, cor.name), {"cell": what, "corner": cor.name, "kind": "sequential",
                                                        "errors": []})

@@ -1,23 +1,24 @@
 """Simulation of the flip-flop (dff_x1: D, CLK -> Q on the rising CLK edge) for the checker.
 
 Two ngspice sessions per corner:
-* ``main`` (independent of any Liberty): CLK -> Q copies at the table points (smallest slew and
-  load; an interior point off the grid; the largest slew at three loads), each capturing 0, then
-  1 (Q rises), then 0 (Q falls), D changing half a clock-high time before each edge; and per slew
-  and stored value q a copy with D = q whose CLK edges then leave Q unchanged (CLK pin energy and
-  capacitance) and whose D then toggles with CLK low (D pin energy and capacitance).
-* ``constraints``: setup and hold are checked without a search. For each checked point of the
-  setup_rising / hold_rising tables (``probes``, taken from the Liberty under test) a test with
-  D changing s + tol before (setup) or after (hold) the edge must capture as the definition says,
-  and one with s - tol must not (all tests one after the other on one copy). A pass: Q crosses 50 % once after the edge, ends within 10 % of
-  its new level, with a CLK -> Q delay at most 10 % above the delay with D half a clock-high time
-  away. The same session brings a second copy to the 8 (D, CLK, Q) states one after the other
-  and reads its supply and input currents after 1 ms at rest in each (an op cannot choose the
+* ``main`` (independent of any Liberty): one transient run per point, ramps and load set by
+  ``alter``: a copy for CLK -> Q at every (CLK slew, load) index point of the tables and one
+  interior point off the grid, capturing 0, then 1 (Q rises), then 0 (Q falls), D changing half a
+  clock-high time before each edge; and per stored value q a copy with D = q whose CLK edges
+  then leave Q unchanged (CLK pin energy and capacitance) and whose D then toggles with CLK low
+  (D pin energy and capacitance), at every slew index point and one between.
+* ``constraints``: setup and hold are checked without a search. For every point of the
+  setup_rising / hold_rising tables and one interior point (``probes``, taken from the Liberty
+  under test) a test with D changing s + tol before (setup) or after (hold) the edge must
+  capture as the definition says, and one with s - tol must not (all tests one after the other
+  on one copy). A pass: Q crosses 50 % once after the edge, ends within 10 % of its new level,
+  with a CLK -> Q delay at most 10 % above the delay with D half a clock-high time away. The
+  same session brings a second copy to the 8 (D, CLK, Q) states one after the other and reads
+  its supply and input currents after 1 ms at rest in each (an op cannot choose the
   state of a latch).
 """
 from __future__ import annotations
 
-import math
 from pathlib import Path
 
 from . import decks as D
@@ -48,14 +49,18 @@ def _ramp(t: float, v0: float, v1: float, slew: float) -> list[tuple[float, floa
     return [(t, v0), (t + slew / 0.6, v1)]
 
 
-def _src(v_init: float, edges: list[tuple[float, float, float]]) -> str:
-    """PWL from an initial value and (ramp start ns, new value, slew ns) edges."""
+def _pts(v_init: float, edges: list[tuple[float, float, float]]) -> list[tuple[float, float]]:
+    """PWL points from an initial value and (ramp start ns, new value, slew ns) edges."""
     pts, v = [(0.0, v_init)], v_init
     for t, nv, s in edges:
         if nv != v:
             pts += _ramp(t, v, nv, s)
             v = nv
-    return D.pwl(pts)
+    return pts
+
+
+def _src(v_init: float, edges: list[tuple[float, float, float]]) -> str:
+    return D.pwl(_pts(v_init, edges))
 
 
 def _copy(L, x, n, corner, clk, dsrc, load):
@@ -63,66 +68,110 @@ def _copy(L, x, n, corner, clk, dsrc, load):
           f"VC{n} c{n} 0 {clk}", f"VD{n} d{n} 0 {dsrc}", f"CL{n} q{n} 0 {load:g}p",
           D.instance(n, x, {"VDD": f"vdd{n}", "VMID": f"vmid{n}", "VSS": "0", "CLK": f"c{n}",
                             "D": f"d{n}", "Q": f"q{n}"})]
+    return _lets(n, corner)
+
+
+def _lets(n, corner):
     return [f"let p_{n} = -({corner.vdd:g}*i(vdd{n}) + {corner.vmid:g}*i(vmid{n}))",
             f"let ec_{n} = integ(p_{n})"]
 
 
-def _energy_meas(n, tag, t0, t1):
-    return [f"meas tran ea_{n}_{tag} find ec_{n} at={t0:.10g}n", f"meas tran eb_{n}_{tag} find ec_{n} at={t1:.10g}n",
-            f"meas tran ps_{n}_{tag} find p_{n} at={t0 - 0.01:.10g}n",
-            f"meas tran qc_{n}_{tag} integ i(vc{n}) from={t0:.10g}n to={t1:.10g}n",
-            f"meas tran qd_{n}_{tag} integ i(vd{n}) from={t0:.10g}n to={t1:.10g}n"]
+def _energy_meas(node, n, tag, t0, t1):
+    """Energy and input charges of copy ``node`` over [t0, t1] ns (names ``*_<n>_<tag>``)."""
+    return [f"meas tran ea_{n}_{tag} find ec_{node} at={t0:.10g}n",
+            f"meas tran eb_{n}_{tag} find ec_{node} at={t1:.10g}n",
+            f"meas tran ps_{n}_{tag} find p_{node} at={t0 - 0.01:.10g}n",
+            f"meas tran qc_{n}_{tag} integ i(vc{node}) from={t0:.10g}n to={t1:.10g}n",
+            f"meas tran qd_{n}_{tag} integ i(vd{node}) from={t0:.10g}n to={t1:.10g}n"]
 
 
 def main_points() -> list[tuple[str, float, float]]:
-    s, l = D.SLEWS, D.loads("dff_x1")
-    mid = ("mid", round(math.sqrt(s[2] * s[3]), 4), round(math.sqrt(l[2] * l[3]), 7))
-    return [("lo", s[0], l[0]), mid] + [(f"s5l{j}", s[-1], l[j]) for j in (0, 2, 4)]
+    """CLK -> Q: every (CLK slew, Q load) index point of the tables and one interior point."""
+    return D.grid_points(D.SLEWS, D.loads("dff_x1"))
 
 
 def pin_slews() -> list[tuple[str, float]]:
-    s = D.SLEWS
-    return [("lo", s[0]), ("mid", round(math.sqrt(s[2] * s[3]), 4)), ("hi", s[-1])]
+    """The CLK and D pins' own energy: every slew index point and one interior point."""
+    return D.grid_points(D.SLEWS)
 
 
-def main_deck(x, corner: D.Corner):
+def top_slew(tag: str) -> bool:
+    return tag.startswith(f"s{len(D.SLEWS) - 1}l")
+
+
+def cap_slews() -> tuple[str, str]:
+    return ("s0", f"s{len(D.SLEWS) - 1}")
+
+
+def _clk_q_edges(W: float, vdd: float, sc: float):
+    return [(T1 + 2 * W * i + dt, v, sc) for i in range(3) for dt, v in ((0, vdd), (W, 0))]
+
+
+def _pin_edges(W: float, vdd: float, q: int, s: float):
+    vq = q * vdd
+    return (_pts(0, [(T1, vdd, s), (T1 + W, 0, s), (T1 + 2 * W, vdd, s), (T1 + 3 * W, 0, s)]),
+            _pts(vq, [(T1 + 3.5 * W, vdd - vq, s), (T1 + 4.25 * W, vq, s)]))
+
+
+PIN_WINDOWS = ("cf", 1.0, 1.9), ("cr", 2.0, 2.9), ("d1", 3.5, 4.2), ("d2", 4.25, 4.95)   # (tag, from, to) x W after T1
+
+
+def main_deck(x, corner: D.Corner, part: str):
+    """``clkq``: copy ``a``, CLK -> Q at every point; ``pins``: copies ``b0`` / ``b1`` (stored
+    0 / 1), the pins' own energy at every slew. One transient run per point, the ramps and load
+    set by ``alter`` before each (a run of every point at once would make each copy pay for the
+    time steps of all; a copy idle in a run still costs its share of every time step, hence two
+    decks)."""
     W, vdd = clock_high(corner), corner.vdd
-    L = D.header(corner, "dff main") + [f".include {x.spice}"]
-    M = []
-    for k, (tag, sc, load) in enumerate(main_points()):
-        n = f"a{k}"
-        clk = _src(0, [(T1 + 2 * W * i + dt, v, sc) for i in range(3) for dt, v in ((0, vdd), (W, 0))])
+    L = D.header(corner, f"dff {part}") + [f".include {x.spice}"]
+    ctl = [".control"]
+    if part == "clkq":
+        pts = main_points()
         dsrc = _src(0, [(T1 + 1.5 * W, vdd, 0.05), (T1 + 3.5 * W, 0, 0.05)])
-        M += _copy(L, x, n, corner, clk, dsrc, load)
-        for e, (te, v0, v1) in enumerate(((T1 + 2 * W, 0, vdd), (T1 + 4 * W, vdd, 0))):
-            k2 = f"{n}_{e}"
-            tw = te + 0.9 * W
-            M += [f"meas tran d_{k2} trig v(c{n}) val={vdd / 2:g} rise=1 td={te:.10g}n "
-                  f"targ v(q{n}) val={vdd / 2:g} cross=1 td={te:.10g}n",
-                  f"meas tran t_{k2} trig v(q{n}) val={v0 + 0.2 * (v1 - v0):g} cross=1 td={te:.10g}n "
-                  f"targ v(q{n}) val={v0 + 0.8 * (v1 - v0):g} cross=1 td={te:.10g}n",
-                  f"meas tran ve_{k2} find v(q{n}) at={tw:.10g}n",
-                  f"let w_{k2} = (v(q{n}) - ve_{k2}) * (time lt {tw:.10g}n) * (time gt {te:.10g}n)",
-                  f"meas tran ts_{k2} when w_{k2}={0.01 * (v0 - v1):g} cross=last",
-                  f"meas tran ee_{k2} find ec_{n} at={tw:.10g}n",
-                  f"meas tran es_{k2} find ec_{n} at={te:.10g}n", f"meas tran ps_{k2} find p_{n} at={te - 0.01:.10g}n"]
-        # Q must not move on a falling CLK edge (rising_edge) : Q after each falling edge
-        M += [f"meas tran qf_{n}_{i} find v(q{n}) at={T1 + (2 * i + 1) * W + 0.9 * W:.10g}n" for i in range(3)]
-        M += [f"meas tran qr_{n}_{i} find v(q{n}) at={T1 + 2 * i * W + 0.9 * W:.10g}n" for i in range(3)]
-    for k, (tag, s) in enumerate(pin_slews()):
+        lets = _copy(L, x, "a", corner, _src(0, _clk_q_edges(W, vdd, pts[0][1])), dsrc, pts[0][2])
+        for r, (tag, sc, load) in enumerate(pts):
+            ctl += [D.alter_pwl("vca", _pts(0, _clk_q_edges(W, vdd, sc))), f"alter cla = {load * 1e-12:.10g}",
+                    f"tran {D.TSTEP} {T1 + 6 * W:.10g}n"] + lets + _clk_q_meas(f"a{r}", W, vdd) + ["destroy all"]
+    else:
+        pins = pin_slews()
+        lets = []
         for q in (0, 1):
-            n = f"b{k}{q}"
-            vq = q * vdd
-            clk = _src(0, [(T1, vdd, s), (T1 + W, 0, s), (T1 + 2 * W, vdd, s), (T1 + 3 * W, 0, s)])
-            dsrc = _src(vq, [(T1 + 3.5 * W, vdd - vq, s), (T1 + 4.25 * W, vq, s)])
-            M += _copy(L, x, n, corner, clk, dsrc, D.loads("dff_x1")[0])
-            for tag2, t0, t1 in (("cf", T1 + W, T1 + 1.9 * W), ("cr", T1 + 2 * W, T1 + 2.9 * W),
-                                 ("d1", T1 + 3.5 * W, T1 + 4.2 * W), ("d2", T1 + 4.25 * W, T1 + 4.95 * W)):
-                M += _energy_meas(n, tag2, t0, t1)
-            M += [f"meas tran qmin_{n} min v(q{n}) from={T1 + W:.10g}n to={T1 + 5 * W:.10g}n",
-                  f"meas tran qmax_{n} max v(q{n}) from={T1 + W:.10g}n to={T1 + 5 * W:.10g}n"]
-    ctl = [".control", f"tran 50p {T1 + 6 * W:.10g}n"] + M + ["echo evtrit_done", ".endc"]
-    return L + ctl
+            clk, d = _pin_edges(W, vdd, q, pins[0][1])
+            lets += _copy(L, x, f"b{q}", corner, D.pwl(clk), D.pwl(d), D.loads("dff_x1")[0])
+        for r, (tag, s) in enumerate(pins):
+            alters, M = [], list(lets)
+            for q in (0, 1):
+                node, n = f"b{q}", f"b{r}{q}"
+                clk, d = _pin_edges(W, vdd, q, s)
+                alters += [D.alter_pwl(f"vc{node}", clk), D.alter_pwl(f"vd{node}", d)]
+                for tag2, f0, f1 in PIN_WINDOWS:
+                    M += _energy_meas(node, n, tag2, T1 + f0 * W, T1 + f1 * W)
+                M += [f"meas tran qmin_{n} min v(q{node}) from={T1 + W:.10g}n to={T1 + 5 * W:.10g}n",
+                      f"meas tran qmax_{n} max v(q{node}) from={T1 + W:.10g}n to={T1 + 5 * W:.10g}n"]
+            ctl += alters + [f"tran {D.TSTEP} {T1 + 6 * W:.10g}n"] + M + ["destroy all"]
+    return L + ctl + ["echo evtrit_done", ".endc"]
+
+
+def _clk_q_meas(n: str, W: float, vdd: float) -> list[str]:
+    """CLK -> Q of copy ``a`` in one run (names ``*_<n>_<edge>``): Q rises at the second rising
+    CLK edge and falls at the third."""
+    M = []
+    for e, (te, v0, v1) in enumerate(((T1 + 2 * W, 0, vdd), (T1 + 4 * W, vdd, 0))):
+        k2 = f"{n}_{e}"
+        tw = te + 0.9 * W
+        M += [f"meas tran d_{k2} trig v(ca) val={vdd / 2:g} rise=1 td={te:.10g}n "
+              f"targ v(qa) val={vdd / 2:g} cross=1 td={te:.10g}n",
+              f"meas tran t_{k2} trig v(qa) val={v0 + 0.2 * (v1 - v0):g} cross=1 td={te:.10g}n "
+              f"targ v(qa) val={v0 + 0.8 * (v1 - v0):g} cross=1 td={te:.10g}n",
+              f"meas tran vs_{k2} find v(qa) at={te:.10g}n", f"meas tran ve_{k2} find v(qa) at={tw:.10g}n",
+              f"let w_{k2} = (v(qa) - ve_{k2}) * (time lt {tw:.10g}n) * (time gt {te:.10g}n)",
+              f"meas tran ts_{k2} when w_{k2}={0.01 * (v0 - v1):g} cross=last",
+              f"meas tran ee_{k2} find ec_a at={tw:.10g}n",
+              f"meas tran es_{k2} find ec_a at={te:.10g}n", f"meas tran ps_{k2} find p_a at={te - 0.01:.10g}n"]
+    # Q must not move on a falling CLK edge (rising_edge) : Q after each falling edge
+    M += [f"meas tran qf_{n}_{i} find v(qa) at={T1 + (2 * i + 1) * W + 0.9 * W:.10g}n" for i in range(3)]
+    M += [f"meas tran qr_{n}_{i} find v(qa) at={T1 + 2 * i * W + 0.9 * W:.10g}n" for i in range(3)]
+    return M
 
 
 def analyse_main(corner: D.Corner, vals: dict) -> dict:
@@ -135,8 +184,8 @@ def analyse_main(corner: D.Corner, vals: dict) -> dict:
             n = f"b{k}{q}"
             if v.get(f"qmax_{n}") is None or not near(v[f"qmax_{n}"], v[f"qmin_{n}"], vdd):
                 rec["errors"].append(f"CLK/D pin copy q={q} slew {s}: Q moved")
-            for tag2, t0, t1 in (("cf", T1 + W, T1 + 1.9 * W), ("cr", T1 + 2 * W, T1 + 2.9 * W),
-                                 ("d1", T1 + 3.5 * W, T1 + 4.2 * W), ("d2", T1 + 4.25 * W, T1 + 4.95 * W)):
+            for tag2, f0, f1 in PIN_WINDOWS:
+                t0, t1 = T1 + f0 * W, T1 + f1 * W
                 e = v[f"eb_{n}_{tag2}"] - v[f"ea_{n}_{tag2}"] - v[f"ps_{n}_{tag2}"] * (t1 - t0) * 1e-9
                 pin = "CLK" if tag2.startswith("c") else "D"
                 if pin == "CLK":
@@ -148,7 +197,7 @@ def analyse_main(corner: D.Corner, vals: dict) -> dict:
                     sw = vdd if d == "rise" else -vdd
                     qch = -v[f"qd_{n}_{tag2}"]
                 pin_e[pin].setdefault((tag, s), {}).setdefault(d, []).append(e * 1e12)
-                if tag == "lo" or tag == "hi":
+                if tag in cap_slews():
                     rec["caps"].setdefault(pin, {"rise": [], "fall": []})[d].append(qch / sw * 1e12)
     for pin, byslew in pin_e.items():
         rec["pin_power"][pin] = [{"tag": t, "slew": s, "rise_power": sum(d["rise"]) / len(d["rise"]),
@@ -170,12 +219,14 @@ def analyse_main(corner: D.Corner, vals: dict) -> dict:
         pt = arc["points"][tag] = {"slew": sc, "load": load, "edges": []}
         for e, (te, v0, v1) in enumerate(((T1 + 2 * W, 0, vdd), (T1 + 4 * W, vdd, 0))):
             k2 = f"{n}_{e}"
-            got = {m: v.get(f"{m}_{k2}") for m in ("d", "t", "ts", "ee", "es", "ps", "ve")}
+            got = {m: v.get(f"{m}_{k2}") for m in ("d", "t", "ts", "ee", "es", "ps", "vs", "ve")}
             if None in got.values() or abs(got["ve"] - v1) > 0.05 * vdd:
                 rec["errors"].append(f"CLK->Q {tag} edge {e}: no measurement or not settled")
                 continue
             e_static = got["ps"] * 0.9 * W * 1e-9      # the window: ramp start + 0.9 W (all settled)
-            energy = (got["ee"] - got["es"] - e_static - load * 1e-12 * (v1 - v0) * v1) * 1e12
+            # the load's charge C * (V_end - V_start) at V_final, the output's own levels (as
+            # for the combinational cells)
+            energy = (got["ee"] - got["es"] - e_static - load * 1e-12 * (got["ve"] - got["vs"]) * v1) * 1e12
             pt["edges"].append({"in": "0->1", "out": "0->1" if v1 > v0 else "1->0", "side": "",
                                 "dir": "rise" if v1 > v0 else "fall", "delay": got["d"] * 1e9,
                                 "transition": got["t"] * 1e9, "energy_total": energy, "pass": False,
@@ -185,7 +236,7 @@ def analyse_main(corner: D.Corner, vals: dict) -> dict:
     arc["sense"] = "non_unate" if ups == {True, False} else "positive_unate" if ups == {True} else "negative_unate"
     curve = {}
     for tag, pt in arc["points"].items():
-        if tag.startswith("s5l"):
+        if top_slew(tag):
             curve[pt["load"]] = max([0.0] + [e["transition"] for e in pt["edges"]])
     rec["maxtran"] = {"Q": sorted(curve.items())}
     return rec
@@ -202,10 +253,8 @@ def clk_rise_at(table: dict, slew: float) -> float:
 
 
 def constraint_points() -> list[tuple[str, float, float]]:
-    """(tag, D slew, CLK slew): the table's corners and one interior point off its 3x3 grid."""
-    s = D.CONSTRAINT_SLEWS
-    return [("lo", s[0], s[0]), ("mid", round(math.sqrt(s[0] * s[1]), 4), round(math.sqrt(s[1] * s[2]), 4)),
-            ("hi", s[-1], s[-1])]
+    """(tag, D slew, CLK slew): every point of the 3x3 setup/hold grid and one interior point."""
+    return D.grid_points(D.CONSTRAINT_SLEWS, D.CONSTRAINT_SLEWS)
 
 
 def probes(lib_cell, tol=None) -> list[dict]:
@@ -318,7 +367,8 @@ def analyse_constraints(corner: D.Corner, chain: list[dict], vals: dict) -> dict
 
 
 def measure_main(x, corner: D.Corner, workdir) -> dict:
-    vals = D.run(main_deck(x, corner), Path(workdir), "dff_main")
+    vals = {k: v for part in ("clkq", "pins") for k, v in D.run(main_deck(x, corner, part), Path(workdir),
+                                                                   f"dff_{part}").items()}
     return analyse_main(corner, vals)
 
 

@@ -38,10 +38,9 @@ def corner(name: str) -> Corner:
 
 
 def header(c: Corner, power: bool = True) -> str:
-    lib = pdk.tech_file(pdk.SPICE_LIB)
     opts = ".option method=gear reltol=1e-4 gmin=1e-15" if power else ".option reltol=1e-4"
     return (f"* corner {c.name}: {c.lib} models, {c.temp:g} C, VDD {c.vdd:g} V\n"
-            f".lib {lib} {c.lib}\n.temp {c.temp:g}\n{opts}\n")
+            f".include {pdk.spice_models(c.lib)}\n.temp {c.temp:g}\n{opts}\n")
 
 
 def supplies(c: Corner) -> str:

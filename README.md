@@ -31,8 +31,8 @@ the cells' routability and gcd routed to 0 violations)
 beside the per-cell stages: every cell rebuilt from source, DRC in both tools between taps, LVS,
 extracted simulation against the Verilog model at tt and ss (`cells`); the abutment array, DRC
 in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LEF, stubs and
-Liberty (`views`); every entry type of every row cell's Liberty at tt and ss against the
-independent checker's own simulation (`libcheck`, below); the KLayout XOR against every
+Liberty (`views`); every entry of every table of every row cell's Liberty at tt and ss against
+the independent checker's own simulation of that point (`libcheck`, below); the KLayout XOR against every
 same-width sky130_fd_sc_hd cell (`xor`); after pytest, beside the chain, the ring pass mark
 (`ring`): the 5-stage `sti_subrail` ring built from extracted cells (`evtrit ro`: placed, routed,
 DRC, LVS, extracted) oscillating rail to rail at tt and ss (its tap node below 0.1 VDD and above
@@ -55,7 +55,7 @@ KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `mak
 | `evtrit abut` | abutment array of every cell: DRC in both tools, LVS of the array |
 | `evtrit library` | lib/evtrit.lef (SITE + every MACRO) and lib/evtrit_blackbox.v |
 | `evtrit liberty [--cells ...]` | characterize into lib/evtrit__<corner>.lib (`make liberty` also runs the checker) |
-| `python -m evtrit.libcheck --lib lib` | the independent Liberty checker: every entry type of every row cell at tt and ss (`make libcheck`, reports/libcheck.md) |
+| `python -m evtrit.libcheck --lib lib` | the independent Liberty checker: every entry of every table of every row cell at tt and ss, each against its own simulated point (`make libcheck`, reports/libcheck.md) |
 | `evtrit compare` | our cells beside sky130_fd_sc_hd through one bench (reports/compare.md) |
 | `evtrit ro / chain / array` | one test structure: GDS, netlist, LEF, report (DRC, LVS, extracted simulation) |
 | `evtrit macro`, `make verify` | the shuttle macro and its sign-off |
@@ -100,6 +100,7 @@ against a hung tool, and a run stopped by one gives no figure.
 | test structures, macro, bring-up sheet | `src/evtrit/structures/` |
 | the landing check | `src/evtrit/landing.py` |
 | damaged cases (test inputs we write) | `tests/cases/` |
+| damaged cases taken from the shared set (a Liberty with two interior entries off by 2x) | `tests/fixtures/` |
 
 ## Cells
 
@@ -250,30 +251,34 @@ The independent checker (`src/evtrit/libcheck/`, run by the landing check on the
 `lib/`) shares nothing with the characterizer but the extracted netlist and the kit's models:
 its own Liberty reader (the `liberty-parser` package), its own corner header taken from the
 Liberty, its own decks with ngspice `.meas` measurements, its own DC decisions of the
-sensitizing states, timing senses and three-state outputs. For every row cell, tt and ss, every
-arc and every entry type it measures table corner points and an interior off-grid point and
-fails beyond these tolerances (last run, `reports/libcheck.md`):
+sensitizing states, timing senses and three-state outputs. For every row cell, tt and ss, and
+every arc it simulates every index point of the tables (6 input slews x 5 loads; the flip-flop's
+CLK and D energy at the 6 slews, its setup and hold at the 3 x 3 points) plus one interior point
+off the grid, and compares every entry of every table with the measurement at its own point: the
+points are taken from the Liberty's tables, so an entry without a measurement fails ("not
+measured") and a table off the checked index fails ("index"). It fails beyond these tolerances
+(last run, `reports/libcheck.md`):
 
 <!-- libcheck:begin -->
-Last run 2026-12-17 02:31 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 1990 points, 0 outside tolerance, 198 s wall with 2 jobs. A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; off-grid: the interior point, against the table's bilinear interpolation).
+Last run 2026-12-17 14:35 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 9622 points, 0 outside tolerance, 669 s wall with 2 jobs. A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; off-grid: the interior point, against the table's bilinear interpolation).
 
 | entry | tolerance grid / off-grid | points | failed | worst point: error, share of its tolerance (cell, corner, point) |
 |---|---|---|---|---|
-| capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.70 %, 0.18 of its tolerance (ls_dcvs, tt_025C_1v80, A) |
-| cell_fall | 3 % + 0.002 / 8 % + 0.002 ns | 240 | 0 | +14.08 %, 0.51 of its tolerance (inv_x1, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
+| capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.62 %, 0.15 of its tolerance (ls_lo2full, ss_100C_1v60, A) |
+| cell_fall | 3 % + 0.002 / 8 % + 0.002 ns | 1488 | 0 | +2.42 %, 0.38 of its tolerance (tgate, ss_100C_1v60, A->Y @(0.2 ns, 0.0005 pF)) |
 | cell_leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 58 | 0 | +3.05 %, 0.61 of its tolerance (tclamp0, ss_100C_1v60, cell) |
-| cell_rise | 3 % + 0.002 / 8 % + 0.002 ns | 240 | 0 | -4.14 %, 0.40 of its tolerance (tclamp0, tt_025C_1v80, A->Y @(0.1265 ns, 0.0141421 pF)) |
-| fall_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.50 %, 0.13 of its tolerance (dff_x1, ss_100C_1v60, D) |
-| fall_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 252 | 0 | -6.12 %, 0.37 of its tolerance (inv_x8, tt_025C_1v80, A->Y @(1.2 ns, 0.004 pF)) |
-| fall_transition | 4 % + 0.002 / 15 % + 0.002 ns | 240 | 0 | +4.06 %, 0.88 of its tolerance (ls_lo2full, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
-| hold_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 24 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.0021 ns: D at 0.0225 ns passes) |
+| cell_rise | 3 % + 0.002 / 8 % + 0.002 ns | 1488 | 0 | +3.32 %, 0.55 of its tolerance (tgate, ss_100C_1v60, A->Y @(0.2 ns, 0.0005 pF)) |
+| fall_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.45 %, 0.12 of its tolerance (ls_hi2full, tt_025C_1v80, A) |
+| fall_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 1516 | 0 | -3.18 %, 0.32 of its tolerance (inv_x16, ss_100C_1v60, A->Y @(0.126491 ns, 0.226274 pF)) |
+| fall_transition | 4 % + 0.002 / 15 % + 0.002 ns | 1488 | 0 | +10.73 %, 0.64 of its tolerance (tgate, tt_025C_1v80, A->Y @(0.126491 ns, 0.0141421 pF)) |
+| hold_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 80 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.0021 ns: D at 0.0225 ns passes) |
 | leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 88 | 0 | +3.59 %, 0.72 of its tolerance (ls_hi2full, ss_100C_1v60, when !A) |
 | leakage_state | 5 % + 5e-05 / 5 % + 5e-05 nW | 36 | 0 | +3.06 %, 0.61 of its tolerance (tclamp0, ss_100C_1v60, state A=1,EN=1) |
 | max_capacitance | transition at the largest slew <= 1.5 ns at M / 1.25, >= 1.5 ns at M x 1.25 | 38 | 0 | pass (inv_x1, tt_025C_1v80, Y) |
-| rise_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +1.49 %, 0.39 of its tolerance (ls_dcvs, ss_100C_1v60, A) |
-| rise_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 252 | 0 | +2.62 %, 0.29 of its tolerance (inv_x4, tt_025C_1v80, A->Y @(0.1265 ns, 0.0565685 pF)) |
-| rise_transition | 4 % + 0.002 / 15 % + 0.002 ns | 240 | 0 | -2.90 %, 0.55 of its tolerance (inv_x1, tt_025C_1v80, A->Y @(1.2 ns, 0.0005 pF)) |
-| setup_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 24 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.1041 ns: D at 0.1245 ns passes) |
+| rise_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.92 %, 0.22 of its tolerance (ls_lo2full, ss_100C_1v60, A) |
+| rise_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 1516 | 0 | +2.52 %, 0.15 of its tolerance (dff_x1, tt_025C_1v80, D pin @(0.2 ns)) |
+| rise_transition | 4 % + 0.002 / 15 % + 0.002 ns | 1488 | 0 | -3.36 %, 0.47 of its tolerance (inv_x1, ss_100C_1v60, A->Y @(0.2 ns, 0.0005 pF)) |
+| setup_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 80 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.1041 ns: D at 0.1245 ns passes) |
 | timing_sense | exact | 48 | 0 | pass (inv_x1, tt_025C_1v80, A->Y) |
 | timing_type | exact | 48 | 0 | pass (inv_x1, tt_025C_1v80, A->Y) |
 <!-- libcheck:end -->
@@ -361,7 +366,7 @@ fails without it; no release is tagged while it holds a row):
 | nand2_x1 area beside nand2_1 | <= 2.0x at x1 (spec, Targets) | 2.67 (10.01 / 3.75 um2) | layout | evtrit compare |
 | nor2_x1 area beside nor2_1 | <= 2.0x at x1 (spec, Targets) | 2.67 (10.01 / 3.75 um2) | layout | evtrit compare |
 | Liberty corner ff_n40C_1v95 | one Liberty file per corner, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, identical index grids (spec, Corners) | not built: lib/ holds tt_025C_1v80 and ss_100C_1v60 only; the simulator's corner table knows tt and ss only | ff_n40C_1v95 | evtrit liberty |
-| Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss 1990 points of 29 row cells, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
+| Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss every entry of every table of the 29 row cells, 9622 points, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
 | Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V, named as `sf_n40C_1v62` (spec, Release 2; spec, Corners) | not built: no make target, no grid corner in the simulator | 75 PVT corners | - |
 | landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 34.5 and 45.5 min on 2 cores (2 jobs; 35.0 and 46.2 min for the whole `bash .ci/run` on a fresh clone, two runs of the same check on 2026-12-17) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
 | P&R flow on OpenROAD-flow-scripts | OpenROAD-flow-scripts ($FLOW_HOME) with a platform of ours kept in the repo (spec, Timing setup of the P&R flow) | not built: the block flow is our own OpenROAD script (flow/openroad/flow.tcl); no OpenROAD-flow-scripts platform in the repo | - | make block |
@@ -441,6 +446,17 @@ benches; `make verify` on the whole macro: Magic DRC 0, KLayout deck 0, LVS uniq
   spinning (40 % more CPU); every run here gets a `.spiceinit` with `set num_threads=1`.
   Magic writes the same parasitic netlist in a different element order from one extraction to
   the next; the characterizer sorts it, so the Liberty files regenerate byte for byte.
+* ngspice spent about 8 of every session's 8.4 s loading a section of the kit's combined model
+  library (`.lib combined/sky130.lib.spice tt`), almost all of it in the legacy discrete models
+  the section also includes (RF devices, vpp capacitors, SONOS and SRAM cells, under
+  `combined/corners` and `combined/rescap`), which no cell of ours or of the compared kit cells
+  uses. Every bench and the Liberty checker load the section's own parameters and its continuous
+  models instead (`pdk.spice_models`: a small file in the system's temporary directory that
+  includes the kit's `combined/continuous` files where they lie), in about 0.2 s. Measured: the
+  same printed values either way (every cell's DC operating points at tt and ss, 369 values;
+  transient runs of inv_x16, buf_x8 at tt and sti_subrail at ss, 1474 values), and the
+  regenerated Liberty equals the committed one byte for byte. A legacy device would stop ngspice
+  ("unknown subckt").
 * Structures (thousands of kit devices): ngspice's load time grows with the square of the device
   count under its default compatibility mode (a 32-stage sti_subrail chain did not finish
   loading in 10 minutes); the kit's spinit settings (`ngbehavior=hsa`, `ng_nomodcheck`) make it
