@@ -140,7 +140,10 @@ def stages(jobs: int, build: Path) -> tuple[list[Stage], list[Stage]]:
     land = build / "landing"
     env = dict(os.environ, EVTRIT_JOBS=str(jobs), PYTHONUNBUFFERED="1",
                EVTRIT_BLOCK_DIR=str((land / "block").resolve()))
+    # the abut stage runs the abutment array's check (abut.check on every cell: both DRC decks
+    # and LVS) and gates the landing on it; its unit test twin is left to `make unit`
     unit = Stage("unit", [[py, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests",
+                           "--deselect", "tests/test_abut.py::test_array_is_clean",
                            f"--junitxml={land / 'unit.xml'}"]], land / "unit.log", env)
     regen = build / "lib_regen"
     chain = [

@@ -110,12 +110,16 @@ def _same(a: float, b: float) -> bool:
     return abs(a - b) <= 1e-9 * max(1.0, abs(a), abs(b))
 
 
+def _axis(got, want) -> bool:
+    """One index of a table equals the checked one (both absent for a one-index table)."""
+    if got is None or want is None:
+        return got is None and want is None
+    return len(got) == len(want) and all(_same(a, b) for a, b in zip(got, want))
+
+
 def _index(ck: Checker, where: str, tab, xs, ys) -> None:
     """A table's index must be the checked grid (then every entry is one of its points)."""
-    ok = len(tab.index_1) == len(xs) and all(_same(a, b) for a, b in zip(tab.index_1, xs)) and (
-        (ys is None and tab.index_2 is None) or (ys is not None and tab.index_2 is not None and len(tab.index_2) ==
-                                                 len(ys) and all(_same(a, b) for a, b in zip(tab.index_2, ys))))
-    if not ok:
+    if not (_axis(tab.index_1, xs) and _axis(tab.index_2, ys)):
         ck.flag("index", where, False, f"table index {tab.index_1} x {tab.index_2} is not the checked grid "
                 f"{list(xs)} x {list(ys) if ys else None}", "sense/exact")
 

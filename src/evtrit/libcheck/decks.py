@@ -20,6 +20,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import pdk
+
 # the Liberty grid the checker simulates (the spec's grid; compare.py checks the Liberty has it)
 SLEWS = (0.01, 0.03, 0.08, 0.2, 0.5, 1.2)                 # ns, 20-80 %
 LOADS_X1 = (0.0005, 0.0025, 0.008, 0.025, 0.07)           # pF, times the drive N of _xN
@@ -83,7 +85,6 @@ def grid_points(xs, ys=None) -> list[tuple]:
 def model_lib(section: str) -> Path:
     """The kit's models of a section of its combined library (``pdk.spice_models``: the
     section's parameters and continuous models, where they lie)."""
-    from .. import pdk
     try:
         return pdk.spice_models(section)
     except pdk.PdkError as e:

@@ -27,7 +27,8 @@ checker's reader) and pytest (the tests). `JOBS=N` sets the parallelism (default
 **`make test` (the landing check)** runs, in one entry point with a summary table at the end
 (cells x checks, damaged cases caught, wall time per stage; also `build/landing/summary.txt`):
 pytest (rule table, template, views, checkers and their damaged cases, the P&R block, structures,
-the cells' routability and gcd routed to 0 violations)
+the cells' routability and gcd routed to 0 violations; the abutment array's clean check, which
+the `abut` stage runs and gates on, once there and not again in pytest)
 beside the per-cell stages: every cell rebuilt from source, DRC in both tools between taps, LVS,
 extracted simulation against the Verilog model at tt and ss (`cells`); the abutment array, DRC
 in both tools and LVS (`abut`); committed `lib/` equal to freshly regenerated LEF, stubs and
