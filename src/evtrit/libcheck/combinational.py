@@ -61,11 +61,6 @@ def cap_tags() -> tuple[str, str]:
     return ("s0l0", f"s{len(D.SLEWS) - 1}l0")
 
 
-def top_slew(tag: str) -> bool:
-    """A grid point at the largest input slew (max_capacitance; the pass-gate test)."""
-    return tag.startswith(f"s{len(D.SLEWS) - 1}l")
-
-
 def out_pairs(c, o: str) -> list[tuple[str, str]]:
     return [(x, y) for x in levels(c, o) for y in levels(c, o) if x != y]
 
@@ -195,7 +190,7 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: di
                 v0, v1 = volts(c, o, xo, corner), volts(c, o, yo, corner)
                 # pass-gate edge: the switching input's charge grows with the load by about C*dV
                 # (the load is charged through the cell from that input's driver)
-                jl = [pj for pj, p in enumerate(pts) if top_slew(p[0])]
+                jl = [pj for pj, p in enumerate(pts) if D.top_slew(p[0])]
                 pk = f"{gi}|{e}|{o}"
                 if only:     # a re-run of unsettled points: the first run measured the loads
                     rec["passflags"][pk] = passflags[pk]
@@ -282,7 +277,7 @@ def max_curves(rec: dict, outs) -> None:
             if key.split("|")[0] != o:
                 continue
             for tag, pt in arc["points"].items():
-                if top_slew(tag):
+                if D.top_slew(tag):
                     curve[pt["load"]] = max([curve.get(pt["load"], 0.0)] + [ed["transition"] for ed in pt["edges"]])
         if curve:
             rec["maxtran"][o] = sorted(curve.items())

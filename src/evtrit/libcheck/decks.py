@@ -82,6 +82,11 @@ def grid_points(xs, ys=None) -> list[tuple]:
         ("mid", middle(xs), middle(ys))]
 
 
+def top_slew(tag: str) -> bool:
+    """A point of ``grid_points`` at the largest input slew (max_capacitance; the pass-gate test)."""
+    return tag.startswith(f"s{len(SLEWS) - 1}l")
+
+
 def model_lib(section: str) -> Path:
     """The kit's models of a section of its combined library (``pdk.spice_models``: the
     section's parameters and continuous models, where they lie)."""

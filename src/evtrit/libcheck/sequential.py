@@ -95,10 +95,6 @@ def pin_slews() -> list[tuple[str, float]]:
     return D.grid_points(D.SLEWS)
 
 
-def top_slew(tag: str) -> bool:
-    return tag.startswith(f"s{len(D.SLEWS) - 1}l")
-
-
 def cap_slews() -> tuple[str, str]:
     return ("s0", f"s{len(D.SLEWS) - 1}")
 
@@ -236,7 +232,7 @@ def analyse_main(corner: D.Corner, vals: dict) -> dict:
     arc["sense"] = "non_unate" if ups == {True, False} else "positive_unate" if ups == {True} else "negative_unate"
     curve = {}
     for tag, pt in arc["points"].items():
-        if top_slew(tag):
+        if D.top_slew(tag):
             curve[pt["load"]] = max([0.0] + [e["transition"] for e in pt["edges"]])
     rec["maxtran"] = {"Q": sorted(curve.items())}
     return rec
