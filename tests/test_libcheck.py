@@ -651,3 +651,32 @@ def test_untested_point_case_caught(tmp_path):
     for f in fails:
         assert abs(f["err"]) > 0.4, CMP.line(f)          # a factor of 2: -50 % or +100 %
         assert f"FAIL {CMP.line(f)}" in p.stdout
+
+
+@pytest.mark.parametrize("which", ["timing", "arc power", "pin power", "constraint"])
+@pytest.mark.parametrize("k,caught", [(0.5e-9, False), (-0.5e-9, False), (2e-9, True), (-2e-9, True)])
+def test_table_off_the_checked_index_is_caught(libs, which, k, caught):
+    """A table whose index differs from the checked grid fails as "index" (then its entries are
+    not the points the checker simulated): one index value (0.03 ns, 0.2 ns) moved by 2e-9 fails,
+    by 0.5e-9 (printing noise) passes; every other table of the cell is on the grid."""
+    lib = copy.deepcopy(libs["tt_025C_1v80"])
+    cell = "inv_x1" if which in ("timing", "arc power") else "dff_x1"
+    lc = lib.cells[cell]
+    if which == "timing":
+        tab = next(a for a in lc.pins["Y"].timing).tables["cell_rise"]
+    elif which == "arc power":
+        tab = lc.pins["Y"].power["A"]["fall_power"]
+    elif which == "pin power":
+        tab = lc.pins["CLK"].power[""]["rise_power"]
+    else:
+        tab = next(a for a in lc.pins["D"].timing if a.timing_type == "hold_rising").tables["fall_constraint"]
+    rec = record_of(lib, cell)
+    if which == "constraint":
+        rec["constraints"] = [{"kind": kd, "dir": d, "tag": tag, "sd": sd, "sc": sc, "s": 0.0, "probe": 0.0,
+                               "expect": e, "passed": e == "pass"}
+                              for kd in ("setup", "hold") for d in ("rise", "fall")
+                              for tag, sd, sc in S.constraint_points() if tag != "mid" for e in ("pass", "fail")]
+    assert not [CMP.line(f) for f in CMP.failures(CMP.compare_cell(rec, lc, lib).points)]
+    tab.index_1[1] += k
+    bad = CMP.failures(CMP.compare_cell(rec, lc, lib).points)
+    assert {f["entry"] for f in bad} == ({"index"} if caught else set()), [CMP.line(f) for f in bad]

@@ -82,6 +82,8 @@ DAMAGED = [
      "test_libcheck", "test_every_table_entry_meets_a_measurement"),
     ("Liberty: two interior table entries off by a factor of 2, the shared damaged case (libcheck)",
      "test_libcheck", "test_untested_point_case_caught"),
+    ("Liberty: a timing, energy or setup/hold table off the checked index (libcheck)", "test_libcheck",
+     "test_table_off_the_checked_index_is_caught"),
     ("Liberty checker importing the characterizer (import check)", "test_libcheck",
      "test_a_characterizer_import_in_the_checker_is_caught"),
     ("cell met2 on a rail, under the power grid's vias", "test_foundation", "test_met2_on_a_rail_is_caught"),
