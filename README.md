@@ -38,7 +38,7 @@ same-width sky130_fd_sc_hd cell (`xor`); after pytest, beside the chain, the rin
 (`ring`): the 5-stage `sti_subrail` ring built from extracted cells (`evtrit ro`: placed, routed,
 DRC, LVS, extracted) oscillating rail to rail at tt and ss (its tap node below 0.1 VDD and above
 0.9 VDD, every divider within 5 %), and the 20T `sti` ring reported beside it. The run ends with
-the not-yet-met list (below) and fails if the list is missing. Measured: **37.0 and 37.9 min on 2 cores** for the whole `bash .ci/run` on a fresh clone with an empty HOME (two runs, pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-17, the Liberty checker simulating every entry of every table; earlier runs of the check took 27 to 46 min, the spread mostly the host's load; the last run is stated under the cell table).
+the not-yet-met list (below) and fails if the list is missing. Measured: **33.3 to 37.9 min on 2 cores** for the whole `bash .ci/run` on a fresh clone with an empty HOME (three runs, pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-17, the Liberty checker simulating every entry of every table; earlier runs of the check took 27 to 46 min, the spread mostly the host's load; the last run is stated under the cell table).
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
@@ -152,9 +152,9 @@ GDS is DRC-clean in both tools and LVS-matched.
 | ls_hi2full | shifters | 21 | 52.55 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 | tclamp0 | isolation | 12 | 30.03 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 
-Last landing check: 2026-12-17 16:10 UTC, PASS, 37.2 min wall with 2 jobs on 2 cores (stages: unit 1272 s, ring 900 s, cells 244 s, abut 119 s, views 1033 s, libcheck 814 s, xor 23 s; unit and ring run beside the others); damaged cases caught 37/37; unit tests 606/606.
+Last landing check: 2026-12-17 16:50 UTC, PASS, 32.7 min wall with 2 jobs on 2 cores (stages: unit 1198 s, ring 764 s, cells 233 s, abut 111 s, views 938 s, libcheck 620 s, xor 27 s; unit and ring run beside the others); damaged cases caught 38/38; unit tests 622/622.
 
-Rings of the landing check (5 stages, extracted, pad load): sti_subrail tt 36.96 MHz -0.02..1.81 V, ss 19.37 MHz -0.01..1.61 V; sti tt 99.31 MHz -0.02..1.83 V, ss 58.81 MHz -0.02..1.62 V.
+Rings of the landing check (5 stages, extracted, pad load): sti_subrail tt 36.96 MHz -0.02..1.81 V, ss 19.37 MHz -0.01..1.61 V; sti tt 99.33 MHz -0.02..1.83 V, ss 58.81 MHz -0.02..1.62 V.
 <!-- cells:end -->
 
 ### Ternary cells (evtrit sim, extracted, tt / ss)
@@ -376,7 +376,7 @@ fails without it; no release is tagged while it holds a row):
 | Liberty corner ff_n40C_1v95 | one Liberty file per corner, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, identical index grids (spec, Corners) | not built: lib/ holds tt_025C_1v80 and ss_100C_1v60 only; the simulator's corner table knows tt and ss only | ff_n40C_1v95 | evtrit liberty |
 | Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss every entry of every table of the 29 row cells, 9622 points, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
 | Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V, named as `sf_n40C_1v62` (spec, Release 2; spec, Corners) | not built: no make target, no grid corner in the simulator | 75 PVT corners | - |
-| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 36.3 and 37.2 min on 2 cores (2 jobs; 37.0 and 37.9 min for the whole `bash .ci/run` on a fresh clone with an empty HOME, two runs on 2026-12-17; earlier runs of the check 34.5 to 45.5 min, the spread mostly the host's load) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
+| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 32.7 to 37.2 min on 2 cores (2 jobs; 33.3 to 37.9 min for the whole `bash .ci/run` on a fresh clone with an empty HOME, three runs on 2026-12-17; earlier runs of the check 34.5 to 45.5 min, the spread mostly the host's load) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
 | P&R flow on OpenROAD-flow-scripts | OpenROAD-flow-scripts ($FLOW_HOME) with a platform of ours kept in the repo (spec, Timing setup of the P&R flow) | not built: the block flow is our own OpenROAD script (flow/openroad/flow.tcl); no OpenROAD-flow-scripts platform in the repo | - | make block |
 | a real block from RTL | synthesis, repair, clock tree, timing repair, routing, then DRC in both decks, LVS, setup and hold slack >= 0 and no limit violated at every corner (spec, Targets) | gcd: Yosys synthesis and our flow with no repair_design, clock-tree synthesis or repair_timing; routed to 0 violations, Magic DRC 0, KLayout DRC 0, LVS unique match; its slack and limit violations not reported; no ff corner | tt_025C_1v80, ss_100C_1v60 | make routebench |
 | gcd floorplan to routed beside the kit's | no slower than the kit's gcd on sky130hd, same flow steps, same cores (spec, Targets) | not measured on the same steps: 69.0 s against the kit's 259.4 s (0.27x), ours running no clock-tree synthesis or timing repair, which the kit's steps include | 2 cores | make routebench |
