@@ -158,19 +158,71 @@ def test_ring_rail_to_rail_at_its_marks(cor):
 
 
 def _div(errors):
+    """Divided outputs k = 1.. of a 40 MHz ring, each off its ring / 2^k by the given fraction
+    (None: it did not toggle in the run)."""
     f = 40.0
-    return [{"k": k, "f_MHz": f / 2 ** k * (1 + e), "f_calc_MHz": f / 2 ** k, "measured": e is not None}
-            if e is not None else {"k": k, "f_MHz": f / 2 ** k, "f_calc_MHz": f / 2 ** k, "measured": False}
+    return [{"k": k, "f_MHz": None if e is None else f / 2 ** k * (1 + e), "f_expected_MHz": f / 2 ** k}
             for k, e in enumerate(errors, 1)]
 
 
+@pytest.mark.parametrize("which", [0, 1, 2], ids=["c1", "c2", "c3"])
 @pytest.mark.parametrize("sign", [+1, -1], ids=["fast", "slow"])
-def test_divider_ratio_at_its_tolerance(sign):
+def test_divider_ratio_at_its_tolerance(sign, which):
     t = ssim.DIVIDER_TOL
-    assert ssim.divider_ok(_div([0.0, sign * (t - 0.001), 0.0]))
-    assert not ssim.divider_ok(_div([0.0, sign * (t + 0.001), 0.0]))   # one divider of three off
-    assert ssim.divider_ok(_div([0.0, None, None]))                     # later ones did not toggle
-    assert not ssim.divider_ok(_div([None, None, None]))                # none measured
+    inside, past, missing = ([0.0] * 3 for _ in range(3))
+    inside[which], past[which], missing[which] = sign * (t - 0.001), sign * (t + 0.001), None
+    assert ssim.divider_ok(_div(inside))
+    assert not ssim.divider_ok(_div(past))          # one divider of three just past, the rest exact
+    assert not ssim.divider_ok(_div(missing))       # one divider of three not toggling in the run
+    assert not ssim.divider_ok([])
+
+
+def _out(e=0.0, lo=0.0, hi=1.8):
+    f = 40.0 / 8
+    return {"k": 3, "node": "OUT", "f_MHz": None if e is None else f * (1 + e), "f_expected_MHz": f,
+            "vmin": lo, "vmax": hi}
+
+
+@pytest.mark.parametrize("cor", CORNERS, ids=lambda c: c.name)
+def test_out_pin_at_its_marks(cor):
+    vdd, t = cor.vdd, ssim.DIVIDER_TOL
+    lo, hi = ssim.RAIL_LO * vdd, ssim.RAIL_HI * vdd
+    assert ssim.out_ok(_out(0.0, lo - MV, hi + MV), vdd)
+    for e in (t - 0.001, -(t - 0.001)):
+        assert ssim.out_ok(_out(e, 0.0, vdd), vdd)
+    for e in (t + 0.001, -(t + 0.001), None):
+        assert not ssim.out_ok(_out(e, 0.0, vdd), vdd)
+    assert not ssim.out_ok(_out(0.0, lo + MV, vdd), vdd)           # OUT does not fall to the low mark
+    assert not ssim.out_ok(_out(0.0, 0.0, hi - MV), vdd)           # nor rise to the high one
+
+
+@pytest.mark.parametrize("k", [1, 2, 3, 7])
+def test_ring_run_holds_the_last_divider_period(k):
+    p = 10.0
+    ts, T = ssim.ring_time_ns(p, k, "ternary")
+    assert ts >= ssim.SETTLE_PERIODS * p
+    # from whichever edge comes first, the third crossing of c_k: half a period of c_k plus one
+    assert T - ts >= 1.5 * 2 ** k * p + p
+
+
+def test_ring_too_short_is_run_again_longer(monkeypatch):
+    runs = []
+
+    def fake(d, ext, corner, workdir, ts, T):
+        runs.append(T)
+        done = len(runs) == 2
+        return {"f_MHz": 40.0, "divided": [{"f_MHz": 20.0}, {"f_MHz": 10.0 if done else None}],
+                "out": {"f_MHz": 10.0 if done else None}}
+    monkeypatch.setattr(ssim, "_ring_run", fake)
+    monkeypatch.setattr("evtrit.structures.designs.loop_period_ns", lambda *a: 10.0)
+    d = type("D", (), {"meta": {"ternary": True, "dividers": 2, "loop": []}, "insts": []})()
+    res = ssim.ring(d, None, CORNERS[0], None)
+    ts, T = ssim.ring_time_ns(10.0, 2, "ternary")
+    assert runs == [T, ts + 2 * (T - ts)] and res["runs"] == 2
+    runs.clear()
+    monkeypatch.setattr(ssim, "_ring_run", lambda *a: runs.append(a[-1]) or
+                        {"f_MHz": 40.0, "divided": [{"f_MHz": None}], "out": {"f_MHz": None}})
+    assert ssim.ring(d, None, CORNERS[0], None)["runs"] == ssim.RERUNS + 1 == len(runs)   # by count
 
 
 def _edges(rise_ps, fall_ps):
@@ -332,10 +384,10 @@ class _Ring:
 
 
 @pytest.mark.parametrize("corner", [c.name for c in CORNERS])
-@pytest.mark.parametrize("term", ["rail_to_rail", "divider_ok"])
+@pytest.mark.parametrize("term", ["rail_to_rail", "divider_ok", "out_ok"])
 def test_ring_verdict_one_corner_one_term_failing(corner, term):
     from evtrit.structures import run
-    good = {"corners": {c.name: {"rail_to_rail": True, "divider_ok": True} for c in CORNERS}}
+    good = {"corners": {c.name: {"rail_to_rail": True, "divider_ok": True, "out_ok": True} for c in CORNERS}}
     assert run._sim_ok(_Ring("sti_subrail"), good)
     good["corners"][corner][term] = False
     assert not run._sim_ok(_Ring("sti_subrail"), good)
@@ -346,7 +398,7 @@ def _ring_record(build, cell, ok):
     import json
     d = build / "ring" / f"ro_{cell}_5"
     d.mkdir(parents=True)
-    c = {"f_MHz": 30.0, "vmin": 0.0, "vmax": 1.8, "rail_to_rail": ok, "divider_ok": True}
+    c = {"f_MHz": 30.0, "vmin": 0.0, "vmax": 1.8, "rail_to_rail": ok, "divider_ok": True, "out_ok": True}
     (d / "result.json").write_text(json.dumps({"ok": ok, "sim": {"corners": {"tt_025C_1v80": c}}}))
 
 

@@ -44,8 +44,10 @@ def _corner(name: str, **values) -> dict:
 
 def _records() -> dict:
     ro_c = {c: _corner(c, f_MHz=f, f_out_MHz=f / 4, vend=None, vmin=0.0, vmax=v, rail_to_rail=True,
-                       idd_uA=40.0, imid_uA=1.0, divided=[{"k": 1, "node": "c1", "f_MHz": f / 2, "measured": True},
-                                                          {"k": 2, "node": "c2", "f_MHz": f / 4, "measured": False}])
+                       idd_uA=40.0, imid_uA=1.0,
+                       divided=[{"k": k, "node": f"c{k}", "f_MHz": f / 2 ** k, "f_expected_MHz": f / 2 ** k}
+                                for k in (1, 2)],
+                       out={"k": 2, "node": "OUT", "f_MHz": f / 4, "f_expected_MHz": f / 4, "vmin": 0.0, "vmax": v})
             for c, f, v in ((TT, 100.0, 1.8), (SS, 60.0, 1.6))}
     vectors = [{"row": r, "col": k, "INA": "1", "INB": "0", "in": "1", "line": "INA", "expect": "0",
                 "got": "0", "volts": 0.01, "ok": True} for r in range(2) for k in range(2)]
@@ -93,6 +95,19 @@ def test_sheet_from_records_writes_all_files_and_no_temporary(tmp_path, macro_di
     assert p.returncode == 0, p.stderr
     assert sorted(f.name for f in (tmp_path / "rep").iterdir()) == sorted(SHEET)
     assert "| ring frequency | 100 | 60 | MHz |" in (tmp_path / "rep" / "sheet.md").read_text()
+
+
+def test_sheet_gives_each_divided_output_its_own_measurement(tmp_path):
+    """A divided output that did not toggle in the run is shown as not measured, never as the ring
+    frequency / 2^k."""
+    from evtrit.structures import sheet
+    recs = _records()
+    recs["structures"][0]["sim"]["corners"][SS]["divided"][1]["f_MHz"] = None
+    recs["structures"][0]["sim"]["corners"][SS]["out"]["f_MHz"] = None
+    recs["structures"][0]["sim"]["corners"][SS]["f_out_MHz"] = None
+    rows = {r["quantity"]: r for r in sheet.rows(recs)}
+    assert (rows["divided output /4 (c2, internal)"]["tt"], rows["divided output /4 (c2, internal)"]["ss"]) == ("25", "")
+    assert (rows["OUT frequency (ring / 4)"]["tt"], rows["OUT frequency (ring / 4)"]["ss"]) == ("25", "")
 
 
 @pytest.mark.parametrize("where", ["missing", "empty"])

@@ -23,6 +23,18 @@ def small(tmp_path_factory):
     return d, b, out, files
 
 
+@pytest.mark.parametrize("cell", ["sti_subrail", "sti", "inv_x1", "inv_x16", "buf_x4"])
+def test_ring_divider_brings_the_estimate_to_the_out_rate(cell):
+    """The divider of a default ring: the least count of stages that brings the ring's estimated
+    tt frequency (committed Liberty) to OUT_MAX_MHZ or below."""
+    d = designs.ring(cell, 5)
+    f = 1e3 / designs.loop_period_ns(d.insts, d.meta["loop"], "tt_025C_1v80")
+    k = d.meta["dividers"]
+    assert f / 2 ** k <= designs.OUT_MAX_MHZ < f / 2 ** (k - 1) or k == 1
+    assert d.meta["divided"] == [f"c{i}" for i in range(k + 1)]
+    assert designs.ring(cell, 5, dividers=1).meta["dividers"] == 1
+
+
 def _lvs(lay, name, cdl, work):
     g = work / f"{name}.gds"
     lay.write_gds(g)

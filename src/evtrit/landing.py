@@ -17,8 +17,9 @@ xor      KLayout XOR of diff, poly and met1 of every cell against every same-wid
          sky130_fd_sc_hd cell: none equal, none contained
 ring     the pass mark "a 5-stage STI ring built from extracted cells oscillates rail to rail":
          the 5-stage sti_subrail ring (evtrit ro: placed, routed, DRC, LVS, extracted) at tt and
-         ss, its tap node below 0.1 and above 0.9 VDD and its dividers within 5 %; the 20T sti
-         ring beside it, reported either way
+         ss, its tap node below 0.1 and above 0.9 VDD, every divided output and the OUT pin
+         toggling in the run within 5 % of the ring / 2^k, OUT below 0.1 and above 0.9 VDD into
+         the pad load; the 20T sti ring beside it, reported either way
 =======  =======================================================================================
 
 ``unit`` and then ``ring`` run beside the others (each is mostly one process); the others run
@@ -201,7 +202,8 @@ def ring_lines(build: Path) -> tuple[list[str], dict, bool]:
         f = build / "ring" / f"ro_{cell}_5" / "result.json"
         rec = json.loads(f.read_text()) if f.exists() else {}
         corners = rec.get("sim", {}).get("corners", {})
-        out[cell] = {k: {x: v.get(x) for x in ("f_MHz", "vmin", "vmax", "rail_to_rail", "divider_ok")}
+        out[cell] = {k: {x: v.get(x) for x in ("f_MHz", "vmin", "vmax", "rail_to_rail", "divider_ok", "out_ok",
+                                               "f_out_MHz")}
                      for k, v in corners.items()}
         gated = cell == RING_CELLS[0]
         verdict = ("pass" if rec.get("ok") else "FAIL") if gated else "reported"
@@ -212,7 +214,8 @@ def ring_lines(build: Path) -> tuple[list[str], dict, bool]:
         L.append(f"  {cell:12} {verdict:8} " + "; ".join(
             f"{k}: " + (f"{v['f_MHz']:.2f} MHz, {v['vmin']:.3f}..{v['vmax']:.3f} V, "
                         f"{'rail to rail' if v['rail_to_rail'] else 'NOT rail to rail'}, "
-                        f"dividers {'ok' if v['divider_ok'] else 'off'}" if v.get("f_MHz") else
+                        f"dividers {'ok' if v['divider_ok'] else 'off'}, OUT "
+                        f"{'ok' if v.get('out_ok') else 'off'}" if v.get("f_MHz") else
                         f"no oscillation ({v.get('vmin') or 0:.3f}..{v.get('vmax') or 0:.3f} V)")
             for k, v in corners.items()) + ("" if corners else f" {rec.get('error', 'no simulation')}"))
     return L, out, ok

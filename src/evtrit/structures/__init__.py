@@ -75,7 +75,10 @@ def _finish(rec: dict) -> int:
     for c in rec.get("sim", {}).get("corners", {}).values():
         if rec["kind"] == "ro":
             print(f"  {c['corner']}: ring {_f(c['f_MHz'], '{:.1f}')} MHz, swing {_f(c['swing_V'], '{:.3f}')} V, "
-                  f"I(VDD) {_f(c['idd_uA'], '{:.1f}')} uA, OUT {_f(c['f_out_MHz'], '{:.4g}')} MHz")
+                  f"I(VDD) {_f(c['idd_uA'], '{:.1f}')} uA, OUT {_f(c['f_out_MHz'], '{:.4g}')} MHz "
+                  f"(/{2 ** rec['meta']['dividers']}), dividers "
+                  + " ".join(_f(x["f_MHz"], "{:.4g}") for x in c["divided"])
+                  + f" MHz: {'ok' if c['divider_ok'] and c['out_ok'] else 'NOT ok'}")
         elif rec["kind"] == "chain":
             print(f"  {c['corner']}: per tap {_f(c['tap_delay_ps'], '{:.1f}')} ps, per stage "
                   f"{_f(c['stage_delay_ps'], '{:.1f}')} ps, tap to tap at the pins {_f(c['pin_tap_delay_ps'], '{:.1f}')} ps")

@@ -15,6 +15,15 @@ Rings
   Readout: an inv_x1 on the last stage (the only load the readout puts on the ring), K
   divide-by-2 stages (dff_x1 with an inv_x1 from Q to D, each clocked by the previous Q), and a
   pad driver (inv_x4 -> inv_x16) into PAD_LOAD_PF on OUT. OUT runs at f_ring / 2^K.
+  K is the least count that brings the ring's estimated tt frequency down to OUT_MAX_MHZ: the
+  pad driver follows about twice that (readout bench, extracted: 21.9 MHz tt, 17.2 MHz ss), so
+  OUT stays readable with the estimate off by up to 2x, and no more divider stages are built
+  than the ring bench can show toggling in one extracted run. The estimate (loop_period_ns)
+  reads the committed Liberty of the corner: around the loop, each element's cell_rise +
+  cell_fall at its node's load (the input capacitance of every pin on the node + WIRE_PF) and
+  at the slew of the element before it. It only sizes the divider and the bench's run; every
+  figure of the ring is measured (5-stage rings, tt: sti_subrail 23.9 MHz estimated, 37.0
+  measured; sti 59.1 / 99.3; inv_x1 1026 / 1228).
 
 Chains
   IN -> N segments of S stages of CELL; the end of every segment is a tap, read by an inv_x1 and
@@ -31,14 +40,18 @@ Array
 """
 from __future__ import annotations
 
+import functools
 import math
+from pathlib import Path
 
 from .. import cells
 from .core import Design, Inst, StructureError, require, width
 
 TERNARY = ("sti", "sti_subrail", "nti", "pti", "tclamp0", "ls_lo2full", "ls_hi2full", "ls_dcvs")
-DIVIDERS = 8
 PAD_DRIVER = ("inv_x4", "inv_x16")
+OUT_MAX_MHZ = 10.0     # a ring's OUT at tt by the estimate: at most this (the divider's sizing)
+WIRE_PF = 0.002        # wire on a ring node, for the estimate only
+LIB_DIR = Path(__file__).resolve().parents[3] / "lib"
 
 
 def is_ternary(cell: str) -> bool:
@@ -120,7 +133,49 @@ def _enable_ties(insts: list[Inst], cell: str) -> tuple[str, str]:
     return en, enb
 
 
-def ring(cell: str, stages: int, dividers: int = DIVIDERS, name: str | None = None) -> Design:
+@functools.lru_cache(maxsize=None)
+def _liberty(corner: str):
+    from ..libcheck import reader
+    f = LIB_DIR / f"evtrit__{corner}.lib"
+    try:
+        return reader.read(f.read_text())
+    except (OSError, reader.LibertyError) as e:
+        raise StructureError(f"no Liberty to estimate a ring from: {f}: {e}") from None
+
+
+def loop_period_ns(insts: list[Inst], loop: list[str], corner: str) -> float:
+    """The ring's period estimated from the committed Liberty of ``corner`` (a corner name, e.g.
+    tt_025C_1v80): see the module's notes. ``loop``: the names of the loop's elements in signal
+    order, each driven on its pin A and driving Y."""
+    lib = _liberty(corner)
+    by = {i.name: i for i in insts}
+
+    def load(net: str) -> float:
+        c = WIRE_PF
+        for i in insts:
+            pins = lib.cells[i.cell].pins if i.cell in lib.cells else {}
+            c += sum(pins[p].capacitance or 0.0 for p, n in i.conn.items()
+                     if n == net and p in pins and pins[p].direction == "input")
+        return c
+    arcs = []
+    for n in loop:
+        cell = lib.cells.get(by[n].cell)
+        arc = cell and next((a for a in cell.pins["Y"].timing if a.related == "A"), None)
+        if not arc:
+            raise StructureError(f"no A -> Y timing of {by[n].cell} in {lib.name}: no ring estimate")
+        arcs.append((arc.tables, load(by[n].conn["Y"])))
+    slew, period = 0.1, 0.0
+    for _ in range(3):          # the slew around the loop settles in two rounds
+        period = 0.0
+        for t, ld in arcs:
+            period += t["cell_rise"].at(slew, ld) + t["cell_fall"].at(slew, ld)
+            slew = (t["rise_transition"].at(slew, ld) + t["fall_transition"].at(slew, ld)) / 2
+    return period
+
+
+def ring(cell: str, stages: int, dividers: int | None = None, name: str | None = None) -> Design:
+    """``dividers``: the divide-by-2 stages before OUT; by default the least count that brings
+    the estimated tt frequency to OUT_MAX_MHZ (module notes)."""
     require(cell, f"ring of {cell}")
     require("dff_x1", "ring readout divider")
     if stages < 3:
@@ -161,6 +216,13 @@ def ring(cell: str, stages: int, dividers: int = DIVIDERS, name: str | None = No
         flow.append(f"s{k}")
     insts.append(Inst("rd", "inv_x1", {"A": last, "Y": "c0"}))
     flow.append("rd")
+    loop = [i.name for i in insts if i.conn.get("Y") == "n0" and i.conn.get("A") == last]
+    loop += [f"s{k}" for k in range(1, stages + 1)]
+    if dividers is None:
+        f_est = 1e3 / loop_period_ns(insts, loop, "tt_025C_1v80")
+        dividers = max(1, math.ceil(math.log2(f_est / OUT_MAX_MHZ)))
+    if dividers < 1:
+        raise StructureError("a ring needs at least one divider stage before its OUT pin")
     for k in range(1, dividers + 1):
         insts += [Inst(f"div{k}", "dff_x1", {"CLK": f"c{k - 1}", "D": f"db{k}", "Q": f"c{k}"}),
                   Inst(f"divn{k}", "inv_x1", {"A": f"c{k}", "Y": f"db{k}"})]
@@ -170,7 +232,7 @@ def ring(cell: str, stages: int, dividers: int = DIVIDERS, name: str | None = No
     target = max(36.0, sum(widths[n] for n in flow[: flow.index("rd") + 1]))
     d = Design(name, "ro", insts, _rows(flow, widths, target), {"EN": "input", "OUT": "output"})
     d.meta = {"cell": cell, "stages": stages, "dividers": dividers, "ternary": tern, "kick": kick,
-              "held": held, "ring_nodes": [f"n{k}" for k in range(stages + 1)], "tap": last,
+              "held": held, "ring_nodes": [f"n{k}" for k in range(stages + 1)], "tap": last, "loop": loop,
               "divided": [f"c{k}" for k in range(dividers + 1)],
               "enable": "EN = 1 runs the ring; EN = 0 stops it in a defined state (" + held + ")"}
     return d

@@ -124,7 +124,7 @@ def _sim_ok(d: Design, s: dict) -> bool:
         # a ring must oscillate, except the 20T baseline sti, reported either way
         if d.meta["cell"] == "sti":
             return True
-        return all(c["rail_to_rail"] and c["divider_ok"] for c in cs)
+        return all(c["rail_to_rail"] and c["divider_ok"] and c["out_ok"] for c in cs)
     if d.kind in ("chain", "array"):
         return all(c["ok"] for c in cs)
     return True
@@ -180,19 +180,23 @@ def report(rec: dict) -> str:
                 L.append(f"| {c['corner']} | {_f(c['f_MHz'], '{:.1f}')} | {_f(c['swing_V'], '{:.3f}')} | "
                          f"{_f(c['vmin'], '{:.3f}')} / {_f(c['vmax'], '{:.3f}')} | {'yes' if c['rail_to_rail'] else 'no'} | "
                          f"{_f(c['idd_uA'], '{:.1f}')} | {_f(c['imid_uA'], '{:.2f}')} | {_f(c['f_out_MHz'], '{:.4g}')} |")
-            L += ["", "Divided outputs (measured where the run shows two periods, else f_ring / 2^k):", "",
+            L += ["", "Divided outputs and the OUT pin, each measured in the run (first to third crossing "
+                  "of VDD/2 after settling; expected: f ring / 2^k, within "
+                  f"{sim.DIVIDER_TOL:.0%}):", "",
                   "| k | node | " + " | ".join(f"{c['corner']} (MHz)" for c in s["corners"].values()) + " |",
                   "|---|---|" + "---:|" * len(s["corners"])]
             first = next(iter(s["corners"].values()))
-            for i, dv in enumerate(first["divided"]):
-                cols = []
-                for c in s["corners"].values():
-                    x = c["divided"][i]
-                    cols.append(_f(x["f_MHz"], "{:.4g}") + ("" if x["measured"] else " (calc)"))
+            for i, dv in enumerate(first["divided"] + [first["out"]]):
+                cols = [_f((c["divided"] + [c["out"]])[i]["f_MHz"], "{:.4g}") for c in s["corners"].values()]
                 L.append(f"| {dv['k']} | {dv['node']} | " + " | ".join(cols) + " |")
             L.append("")
-            L.append("Supply currents are the whole structure's (ring, readout, dividers, pad driver into its "
-                     "load), averaged over the whole ring periods measured while running.")
+            L.append("OUT into the pad load: " + "; ".join(
+                f"{c['corner']} {_f(c['out']['vmin'], '{:.3f}')} / {_f(c['out']['vmax'], '{:.3f}')} V "
+                f"({'ok' if c['out_ok'] else 'NOT ok'})" for c in s["corners"].values())
+                + f"; run {', '.join(_f(c['t_stop_ns'], '{:.0f}') + ' ns' for c in s['corners'].values())}.")
+            L.append("")
+            L.append("Supply currents are the whole structure's (ring, readout, dividers, pad driver and the "
+                     "charge of its load at OUT's rate), averaged over one whole period of OUT while running.")
         elif kind == "chain":
             L += ["| corner | edge | " + " | ".join(f"tap {t}" for t in range(1, m["taps"] + 1)) + " |",
                   "|---|---|" + "---:|" * m["taps"]]

@@ -17,10 +17,12 @@ BENCH = (f"Bench: VDD and VMID from two separate supplies (VMID = VDD/2; VSS = 0
          f"pin into {PAD_LOAD_PF:g} pF (pad, ESD, bond wire, board and probe), inputs driven rail to rail "
          "(ternary inputs: VSS / VMID / VDD). The tt column is the kit's tt models at 25 C and VDD = "
          "1.80 V; the ss column is the slow bound (ss models, 100 C, VDD = 1.60 V): a bench at room "
-         "temperature and 1.60 V should read between the two. Every number comes from ngspice on the "
+         "temperature and 1.60 V should read between the two. Every number is measured by ngspice on the "
          "Magic-extracted netlist (R and C; the VDD, VSS and VMID nets with their capacitance but no "
-         "resistance, as the bench drives them from ideal sources at the pins) of that structure, never "
-         "from a hand estimate.")
+         "resistance, as the bench drives them from ideal sources at the pins) of that structure, or "
+         "is arithmetic on such measurements where its row says so (the readout bandwidth from its "
+         "edges, a chain's per-stage delay from its tap delays); no frequency is computed from another "
+         "(every divided output and OUT is its own period in the ring's run).")
 
 
 def _g(x, fmt="{:.4g}"):
@@ -69,12 +71,15 @@ def _rows(rec: dict) -> list[dict]:
                            + ("; " + "; ".join(quench) if quench else "")})
         out.append(base | {"enable": en, "quantity": f"OUT frequency (ring / {2 ** m['dividers']})",
                            "tt": _g(tt.get("f_out_MHz")), "ss": _g(ss.get("f_out_MHz")), "unit": "MHz",
-                           "notes": "the pin to measure"})
+                           "notes": "the pin to measure; its period in the run, into the pad load"})
+        out.append(base | {"enable": en, "quantity": "OUT swing (min / max)",
+                           "tt": f"{_g(tt['out'].get('vmin'), '{:.3f}')} / {_g(tt['out'].get('vmax'), '{:.3f}')}",
+                           "ss": f"{_g(ss['out'].get('vmin'), '{:.3f}')} / {_g(ss['out'].get('vmax'), '{:.3f}')}",
+                           "unit": "V", "notes": "into the pad load"})
         for dv_t, dv_s in zip(tt.get("divided", []), ss.get("divided", [])):
             out.append(base | {"enable": en, "quantity": f"divided output /{2 ** dv_t['k']} ({dv_t['node']}, internal)",
                                "tt": _g(dv_t["f_MHz"]), "ss": _g(dv_s["f_MHz"]), "unit": "MHz",
-                               "notes": "measured in the run" if dv_t["measured"] and dv_s["measured"]
-                               else "ring frequency / 2^k (the divider is verified on its first stages)"})
+                               "notes": "its period in the run"})
         out.append(base | {"enable": en, "quantity": "ring swing (min / max)",
                            "tt": f"{_g(tt.get('vmin'), '{:.3f}')} / {_g(tt.get('vmax'), '{:.3f}')}",
                            "ss": f"{_g(ss.get('vmin'), '{:.3f}')} / {_g(ss.get('vmax'), '{:.3f}')}", "unit": "V",
@@ -82,7 +87,8 @@ def _rows(rec: dict) -> list[dict]:
                            else "NOT rail to rail (quench or reduced swing)"})
         out.append(base | {"enable": en, "quantity": "I(VDD) running", "tt": _g(tt.get("idd_uA"), "{:.1f}"),
                            "ss": _g(ss.get("idd_uA"), "{:.1f}"), "unit": "uA",
-                           "notes": "whole structure incl. dividers and pad driver"})
+                           "notes": "whole structure incl. dividers, pad driver and its load at OUT's rate; "
+                           "mean over one period of OUT"})
         out.append(base | {"enable": en, "quantity": "I(VMID) running", "tt": _g(tt.get("imid_uA"), "{:.3f}"),
                            "ss": _g(ss.get("imid_uA"), "{:.3f}"), "unit": "uA", "notes": ""})
     elif kind == "chain":
@@ -136,9 +142,10 @@ def markdown(macro: dict, rws: list[dict]) -> str:
         c = ro["sim"]["corners"]
         L.append(f"Readout path: every OUT / TAP pin is driven by inv_x4 -> inv_x16; into {PAD_LOAD_PF:g} pF it "
                  f"follows up to {c[TT]['f_max_MHz']:.1f} MHz (tt) / {c[SS]['f_max_MHz']:.1f} MHz (ss) "
-                 "(1 / (4 x the slower 10-90 % edge)). A ring at hundreds of MHz is therefore divided on "
-                 "chip (dff_x1 ripple divider) before its OUT pin; the internal divided outputs are listed "
-                 "for reference.")
+                 "(1 / (4 x the slower 10-90 % edge)). A ring is therefore divided on chip (dff_x1 ripple "
+                 "divider, as many stages as bring its estimated tt frequency to 10 MHz or below) before its "
+                 "OUT pin; the ring's run holds the whole path to OUT, and the internal divided outputs are "
+                 "listed for reference.")
         L.append("")
     cur = None
     for r in rws:

@@ -8,10 +8,17 @@ every routed net).
 
 ring     EN low for 1 ns, then high (50 ps edge); time step at most 5 ps at tt, 10 ps at ss
          (ternary rings, at tens of MHz: 100 / 200 ps); the period moves by < 0.3 % against a
-         2 ps (20 ps) step. After a settling time (18 % of the run) the
-         ring's tap node is measured: mean period over up to 10 (ternary: 5) rising crossings of VDD/2 (at least 2), min/max (swing), mean VDD and VMID
-         supply currents over the same window (whole structure: ring, readout, dividers, pad
-         driver); the period of every divided output that toggles at least twice in the run.
+         2 ps (20 ps) step. The run holds, after a settling time of SETTLE_PERIODS, the whole
+         path from the ring to the OUT pin: 1.5 x 2^K + 1 periods (K divider stages), so that the
+         last divided output and OUT cross VDD/2 three times (a full period from whichever edge
+         comes first), all periods by the Liberty estimate of the ring at the bench's corner
+         (designs.loop_period_ns); a run too short for that (the ring slower than its estimate)
+         is run again twice as long, at most RERUNS times. Measured after settling: the ring's
+         tap node, mean period over up to 10 (ternary: 5) rising crossings of VDD/2 (at least 2),
+         min/max (swing); the period of every divided output and of the OUT pin (its first and
+         third crossing of VDD/2), and OUT's min/max; mean VDD and VMID supply currents over that
+         period of OUT (whole structure: ring, readout, dividers, pad driver and the pad load's
+         charge, each through whole periods of its own).
 chain    IN rises at 1 ns and falls at half the run (between the cell's specified input levels:
          rail to rail, or VSS to VMID for a shifter from the lower sub-rail); the run is 20 ns
          (tt) / 30 ns (ss), x 8 for ternary cells, x 6 for shifters (a 16-stage ls_lo2full
@@ -38,9 +45,8 @@ from ..verify.run import SPICEINIT, SPICEINIT_LARGE, ToolError, run
 from ..verify.spice import _FATAL, _MEAS, Corner, header, instance, supplies
 from .core import PAD_LOAD_PF, Design
 
-# run length, ns: after settling (18 %) the run must hold two rises of the first divided output,
-# i.e. four ring periods plus one of phase (5-stage sti_subrail ring: 27 ns tt, 52 ns ss)
-RING_TIME = {"binary": {"tt": 16.0, "ss": 24.0}, "ternary": {"tt": 200.0, "ss": 380.0}}
+SETTLE_PERIODS = 2  # estimated ring periods after EN before anything is measured
+RERUNS = 2          # a run too short for the OUT pin's period is run again, twice as long
 RING_RISES = {"binary": 10, "ternary": 5}
 DC_STEP = 0.05      # array DC: selector step (vector k at SEL = k)
 DC_HOLD = 0.4       # each vector's sources are flat for |SEL - k| <= DC_HOLD
@@ -79,11 +85,31 @@ def _deck(corner: Corner, ext: Extraction, conn: dict[str, str], title: str, pow
             instance("DUT", ext.cell, ext.ports, conn)]
 
 
-def ring(d: Design, ext: Extraction, corner: Corner, workdir: Path, t_stop: float | None = None) -> dict:
+def ring_time_ns(period_est_ns: float, dividers: int, kind: str) -> tuple[float, float]:
+    """(settling time, run length), ns, from the estimated period: settle SETTLE_PERIODS, then
+    1.5 x 2^K + 1 periods (the last divider's full period from whichever edge comes first) or
+    the ring's own count of rises, whichever is more."""
+    ts = 1.05 + SETTLE_PERIODS * period_est_ns
+    return ts, ts + max(1.5 * 2 ** dividers + 1, RING_RISES[kind]) * period_est_ns
+
+
+def ring(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
+    from .designs import loop_period_ns
+    kind = "ternary" if d.meta["ternary"] else "binary"
+    p_est = loop_period_ns(d.insts, d.meta["loop"], corner.name)
+    ts, T = ring_time_ns(p_est, d.meta["dividers"], kind)
+    for rnd in range(RERUNS + 1):
+        res = _ring_run(d, ext, corner, workdir, ts, T)
+        res["period_est_ns"], res["runs"] = p_est, rnd + 1
+        if not res["f_MHz"] or (all(x["f_MHz"] for x in res["divided"]) and res["out"]["f_MHz"]):
+            return res
+        T = ts + 2 * (T - ts)
+    return res
+
+
+def _ring_run(d: Design, ext: Extraction, corner: Corner, workdir: Path, ts: float, T: float) -> dict:
     vdd, vm = corner.vdd, corner.vmid
     kind = "ternary" if d.meta["ternary"] else "binary"
-    T = t_stop or RING_TIME[kind][corner.lib]
-    ts = T * 0.18                     # settling time before any measurement
     nr = RING_RISES[kind]
     tap = d.meta["tap"]
     conn = {"EN": "EN", "OUT": "OUT", "VDD": "VDD", "VSS": "VSS", "VMID": "VMID"}
@@ -100,14 +126,15 @@ def ring(d: Design, ext: Extraction, corner: Corner, workdir: Path, t_stop: floa
              f"meas tran idd AVG i(VVDD) FROM={ts:g}n TO={T:g}n",
              f"meas tran imid AVG i(VVMID) FROM={ts:g}n TO={T:g}n",
              f"meas tran iss AVG i(VVSS) FROM={ts:g}n TO={T:g}n"]
-    for k, c in enumerate(d.meta["divided"][1:], 1):
-        deck += [f"meas tran d{k}_a WHEN v(xdut.{c})={vm:g} RISE=1 TD={ts:g}n",
-                 f"meas tran d{k}_b WHEN v(xdut.{c})={vm:g} RISE=2 TD={ts:g}n"]
-    deck += ["meas tran out_max MAX v(OUT) FROM=1n TO={:g}n".format(T),
-             "meas tran out_min MIN v(OUT) FROM=1n TO={:g}n".format(T),
+    probes = [(k, f"v(xdut.{c})") for k, c in enumerate(d.meta["divided"][1:], 1)] + [("out", "v(OUT)")]
+    for k, v in probes:
+        deck += [f"meas tran d{k}_a WHEN {v}={vm:g} CROSS=1 TD={ts:g}n",
+                 f"meas tran d{k}_b WHEN {v}={vm:g} CROSS=3 TD={ts:g}n"]
+    deck += [f"meas tran out_max MAX v(OUT) FROM={ts:g}n TO={T:g}n",
+             f"meas tran out_min MIN v(OUT) FROM={ts:g}n TO={T:g}n",
              f"wrdata ring_{corner.lib}_supply.txt i(VVDD) i(VVMID)", ".endc", ".end", ""]
     vals, _ = run_deck("\n".join(deck), workdir, f"ring_{corner.lib}")
-    res = {"corner": corner.name, "vdd": vdd, "t_stop_ns": T, "tap": tap,
+    res = {"corner": corner.name, "vdd": vdd, "t_settle_ns": ts, "t_stop_ns": T, "tap": tap,
            "vmax": vals.get("vmax"), "vmin": vals.get("vmin"), "vend": vals.get("vend"),
            "idd_uA": -vals.get("idd", math.nan) * 1e6, "imid_uA": -vals.get("imid", math.nan) * 1e6}
     got = [k for k in rises if f"tr_{k}" in vals]
@@ -117,8 +144,12 @@ def ring(d: Design, ext: Extraction, corner: Corner, workdir: Path, t_stop: floa
         # the mean period over every whole period the run holds after settling (up to nr)
         res["period_ns"] = (vals[f"tr_{last}"] - vals["tr_1"]) / (last - 1) * 1e9
         res["f_MHz"] = 1e3 / res["period_ns"]
-        # supply currents averaged over those whole periods (from the written waveforms)
-        avg = _window_mean(Path(workdir) / f"ring_{corner.lib}_supply.txt", vals["tr_1"], vals[f"tr_{last}"])
+        # supply currents averaged over one whole period of OUT (2^K whole ring periods, every
+        # divider and the pad load through whole periods too), else over the ring's periods
+        t0, t1 = (vals["dout_a"], vals["dout_b"]) if vals.get("dout_b", 0) > vals.get("dout_a", math.inf) \
+            else (vals["tr_1"], vals[f"tr_{last}"])
+        avg = _window_mean(Path(workdir) / f"ring_{corner.lib}_supply.txt", t0, t1)
+        res["supply_window_ns"] = [t0 * 1e9, t1 * 1e9]
         if avg:
             res["idd_uA"], res["imid_uA"] = -avg[0] * 1e6, -avg[1] * 1e6
     else:
@@ -128,25 +159,26 @@ def ring(d: Design, ext: Extraction, corner: Corner, workdir: Path, t_stop: floa
     res["swing_V"] = sw
     res["rail_to_rail"] = rail_to_rail(res["f_MHz"], res["vmin"], res["vmax"], vdd)
     res["oscillates"] = bool(res["f_MHz"]) and sw >= 0.8 * vdd
-    div = []
-    for k in range(1, len(d.meta["divided"])):
+
+    def period(k) -> dict:
         a, b = vals.get(f"d{k}_a"), vals.get(f"d{k}_b")
-        f_calc = res["f_MHz"] / 2 ** k if res["f_MHz"] else None
-        if a is not None and b is not None and b > a:
-            f = 1e3 / ((b - a) * 1e9)
-            div.append({"k": k, "node": d.meta["divided"][k], "f_MHz": f, "measured": True, "f_calc_MHz": f_calc})
-        else:
-            div.append({"k": k, "node": d.meta["divided"][k], "f_MHz": f_calc, "measured": False,
-                        "f_calc_MHz": f_calc})
-    res["divided"] = div
-    res["divider_ok"] = divider_ok(div)
-    res["f_out_MHz"] = div[-1]["f_MHz"] if div else res["f_MHz"]
+        return {"f_MHz": 1e3 / ((b - a) * 1e9) if a is not None and b is not None and b > a else None}
+    K = d.meta["dividers"]
+    expect = (lambda k: res["f_MHz"] / 2 ** k if res["f_MHz"] else None)
+    res["divided"] = [{"k": k, "node": d.meta["divided"][k], "f_expected_MHz": expect(k)} | period(k)
+                      for k in range(1, K + 1)]
+    res["out"] = {"k": K, "node": "OUT", "f_expected_MHz": expect(K), "vmin": vals.get("out_min"),
+                  "vmax": vals.get("out_max")} | period("out")
+    res["f_out_MHz"] = res["out"]["f_MHz"]
+    res["divider_ok"] = divider_ok(res["divided"])
+    res["out_ok"] = out_ok(res["out"], vdd)
     return res
 
 
 # the ring's pass marks (spec, Pass marks: "oscillates rail to rail"): the tap node below
-# RAIL_LO and above RAIL_HI of VDD while oscillating; every divided output that toggled within
-# DIVIDER_TOL of the ring frequency / 2^k
+# RAIL_LO and above RAIL_HI of VDD while oscillating; every divided output, and the OUT pin,
+# within DIVIDER_TOL of the ring frequency / 2^k; OUT below RAIL_LO and above RAIL_HI (the pad
+# driver follows it)
 RAIL_LO, RAIL_HI, DIVIDER_TOL = 0.1, 0.9, 0.05
 
 
@@ -154,12 +186,19 @@ def rail_to_rail(f_mhz: float | None, vmin: float | None, vmax: float | None, vd
     return bool(f_mhz) and vmin is not None and vmax is not None and vmin <= RAIL_LO * vdd and vmax >= RAIL_HI * vdd
 
 
+def _ratio_ok(x: dict) -> bool:
+    return bool(x.get("f_MHz") and x.get("f_expected_MHz")) and abs(x["f_MHz"] / x["f_expected_MHz"] - 1) < DIVIDER_TOL
+
+
 def divider_ok(div: list[dict]) -> bool:
-    """At least one divided output measured, and each measured one within DIVIDER_TOL of its
-    computed frequency (the ring's / 2^k)."""
-    meas = [x for x in div if x["measured"]]
-    return bool(meas) and all(x["f_calc_MHz"] and abs(x["f_MHz"] / x["f_calc_MHz"] - 1) < DIVIDER_TOL
-                              for x in meas)
+    """Every divided output measured in the run and within DIVIDER_TOL of the ring's / 2^k."""
+    return bool(div) and all(_ratio_ok(x) for x in div)
+
+
+def out_ok(out: dict, vdd: float) -> bool:
+    """The OUT pin measured in the run, within DIVIDER_TOL of the ring's / 2^K, and swinging
+    below RAIL_LO and above RAIL_HI of VDD into the pad load."""
+    return _ratio_ok(out) and rail_to_rail(out.get("f_MHz"), out.get("vmin"), out.get("vmax"), vdd)
 
 
 def _window_mean(path: Path, t0: float, t1: float) -> tuple[float, float] | None:

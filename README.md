@@ -37,7 +37,9 @@ the independent checker's own simulation of that point (`libcheck`, below); the 
 same-width sky130_fd_sc_hd cell (`xor`); after pytest, beside the chain, the ring pass mark
 (`ring`): the 5-stage `sti_subrail` ring built from extracted cells (`evtrit ro`: placed, routed,
 DRC, LVS, extracted) oscillating rail to rail at tt and ss (its tap node below 0.1 VDD and above
-0.9 VDD, every divider within 5 %), and the 20T `sti` ring reported beside it. The run ends with
+0.9 VDD), with the whole path to its OUT pin in the same extracted run: every divided output and
+OUT measured (first to third crossing of VDD/2) within 5 % of the ring frequency / 2^k, and OUT
+below 0.1 VDD and above 0.9 VDD into the pad load; the 20T `sti` ring reported beside it. The run ends with
 the not-yet-met list (below) and fails if the list is missing. Measured: **33.3 to 37.9 min on 2 cores** for the whole `bash .ci/run` on a fresh clone with an empty HOME (three runs, pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-17, the Liberty checker simulating every entry of every table; earlier runs of the check took 27 to 46 min, the spread mostly the host's load; the last run is stated under the cell table).
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
@@ -417,7 +419,10 @@ fails without it; no release is tagged while it holds a row):
 ## The shuttle macro and bring-up sheet
 
 `evtrit macro` builds every default structure (5-stage sti_subrail and sti rings, one ring per
-binary drive cell with an on-chip dff_x1 divider to a pad-rate output, tapped chains of
+binary drive cell, each with an on-chip dff_x1 divider to its OUT pin: as many stages as bring
+the ring's tt frequency, estimated from the committed Liberty, to 10 MHz or below, half the pad
+driver's measured bandwidth, so that one extracted run holds the whole path and every divided
+output and OUT is measured, none computed, tapped chains of
 ls_lo2full, sti_subrail and inv_x1, a 4x8 addressable array of sti_subrail with its decoders,
 and the readout pad driver alone), each DRC-, LVS- and simulation-checked, and stacks them into
 `evtrit_macro` with VDD / VSS / VMID straps and boundary pins, a macro LEF and a labelled
