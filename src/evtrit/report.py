@@ -141,6 +141,9 @@ def readme_table(landing: dict, recs: dict[str, dict]) -> str:
         L.append("Rings of the landing check (5 stages, extracted, pad load): " + "; ".join(
             f"{cell} " + ", ".join(f"{k.split('_')[0]} {v['f_MHz']:.2f} MHz {v['vmin']:.2f}..{v['vmax']:.2f} V"
                                    + ("" if v.get("rail_to_rail") else " (not rail to rail)")
+                                   + (f" (OUT {v['f_out_MHz']:.4g} MHz" if v.get("f_out_MHz") else " (OUT not measured")
+                                   + (", every divider and OUT within 5 %)" if v.get("divider_ok") and v.get("out_ok")
+                                      else ", dividers or OUT off)")
                                    if v.get("f_MHz") else f"{k.split('_')[0]} no oscillation"
                                    for k, v in corners.items())
             for cell, corners in rings.items()) + ".")
