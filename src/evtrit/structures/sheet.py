@@ -10,6 +10,7 @@ from pathlib import Path
 
 from . import RecordError, load_record
 from .core import PAD_LOAD_PF
+from .designs import OUT_MAX_MHZ
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 
@@ -143,7 +144,7 @@ def markdown(macro: dict, rws: list[dict]) -> str:
         L.append(f"Readout path: every OUT / TAP pin is driven by inv_x4 -> inv_x16; into {PAD_LOAD_PF:g} pF it "
                  f"follows up to {c[TT]['f_max_MHz']:.1f} MHz (tt) / {c[SS]['f_max_MHz']:.1f} MHz (ss) "
                  "(1 / (4 x the slower 10-90 % edge)). A ring is therefore divided on chip (dff_x1 ripple "
-                 "divider, as many stages as bring its estimated tt frequency to 10 MHz or below) before its "
+                 f"divider, as many stages as bring its estimated tt frequency to {OUT_MAX_MHZ:g} MHz or below) before its "
                  "OUT pin; the ring's run holds the whole path to OUT, and the internal divided outputs are "
                  "listed for reference.")
         L.append("")

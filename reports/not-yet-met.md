@@ -89,5 +89,5 @@ read back by a test, which fails when the list and the measurement disagree.
 | ternary gates noise margin | >= 10 % VDD per input pin and state at tt and ss (spec, Targets) | not measured (cells not built) | tt_025C_1v80, ss_100C_1v60 | - |
 | ternary gates state 0 | within 9.51 mV of VMID (spec, Targets) | not measured (cells not built) | tt_025C_1v80, ss_100C_1v60 | - |
 | ternary gates static power | <= 100 nW in every input state at tt (spec, Targets) | not measured (cells not built) | tt_025C_1v80 | - |
-| planted fault: an inner node cut | a cell with an inner node cut, caught (spec, Checks on every landing) | not among the landing check's 35 damaged cases | layout | python -m evtrit.landing |
+| planted fault: an inner node cut | a cell with an inner node cut, caught (spec, Checks on every landing) | not among the landing check's damaged cases (build/landing/summary.txt lists them) | layout | python -m evtrit.landing |
 | planted faults of the block's timing verdict | for each corner and each term (setup, hold, max transition, max capacitance, max fanout) one case failing alone just past its limit and one passing just inside (spec, Honest figures) | setup and hold, 1 ps short at tt or ss alone, are caught (tests/test_gate_edges.py); none for ff or the three limits, which are not terms yet | ff_n40C_1v95; the limits at every corner | - |
