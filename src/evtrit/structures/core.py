@@ -8,7 +8,8 @@ row. ``build()`` turns that into a layout:
   the cells' upper halves where most pins are); a routing channel of CHANNEL um between pairs and a
   MARGIN channel below the first and above the last row.
 * Tap groups (tap_vdd, tap_vss, tap_vmid) at both ends of every row and at most every TAP_PITCH
-  um inside it; every row padded to the structure width with decap and fill.
+  um inside it; every row padded to the structure width with decap and fill (a ring's rows with
+  fill only: see designs).
 * Power: met4 straps VDD / VSS / VMID over the tap groups at both row ends (on the kit's met4
   tracks), with via stacks onto every row's met1 rails; VMID as in the P&R flow: a met3 strap
   along the middle of every row (via3 to the met4 straps) and a via2 onto each cell that
@@ -68,6 +69,7 @@ class Design:
     min_width: float = 0.0
     channel: float = CHANNEL              # routing channel between row pairs (multiple of 0.68)
     spread: int = 0                       # sites of fill after every instance (routing room)
+    pad_decap: bool = True                # pad rows with decap where five sites fit (else fill only)
 
     def inst(self, name: str) -> Inst:
         for i in self.insts:
@@ -153,10 +155,10 @@ def cdl_pins(name: str) -> list[str]:
 
 
 # -- placement -------------------------------------------------------------------------------------
-def _fill_run(w_sites: int) -> list[str]:
-    """Decap where five sites fit, then fill_4 / fill_2 / fill_1."""
+def _fill_run(w_sites: int, decap: bool = True) -> list[str]:
+    """Decap where five sites fit (``decap``), then fill_4 / fill_2 / fill_1."""
     out = []
-    while w_sites >= 5:
+    while decap and w_sites >= 5:
         out.append("decap")
         w_sites -= 5
     for f, n in (("fill_4", 4), ("fill_2", 2), ("fill_1", 1)):
@@ -171,7 +173,7 @@ def _row_cells(d: Design, names: list[str]) -> list[tuple[str, str | None]]:
     at most every TAP_PITCH um; no tap group at the ends (added by place())."""
     out: list[tuple[str, str | None]] = []
     run = 0.0
-    gap = _fill_run(d.spread) if d.spread else []
+    gap = _fill_run(d.spread, d.pad_decap) if d.spread else []
     for k, n in enumerate(names):
         c = d.inst(n).cell
         w = width(c) + (d.spread * T.SITE if k < len(names) - 1 else 0)
@@ -231,7 +233,7 @@ def place(d: Design, min_width: float = 0.0) -> tuple[list[Placement], float, fl
             else:
                 take = room
             if take:
-                filler += [(c, None) for c in _fill_run(take)]
+                filler += [(c, None) for c in _fill_run(take, d.pad_decap)]
                 remaining -= take
                 run += take * T.SITE
             if remaining > 0:
@@ -240,7 +242,7 @@ def place(d: Design, min_width: float = 0.0) -> tuple[list[Placement], float, fl
                     remaining -= 6
                     run = 0.0
                 else:
-                    filler += [(c, None) for c in _fill_run(remaining)]
+                    filler += [(c, None) for c in _fill_run(remaining, d.pad_decap)]
                     remaining = 0
         seq = [(t, None) for t in TAP_GROUP] + row + filler + [(t, None) for t in TAP_GROUP]
         x = 0.0

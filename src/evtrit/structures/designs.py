@@ -24,6 +24,10 @@ Rings
   at the slew of the element before it. It only sizes the divider and the bench's run; every
   figure of the ring is measured (5-stage rings, tt: sti_subrail 23.9 MHz estimated, 37.0
   measured; sti 59.1 / 99.3; inv_x1 1026 / 1228).
+  A ring's rows are padded with fill, not decap: padded to the macro's width, a binary ring held
+  192 decaps (about 1150 transistors beside its own 150), and its whole-path run (about 250
+  ring periods) took 78 min at tt against 4 min unpadded. On silicon the rings therefore have
+  no decap of their own; the chains and the array keep theirs.
 
 Chains
   IN -> N segments of S stages of CELL; the end of every segment is a tap, read by an inv_x1 and
@@ -230,7 +234,8 @@ def ring(cell: str, stages: int, dividers: int | None = None, name: str | None =
     flow += _pad_driver(insts, f"c{dividers}", "OUT", "out")
     widths = {i.name: width(i.cell) for i in insts}
     target = max(36.0, sum(widths[n] for n in flow[: flow.index("rd") + 1]))
-    d = Design(name, "ro", insts, _rows(flow, widths, target), {"EN": "input", "OUT": "output"})
+    d = Design(name, "ro", insts, _rows(flow, widths, target), {"EN": "input", "OUT": "output"},
+               pad_decap=False)
     d.meta = {"cell": cell, "stages": stages, "dividers": dividers, "ternary": tern, "kick": kick,
               "held": held, "ring_nodes": [f"n{k}" for k in range(stages + 1)], "tap": last, "loop": loop,
               "divided": [f"c{k}" for k in range(dividers + 1)],
