@@ -196,6 +196,25 @@ def test_out_pin_at_its_marks(cor):
     assert not ssim.out_ok(_out(0.0, 0.0, hi - MV), vdd)           # nor rise to the high one
 
 
+def test_divided_output_period_is_its_last_full_period(tmp_path):
+    """A divided output that starts with a partial half period (the counter's power-up state) and
+    an early glitch: the crossings after settling, of which the bench takes the last full period."""
+    half = 10.0     # ns
+    pts = [(0.0, 0.0), (2.0, 0.0), (2.1, 1.8), (2.4, 1.8), (2.5, 0.0)]    # a glitch after settling (1 ns)
+    t, v = 6.0, 0.0                                                        # then a partial half period
+    while t < 60:
+        pts += [(t, v), (t + 0.1, 1.8 - v)]
+        v = 1.8 - v
+        t += half
+    f = tmp_path / "w.txt"
+    f.write_text("\n".join(f"{a * 1e-9:.6e} {b:.6e} {a * 1e-9:.6e} {1.8 - b:.6e}" for a, b in pts) + "\n")
+    cr = ssim._crossings(f, 2, 0.9, 1e-9)
+    assert cr[0] == cr[1] and len(cr[0]) == 2 + 6
+    assert cr[0][-1] - cr[0][-3] == pytest.approx(2 * half * 1e-9)
+    assert cr[0][2] - cr[0][0] != pytest.approx(2 * half * 1e-9)          # the first three are not a period
+    assert ssim._crossings(f, 2, 0.9, 60e-9) == [[], []]
+
+
 @pytest.mark.parametrize("k", [1, 2, 3, 7])
 def test_ring_run_holds_the_last_divider_period(k):
     p = 10.0

@@ -10,15 +10,17 @@ ring     EN low for 1 ns, then high (50 ps edge); time step at most 5 ps at tt, 
          (ternary rings, at tens of MHz: 100 / 200 ps); the period moves by < 0.3 % against a
          2 ps (20 ps) step. The run holds, after a settling time of SETTLE_PERIODS, the whole
          path from the ring to the OUT pin: 1.5 x 2^K + 1 periods (K divider stages), so that the
-         last divided output and OUT cross VDD/2 three times (a full period from whichever edge
-         comes first), all periods by the Liberty estimate of the ring at the bench's corner
+         last divided output and OUT show one full period after their first, possibly partial,
+         half period, all periods by the Liberty estimate of the ring at the bench's corner
          (designs.loop_period_ns); a run too short for that (the ring slower than its estimate)
          is run again twice as long, at most RERUNS times. Measured after settling: the ring's
          tap node, mean period over up to 10 (ternary: 5) rising crossings of VDD/2 (at least 2),
-         min/max (swing); the period of every divided output and of the OUT pin (its first and
-         third crossing of VDD/2), and OUT's min/max; mean VDD and VMID supply currents over that
-         period of OUT (whole structure: ring, readout, dividers, pad driver and the pad load's
-         charge, each through whole periods of its own).
+         min/max (swing); the last full period in the run of every divided output and of the
+         OUT pin (its last crossing of VDD/2 and the one two before it, from the written
+         waveforms: the first toggles after EN may be partial, the counter starting from its
+         power-up state), and OUT's min/max; mean VDD and VMID supply currents over that period
+         of OUT (whole structure: ring, readout, dividers, pad driver and the pad load's charge,
+         each through whole periods of its own).
 chain    IN rises at 1 ns and falls at half the run (between the cell's specified input levels:
          rail to rail, or VSS to VMID for a shifter from the lower sub-rail); the run is 20 ns
          (tt) / 30 ns (ss), x 8 for ternary cells, x 6 for shifters (a 16-stage ls_lo2full
@@ -87,8 +89,9 @@ def _deck(corner: Corner, ext: Extraction, conn: dict[str, str], title: str, pow
 
 def ring_time_ns(period_est_ns: float, dividers: int, kind: str) -> tuple[float, float]:
     """(settling time, run length), ns, from the estimated period: settle SETTLE_PERIODS, then
-    1.5 x 2^K + 1 periods (the last divider's full period from whichever edge comes first) or
-    the ring's own count of rises, whichever is more."""
+    1.5 x 2^K + 1 periods (the last divider's first half period, partial as the counter starts
+    from its power-up state, then a full period) or the ring's own count of rises, whichever is
+    more."""
     ts = 1.05 + SETTLE_PERIODS * period_est_ns
     return ts, ts + max(1.5 * 2 ** dividers + 1, RING_RISES[kind]) * period_est_ns
 
@@ -126,17 +129,16 @@ def _ring_run(d: Design, ext: Extraction, corner: Corner, workdir: Path, ts: flo
              f"meas tran idd AVG i(VVDD) FROM={ts:g}n TO={T:g}n",
              f"meas tran imid AVG i(VVMID) FROM={ts:g}n TO={T:g}n",
              f"meas tran iss AVG i(VVSS) FROM={ts:g}n TO={T:g}n"]
-    probes = [(k, f"v(xdut.{c})") for k, c in enumerate(d.meta["divided"][1:], 1)] + [("out", "v(OUT)")]
-    for k, v in probes:
-        deck += [f"meas tran d{k}_a WHEN {v}={vm:g} CROSS=1 TD={ts:g}n",
-                 f"meas tran d{k}_b WHEN {v}={vm:g} CROSS=3 TD={ts:g}n"]
+    probes = [f"v(xdut.{c})" for c in d.meta["divided"][1:]] + ["v(OUT)"]
     deck += [f"meas tran out_max MAX v(OUT) FROM={ts:g}n TO={T:g}n",
              f"meas tran out_min MIN v(OUT) FROM={ts:g}n TO={T:g}n",
-             f"wrdata ring_{corner.lib}_supply.txt i(VVDD) i(VVMID)", ".endc", ".end", ""]
+             f"wrdata ring_{corner.lib}_supply.txt i(VVDD) i(VVMID)",
+             f"wrdata ring_{corner.lib}_divided.txt {' '.join(probes)}", ".endc", ".end", ""]
     vals, _ = run_deck("\n".join(deck), workdir, f"ring_{corner.lib}")
     res = {"corner": corner.name, "vdd": vdd, "t_settle_ns": ts, "t_stop_ns": T, "tap": tap,
            "vmax": vals.get("vmax"), "vmin": vals.get("vmin"), "vend": vals.get("vend"),
            "idd_uA": -vals.get("idd", math.nan) * 1e6, "imid_uA": -vals.get("imid", math.nan) * 1e6}
+    cross = _crossings(Path(workdir) / f"ring_{corner.lib}_divided.txt", len(probes), vm, ts * 1e-9)
     got = [k for k in rises if f"tr_{k}" in vals]
     last = max(got) if got else 0
     res["periods_measured"] = last - 1 if last >= 3 else 0
@@ -144,10 +146,9 @@ def _ring_run(d: Design, ext: Extraction, corner: Corner, workdir: Path, ts: flo
         # the mean period over every whole period the run holds after settling (up to nr)
         res["period_ns"] = (vals[f"tr_{last}"] - vals["tr_1"]) / (last - 1) * 1e9
         res["f_MHz"] = 1e3 / res["period_ns"]
-        # supply currents averaged over one whole period of OUT (2^K whole ring periods, every
+        # supply currents averaged over OUT's last full period (2^K whole ring periods, every
         # divider and the pad load through whole periods too), else over the ring's periods
-        t0, t1 = (vals["dout_a"], vals["dout_b"]) if vals.get("dout_b", 0) > vals.get("dout_a", math.inf) \
-            else (vals["tr_1"], vals[f"tr_{last}"])
+        t0, t1 = (cross[-1][-3], cross[-1][-1]) if len(cross[-1]) >= 3 else (vals["tr_1"], vals[f"tr_{last}"])
         avg = _window_mean(Path(workdir) / f"ring_{corner.lib}_supply.txt", t0, t1)
         res["supply_window_ns"] = [t0 * 1e9, t1 * 1e9]
         if avg:
@@ -160,15 +161,19 @@ def _ring_run(d: Design, ext: Extraction, corner: Corner, workdir: Path, ts: flo
     res["rail_to_rail"] = rail_to_rail(res["f_MHz"], res["vmin"], res["vmax"], vdd)
     res["oscillates"] = bool(res["f_MHz"]) and sw >= 0.8 * vdd
 
-    def period(k) -> dict:
-        a, b = vals.get(f"d{k}_a"), vals.get(f"d{k}_b")
-        return {"f_MHz": 1e3 / ((b - a) * 1e9) if a is not None and b is not None and b > a else None}
+    def period(c: list[float]) -> dict:
+        """The last full period in the run: the last crossing and the one two before it (the
+        first toggles after EN may be partial: the counter starts from its power-up state)."""
+        if len(c) < 3:
+            return {"f_MHz": None, "crossings": len(c)}
+        return {"f_MHz": 1e3 / ((c[-1] - c[-3]) * 1e9), "crossings": len(c),
+                "window_ns": [c[-3] * 1e9, c[-1] * 1e9]}
     K = d.meta["dividers"]
     expect = (lambda k: res["f_MHz"] / 2 ** k if res["f_MHz"] else None)
-    res["divided"] = [{"k": k, "node": d.meta["divided"][k], "f_expected_MHz": expect(k)} | period(k)
+    res["divided"] = [{"k": k, "node": d.meta["divided"][k], "f_expected_MHz": expect(k)} | period(cross[k - 1])
                       for k in range(1, K + 1)]
     res["out"] = {"k": K, "node": "OUT", "f_expected_MHz": expect(K), "vmin": vals.get("out_min"),
-                  "vmax": vals.get("out_max")} | period("out")
+                  "vmax": vals.get("out_max")} | period(cross[-1])
     res["f_out_MHz"] = res["out"]["f_MHz"]
     res["divider_ok"] = divider_ok(res["divided"])
     res["out_ok"] = out_ok(res["out"], vdd)
@@ -199,6 +204,26 @@ def out_ok(out: dict, vdd: float) -> bool:
     """The OUT pin measured in the run, within DIVIDER_TOL of the ring's / 2^K, and swinging
     below RAIL_LO and above RAIL_HI of VDD into the pad load."""
     return _ratio_ok(out) and rail_to_rail(out.get("f_MHz"), out.get("vmin"), out.get("vmax"), vdd)
+
+
+def _crossings(path: Path, n: int, level: float, t0: float) -> list[list[float]]:
+    """Times after t0 at which each of the n waveforms of a wrdata file (t, y columns in pairs)
+    crosses level, both ways, by linear interpolation between the simulator's points."""
+    out: list[list[float]] = [[] for _ in range(n)]
+    try:
+        rows = [[float(v) for v in ln.split()] for ln in path.read_text().splitlines() if ln.strip()]
+    except (OSError, ValueError):
+        return out
+    for a, b in zip(rows, rows[1:]):
+        if b[0] <= t0:
+            continue
+        for i in range(n):
+            ya, yb = a[2 * i + 1] - level, b[2 * i + 1] - level
+            if (ya < 0) != (yb < 0) and yb != ya:
+                t = a[0] + (b[0] - a[0]) * ya / (ya - yb)
+                if t > t0:
+                    out[i].append(t)
+    return out
 
 
 def _window_mean(path: Path, t0: float, t1: float) -> tuple[float, float] | None:

@@ -419,25 +419,32 @@ fails without it; no release is tagged while it holds a row):
 ## The shuttle macro and bring-up sheet
 
 `evtrit macro` builds every default structure (5-stage sti_subrail and sti rings, one ring per
-binary drive cell, each with an on-chip dff_x1 divider to its OUT pin: as many stages as bring
-the ring's tt frequency, estimated from the committed Liberty, to 10 MHz or below, half the pad
-driver's measured bandwidth, so that one extracted run holds the whole path and every divided
-output and OUT is measured, none computed, tapped chains of
-ls_lo2full, sti_subrail and inv_x1, a 4x8 addressable array of sti_subrail with its decoders,
-and the readout pad driver alone), each DRC-, LVS- and simulation-checked, and stacks them into
-`evtrit_macro` with VDD / VSS / VMID straps and boundary pins, a macro LEF and a labelled
-floorplan (build/macro_floorplan.png). `make verify` signs off the whole macro. The sheet
-(`reports/sheet.md`, `.csv`) gives, for every structure, its pins, how to enable it and the
-expected frequency or delay at tt and ss from our own extracted simulation of that structure;
-`reports/array_golden.csv` holds every address and input value with its expected output.
+binary drive cell, tapped chains of ls_lo2full, sti_subrail and inv_x1, a 4x8 addressable array
+of sti_subrail with its decoders, and the readout pad driver alone), each DRC-, LVS- and
+simulation-checked, and stacks them into `evtrit_macro` with VDD / VSS / VMID straps and boundary
+pins, a macro LEF and a labelled floorplan (build/macro_floorplan.png). `make verify` signs off
+the whole macro. The sheet (`reports/sheet.md`, `.csv`) gives, for every structure, its pins, how
+to enable it and the expected frequency or delay at tt and ss from our own extracted simulation
+of that structure; `reports/array_golden.csv` holds every address and input value with its
+expected output.
+
+Every ring drives its OUT pin through a dff_x1 ripple divider of as many stages as bring the
+ring's tt frequency, estimated from the committed Liberty, to 10 MHz or below (half the pad
+driver's measured bandwidth: 2 stages for sti_subrail, 3 for sti, 7 for the binary rings), and
+its run holds the whole path from the ring to OUT: every divided output and OUT are measured in
+the same extracted run (first to third crossing of VDD/2), none is computed from the ring
+frequency, and each must lie within 5 % of the ring frequency / 2^k, with OUT below 0.1 VDD and
+above 0.9 VDD into the pad load. A ring's rows are padded with fill, not decap (padded to the
+macro's width, a binary ring held 192 decaps and its whole-path run took 78 min at tt against 4
+min without them): on silicon the rings have no decap of their own. Supply currents of a ring
+are averaged over one period of OUT and include the pad load's charge at OUT's rate.
+
 Structure benches drive VDD / VSS / VMID from ideal sources at the pins: supply nets are
 extracted with their capacitance but without resistance networks; every signal net has R and C.
 Each row of a structure reaches VMID as in the P&R flow: a met3 strap along the row's middle,
 joined to the VMID met4 straps at both row ends, with a via2 onto every cell that carries the
 VMID track. The macro is not part of the landing check, but its two 5-stage rings are (the
-`ring` stage builds, verifies and simulates them the same way); the whole macro (its 13 structures took 1581 s on 6
-cores in the last run, 2026-12-16 after the VMID change, all 13 passing DRC, LVS and their
-benches; `make verify` on the whole macro: Magic DRC 0, KLayout deck 0, LVS unique match);
+`ring` stage builds, verifies and simulates them the same way); MACRO_TIMES
 `make all` runs it.
 
 ## Notes
