@@ -180,8 +180,8 @@ def report(rec: dict) -> str:
                 L.append(f"| {c['corner']} | {_f(c['f_MHz'], '{:.1f}')} | {_f(c['swing_V'], '{:.3f}')} | "
                          f"{_f(c['vmin'], '{:.3f}')} / {_f(c['vmax'], '{:.3f}')} | {'yes' if c['rail_to_rail'] else 'no'} | "
                          f"{_f(c['idd_uA'], '{:.1f}')} | {_f(c['imid_uA'], '{:.2f}')} | {_f(c['f_out_MHz'], '{:.4g}')} |")
-            L += ["", "Divided outputs and the OUT pin, each measured in the run (first to third crossing "
-                  "of VDD/2 after settling; expected: f ring / 2^k, within "
+            L += ["", "Divided outputs and the OUT pin, each measured in the run (its last full period, "
+                  "crossings of VDD/2 after settling; expected: f ring / 2^k, within "
                   f"{sim.DIVIDER_TOL:.0%}):", "",
                   "| k | node | " + " | ".join(f"{c['corner']} (MHz)" for c in s["corners"].values()) + " |",
                   "|---|---|" + "---:|" * len(s["corners"])]

@@ -38,9 +38,9 @@ same-width sky130_fd_sc_hd cell (`xor`); after pytest, beside the chain, the rin
 (`ring`): the 5-stage `sti_subrail` ring built from extracted cells (`evtrit ro`: placed, routed,
 DRC, LVS, extracted) oscillating rail to rail at tt and ss (its tap node below 0.1 VDD and above
 0.9 VDD), with the whole path to its OUT pin in the same extracted run: every divided output and
-OUT measured (first to third crossing of VDD/2) within 5 % of the ring frequency / 2^k, and OUT
+OUT measured (its last full period in the run) within 5 % of the ring frequency / 2^k, and OUT
 below 0.1 VDD and above 0.9 VDD into the pad load; the 20T `sti` ring reported beside it. The run ends with
-the not-yet-met list (below) and fails if the list is missing. Measured: **33.3 to 37.9 min on 2 cores** for the whole `bash .ci/run` on a fresh clone with an empty HOME (three runs, pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-17, the Liberty checker simulating every entry of every table; earlier runs of the check took 27 to 46 min, the spread mostly the host's load; the last run is stated under the cell table).
+the not-yet-met list (below) and fails if the list is missing. Measured: **33.3 to 37.9 min on 2 cores** for the whole `bash .ci/run` on a fresh clone with an empty HOME (three runs, pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-17, the Liberty checker simulating every entry of every table); with the rings' whole-path runs, **45.1 min** on 2 cores while a macro build ran on the host's six other cores (ring stage 765 s, as before; the other stages 10 to 60 % slower than on a quiet host); earlier runs of the check took 27 to 46 min, the spread mostly the host's load; the last run is stated under the cell table.
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
@@ -154,9 +154,9 @@ GDS is DRC-clean in both tools and LVS-matched.
 | ls_hi2full | shifters | 21 | 52.55 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 | tclamp0 | isolation | 12 | 30.03 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 
-Last landing check: 2026-12-17 16:50 UTC, PASS, 32.7 min wall with 2 jobs on 2 cores (stages: unit 1198 s, ring 764 s, cells 233 s, abut 111 s, views 938 s, libcheck 620 s, xor 27 s; unit and ring run beside the others); damaged cases caught 38/38; unit tests 622/622.
+Last landing check: 2026-12-17 20:56 UTC, PASS, 44.2 min wall with 2 jobs on 2 cores (stages: unit 1592 s, ring 765 s, cells 314 s, abut 180 s, views 1477 s, libcheck 658 s, xor 23 s; unit and ring run beside the others); damaged cases caught 40/40; unit tests 642/642.
 
-Rings of the landing check (5 stages, extracted, pad load): sti_subrail tt 36.96 MHz -0.02..1.81 V, ss 19.37 MHz -0.01..1.61 V; sti tt 99.33 MHz -0.02..1.83 V, ss 58.81 MHz -0.02..1.62 V.
+Rings of the landing check (5 stages, extracted, pad load): sti_subrail tt 36.95 MHz -0.02..1.81 V (OUT 9.24 MHz, every divider and OUT within 5 %), ss 19.36 MHz -0.01..1.61 V (OUT 4.842 MHz, every divider and OUT within 5 %); sti tt 99.38 MHz -0.02..1.83 V (OUT 12.45 MHz, every divider and OUT within 5 %), ss 58.83 MHz -0.02..1.62 V (OUT 7.353 MHz, every divider and OUT within 5 %).
 <!-- cells:end -->
 
 ### Ternary cells (evtrit sim, extracted, tt / ss)
@@ -378,7 +378,7 @@ fails without it; no release is tagged while it holds a row):
 | Liberty corner ff_n40C_1v95 | one Liberty file per corner, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, identical index grids (spec, Corners) | not built: lib/ holds tt_025C_1v80 and ss_100C_1v60 only; the simulator's corner table knows tt and ss only | ff_n40C_1v95 | evtrit liberty |
 | Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss every entry of every table of the 29 row cells, 9622 points, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
 | Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V, named as `sf_n40C_1v62` (spec, Release 2; spec, Corners) | not built: no make target, no grid corner in the simulator | 75 PVT corners | - |
-| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 32.7 to 37.2 min on 2 cores (2 jobs; 33.3 to 37.9 min for the whole `bash .ci/run` on a fresh clone with an empty HOME, three runs on 2026-12-17; earlier runs of the check 34.5 to 45.5 min, the spread mostly the host's load) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
+| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 32.7 to 37.2 min on 2 cores (2 jobs; 33.3 to 37.9 min for the whole `bash .ci/run` on a fresh clone with an empty HOME, three runs on 2026-12-17; 44.2 min (45.1 min for `bash .ci/run`) with the rings' whole-path runs while a macro build ran on the host's six other cores; earlier runs of the check 34.5 to 45.5 min, the spread mostly the host's load) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
 | P&R flow on OpenROAD-flow-scripts | OpenROAD-flow-scripts ($FLOW_HOME) with a platform of ours kept in the repo (spec, Timing setup of the P&R flow) | not built: the block flow is our own OpenROAD script (flow/openroad/flow.tcl); no OpenROAD-flow-scripts platform in the repo | - | make block |
 | a real block from RTL | synthesis, repair, clock tree, timing repair, routing, then DRC in both decks, LVS, setup and hold slack >= 0 and no limit violated at every corner (spec, Targets) | gcd: Yosys synthesis and our flow with no repair_design, clock-tree synthesis or repair_timing; routed to 0 violations, Magic DRC 0, KLayout DRC 0, LVS unique match; its slack and limit violations not reported; no ff corner | tt_025C_1v80, ss_100C_1v60 | make routebench |
 | gcd floorplan to routed beside the kit's | no slower than the kit's gcd on sky130hd, same flow steps, same cores (spec, Targets) | not measured on the same steps: 69.0 s against the kit's 259.4 s (0.27x), ours running no clock-tree synthesis or timing repair, which the kit's steps include | 2 cores | make routebench |
@@ -412,7 +412,7 @@ fails without it; no release is tagged while it holds a row):
 | ternary gates noise margin | >= 10 % VDD per input pin and state at tt and ss (spec, Targets) | not measured (cells not built) | tt_025C_1v80, ss_100C_1v60 | - |
 | ternary gates state 0 | within 9.51 mV of VMID (spec, Targets) | not measured (cells not built) | tt_025C_1v80, ss_100C_1v60 | - |
 | ternary gates static power | <= 100 nW in every input state at tt (spec, Targets) | not measured (cells not built) | tt_025C_1v80 | - |
-| planted fault: an inner node cut | a cell with an inner node cut, caught (spec, Checks on every landing) | not among the landing check's 35 damaged cases | layout | python -m evtrit.landing |
+| planted fault: an inner node cut | a cell with an inner node cut, caught (spec, Checks on every landing) | not among the landing check's damaged cases (build/landing/summary.txt lists them) | layout | python -m evtrit.landing |
 | planted faults of the block's timing verdict | for each corner and each term (setup, hold, max transition, max capacitance, max fanout) one case failing alone just past its limit and one passing just inside (spec, Honest figures) | setup and hold, 1 ps short at tt or ss alone, are caught (tests/test_gate_edges.py); none for ff or the three limits, which are not terms yet | ff_n40C_1v95; the limits at every corner | - |
 <!-- not-yet-met:end -->
 
@@ -432,7 +432,7 @@ Every ring drives its OUT pin through a dff_x1 ripple divider of as many stages 
 ring's tt frequency, estimated from the committed Liberty, to 10 MHz or below (half the pad
 driver's measured bandwidth: 2 stages for sti_subrail, 3 for sti, 7 for the binary rings), and
 its run holds the whole path from the ring to OUT: every divided output and OUT are measured in
-the same extracted run (first to third crossing of VDD/2), none is computed from the ring
+the same extracted run (its last full period: the counter starts from its power-up state, so the first toggles can be partial), none is computed from the ring
 frequency, and each must lie within 5 % of the ring frequency / 2^k, with OUT below 0.1 VDD and
 above 0.9 VDD into the pad load. A ring's rows are padded with fill, not decap (padded to the
 macro's width, a binary ring held 192 decaps and its whole-path run took 78 min at tt against 4
@@ -444,8 +444,10 @@ extracted with their capacitance but without resistance networks; every signal n
 Each row of a structure reaches VMID as in the P&R flow: a met3 strap along the row's middle,
 joined to the VMID met4 straps at both row ends, with a via2 onto every cell that carries the
 VMID track. The macro is not part of the landing check, but its two 5-stage rings are (the
-`ring` stage builds, verifies and simulates them the same way); MACRO_TIMES
-`make all` runs it.
+`ring` stage builds, verifies and simulates them the same way). The whole macro: its 13
+structures took 2339 s on 6 cores (2026-12-17, with the rings' whole-path runs; the longest, the
+4x8 array, 2318 s), all 13 passing DRC, LVS and their benches; `make verify` on the whole macro:
+Magic DRC 0, KLayout deck 0, LVS unique match (174 s). `make all` runs it.
 
 ## Notes
 
