@@ -206,14 +206,19 @@ def out_ok(out: dict, vdd: float) -> bool:
     return _ratio_ok(out) and rail_to_rail(out.get("f_MHz"), out.get("vmin"), out.get("vmax"), vdd)
 
 
+def _wrdata(path: Path) -> list[list[float]] | None:
+    """The rows of numbers of an ngspice wrdata file; None when it is missing or unreadable."""
+    try:
+        return [[float(v) for v in ln.split()] for ln in path.read_text().splitlines() if ln.strip()]
+    except (OSError, ValueError):
+        return None
+
+
 def _crossings(path: Path, n: int, level: float, t0: float) -> list[list[float]]:
     """Times after t0 at which each of the n waveforms of a wrdata file (t, y columns in pairs)
     crosses level, both ways, by linear interpolation between the simulator's points."""
     out: list[list[float]] = [[] for _ in range(n)]
-    try:
-        rows = [[float(v) for v in ln.split()] for ln in path.read_text().splitlines() if ln.strip()]
-    except (OSError, ValueError):
-        return out
+    rows = _wrdata(path) or []
     for a, b in zip(rows, rows[1:]):
         if b[0] <= t0:
             continue
@@ -228,9 +233,8 @@ def _crossings(path: Path, n: int, level: float, t0: float) -> list[list[float]]
 
 def _window_mean(path: Path, t0: float, t1: float) -> tuple[float, float] | None:
     """Time averages of the waveforms of a wrdata file (t, y1, t, y2 columns) over [t0, t1]."""
-    try:
-        rows = [[float(v) for v in ln.split()] for ln in path.read_text().splitlines() if ln.strip()]
-    except (OSError, ValueError):
+    rows = _wrdata(path)
+    if rows is None:
         return None
     out = []
     for col in (1, 3):

@@ -71,7 +71,7 @@ read back by a test, which fails when the list and the measurement disagree.
 | test of the flow's timing setup | a test compares the flow's files with the values of the timing setup (spec, Timing setup of the P&R flow) | none | - | - |
 | sti_subrail 5-stage ring | >= 81.2 MHz at tt (spec, Targets; Q27-Trilith paper, Post-Layout RC PEX and Ring Oscillator Dynamics) | 36.95 MHz | tt_025C_1v80 | make test (ring stage: evtrit ro --cell sti_subrail --stages 5) |
 | sti_subrail 5-stage ring at ff and sf_n40C_1v62 | rail to rail at tt, ss, ff and sf_n40C_1v62 (spec, Targets) | not measured at ff and sf_n40C_1v62: the structure benches run tt and ss only (tt -0.016 / 1.807 V, ss -0.014 / 1.613 V in the landing check of 2026-12-17) | ff, sf_n40C_1v62 | evtrit ro --cell sti_subrail --stages 5 |
-| structure figures beside an independent bench | every reported figure compared with an independent bench, its own deck and measurement code (spec, Honest figures) | not built for the structures: ring frequency, swing and divider figures, chain delays and array select times come from the structure bench (evtrit ro / chain / array) alone | tt_025C_1v80, ss_100C_1v60 | - |
+| structure figures beside an independent bench | every reported figure compared with an independent bench, its own deck and measurement code (spec, Honest figures) | not built for the structures: ring frequency and swing, every divided output, the OUT pin's frequency and swing, the supply currents, chain delays and array select times come from the structure bench (evtrit ro / chain / array) alone | tt_025C_1v80, ss_100C_1v60 | - |
 | Release 2: triple-well sub-rail STI | `sti_subrail_tw`, the dnwell variant of sti_subrail, passing every landing check (spec, Release 2; spec, Cell names and pins) | not built | - | - |
 | sti_subrail_tw speed at sf_n40C_1v62 | worst arc at least 3x faster than sti_subrail's (spec, Targets; the paper's 3.08x: Q27-Trilith paper, Post-Layout RC PEX and Ring Oscillator Dynamics) | not measured (cell not built) | sf_n40C_1v62 | - |
 | sti_subrail_tw noise margin at 75/75 corners | >= 15.43 % VDD at every corner of the 75-corner grid (spec, Targets) | not measured (cell not built) | 75 PVT corners | - |
