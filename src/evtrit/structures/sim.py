@@ -44,7 +44,7 @@ from pathlib import Path
 from ..bench import levels, model
 from ..verify.extract import Extraction
 from ..verify.run import SPICEINIT, SPICEINIT_LARGE, ToolError, run
-from ..verify.spice import _FATAL, _MEAS, Corner, header, instance, supplies
+from ..verify.spice import _FATAL, _MEAS, Corner, header, instance, read_wrdata, supplies
 from .core import PAD_LOAD_PF, Design
 
 SETTLE_PERIODS = 2  # estimated ring periods after EN before anything is measured
@@ -207,10 +207,10 @@ def out_ok(out: dict, vdd: float) -> bool:
 
 
 def _wrdata(path: Path) -> list[list[float]] | None:
-    """The rows of numbers of an ngspice wrdata file; None when it is missing or unreadable."""
+    """The rows of an ngspice wrdata file (verify.spice.read_wrdata); None when it is missing."""
     try:
-        return [[float(v) for v in ln.split()] for ln in path.read_text().splitlines() if ln.strip()]
-    except (OSError, ValueError):
+        return read_wrdata(path)
+    except OSError:
         return None
 
 
