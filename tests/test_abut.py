@@ -110,6 +110,18 @@ def test_bridge_across_boundary_is_caught(arr, tmp_path):
     assert not lv.match and lv.nets[0] == lv.nets[1] - 1, lv
 
 
+def test_cell_schematic_with_ports_swapped_is_caught(arr, tmp_path, monkeypatch):
+    """The array's netlist connects every instance in its cell's declared port order; with one
+    cell's schematic listing two ports swapped, the array's LVS fails and names that schematic
+    (netgen alone matches: every signal pin of the array is a net of its own)."""
+    from damaged import ports_swapped_library
+    top, rows, _ = arr
+    monkeypatch.setattr(cells, "HERE", ports_swapped_library(tmp_path / "lib", "nand2_x1", "A", "B"))
+    lv = abut.lvs_layout(top, rows, tmp_path / "w")
+    assert not lv.clean and "port order" in lv.summary(), lv.summary()
+    assert lv.port_errors == ["schematic nand2_x1 (B A Y VDD VSS VMID), declared (A B Y VDD VSS VMID)"], lv
+
+
 def test_vmid_cell_left_off_its_strap_is_caught(arr):
     """Only the cells that use VMID carry the VMID track; each reaches its row's VMID strap
     through its own via2 (template.vmid_strap). A cell left without it is listed by the array's

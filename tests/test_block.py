@@ -50,6 +50,30 @@ def test_schematic_connects_supplies_by_name(tmp_path):
     assert len([ln for ln in top.splitlines() if ln.startswith("X")]) == len(net.insts)
 
 
+def test_schematic_connects_cells_in_their_declared_port_order(tmp_path, monkeypatch):
+    """Every instance line lists its nets in the cell's declared port order, not in its
+    schematic's: with iso_clamplo's schematic listing EN before A, the block's schematic still
+    connects by the declared order, and the port-order check of LVS names that schematic."""
+    from damaged import ports_swapped_library
+    net = block.parse_verilog(CASES / "block.v", "block")
+    masters = sorted({m for m, _, _ in net.insts})
+    assert "iso_clamplo" in masters
+    good = block.schematic(net, masters, tmp_path / "good.spice").read_text()
+    monkeypatch.setattr(cells, "HERE", ports_swapped_library(tmp_path / "lib"))
+    sch = block.schematic(net, masters, tmp_path / "b.spice")
+    inst = lambda t: [ln for ln in t.splitlines() if ln.startswith("X")]
+    assert inst(sch.read_text()) == inst(good)
+    for master, name, pins in net.insts:
+        line = next(ln for ln in inst(good) if ln.startswith(f"X{block._net(name)} "))
+        want = [pins[p] if p in pins else p for p in cells.get(master).ports]
+        assert line.split()[1:-1] == [block._net(n) for n in want], line
+    lay = tmp_path / "lay.spice"
+    lay.write_text(".subckt block\n.ends\n")
+    assert lvs.port_order_errors(lay, "block", sch) == [
+        "schematic iso_clamplo (EN A Y VDD VSS VMID), declared (A EN Y VDD VSS VMID)"]
+    assert lvs.port_order_errors(lay, "block", tmp_path / "good.spice") == []
+
+
 def test_placeholder_liberty_covers_the_lef():
     text = (block.LIB / "evtrit.lef").read_text()
     lib = block.placeholder_liberty("tt", text)

@@ -1,4 +1,7 @@
 """Every checker catches the damage it exists for, and refuses the tools' silent failures."""
+import itertools
+import os
+import re
 from pathlib import Path
 
 import pytest
@@ -11,6 +14,7 @@ from evtrit.verify import extract, klayout_drc, lvs, magic_drc
 from evtrit.verify.run import ToolError
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 
 
 def _ctx(lay, tmp):
@@ -42,7 +46,7 @@ def test_lvs_catches_removed_contact(tmp_path):
     lay.write_gds(g)
     ex = extract.extract(g, "inv_x1", tmp_path / "e", parasitics=False)
     r = lvs.lvs(ex.lvs_spice, "inv_x1", cells.get("inv_x1").cdl, "inv_x1", tmp_path / "l")
-    assert not r.clean, r.summary()
+    assert not r.clean and not r.port_errors, r.summary()
 
 
 @pytest.fixture(scope="module")
@@ -56,7 +60,7 @@ def inv_ext(tmp_path_factory):
 def test_lvs_catches_swapped_schematic(inv_ext):
     ex, d = inv_ext
     r = lvs.lvs(ex.lvs_spice, "inv_x1", CASES / "inv_x1_swapped.cdl", "inv_x1", d / "swap")
-    assert not r.clean, r.summary()
+    assert not r.clean and not r.match, r.summary()
 
 
 def test_lvs_property_errors_are_failures(inv_ext):
@@ -68,7 +72,9 @@ def test_lvs_property_errors_are_failures(inv_ext):
 def test_lvs_good_schematic_matches(inv_ext):
     ex, d = inv_ext
     r = lvs.lvs(ex.lvs_spice, "inv_x1", cells.get("inv_x1").cdl, "inv_x1", d / "ok")
-    assert r.clean, r.summary()
+    assert r.clean and not r.port_errors, r.summary()
+    # the layout's ports come out of Magic in the declared order (the labels' order)
+    assert ex.ports == cells.get("inv_x1").ports
 
 
 def test_extraction_holds_r_and_c(inv_ext):
@@ -93,7 +99,7 @@ def test_lvs_catches_vmid_well_merged_into_vdd_well(tmp_path):
     lay.write_gds(g)
     ex = extract.extract(g, "inv_x1", tmp_path / "e", parasitics=False)
     r = lvs.lvs(ex.lvs_spice, "inv_x1", cells.get("inv_x1").cdl, "inv_x1", tmp_path / "l")
-    assert not r.clean, r.summary()
+    assert not r.clean and not r.match, r.summary()   # the merged well also takes VMID's port
 
 
 def test_lvs_catches_asymmetric_inputs_swapped(tmp_path):
@@ -108,3 +114,85 @@ def test_lvs_catches_asymmetric_inputs_swapped(tmp_path):
     assert bad.read_text() != c.cdl.read_text()
     r = lvs.lvs(ex.lvs_spice, "iso_clamplo", bad, "iso_clamplo", tmp_path / "bad")
     assert not r.clean, r.summary()
+
+
+# ---- port order: netgen pairs ports by name; the order is checked against the declared one ---------
+PORT_CASE = Path(os.environ.get("EVTRIT_LVS_PORT_CASE", FIXTURES / "c-lvs-port-order"))
+
+
+def _device_lines(text: str) -> list[str]:
+    return [ln for ln in text.splitlines() if ln.startswith("X")]
+
+
+@pytest.mark.parametrize("name", ["iso_clamplo", "nand2_x1", "inv_x1", "tclamp0"])
+def test_lvs_port_order_case_caught(name, tmp_path):
+    """The shared case: the cell's schematic with two ports swapped in its .subckt line and its
+    device lines unchanged. The cell LVS fails it on the port order alone (netgen matches), and
+    passes the cell's own schematic."""
+    c = cells.get(name)
+    bad = PORT_CASE / f"{name}.ports_swapped.cdl"
+    # the case is what it says: the same ports in another order, the same devices
+    got = extract.subckt_ports(bad, name)
+    assert got != c.ports and sorted(got) == sorted(c.ports)
+    assert _device_lines(bad.read_text()) == _device_lines(c.cdl.read_text())
+    g = tmp_path / f"{name}.gds"
+    c.build().cell.write_gds(g)
+    ex = extract.extract(g, name, tmp_path / "e", parasitics=False)
+    good = lvs.lvs(ex.lvs_spice, name, c.cdl, name, tmp_path / "good")
+    assert good.clean, good.summary()
+    r = lvs.lvs(ex.lvs_spice, name, bad, name, tmp_path / "bad")
+    assert not r.clean and "FAIL" in r.summary() and "port order" in r.summary(), r.summary()
+    assert r.match and r.port_errors == [f"schematic {name} ({' '.join(got)}), declared ({' '.join(c.ports)})"]
+
+
+def _with_ports(text: str, name: str, ports: list[str]) -> str:
+    return re.sub(rf"(?im)^\.subckt\s+{name}\s.*$", f".subckt {name} {' '.join(ports)}", text, count=1)
+
+
+def _orders(ports: list[str]):
+    """Every other order or set of ports a schematic's .subckt line could hold: each two ports
+    swapped, each port moved to the end, a port dropped, a port added."""
+    for i, j in itertools.combinations(range(len(ports)), 2):
+        q = list(ports)
+        q[i], q[j] = q[j], q[i]
+        yield f"{ports[i]}<->{ports[j]}", q
+    for i in range(len(ports) - 1):
+        yield f"{ports[i]} last", ports[:i] + ports[i + 1:] + [ports[i]]
+    for i in range(len(ports)):
+        yield f"{ports[i]} dropped", ports[:i] + ports[i + 1:]
+    yield "extra port", ports + ["NC"]
+
+
+@pytest.mark.parametrize("name", [c.name for c in cells.all_cells()])
+def test_port_order_damage_caught(name, tmp_path):
+    """Every cell: its schematic with every other port order or set (see _orders), and its layout
+    with its labels in another order, each differs from the declared order; the cell's own
+    schematic and layout order do not."""
+    c = cells.get(name)
+    text = c.cdl.read_text()
+    lay = tmp_path / "layout.spice"
+    lay.write_text(f".subckt {name} {' '.join(c.ports)}\n.ends\n")
+    assert lvs.port_order_errors(lay, name, c.cdl) == []
+    for what, q in _orders(c.ports):
+        sch = tmp_path / "sch.cdl"
+        sch.write_text(_with_ports(text, name, q))
+        errs = lvs.port_order_errors(lay, name, sch)
+        assert len(errs) == 1 and errs[0].startswith(f"schematic {name} "), (what, errs)
+    rev = list(reversed(c.ports))
+    lay.write_text(f".subckt {name} {' '.join(rev)}\n.ends\n")
+    assert lvs.port_order_errors(lay, name, c.cdl) == [f"layout {name} ({' '.join(rev)}), declared ({' '.join(c.ports)})"]
+
+
+def test_layout_port_order_is_the_label_order(tmp_path):
+    """A cell drawn with its labels in another order extracts with its ports in that order, and
+    the cell LVS fails it on the layout's port order against its own schematic."""
+    import copy
+    c = cells.get("iso_clamplo")
+    lay = copy.deepcopy(c.build().cell)
+    lay.ports = tuple(reversed(c.ports))
+    g = tmp_path / "iso_clamplo.gds"
+    lay.write_gds(g)
+    ex = extract.extract(g, "iso_clamplo", tmp_path / "e", parasitics=False)
+    assert ex.ports == list(lay.ports)
+    r = lvs.lvs(ex.lvs_spice, "iso_clamplo", c.cdl, "iso_clamplo", tmp_path / "l")
+    assert r.match and not r.clean and r.port_errors and r.port_errors[0].startswith("layout "), r.summary()

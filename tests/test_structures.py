@@ -35,11 +35,12 @@ def test_ring_divider_brings_the_estimate_to_the_out_rate(cell):
     assert designs.ring(cell, 5, dividers=1).meta["dividers"] == 1
 
 
-def _lvs(lay, name, cdl, work):
+def _lvs(lay, name, cdl, work, order=None):
+    """LVS as the structure flow runs it: the top's declared port order given."""
     g = work / f"{name}.gds"
     lay.write_gds(g)
     ex = extract.extract(g, name, work / "ext", parasitics=False)
-    return lvs.lvs(ex.lvs_spice, name, cdl, name, work / "lvs")
+    return lvs.lvs(ex.lvs_spice, name, cdl, name, work / "lvs", ports={name: order})
 
 
 def test_router_check_passes_and_routes_keep_to_kit_tracks(small):
@@ -72,24 +73,39 @@ def test_routed_structure_drc_and_lvs_clean(small):
     k = klayout_drc.drc(g, d.name, out / "drc_k")
     assert m.clean, m.summary()
     assert k.clean, k.summary()
-    r = _lvs(b.layout, d.name, files["cdl"], out / "good")
+    r = _lvs(b.layout, d.name, files["cdl"], out / "good", core.port_order(d.ports))
     assert r.clean, r.summary()
+
+
+def test_structure_port_order_is_checked(small):
+    """The structure's layout extracts with its ports in its declared order, and a netlist whose
+    .subckt line lists two of them swapped fails LVS on the port order."""
+    d, b, out, files = small
+    order = core.port_order(d.ports)
+    text = Path(files["cdl"]).read_text()
+    swapped = [order[1], order[0]] + order[2:]
+    bad = out / "swapped.cdl"
+    bad.write_text(text.replace(f".subckt {d.name} {' '.join(order)}", f".subckt {d.name} {' '.join(swapped)}"))
+    assert bad.read_text() != text
+    r = _lvs(b.layout, d.name, bad, out / "swapped", order)
+    assert r.match and not r.clean and r.port_errors == [
+        f"schematic {d.name} ({' '.join(swapped)}), declared ({' '.join(order)})"], r.summary()
 
 
 def test_removed_via_is_caught(small):
     d, b, out, files = small
     lay, cuts, what = via_removed(b)
     assert any("not all connected" in p for p in b.router.check(shapes=b.router.rt.added, cuts=cuts)), what
-    r = _lvs(lay, d.name, files["cdl"], out / "novia")
-    assert not r.clean, f"LVS missed the damage ({what}): {r.summary()}"
+    r = _lvs(lay, d.name, files["cdl"], out / "novia", core.port_order(d.ports))
+    assert not r.match, f"LVS missed the damage ({what}): {r.summary()}"
 
 
 def test_wire_moved_onto_another_net_is_caught(small):
     d, b, out, files = small
     lay, shapes, what = wire_moved_to_short(b)
     assert any("short" in p for p in b.router.check(shapes=shapes, cuts=b.router.rt.added_cuts)), what
-    r = _lvs(lay, d.name, files["cdl"], out / "short")
-    assert not r.clean, f"LVS missed the damage ({what}): {r.summary()}"
+    r = _lvs(lay, d.name, files["cdl"], out / "short", core.port_order(d.ports))
+    assert not r.match, f"LVS missed the damage ({what}): {r.summary()}"
 
 
 def test_netlist_is_written_from_the_description(small):
@@ -99,6 +115,27 @@ def test_netlist_is_written_from_the_description(small):
     for i in d.insts:
         assert f"\nX{i.name} " in sub
     assert "VDD VSS VMID" in sub.splitlines()[0]
+
+
+def test_netlist_connects_cells_in_their_declared_port_order(small, tmp_path, monkeypatch):
+    """Instance lines follow each cell's declared port order, never its schematic's: with
+    inv_x1's schematic listing Y before A the instance lines are unchanged, and the port-order
+    check of LVS names that schematic in the structure's netlist."""
+    from damaged import ports_swapped_library
+    d, b, _, _ = small
+    good = core.subckt(b)
+    lines = {ln.split()[0]: ln.split()[1:-1] for ln in good.splitlines() if ln.startswith("X")}
+    for i in (p.inst for p in b.places):
+        want = [p if p in core.SUPPLIES else i.conn.get(p, f"nc_{i.name}_{p}") for p in cells.get(i.cell).ports]
+        assert lines[f"X{i.name}"] == want, i
+    monkeypatch.setattr(cells, "HERE", ports_swapped_library(tmp_path / "lib", "inv_x1", "A", "Y"))
+    assert core.subckt(b) == good
+    sch = tmp_path / "net.cdl"
+    sch.write_text(core.netlist(b))
+    lay = tmp_path / "lay.spice"
+    lay.write_text(f".subckt {d.name} {' '.join(core.port_order(d.ports))}\n.ends\n")
+    assert lvs.port_order_errors(lay, d.name, sch, {d.name: core.port_order(d.ports)}) == [
+        "schematic inv_x1 (Y A VDD VSS VMID), declared (A Y VDD VSS VMID)"]
 
 
 def test_sequential_model_is_edge_triggered():

@@ -33,6 +33,21 @@ def test_committed_lef_equals_regenerated(lib_lef):
     assert (ROOT / "lib" / "evtrit_blackbox.v").read_text() == verilog.library_stubs()
 
 
+@pytest.mark.parametrize("name", [c.name for c in cells.all_cells()])
+def test_verilog_model_declares_the_port_order(name):
+    """The cell's Verilog model and its blackbox stub declare the cell's ports in its declared
+    order (the order its schematic's .subckt line must hold, see verify.lvs); a model with two
+    ports swapped is told apart."""
+    c = cells.get(name)
+    text = c.verilog.read_text()
+    assert verilog.module_ports(text, name) == c.ports
+    assert verilog.module_ports(verilog.stub(c), name) == c.ports
+    a, b = c.ports[:2]
+    m = re.search(rf"module {name} \((.*?)\)\s*;", text, re.S)
+    head = re.sub(rf"\b({a}|{b})\b", lambda x: b if x.group() == a else a, m.group(1))
+    assert verilog.module_ports(text[:m.start(1)] + head + text[m.end(1):], name) != c.ports
+
+
 def test_openroad_reads_lef_without_warnings(lib_lef, tmp_path):
     f = tmp_path / "evtrit.lef"
     f.write_text(lib_lef)

@@ -10,9 +10,10 @@ reason (``unplaceable_pairs``); every other ordered pair is in the array.
 
 Checks: both DRC decks (Magic full style, the kit's KLayout deck) find the array clean, and Magic's
 extraction of the array matches (netgen LVS, unique match) a netlist written from the placement:
-each instance is its cell's hand-written CDL subcircuit, VDD, VSS and VMID are one net each, and
-every signal pin of every instance is a net of its own (nothing is wired in the array), so that a
-short across a cell boundary (or a device formed across it) is caught, not only a spacing error.
+each instance is its cell's schematic subcircuit, connected in the cell's declared port order,
+VDD, VSS and VMID are one net each, and every signal pin of every instance is a net of its own
+(nothing is wired in the array), so that a short across a cell boundary (or a device formed across
+it) is caught, not only a spacing error.
 """
 from __future__ import annotations
 
@@ -26,7 +27,7 @@ from .flow import TAP_GROUP, built as _build
 from .geom import Layout
 
 RUN_SITES = T.TAP_RUN_SITES
-SUPPLIES = ("VDD", "VSS", "VMID")
+SUPPLIES = cells.SUPPLIES
 
 
 @functools.lru_cache(maxsize=None)
@@ -197,20 +198,20 @@ def supply_labels(top: Layout, rows: list[list[str]], width_of) -> None:
 
 
 def schematic(top_name: str, rows: list[list[str]], out: Path) -> int:
-    """The array's netlist from its placement: every instance its cell's hand-written CDL
-    subcircuit, supplies shared, every signal pin a net of its own. Returns the instance count."""
+    """The array's netlist from its placement: every instance its cell's schematic subcircuit,
+    connected in the cell's declared port order (cells.CellDef.ports; LVS fails a schematic
+    that lists them otherwise), supplies shared, every signal pin a net of its own. Returns the
+    instance count."""
     used = sorted({nm for row in rows for nm in row})
     parts = ["* abutment array, written from the placement by evtrit.abut (not from layout)\n"]
-    ports: dict[str, list[str]] = {}
     for nm in used:
         text = cells.get(nm).cdl.read_text()
         parts.append(text if text.endswith("\n") else text + "\n")
-        ports[nm] = _subckt_ports(text, nm)
     lines = [f".subckt {top_name} {' '.join(SUPPLIES)}"]
     k = 0
     for r, row in enumerate(rows):
         for c, nm in enumerate(row):
-            conns = [p if p in SUPPLIES else f"r{r}c{c}_{p}" for p in ports[nm]]
+            conns = [p if p in SUPPLIES else f"r{r}c{c}_{p}" for p in cells.get(nm).ports]
             lines.append(f"X{nm}_r{r}c{c} {' '.join(conns)} {nm}")
             k += 1
     lines.append(".ends")
@@ -218,21 +219,12 @@ def schematic(top_name: str, rows: list[list[str]], out: Path) -> int:
     return k
 
 
-def _subckt_ports(text: str, name: str) -> list[str]:
-    import re
-    text = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {name} in its CDL")
-    return [p for p in m.group(1).split() if "=" not in p]
-
-
 def lvs_layout(top: Layout, rows: list[list[str]], workdir: Path):
     """Extract the array (with its supply labels) with Magic and compare it with the netlist
     written from the placement. Returns the netgen result."""
     from .verify import extract, lvs
     workdir.mkdir(parents=True, exist_ok=True)
-    lay = Layout(top.name, list(top.boxes), list(top.labels), list(top.refs))
+    lay = Layout(top.name, list(top.boxes), list(top.labels), list(top.refs), ports=SUPPLIES)
     widths = {}
 
     def width_of(nm: str) -> float:
@@ -245,7 +237,7 @@ def lvs_layout(top: Layout, rows: list[list[str]], workdir: Path):
     ex = extract.extract(g, lay.name, workdir / "ext", parasitics=False)
     sch = workdir / f"{lay.name}.cdl"
     schematic(lay.name, rows, sch)
-    return lvs.lvs(ex.lvs_spice, lay.name, sch, lay.name, workdir / "lvs")
+    return lvs.lvs(ex.lvs_spice, lay.name, sch, lay.name, workdir / "lvs", ports={lay.name: list(SUPPLIES)})
 
 
 def check(names: list[str], workdir: Path, do_lvs: bool = True) -> dict:

@@ -1,7 +1,7 @@
 """The P&R test block: OpenROAD places and routes tests/cases/block.v with our LEF and
 Liberty, OpenSTA times it at tt and ss, our cell GDS is merged into the routed layout, and the
 merged GDS goes through Magic DRC (full), the kit's KLayout deck and netgen LVS against the
-block's Verilog-derived netlist with our hand-written cell schematics.
+block's Verilog-derived netlist with our cell schematics.
 
     python -m evtrit.block [--build build] [--top block] [--verilog V] [--sdc S] [--lef L]
 
@@ -37,7 +37,7 @@ TECH_LEF = "sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 KLAYOUT_MAP = "klayout/tech/sky130A.map"
 RCX_RULES = "openlane/rules.openrcx.sky130A.nom.calibre"
 CORNERS = ("tt", "ss")
-SUPPLIES = ("VDD", "VSS", "VMID")
+SUPPLIES = cells.SUPPLIES
 PHYSICAL = ("tap_vdd", "tap_vss", "tap_vmid", "fill_1", "fill_2", "fill_4")   # placed by the flow
 
 
@@ -527,10 +527,11 @@ def min_areas(tech_lef: Path) -> dict[str, tuple[float, float]]:
     return out
 
 
-# ---- the schematic of the block: routed Verilog + our hand-written cell CDL ------------------------
+# ---- the schematic of the block: routed Verilog + the cells' schematics ---------------------------
 def schematic(netlist: Netlist, masters: list[str], out: Path) -> Path:
-    """SPICE of the block from its (routed) Verilog: one X line per instance, supplies by name,
-    with the hand-written CDL of every master included as its subcircuit."""
+    """SPICE of the block from its (routed) Verilog: one X line per instance, its pins in the
+    cell's declared port order (cells.CellDef.ports, never read back from the cell's schematic,
+    whose order LVS checks), supplies by name, with every master's schematic included."""
     L = [f"* {netlist.top}: written by evtrit.block from the routed Verilog; cells from cells/cdl/"]
     for m in sorted(set(masters)):
         c = cells.get(m)
@@ -538,9 +539,8 @@ def schematic(netlist: Netlist, masters: list[str], out: Path) -> Path:
     ports = [p for p, _ in netlist.ports if p not in SUPPLIES] + list(SUPPLIES)
     L.append(f".subckt {netlist.top} {' '.join(ports)}")
     for master, name, pins in netlist.insts:
-        order = _subckt_ports(cells.get(master).cdl, master)
         conn = []
-        for p in order:
+        for p in cells.get(master).ports:
             if p in SUPPLIES:
                 conn.append(pins.get(p, p))
             elif p in pins and pins[p]:
@@ -556,14 +556,6 @@ def schematic(netlist: Netlist, masters: list[str], out: Path) -> Path:
 def _net(n: str) -> str:
     n = n.strip().lstrip("\\")
     return re.sub(r"[^\w]", "_", n)
-
-
-def _subckt_ports(cdl: Path, name: str) -> list[str]:
-    text = re.sub(r"\n\+", " ", cdl.read_text())
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ToolError(f"no .subckt {name} in {cdl}")
-    return m.group(1).split()
 
 
 # ---- the whole flow ------------------------------------------------------------------------------

@@ -79,6 +79,9 @@ class Layout:
     boxes: list[Box] = field(default_factory=list)
     labels: list[Label] = field(default_factory=list)
     refs: list[Ref] = field(default_factory=list)
+    # the port order: labels of these nets are written first, in this order (GDS has no port
+    # order; Magic numbers a cell's ports in the order it reads their labels)
+    ports: tuple[str, ...] = ()
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float, purpose: str = "drawing") -> Box:
         a, b, c, d = nm(x0), nm(y0), nm(x1), nm(y1)
@@ -118,7 +121,8 @@ class Layout:
         for b in sorted(self.boxes, key=lambda b: (b.layer, b.purpose, b.x0, b.y0, b.x1, b.y1)):
             L, D = pdk.layer(b.layer, b.purpose)
             c.add(gdstk.rectangle((b.x0 / 1000, b.y0 / 1000), (b.x1 / 1000, b.y1 / 1000), layer=L, datatype=D))
-        for lb in self.labels:
+        rank = {p: i for i, p in enumerate(self.ports)}
+        for lb in sorted(self.labels, key=lambda lb: rank.get(lb.text, len(rank))):
             L, D = pdk.layer(lb.layer, lb.purpose)
             c.add(gdstk.Label(lb.text, (lb.x / 1000, lb.y / 1000), layer=L, texttype=D))
         for r in self.refs:

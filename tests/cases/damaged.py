@@ -104,7 +104,7 @@ def vmid_enable_swapped(pex: str) -> str:
 
 
 def inputs_swapped_cdl(cdl: str, a: str = "A", b: str = "EN") -> str:
-    """A cell's hand-written schematic with two inputs swapped on every device (the .subckt line
+    """A cell's schematic with two inputs swapped on every device (the .subckt line
     and the port order are kept): for an asymmetric cell (iso_clamplo: data A, enable EN) the
     circuit is a different one, and LVS must say so."""
     out = []
@@ -115,3 +115,19 @@ def inputs_swapped_cdl(cdl: str, a: str = "A", b: str = "EN") -> str:
             ln = " ".join(f)
         out.append(ln)
     return "\n".join(out) + "\n"
+
+
+def ports_swapped_library(root, name: str = "iso_clamplo", a: str = "A", b: str = "EN"):
+    """A copy of the library's schematics under ``root`` (point cells.HERE at it) in which cell
+    ``name``'s .subckt line lists ports ``a`` and ``b`` swapped, its device lines unchanged."""
+    import re
+    import shutil
+    src = cells.HERE / "cdl"
+    shutil.copytree(src, root / "cdl")
+    f = root / "cdl" / f"{name}.cdl"
+    text = f.read_text()
+    m = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    ports = [b if p == a else a if p == b else p for p in m.group(1).split()]
+    f.write_text(text[:m.start(1)] + " ".join(ports) + text[m.end(1):])
+    assert f.read_text() != (src / f"{name}.cdl").read_text()
+    return root

@@ -1,10 +1,10 @@
-"""The cell library: every cell's layout source, hand-written schematic and Verilog model.
+"""The cell library: every cell's layout source, schematic and Verilog model.
 
 =========================  ======================================  ===============================
 what                        where                                   example
 =========================  ======================================  ===============================
 layout source (Python)      src/evtrit/cells/<family>.py            binary.py: inv_x1
-schematic (hand-written)    src/evtrit/cells/cdl/<cell>.cdl         cdl/inv_x1.cdl
+schematic (source file)     src/evtrit/cells/cdl/<cell>.cdl         cdl/inv_x1.cdl
 Verilog model / stub        src/evtrit/cells/verilog/<cell>.v       verilog/inv_x1.v
 bench (extracted netlist)   src/evtrit/bench/<kind>.py              bench/logic.py
 =========================  ======================================  ===============================
@@ -17,13 +17,15 @@ from pathlib import Path
 from typing import Callable
 
 HERE = Path(__file__).parent
+# the supplies every cell has as ports, after its signal pins, in this order
+SUPPLIES = ("VDD", "VSS", "VMID")
 
 
 @dataclass
 class CellDef:
     name: str
     family: str             # taps / fill / ties / drive / addressing / isolation / ternary / shifters
-    build: Callable         # () -> cellgen.Built
+    draw: Callable          # () -> cellgen.Built: the layout source (use build())
     doc: str
     bench: str              # "logic", "tie", "decap", "fill", "tap", "ternary", "shifter"
     pins: dict[str, str] = field(default_factory=dict)   # signal pin -> direction
@@ -44,6 +46,21 @@ class CellDef:
         """Drive level of a binary pin's value as a fraction of VDD."""
         lo, hi = self.pin_rails.get(pin, ("VSS", "VDD"))
         return RAIL_FRACTION[hi if bit == "1" else lo]
+
+    @property
+    def ports(self) -> list[str]:
+        """The cell's port order: its signal pins in the order defined, then VDD, VSS, VMID. The
+        Verilog model declares its ports in this order, the schematic's .subckt line lists them
+        so (LVS fails otherwise), the layout's labels come in this order (Magic numbers a GDS
+        cell's ports by its labels' order) and every netlist of ours that instantiates the cell
+        by position connects them so."""
+        return list(self.pins) + list(SUPPLIES)
+
+    def build(self):
+        """The cell's layout (cellgen.Built), its labels written in the port order."""
+        b = self.draw()
+        b.cell.ports = tuple(self.ports)
+        return b
 
     @property
     def bench_pins(self) -> dict[str, str]:

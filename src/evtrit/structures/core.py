@@ -18,12 +18,11 @@ row. ``build()`` turns that into a layout:
   tracks; I/O pins on met3 at the left edge, supply pins on met4 at the top and bottom edges.
 
 The LVS netlist is written from the description (never from the layout): a subcircuit of cell
-instances, with the hand-written CDL of every cell used.
+instances in their cells' declared port order, with the schematic of every cell used.
 """
 from __future__ import annotations
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,7 +38,13 @@ TAP_PITCH = 20.0        # um between tap groups (the abutment array's pitch)
 TAP_GROUP = ("tap_vdd", "tap_vss", "tap_vmid")
 TAP_W = 3 * 2 * T.SITE  # 2.76
 STRAP_W = 0.48          # met4 power straps
-SUPPLIES = ("VDD", "VSS", "VMID")
+SUPPLIES = cells.SUPPLIES
+
+
+def port_order(ports) -> list[str]:
+    """A structure's (or the macro's) port order: its signal ports sorted by name, then the
+    supplies. Its netlist's .subckt line, its layout's labels and every instance of it follow it."""
+    return sorted(p for p in ports if p not in SUPPLIES) + list(SUPPLIES)
 EDGE_KEEP = 0.2         # routes keep this far inside the outline (neighbours stay legal)
 PAD_LOAD_PF = 10.0      # the pad-sized load every output buffer is specified for
 
@@ -143,15 +148,6 @@ def sites(name: str) -> int:
 
 def width(name: str) -> float:
     return round(sites(name) * T.SITE, 3)
-
-
-def cdl_pins(name: str) -> list[str]:
-    text = cells.get(name).cdl.read_text()
-    text = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise StructureError(f"no .subckt {name} in {cells.get(name).cdl}")
-    return m.group(1).split()
 
 
 # -- placement -------------------------------------------------------------------------------------
@@ -497,7 +493,7 @@ def build(d: Design, min_width: float = 0.0, route: bool = True) -> Built:
     for i in d.insts:
         require(i.cell, d.name)
     places, w, h = place(d, min_width)
-    lay = Layout(d.name)
+    lay = Layout(d.name, ports=tuple(port_order(d.ports)))
     fixed: list[Shape] = []
     fcuts: list[Shape] = []
     pin_rects: dict[tuple[str, str], list[Rect]] = {}
@@ -626,13 +622,12 @@ def subckt(b: Built, name: str | None = None) -> str:
     """The structure as a subcircuit of cell instances: ports = I/O nets + supplies."""
     d = b.design
     name = name or d.name
-    ports = sorted(d.ports) + list(SUPPLIES)
+    ports = port_order(d.ports)
     lines = [f"* {name}: {d.kind} structure, written from its description (not from the layout)",
              f".subckt {name} {' '.join(ports)}"]
     for p in b.places:
-        pins = cdl_pins(p.inst.cell)
         nets = []
-        for pin in pins:
+        for pin in cells.get(p.inst.cell).ports:
             if pin in SUPPLIES:
                 nets.append(pin)
             else:

@@ -194,6 +194,7 @@ def compose(recs: list[dict], lays: dict, width: float, outdir: Path) -> dict:
     top.rect("prBoundary", 0, 0, width, H, purpose="boundary")
     outdir.mkdir(parents=True, exist_ok=True)
     gds = outdir / f"{MACRO}.gds"
+    top.ports = tuple(core.port_order(pins))
     top.write_gds(gds)
     # netlist: leaf cells, every structure's subcircuit, the macro
     used, subs, inst = set(), [], []
@@ -202,10 +203,10 @@ def compose(recs: list[dict], lays: dict, width: float, outdir: Path) -> dict:
         sub = cdl[cdl.index(f"* {rec['name']}:"):]
         subs.append(sub)
         used |= {ln.split()[-1] for ln in sub.splitlines() if ln.startswith("X")}
-        ports = sorted(rec["ports"]) + list(SUPPLIES)
+        ports = core.port_order(rec["ports"])
         inst.append(f"X{rec['name']} " + " ".join(p if p in SUPPLIES else f"{rec['name']}_{p}" for p in ports)
                     + f" {rec['name']}")
-    mports = sorted(n for n in pins if n not in SUPPLIES) + list(SUPPLIES)
+    mports = list(top.ports)
     net = (core.leaf_cdl(used) + "\n" + "\n".join(subs) + "\n"
            + f"* {MACRO}: the shuttle test-structure macro, written from the structure descriptions\n"
            + f".subckt {MACRO} {' '.join(mports)}\n" + "\n".join(inst) + "\n.ends\n")
@@ -290,6 +291,16 @@ def build_macro(outdir: Path, jobs: int, corners=run.CORNERS, sims: bool = True,
     return res
 
 
+def declared_ports(outdir: Path) -> dict[str, list[str]]:
+    """The port order of the macro and of every structure in it (core.port_order), from the
+    macro's record: what its LVS holds the netlist's .subckt lines and the layout's top to."""
+    rec = json.loads((Path(outdir) / "macro.json").read_text())
+    ports = {r["name"]: r["ports"] for r in rec["structures"]}
+    out = {name: core.port_order(ports[name]) for name, _ in rec["macro"]["structures"]}
+    out[MACRO] = core.port_order(rec["macro"]["pins"])
+    return out
+
+
 def verify(outdir: Path, threads: int = 2) -> dict:
     """Sign-off of the macro: Magic DRC (full), the kit's KLayout deck, netgen LVS."""
     outdir = Path(outdir)
@@ -297,7 +308,7 @@ def verify(outdir: Path, threads: int = 2) -> dict:
     if not gds.exists():
         raise FileNotFoundError(f"{gds} does not exist: run `evtrit macro` first")
     t = time.time()
-    rec = run.verify(gds, MACRO, cdl, outdir / "verify", threads=threads)
+    rec = run.verify(gds, MACRO, cdl, outdir / "verify", threads=threads, ports=declared_ports(outdir))
     rec["times"]["total"] = round(time.time() - t, 1)
     write_text(outdir / "verify.json", json.dumps(rec, indent=1))
     return rec

@@ -16,8 +16,10 @@ from .core import PAD_LOAD_PF, SUPPLIES, Design
 CORNERS = ("tt", "ss")
 
 
-def verify(gds: Path, top: str, cdl: Path, workdir: Path, threads: int = 1) -> dict:
-    """DRC with both decks and LVS of a GDS against its netlist; a JSON-able record."""
+def verify(gds: Path, top: str, cdl: Path, workdir: Path, threads: int = 1,
+           ports: dict[str, list[str]] | None = None) -> dict:
+    """DRC with both decks and LVS of a GDS against its netlist; a JSON-able record. ``ports``:
+    the declared port order of the top and of its subcircuits that are not library cells."""
     from ..verify import extract, klayout_drc, lvs, magic_drc
     workdir = Path(workdir)
     rec: dict = {"times": {}}
@@ -31,7 +33,7 @@ def verify(gds: Path, top: str, cdl: Path, workdir: Path, threads: int = 1) -> d
     rec["times"]["drc_klayout"] = round(time.time() - t, 1)
     t = time.time()
     ex = extract.extract(gds, top, workdir / "lvs_ext", parasitics=False)
-    lv = lvs.lvs(ex.lvs_spice, top, cdl, top, workdir / "lvs")
+    lv = lvs.lvs(ex.lvs_spice, top, cdl, top, workdir / "lvs", ports=ports)
     rec["lvs"] = {"clean": lv.clean, "summary": lv.summary()}
     rec["times"]["lvs"] = round(time.time() - t, 1)
     rec["ok"] = md.clean and kd.clean and lv.clean
@@ -99,7 +101,7 @@ def run(d: Design, outdir: Path, corners=CORNERS, min_width: float = 0.0, sims: 
         rec["route_log"] = b.router.log if b.router else []
         rec["pins"] = {n: [layer, list(r)] for n, (layer, r) in b.pins.items()}
         rec["times"]["build"] = round(time.time() - t, 1)
-        v = verify(files["gds"], d.name, files["cdl"], outdir)
+        v = verify(files["gds"], d.name, files["cdl"], outdir, ports={d.name: core.port_order(d.ports)})
         rec.update({k: v[k] for k in ("drc_magic", "drc_klayout", "lvs")})
         rec["times"].update(v["times"])
         if sims:

@@ -22,13 +22,19 @@ class Extraction:
     n_dev: int
 
 
+def subckts(spice: Path) -> dict[str, list[str]]:
+    """Every subcircuit of a SPICE file, by name as written -> its ports in order."""
+    text = re.sub(r"\n\+", " ", Path(spice).read_text())
+    return {m.group(1): [p for p in m.group(2).split() if "=" not in p]
+            for m in re.finditer(r"^\.subckt\s+(\S+)(.*)$", text, re.M | re.I)}
+
+
 def subckt_ports(spice: Path, cell: str) -> list[str]:
-    text = Path(spice).read_text()
-    text = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ToolError(f"no .subckt {cell} in {spice}")
-    return m.group(1).split()
+    """The ports of subcircuit ``cell`` (SPICE names are case-insensitive)."""
+    for name, ports in subckts(spice).items():
+        if name.lower() == cell.lower():
+            return ports
+    raise ToolError(f"no .subckt {cell} in {spice}")
 
 
 def count(spice: Path, kind: str) -> int:

@@ -1,8 +1,18 @@
-"""netgen LVS with the kit's setup file against a hand-written schematic.
+"""netgen LVS with the kit's setup file against a schematic, and the port order of both sides.
 
 netgen prints "Circuits match uniquely." even when device sizes differ; a clean result also
 needs no "Property errors were found." line. Both are checked, and the device counts of the two
-sides must be equal and non-zero."""
+sides must be equal and non-zero.
+
+netgen pairs the ports of two subcircuits by name ("Cell pin lists are equivalent") and so
+passes a schematic whose .subckt line lists the same ports in another order. The port order is
+part of a subcircuit: a netlist that instantiates it by position connects the wrong nets to a
+schematic whose order differs. So every subcircuit of the schematic that is a cell of the library
+must list the cell's ports in its declared order (cells.CellDef.ports, the Verilog model's
+order), as must any other subcircuit whose order the caller declares, and the layout's top cell
+when its order is declared (its labels' order, which Magic follows when it reads a cell's own
+GDS; a subcell's order in a hierarchical extraction is not compared: KLayout writes a cell's
+labels layer by layer)."""
 from __future__ import annotations
 
 import json
@@ -11,6 +21,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import pdk
+from .extract import subckts
 from .run import ToolError, run
 
 
@@ -24,9 +35,12 @@ class LvsResult:
     nets: tuple[int, int]
     notes: list[str] = field(default_factory=list)
     empty: bool = False      # neither side has devices: only the pin lists are compared
+    port_errors: list[str] = field(default_factory=list)   # port order against the declared one
 
     @property
     def clean(self) -> bool:
+        if self.port_errors:
+            return False
         if self.empty:
             return self.match
         return self.match and self.unique and not self.property_errors and self.devices[0] == self.devices[1] > 0
@@ -45,10 +59,33 @@ class LvsResult:
             why.append("property errors")
         if self.devices[0] != self.devices[1]:
             why.append(f"devices {self.devices[0]} vs {self.devices[1]}")
+        why += [f"port order: {e}" for e in self.port_errors]
         return f"LVS {self.cell}: FAIL ({'; '.join(why + self.notes)})"
 
 
-def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: str, workdir: Path) -> LvsResult:
+def declared_ports() -> dict[str, list[str]]:
+    """Every library cell's declared port order."""
+    from .. import cells
+    return {c.name: c.ports for c in cells.all_cells()}
+
+
+def port_order_errors(layout_spice: Path, layout_cell: str, schematic: Path,
+                      ports: dict[str, list[str]] | None = None) -> list[str]:
+    """Where a subcircuit's port list differs from its declared order: every subcircuit of the
+    schematic named in the declared orders (the library's cells and ``ports``), and the layout's
+    top cell when its order is declared (SPICE names compare case-insensitively). Empty when all
+    agree."""
+    want = {k.lower(): list(v) for k, v in {**declared_ports(), **(ports or {})}.items()}
+    sides = [("schematic", n, got) for n, got in subckts(schematic).items()]
+    sides += [("layout", n, got) for n, got in subckts(layout_spice).items() if n.lower() == layout_cell.lower()]
+    return [f"{side} {name} ({' '.join(got)}), declared ({' '.join(want[name.lower()])})"
+            for side, name, got in sides if name.lower() in want and got != want[name.lower()]]
+
+
+def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: str, workdir: Path,
+        ports: dict[str, list[str]] | None = None) -> LvsResult:
+    """netgen's comparison and the port order (port_order_errors; ``ports``: the declared order
+    of subcircuits that are not library cells, such as the top of a structure)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / "lvs.out"
@@ -85,11 +122,13 @@ def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: s
         m = re.findall(r"Circuit \d contains (\d+) devices", text)
         if len(m) >= 2:
             devs = (int(m[-2]), int(m[-1]))
+    port_errors = port_order_errors(layout_spice, layout_cell, schematic, ports)
     if "Final result" not in text:
         raise ToolError(f"netgen did not reach a result for {layout_cell}; see {out}")
     if "has no elements and/or nodes" in final:
         # a cell with no devices (tap, fill): netgen compares only the pins
         pins_ok = "Cell pin lists are equivalent" in text and "disconnected node" in text
         mism = "Cell pin lists for " in text and "altered to match" in text
-        return LvsResult(layout_cell, pins_ok and not mism, pins_ok, False, (0, 0), (0, 0), notes, empty=True)
-    return LvsResult(layout_cell, match, unique, prop, devs, nets, notes)
+        return LvsResult(layout_cell, pins_ok and not mism, pins_ok, False, (0, 0), (0, 0), notes, empty=True,
+                         port_errors=port_errors)
+    return LvsResult(layout_cell, match, unique, prop, devs, nets, notes, port_errors=port_errors)

@@ -4,7 +4,8 @@ Standard cells for SKY130A, binary and balanced ternary (T, 0, +1 at VSS, VMID =
 drawn, verified and characterized by our own Python code on [gdstk](https://pypi.org/project/gdstk/),
 and composed into a shuttle test-structure macro. A cell counts only when the kit's sign-off
 tools call it good: Magic DRC (full) and the kit's KLayout deck between tap cells and in the
-abutment array, netgen LVS against a hand-written schematic, ngspice on the Magic-extracted
+abutment array, netgen LVS against the cell's schematic (a source file written from the
+circuit; no command writes one from a layout) with its port order checked, ngspice on the Magic-extracted
 netlist (R and C) at tt and ss, and a real OpenROAD block that places and routes every row cell.
 
 ## The two commands
@@ -52,7 +53,7 @@ KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `mak
 | command | what it does |
 |---|---|
 | `evtrit list` | every cell with its family, width and last status |
-| `evtrit cell NAME --out DIR` | DIR/NAME.gds, .cdl (hand-written schematic), .lef, .v (model), .<corner>.lib |
+| `evtrit cell NAME --out DIR` | DIR/NAME.gds, .cdl (the cell's schematic, a source file), .lef, .v (model), .<corner>.lib |
 | `evtrit check [CELLS] [-j N]` | build and verify cells; writes build/status.json and build/status.md |
 | `evtrit sim NAME --corners tt,ss` | ternary bench on the extracted netlist: DC window and noise margins, state-0 level, arcs, mid-band crossing, static power per state (reports/sim/) |
 | `evtrit abut` | abutment array of every cell: DRC in both tools, LVS of the array |
@@ -84,7 +85,7 @@ against a hung tool, and a run stopped by one gives no figure.
 | cell compiler (diffusion chains per band, poly, gate contacts, in-cell routing) | `src/evtrit/cellgen.py` |
 | router (grid A* with rule-aware spacing, notch checks, rip-up; in cells and between rows) | `src/evtrit/router.py` |
 | a cell's layout source | `src/evtrit/cells/<family>.py` (`physical.py`, `binary.py`, `sequential.py`, `ternary.py`) |
-| a cell's schematic (hand-written) | `src/evtrit/cells/cdl/<cell>.cdl` (ternary design note: `docs/ternary-design.md`) |
+| a cell's schematic (a source file, never written from a layout) | `src/evtrit/cells/cdl/<cell>.cdl` (ternary design note: `docs/ternary-design.md`) |
 | a cell's Verilog model (ternary pins in the 2-bit ABI) | `src/evtrit/cells/verilog/<cell>.v` |
 | a cell's bench | `src/evtrit/bench/logic.py` (binary), `ternary.py` (ternary, shifters, clamp), `sequential.py` (dff) |
 | decoding windows and pass marks (one place) | `src/evtrit/bench/levels.py` |
@@ -103,14 +104,18 @@ against a hung tool, and a run stopped by one gives no figure.
 | test structures, macro, bring-up sheet | `src/evtrit/structures/` |
 | the landing check | `src/evtrit/landing.py` |
 | damaged cases (test inputs we write) | `tests/cases/` |
-| damaged cases taken from the shared set (a Liberty with two interior entries off by 2x) | `tests/fixtures/` |
+| damaged cases taken from the shared set (a Liberty with two interior entries off by 2x; four schematics with two ports swapped) | `tests/fixtures/` |
 
 ## Cells
 
 From the last `make test` (`evtrit readme` writes this table). DRC: each cell between tap
 groups (VDD, VSS and VMID-well taps), Magic `drc(full)` and the kit's `sky130A_mr.drc` with
-feol and beol. LVS: netgen with the kit's setup against the hand-written CDL, unique match and
-no property errors. PEX tt / ss: the Magic-extracted netlist (R, C) at tt_025C_1v80 and
+feol and beol. LVS: netgen with the kit's setup against the cell's schematic (`cells/cdl/`),
+unique match and no property errors, and the port order: netgen pairs ports by name, so
+`verify/lvs.py` also holds the schematic's `.subckt` line and the extracted layout's to the cell's
+declared order (its signal pins as defined, then VDD, VSS, VMID; the order its Verilog model
+declares and every netlist of ours instantiates by). The abutment array's, the structures', the
+macro's and the block's LVS hold every cell schematic they include to the same order. PEX tt / ss: the Magic-extracted netlist (R, C) at tt_025C_1v80 and
 ss_100C_1v60 over every input value against the Verilog model, decoded through the windows of
 `bench/levels.py` (binary 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary T <= 0.2 VDD, 0 within 0.1 VDD of
 VMID, +1 >= 0.8 VDD); ternary cells also noise margin >= 10 % VDD and state 0 within 9.51 mV of

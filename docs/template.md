@@ -114,7 +114,7 @@ asserted in `_check_bands`, tested in `tests/test_foundation.py::test_row_edge_t
 * **lvtn.9** (Magic: LVT channel to HVT channel, 0.74): an LVT channel is at least 0.76 from the
   edge and an HVT channel at least 0.235, so 0.995 apart across the edge. `cellgen` refuses an
   LVT device outside these limits with a `CellError` ("split the device into more fingers");
-  a 1.7 um device is drawn as 2 x 0.85 um fingers, and its hand-written CDL says `w=0.85 m=2`.
+  a 1.7 um device is drawn as 2 x 0.85 um fingers, and its schematic says `w=0.85 m=2`.
 
 ## Taps
 
@@ -138,7 +138,8 @@ asserted in `_check_bands`, tested in `tests/test_foundation.py::test_row_edge_t
 Every cell next to every other (both orders, and next to itself where it fits), rows flipped
 alternately, under the tap policy above. Checked by Magic (full style) and the kit's KLayout
 deck, and by **LVS**: Magic extracts the array and netgen compares it with a netlist written
-from the placement (each instance its cell's hand-written CDL subcircuit; VDD, VSS and VMID one
+from the placement (each instance its cell's schematic subcircuit, connected in the cell's
+declared port order, which LVS also holds each schematic's `.subckt` line to; VDD, VSS and VMID one
 net each, named by top-level pins on every row's rails and VMID strap; every signal pin of every
 instance a net of its own). A short across a cell boundary (`tests/test_abut.py` plants an li1
 bridge between two pins of neighbouring cells) or a device formed across one fails the match.
