@@ -39,17 +39,17 @@ TAP_GROUP = ("tap_vdd", "tap_vss", "tap_vmid")
 TAP_W = 3 * 2 * T.SITE  # 2.76
 STRAP_W = 0.48          # met4 power straps
 SUPPLIES = cells.SUPPLIES
+EDGE_KEEP = 0.2         # routes keep this far inside the outline (neighbours stay legal)
+PAD_LOAD_PF = 10.0      # the pad-sized load every output buffer is specified for
+
+# strap x offsets over a tap group (met4 tracks 0.46 + 0.92 k: the centres of the three taps)
+STRAP_X = {"VDD": 0.46, "VSS": 1.38, "VMID": 2.30}
 
 
 def port_order(ports) -> list[str]:
     """A structure's (or the macro's) port order: its signal ports sorted by name, then the
     supplies. Its netlist's .subckt line, its layout's labels and every instance of it follow it."""
     return sorted(p for p in ports if p not in SUPPLIES) + list(SUPPLIES)
-EDGE_KEEP = 0.2         # routes keep this far inside the outline (neighbours stay legal)
-PAD_LOAD_PF = 10.0      # the pad-sized load every output buffer is specified for
-
-# strap x offsets over a tap group (met4 tracks 0.46 + 0.92 k: the centres of the three taps)
-STRAP_X = {"VDD": 0.46, "VSS": 1.38, "VMID": 2.30}
 
 
 class StructureError(ValueError):

@@ -12,7 +12,7 @@ def stub(c: CellDef) -> str:
     pins = [p for p in c.ports if p not in SUPPLIES]
     supplies = ", ".join(p for p in c.ports if p in SUPPLIES)
     body = [f"(* blackbox *)\nmodule {c.name} ({', '.join(pins)}"
-            + f"\n`ifdef USE_POWER_PINS\n  " + (", " if pins else "") + supplies + "\n`endif\n);"]
+            + "\n`ifdef USE_POWER_PINS\n  " + (", " if pins else "") + supplies + "\n`endif\n);"]
     for p in pins:
         body.append(f"  {c.pins[p]} {p};")
     body.append(f"`ifdef USE_POWER_PINS\n  inout {supplies};\n`endif")
