@@ -43,7 +43,7 @@ def test_every_placeable_pair_is_covered_and_the_rest_explained(arr):
 def test_tap_policy_is_the_flows():
     """flow/openroad/common.tcl keeps its own numbers: they must name the same policy."""
     tcl = (Path(__file__).parents[1] / "flow" / "openroad" / "common.tcl").read_text()
-    pitch_um = float(re.search(r"set TAP_PITCH \[env_or EVTRIT_TAP_PITCH ([\d.]+)\]", tcl).group(1))
+    pitch_um = float(re.search(r"set TAP_PITCH ([\d.]+)", tcl).group(1))
     group = int(re.search(r"set GROUP_SITES\s+(\d+)", tcl).group(1))
     site = float(re.search(r"set SITE_W\s+([\d.]+)", tcl).group(1))
     assert int(pitch_um / site + 1e-9) == T.TAP_PITCH_SITES

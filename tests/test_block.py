@@ -4,6 +4,8 @@ The whole flow (OpenROAD, OpenSTA, merge, Magic DRC, KLayout deck, LVS) takes ab
 block; it runs once per session (two more runs for the damaged power grid)."""
 import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import gdstk
@@ -139,21 +141,70 @@ def test_damaged_block_lvs_short(flow, tmp_path):
     assert pins and not v.clean, v.summary()
 
 
-def test_vmid_row_left_open_is_caught(tmp_path, monkeypatch):
+def _faulty_flow(tmp_path, patch: str) -> Path:
+    """A copy of flow/openroad with one deliberate fault: a patch of tests/cases/flow_faults,
+    applied with git apply to the copy (never to the shipped scripts)."""
+    src = CASES / "flow_faults" / patch
+    assert src.read_text().startswith("DELIBERATE TEST FAULT"), src
+    copy = tmp_path / "flow"
+    shutil.copytree(block.FLOW, copy)
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path))   # the copy is in no repository
+    subprocess.run(["git", "apply", str(src)], cwd=copy, env=env, check=True, capture_output=True)
+    changed = [f.name for f in sorted(block.FLOW.iterdir())
+               if f.read_bytes() != (copy / f.name).read_bytes()]
+    assert changed, f"{patch} changed nothing"
+    return copy
+
+
+def test_vmid_row_left_open_is_caught(tmp_path):
     # row 0's VMID strap left off the grid (no via3): its cells' VMID tracks hang in the air
-    monkeypatch.setenv("EVTRIT_SKIP_VMID_ROW", "0")
-    r = block.run(tmp_path, signoff=False)
+    r = block.run(tmp_path, signoff=False, flow=_faulty_flow(tmp_path, "vmid_row_open.patch"))
     assert r.power_grid.get("VMID") is False, r.summary()
     assert not r.ok
 
 
-def test_vmid_cell_left_off_its_strap_is_caught(tmp_path, monkeypatch):
+def test_vmid_cell_left_off_its_strap_is_caught(tmp_path):
     # one cell that uses VMID (the sub-rail STI) without its via2 from the row's strap: only
     # the cells that use VMID carry the track, so nothing else reaches it
-    monkeypatch.setenv("EVTRIT_SKIP_VMID_INST", "u_stis")
-    r = block.run(tmp_path, signoff=False)
+    r = block.run(tmp_path, signoff=False, flow=_faulty_flow(tmp_path, "vmid_cell_off_strap.patch"))
     assert r.power_grid.get("VMID") is False, r.summary()
     assert not r.ok
+
+
+# the inputs of the flow scripts: everything they may read from the environment
+FLOW_INPUTS = {"EVTRIT_TECH_LEF", "EVTRIT_LEF", "EVTRIT_LIB", "EVTRIT_VERILOG", "EVTRIT_TOP",
+               "EVTRIT_SDC", "EVTRIT_OUT", "EVTRIT_THREADS", "EVTRIT_RCX_RULES",       # flow.tcl
+               "EVTRIT_NETLIST", "EVTRIT_SPEF",                                        # sta.tcl
+               "EVTRIT_RTL", "EVTRIT_NETLIST_OUT"}                                     # synth.tcl
+
+
+def test_flow_scripts_read_only_their_inputs():
+    """The shipped scripts read no setting from the environment (no switch that changes or
+    damages the layout): only the input files and names that evtrit passes them, each listed
+    in its script's header."""
+    root = Path(__file__).parents[1] / "flow"
+    for f in sorted(root.rglob("*.tcl")):
+        text = f.read_text()
+        assert "FAULT" not in text and "env_or" not in text, f
+        read = set(re.findall(r"env\((\w+)\)", text)) | set(re.findall(r"need_env (\w+)", text))
+        read.discard("name")             # need_env's own body
+        read.discard("TMPDIR")           # synth.tcl sets it for abc
+        assert read <= FLOW_INPUTS, f"{f.name} reads {sorted(read - FLOW_INPUTS)}"
+        header = (root / "openroad" / "common.tcl").read_text() if f.parent.name == "openroad" else text
+        for name in read:
+            assert re.search(rf"^#.*\b{name}\b", header + text, re.M), f"{name} ({f.name}) not documented"
+
+
+def test_flow_gets_no_variable_of_the_callers_environment(monkeypatch):
+    """A variable left in the caller's shell (a former switch, a stray SPEF) does not reach the
+    scripts: tool_env passes only the inputs evtrit sets."""
+    for k, v in {"EVTRIT_SKIP_VMID_ROW": "0", "EVTRIT_SKIP_VMID_INST": "u_stis",
+                 "EVTRIT_TAP_PITCH": "60", "EVTRIT_M4_W": "0.5", "EVTRIT_SPEF": "/tmp/x.spef",
+                 "EVTRIT_DONT_USE": "inv_x1"}.items():
+        monkeypatch.setenv(k, v)
+    env = block.tool_env(EVTRIT_TOP="block", EVTRIT_OUT=Path("out"))
+    assert {k for k in env if k.startswith("EVTRIT_")} == {"EVTRIT_TOP", "EVTRIT_OUT"}
+    assert env["EVTRIT_OUT"] == "out" and env["PATH"] == os.environ["PATH"]
 
 
 def test_vmid_vias_follow_the_template():

@@ -1,5 +1,8 @@
-# evtrit block flow: settings shared by every stage. Everything comes from environment variables
-# set by src/evtrit/block.py (python -m evtrit.block); nothing from the kit is copied here.
+# evtrit block flow: settings shared by every stage. The flow's inputs are the environment
+# variables below, all set by src/evtrit/block.py (python -m evtrit.block), which passes the tools
+# no other EVTRIT_ variable of the caller's environment; nothing from the kit is copied here.
+# Every setting of the flow itself (utilization, tap pitch, grid, placement, routing) is a
+# constant in these scripts, so that no environment variable can change or damage what it draws.
 #   EVTRIT_TECH_LEF  the kit's tech LEF (sky130_fd_sc_hd__nom.tlef, read at run time)
 #   EVTRIT_LEF       our library LEF (lib/evtrit.lef)
 #   EVTRIT_LIB       Liberty used by OpenROAD (the tt library)
@@ -8,15 +11,8 @@
 #   EVTRIT_SDC       constraints
 #   EVTRIT_OUT       output directory (build/block/openroad)
 #   EVTRIT_THREADS   OpenROAD threads (the job's cores)
-#   EVTRIT_UTIL      target core utilization (cell area / core area), default 0.45
-#   EVTRIT_TAP_PITCH largest distance between tap group starts in a row (um), default 26: the
-#                    widest row cell (sti_subrail, 47 sites = 21.62 um) must fit between two
-#                    groups (56 sites: 56 - 6 = 50 sites = 23.0 um, with 1 site of placement padding), and every point stays within 15 um of a
-#                    tap (LU.2 / LU.3, checked by Magic's full DRC on the merged block)
-proc env_or {name default} {
-  if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-  return $default
-}
+#   EVTRIT_RCX_RULES the kit's OpenRCX rules (route.tcl); empty when the kit has none, and then
+#                    the parasitics are estimated from global routing (reported as such)
 proc need_env {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts "EVTRIT_ERROR missing environment variable $name"
@@ -36,10 +32,17 @@ set VERILOG   [need_env EVTRIT_VERILOG]
 set TOP       [need_env EVTRIT_TOP]
 set SDC       [need_env EVTRIT_SDC]
 set OUT       [need_env EVTRIT_OUT]
-set UTIL      [env_or EVTRIT_UTIL 0.45]
-set TAP_PITCH [env_or EVTRIT_TAP_PITCH 26.0]
+set RCX_RULES [expr {[info exists ::env(EVTRIT_RCX_RULES)] ? $::env(EVTRIT_RCX_RULES) : ""}]
 # the job's cores (evtrit.block sets EVTRIT_THREADS from EVTRIT_JOBS)
-set_thread_count [env_or EVTRIT_THREADS 1]
+set_thread_count [need_env EVTRIT_THREADS]
+
+# target core utilization (cell area / core area)
+set UTIL      0.45
+# TAP_PITCH: largest distance between tap group starts in a row (um). The widest row cell
+# (sti_subrail, 47 sites = 21.62 um) must fit between two groups (56 sites: 56 - 6 = 50 sites =
+# 23.0 um, with 1 site of placement padding), and every point stays within 15 um of a tap
+# (LU.2 / LU.3, checked by Magic's full DRC on the merged block).
+set TAP_PITCH 26.0
 
 # the row template (docs/template.md)
 set SITE        evtrit_site

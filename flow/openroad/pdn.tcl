@@ -14,13 +14,13 @@ define_pdn_grid -name core -voltage_domains CORE -starts_with GROUND
 add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins -nets {VDD VSS}
 # met4 stripes: VDD, VSS (pdngen) and VMID (drawn below) side by side, the group repeated every
 # M4_PITCH. met4 at least 1.18 wide so that a via4 (0.8 cut, 0.19 enclosure) fits.
-set M4_W      [env_or EVTRIT_M4_W 1.38]
-set M4_PITCH  [env_or EVTRIT_M4_PITCH 14.72]
-set M4_OFF    [env_or EVTRIT_M4_OFFSET 3.68]
-set M4_SPACE  [env_or EVTRIT_M4_SPACING 1.38]
+set M4_W      1.38
+set M4_PITCH  14.72
+set M4_OFF    3.68
+set M4_SPACE  1.38
 set M5_W      1.6
-set M5_PITCH  [env_or EVTRIT_M5_PITCH 16.32]
-set M5_OFF    [env_or EVTRIT_M5_OFFSET 2.72]
+set M5_PITCH  16.32
+set M5_OFF    2.72
 set M5_SPACE  1.8
 add_pdn_stripe -grid core -layer met4 -width $M4_W -pitch $M4_PITCH -offset $M4_OFF \
   -spacing $M4_SPACE -nets {VDD VSS}
@@ -75,14 +75,10 @@ foreach s4 $stripes4 {
 }
 # the row straps: VMID_STRAP_W wide, centred on the rows' VMID track, across the core
 set nvia 0
-set r -1
 foreach row [$block getRows] {
-  incr r
   set ymid [expr {[[$row getBBox] yMin] + [um $VMID_Y]}]
   set hw [expr {[um $VMID_STRAP_W] / 2}]
   odb::dbSBox_create $sw $m3 $cx0 [expr {$ymid - $hw}] $cx1 [expr {$ymid + $hw}] STRIPE
-  # test hook: EVTRIT_SKIP_VMID_ROW=k leaves row k's strap off the grid (a damaged case)
-  if {$r == [env_or EVTRIT_SKIP_VMID_ROW -1]} { continue }
   foreach s4 $stripes4 {
     lassign $s4 x0 x1
     set xc [expr {($x0 + $x1) / 2}]

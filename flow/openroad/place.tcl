@@ -4,8 +4,8 @@ stage pins
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1.38
 
 stage global_placement
-set_placement_padding -global -left [env_or EVTRIT_PAD_LEFT 0] -right [env_or EVTRIT_PAD_RIGHT 1]
-global_placement -density [env_or EVTRIT_DENSITY 0.6] -skip_io
+set_placement_padding -global -left 0 -right 1
+global_placement -density 0.6 -skip_io
 # pins again, now next to the cells they connect to
 place_pins -hor_layers met3 -ver_layers met2 -corner_avoidance 2 -min_distance 1.38
 stage detailed_placement

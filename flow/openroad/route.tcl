@@ -4,16 +4,15 @@
 # met2 -> met3 -> met4 via jogs with their met3 under the min area (met3.6, 0.24 um2) without
 # reporting them: evtrit.block grows those at the GDS merge, and both DRC decks check the result.
 stage global_route
-set_routing_layers -signal [env_or EVTRIT_MIN_LAYER met1]-[env_or EVTRIT_MAX_LAYER met4]
+set_routing_layers -signal met1-met4
 global_route -congestion_report_file $OUT/congestion.rpt -verbose
 stage detailed_route
 detailed_route -output_drc $OUT/droute_drc.rpt \
-  -droute_end_iter [env_or EVTRIT_DR_ITERS 30] -verbose [env_or EVTRIT_DR_VERBOSE 1]
+  -droute_end_iter 30 -verbose 1
 stage parasitics
-set rcx [env_or EVTRIT_RCX_RULES ""]
-if {$rcx ne "" && [file exists $rcx]} {
+if {$RCX_RULES ne "" && [file exists $RCX_RULES]} {
   define_process_corner -ext_model_index 0 nom
-  extract_parasitics -ext_model_file $rcx
+  extract_parasitics -ext_model_file $RCX_RULES
   write_spef $OUT/$TOP.spef
   puts "EVTRIT_PARASITICS openrcx"
 } else {

@@ -9,7 +9,6 @@ set dbu [$block getDefUnits]
 set v2 [$tech findVia M2M3_PR]
 set vmid [$block findNet VMID]
 set sw [odb::dbSWire_create $vmid ROUTED]
-set skip [env_or EVTRIT_SKIP_VMID_INST ""]
 set ncells 0
 set nvia 0
 foreach inst [$block getInsts] {
@@ -24,8 +23,6 @@ foreach inst [$block getInsts] {
   }
   if {!$onm2} { continue }
   incr ncells
-  # test hook: EVTRIT_SKIP_VMID_INST=name leaves that instance off the VMID strap (a damaged case)
-  if {[$inst getName] eq $skip} { puts "EVTRIT_VMID_SKIPPED $skip"; continue }
   set bb [$it getBBox]
   set x0 [$bb xMin]; set x1 [$bb xMax]
   set yc [expr {([$bb yMin] + [$bb yMax]) / 2}]

@@ -6,8 +6,7 @@
 #   EVTRIT_TOP          top module
 #   EVTRIT_LIB          Liberty to map onto (lib/evtrit__tt_025C_1v80.lib)
 #   EVTRIT_NETLIST_OUT  netlist written (to a temporary name, renamed when complete)
-#   EVTRIT_DONT_USE     cells (globs) the mapper must not use; default: every cell that is not
-#                       plain binary logic (ternary, shifters, transmission gate, clamp, physical)
+# (evtrit.routebench sets these and passes no other EVTRIT_ variable of the caller's environment)
 yosys -import
 
 proc need_env {name} {
@@ -21,11 +20,10 @@ set rtl  [need_env EVTRIT_RTL]
 set top  [need_env EVTRIT_TOP]
 set lib  [need_env EVTRIT_LIB]
 set out  [need_env EVTRIT_NETLIST_OUT]
+# cells (globs) the mapper must not use: every cell that is not plain binary logic (ternary,
+# shifters, transmission gate, clamp, physical)
 set dont_use {sti sti_subrail nti pti tclamp0 tiemid ls_* tgate iso_clamplo
               tap_* fill_* decap}
-if {[info exists ::env(EVTRIT_DONT_USE)] && $::env(EVTRIT_DONT_USE) ne ""} {
-  set dont_use $::env(EVTRIT_DONT_USE)
-}
 # abc hangs with a long TMPDIR (and TERM unset or dumb): keep its temporary files short-named
 set ::env(TMPDIR) /tmp
 set du {}

@@ -363,17 +363,26 @@ def threads() -> int:
     return max(1, int(os.environ.get("EVTRIT_JOBS") or os.cpu_count() or 1))
 
 
-def openroad(env_vars: dict, workdir: Path, timeout: int = 3600) -> str:
-    env = dict(os.environ, **{k: str(v) for k, v in env_vars.items()})
-    return run_streaming(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "flow.tcl")],
-                         workdir, "openroad.log", env, timeout)
+def tool_env(**inputs) -> dict:
+    """The environment of a flow script (flow/openroad, flow/yosys): the caller's, without any
+    EVTRIT_ variable of its own, plus the script's inputs. The scripts read nothing else from
+    the environment, so no variable left in a shell can change what the flow draws."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("EVTRIT_")}
+    env.update({k: str(v) for k, v in inputs.items()})
+    return env
+
+
+def openroad(inputs: dict, workdir: Path, timeout: int = 3600, flow: Path = FLOW) -> str:
+    """flow.tcl of ``flow`` (the scripts' folder: flow/openroad) with ``inputs`` (common.tcl)."""
+    return run_streaming(["openroad", "-no_init", "-no_splash", "-exit", str(Path(flow) / "flow.tcl")],
+                         workdir, "openroad.log", tool_env(**inputs), timeout)
 
 
 def sta(corner: str, lib: Path, netlist: Path, top: str, sdc: Path, spef: Path | None, workdir: Path) -> dict:
-    env = dict(os.environ, EVTRIT_LIB=str(lib), EVTRIT_NETLIST=str(netlist), EVTRIT_TOP=top,
-               EVTRIT_SDC=str(sdc), EVTRIT_CORNER=corner)
+    inputs = dict(EVTRIT_LIB=lib, EVTRIT_NETLIST=netlist, EVTRIT_TOP=top, EVTRIT_SDC=sdc)
     if spef is not None and spef.exists():
-        env["EVTRIT_SPEF"] = str(spef)
+        inputs["EVTRIT_SPEF"] = spef
+    env = tool_env(**inputs)
     workdir.mkdir(parents=True, exist_ok=True)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "sta.tcl")], cwd=workdir,
                        env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
@@ -561,11 +570,12 @@ def _net(n: str) -> str:
 # ---- the whole flow ------------------------------------------------------------------------------
 def run(build: Path | str = "build", top: str = "block", verilog: Path | None = None,
         sdc: Path | None = None, lef: Path | None = None, every_cell: bool = False,
-        signoff: bool = True, timeout: int = 3600) -> BlockResult:
+        signoff: bool = True, timeout: int = 3600, flow: Path = FLOW) -> BlockResult:
     """The whole flow. ``every_cell``: the block must use every row cell of the library (the
     landing check's test block); a user's block need not. ``signoff`` False stops after
     OpenROAD (the power-grid damaged cases need no more). ``timeout``: OpenROAD's wall-clock
-    guard (s)."""
+    guard (s). ``flow``: the OpenROAD scripts' folder, flow/openroad (the damaged cases run a
+    patched copy)."""
     from .verify import extract, klayout_drc, lvs, magic_drc
     t_start = time.time()
     verilog = Path(verilog or CASES / f"{top}.v").resolve()
@@ -612,14 +622,15 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
         ordir = root / "openroad"
         env = {"EVTRIT_TECH_LEF": pdk.ref_file(TECH_LEF), "EVTRIT_LEF": lef,
                "EVTRIT_LIB": libs["tt"], "EVTRIT_VERILOG": verilog, "EVTRIT_TOP": top,
-               "EVTRIT_SDC": sdc, "EVTRIT_OUT": ordir, "EVTRIT_THREADS": threads()}
+               "EVTRIT_SDC": sdc, "EVTRIT_OUT": ordir, "EVTRIT_THREADS": threads(),
+               "EVTRIT_RCX_RULES": ""}
         try:
             env["EVTRIT_RCX_RULES"] = pdk.tech_file(RCX_RULES)
         except pdk.PdkError:
             log(f"no {RCX_RULES} in the kit: parasitics estimated from global routing")
         res.threads = env["EVTRIT_THREADS"]
         try:
-            text = openroad(env, root, timeout)
+            text = openroad(env, root, timeout, flow)
         finally:
             # what OpenROAD reached, also when it failed or the guard stopped it
             orlog = root / "openroad.log"

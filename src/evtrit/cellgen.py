@@ -14,8 +14,6 @@ the same circuit, and LVS compares the two.
 from __future__ import annotations
 
 import math
-import os
-import sys
 from dataclasses import dataclass, field
 
 from . import devices as D
@@ -629,8 +627,6 @@ def build(spec: Spec) -> Built:
                 failed = (net, e)
                 break
         if failed is None:
-            if attempt and os.environ.get("EVTRIT_SHOW_ORDER"):
-                print(f"{spec.name}: routed with order {order}", file=sys.stderr)
             break
         # the failed net goes first among the signal nets (the supplies always go first: their
         # straps are short and straight, and a signal would otherwise cut them off)

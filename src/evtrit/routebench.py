@@ -48,8 +48,8 @@ def log(msg: str) -> None:
 def synthesize(rtl: Path, top: str, out: Path, lib: Path = LIBERTY) -> block.Netlist:
     """Yosys (flow/yosys/synth.tcl) onto ``lib``; the netlist must parse for the block flow and
     hold only cells of our library. Its log is written beside it."""
-    env = dict(os.environ, EVTRIT_RTL=str(rtl), EVTRIT_TOP=top, EVTRIT_LIB=str(lib),
-               EVTRIT_NETLIST_OUT=str(out), TMPDIR="/tmp")
+    env = dict(block.tool_env(EVTRIT_RTL=rtl, EVTRIT_TOP=top, EVTRIT_LIB=lib, EVTRIT_NETLIST_OUT=out),
+               TMPDIR="/tmp")
     out.parent.mkdir(parents=True, exist_ok=True)
     p = subprocess.run(["yosys", "-c", str(SYNTH)], env=env, cwd=out.parent, stdin=subprocess.DEVNULL,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)

@@ -55,10 +55,10 @@ LI_RAIL_W = 0.17        # li1 strip under each met1 rail, with mcons at every si
 # p-diffusion within 15 um of an n-tap, Magic's full DRC style) -------------------------------
 # A tap group (tap_vdd, tap_vss, tap_vmid, 2 sites each) at both ends of every row and every
 # TAP_PITCH_SITES sites along it: between two groups a run of at most TAP_RUN_SITES sites of
-# cells. The P&R flow (flow/openroad/common.tcl: EVTRIT_TAP_PITCH 26 um -> PITCH_SITES =
+# cells. The P&R flow (flow/openroad/common.tcl: TAP_PITCH 26 um -> PITCH_SITES =
 # floor(26 / 0.46) = 56, GROUP_SITES 6; taps.tcl places the groups exactly PITCH_SITES apart)
-# and the abutment array (abut.py) follow this same policy; tests/test_foundation.py checks that
-# the flow's Tcl names the same numbers.
+# and the abutment array (abut.py) follow this same policy; tests/test_abut.py checks that the
+# flow's Tcl names the same numbers.
 TAP_GROUP_SITES = 6
 TAP_PITCH_SITES = 56
 TAP_RUN_SITES = TAP_PITCH_SITES - TAP_GROUP_SITES   # 50 sites = 23.0 um

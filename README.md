@@ -103,7 +103,7 @@ against a hung tool, and a run stopped by one gives no figure.
 | figures not yet met (the one list) | `reports/not-yet-met.md` |
 | test structures, macro, bring-up sheet | `src/evtrit/structures/` |
 | the landing check | `src/evtrit/landing.py` |
-| damaged cases (test inputs we write) | `tests/cases/` |
+| damaged cases (test inputs we write; the block flow's planted faults as patches of a copy of its scripts) | `tests/cases/`, `tests/cases/flow_faults/` |
 | damaged cases taken from the shared set (a Liberty with two interior entries off by 2x; four schematics with two ports swapped) | `tests/fixtures/` |
 
 ## Cells
@@ -330,6 +330,15 @@ met2 is free for vertical wires; in-cell met1 sits on the router's track grid; o
 where the cell has room; inputs get a second access point where one fits; OpenROAD runs on the
 job's cores, its detailed routing is bounded by an iteration count, and a timer is the
 wall-clock guard (its output comes through a pseudo-terminal, line by line).
+
+The flow's scripts (`flow/openroad/`, `flow/yosys/synth.tcl`) read from the environment only
+their inputs (input files, top module, output folder, thread count, the kit's OpenRCX rules),
+which `evtrit.block` and `evtrit.routebench` set; every setting of the flow (utilization, tap
+pitch, power grid, placement, routing layers and iterations) is a constant in the scripts, and
+no other `EVTRIT_` variable of the caller's environment reaches them. The block's power-grid
+damaged cases are patches (`tests/cases/flow_faults/`, each opening with "DELIBERATE TEST
+FAULT") that the tests apply to a copy of `flow/openroad/`; the shipped scripts carry no switch
+that plants a fault.
 
 ## Not yet met
 

@@ -126,7 +126,7 @@ asserted in `_check_bands`, tested in `tests/test_foundation.py::test_row_edge_t
   it, so a run of at most **50 sites** (23.0 um) of cells between two groups. Each tap repeats
   56 sites (25.76 um) later, so no diffusion is farther than 12.9 um from a tap of its kind
   (latch-up LU.2 / LU.3: 15 um, Magic full style). The P&R flow places its groups the same
-  way (`flow/openroad/common.tcl`: `EVTRIT_TAP_PITCH` 26 um -> `PITCH_SITES` = 56,
+  way (`flow/openroad/common.tcl`: `TAP_PITCH` 26 um -> `PITCH_SITES` = 56,
   `GROUP_SITES` 6; `taps.tcl`), and the abutment array (`abut.py`) builds its rows under the
   same policy; `tests/test_abut.py` checks that the Tcl names the same numbers.
 * Two cells whose widths add up to more than 50 sites can never abut under this policy (e.g.
