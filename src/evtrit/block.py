@@ -378,13 +378,15 @@ def openroad(inputs: dict, workdir: Path, timeout: int = 3600, flow: Path = FLOW
                          workdir, "openroad.log", tool_env(**inputs), timeout)
 
 
-def sta(corner: str, lib: Path, netlist: Path, top: str, sdc: Path, spef: Path | None, workdir: Path) -> dict:
+def sta(corner: str, lib: Path, netlist: Path, top: str, sdc: Path, spef: Path | None, workdir: Path,
+        flow: Path = FLOW) -> dict:
+    """sta.tcl of ``flow`` (flow/openroad) at one corner."""
     inputs = dict(EVTRIT_LIB=lib, EVTRIT_NETLIST=netlist, EVTRIT_TOP=top, EVTRIT_SDC=sdc)
     if spef is not None and spef.exists():
         inputs["EVTRIT_SPEF"] = spef
     env = tool_env(**inputs)
     workdir.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(FLOW / "sta.tcl")], cwd=workdir,
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(Path(flow) / "sta.tcl")], cwd=workdir,
                        env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
     (workdir / f"sta_{corner}.log").write_text(p.stdout)
     vals = dict(re.findall(r"^EVTRIT_(\w+)\s+(\S+)", p.stdout, re.M))
@@ -574,8 +576,8 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
     """The whole flow. ``every_cell``: the block must use every row cell of the library (the
     landing check's test block); a user's block need not. ``signoff`` False stops after
     OpenROAD (the power-grid damaged cases need no more). ``timeout``: OpenROAD's wall-clock
-    guard (s). ``flow``: the OpenROAD scripts' folder, flow/openroad (the damaged cases run a
-    patched copy)."""
+    guard (s). ``flow``: the OpenROAD and OpenSTA scripts' folder, flow/openroad (the damaged
+    cases run a patched copy)."""
     from .verify import extract, klayout_drc, lvs, magic_drc
     t_start = time.time()
     verilog = Path(verilog or CASES / f"{top}.v").resolve()
@@ -666,7 +668,7 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
         # -- timing --------------------------------------------------------------------------------
         log("OpenSTA at " + ", ".join(CORNERS))
         for c in CORNERS:
-            res.sta[c] = sta(c, libs[c], ordir / f"{top}.v", top, sdc, ordir / f"{top}.spef", root / "sta")
+            res.sta[c] = sta(c, libs[c], ordir / f"{top}.v", top, sdc, ordir / f"{top}.spef", root / "sta", flow)
             log(f"  {c}: worst setup slack {res.sta[c]['wns_max']} ns, hold {res.sta[c]['wns_min']} ns")
         lap("sta")
 
