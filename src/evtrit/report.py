@@ -91,7 +91,7 @@ def sim_table(sims: dict[str, dict]) -> str:
 
         def nm(r):
             fr = (v(r).get("dc") or {}).get("nm_frac") or {}
-            return f"{min(fr.values()) * 100:.1f}" if fr else "-"
+            return f"{min(fr.values()) * 100:.2f}" if fr else "-"
 
         def s0(r):
             x = v(r).get("state0_mV")

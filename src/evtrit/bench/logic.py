@@ -80,6 +80,14 @@ def truth(c: CellDef, ext: Extraction, corner: Corner, workdir: Path, step_ns: f
             deck.append(f"meas tran s{k}_{p.lower()} FIND v({p}) AT={(k + 1) * step - 0.05:.4f}n")
     deck.append(".endc\n.end\n")
     vals, _ = run_deck("\n".join(deck), workdir, f"truth_{corner.lib}")
+    return judge_truth(c, corner, vecs, expect, vals)
+
+
+def judge_truth(c: CellDef, corner: Corner, vecs: list[dict], expect: list[dict], vals: dict[str, float]) -> SimResult:
+    """The truth bench's verdict from its samples (vals: s<k>_<pin> in volts): each input value's
+    outputs decoded and compared with the model; the cell passes only when every one matches."""
+    outs = [p for p, d in c.bench_pins.items() if d == "output"]
+    vdd = corner.vdd
     rows, ok = [], True
     for k, (v, e) in enumerate(zip(vecs, expect)):
         got = {}

@@ -121,6 +121,15 @@ def check(c: CellDef, ext: Extraction, corner: Corner, workdir: Path) -> SimResu
                         f"TARG v({p}) VAL={vdd / 2:g} CROSS=1 TD={tedge - 0.2:.4f}n")
     deck.append(".endc\n.end\n")
     vals, _ = run_deck("\n".join(deck), workdir, f"seq_{corner.lib}")
+    return judge_cycles(c, corner, stim, expect, vals, P)
+
+
+def judge_cycles(c: CellDef, corner: Corner, stim: list[dict], expect: list[dict], vals: dict[str, float],
+                 P: float) -> SimResult:
+    """The sequential bench's verdict from its samples (vals: s<k>_<pin> in volts, tcq_<pin> in
+    s): every compared cycle's outputs equal the model's, and every cycle but the first compared."""
+    outs = [p for p, d in c.bench_pins.items() if d == "output"]
+    vdd = corner.vdd
     rows, ok, compared = [], True, 0
     for k, (v, e) in enumerate(zip(stim, expect)):
         got = {}

@@ -11,8 +11,9 @@ netlist with parasitics, measuring
 * for shifters the output swing from the sub-rail input, for the clamp its isolated value.
 
 Noise margins (stated once, used everywhere). The swept input runs over its own range (VSS..VDD,
-or a shifter's sub-rail range) up and down; the worse sweep counts (the sub-rail cells have
-hysteresis).
+or a shifter's sub-rail range) up and down; each state's margin is the least of the two sweeps'
+(the sub-rail cells have hysteresis: the up sweep sets the upper switching point, the down sweep
+the lower one), and the clamp's follow error the greater.
 * three-plateau cells (the model maps 0 to 0: sti, sti_subrail): from the unity-gain points
   (|dVout/dVin| = 1) VIL1 < VIH1 (output leaves +1 for 0) and VIL2 < VIH2 (0 for T), and the
   cell's own plateaus VOH (input T), VOM (input 0), VOL (input +1), as for a chain of equal cells:
@@ -110,11 +111,11 @@ def dc_kind(c: CellDef) -> str:
 
 
 def dc_window(c: CellDef, ex: Extraction, cor: Corner, wd: Path) -> dict:
-    """Transfer curve of the swept input to the output over the input's own range."""
+    """Transfer curve of the swept input to the output over the input's own range, swept up and
+    down; the window of the two sweeps (``window``)."""
     inp, out = _swept(c)
     lv = level_volts(c, inp, cor)
     lo, hi = min(lv.values()), max(lv.values())
-    vdd = cor.vdd
     f = (wd / f"dc_{cor.lib}.txt").resolve()
     conn = {p: p for p in c.bench_pins} | {"VDD": "VDD", "VSS": "VSS", "VMID": "VMID"}
     deck = (f"* DC transfer {c.name} {inp}->{out} at {cor.name}\n" + header(cor) + f".include {ex.pex_spice}\n"
@@ -122,19 +123,40 @@ def dc_window(c: CellDef, ex: Extraction, cor: Corner, wd: Path) -> dict:
             + f".control\ndc V{inp} {lo:.4f} {hi:.4f} 0.001\nwrdata {f} v({out})\n"
             + f"dc V{inp} {hi:.4f} {lo:.4f} -0.001\nwrdata {f}.down v({out})\n.endc\n.end\n")
     run_deck(deck, wd, f"dc_{cor.lib}")
+    return window(c, cor, {"up": read_curve(f), "down": read_curve(Path(str(f) + ".down"))})
+
+
+def read_curve(path: Path) -> Curve:
+    """A transfer curve, its points sorted by input, from two columns (input, output): an ngspice
+    ``wrdata`` file, or a CSV file (a header line, then ``input,output`` in volts)."""
+    rows = sorted((r[0], r[1]) for r in read_wrdata(path, sep=","))
+    return Curve([r[0] for r in rows], [r[1] for r in rows])
+
+
+def window(c: CellDef, cor: Corner, sweeps: dict[str, Curve]) -> dict:
+    """The DC window of the swept input from its sweeps (up and down): every state's noise margin
+    is the least over the sweeps (with hysteresis one sweep sets VIH, the other VIL), ``nm_sweep``
+    names the sweep it came from and ``sweep`` the one of the least margin of all; the clamp's
+    follow error is the greatest over the sweeps. Each sweep's own figures are under ``sweeps``."""
+    inp, out = _swept(c)
+    lv = level_volts(c, inp, cor)
     kind = dc_kind(c)
-    res = {"input": inp, "output": out, "kind": kind, "range_V": (lo, hi)}
-    worst = None
-    for tag, path in (("up", f), ("down", Path(str(f) + ".down"))):
-        rows = sorted(read_wrdata(path))
-        cur = Curve([r[0] for r in rows], [r[1] for r in rows])
-        r = _margins(c, kind, cur, lv, vdd)
-        r["sweep"] = tag
-        r["curve"] = [(round(a, 4), round(b, 5)) for a, b in zip(cur.vin[::20], cur.vout[::20])]
-        if worst is None or min(r["nm"].values(), default=0) < min(worst["nm"].values(), default=0):
-            worst = r
-    res.update(worst)
-    res["nm_frac"] = {k: v / vdd for k, v in res["nm"].items()}
+    res = {"input": inp, "output": out, "kind": kind, "range_V": (min(lv.values()), max(lv.values()))}
+    per = {}
+    for tag, cur in sweeps.items():
+        per[tag] = _margins(c, kind, cur, lv, cor.vdd)
+        per[tag]["curve"] = [(round(a, 4), round(b, 5)) for a, b in zip(cur.vin[::20], cur.vout[::20])]
+    res["sweeps"] = per
+    if kind == "pass":      # the greatest follow error of the sweeps
+        res["sweep"] = max(per, key=lambda t: per[t]["max_follow_error_V"])
+        res["max_follow_error_V"] = per[res["sweep"]]["max_follow_error_V"]
+        res["nm"] = {}
+    else:                   # each state's least margin of the sweeps
+        states = per[next(iter(per))]["nm"]
+        res["nm_sweep"] = {k: min(per, key=lambda t: per[t]["nm"][k]) for k in states}
+        res["nm"] = {k: per[t]["nm"][k] for k, t in res["nm_sweep"].items()}
+        res["sweep"] = res["nm_sweep"][min(res["nm"], key=res["nm"].get)]
+    res["nm_frac"] = {k: v / cor.vdd for k, v in res["nm"].items()}
     return res
 
 
@@ -271,13 +293,15 @@ def verdict(c: CellDef, cor: Corner, tr: SimResult, dc: dict) -> SimResult:
     if dc["kind"] == "pass":
         err = dc["max_follow_error_V"] * 1000
         ok &= err <= levels.FULL_SWING_MV
-        notes.append(f"passing, Y follows A within {err:.2f} mV over VSS..VDD (mark {levels.FULL_SWING_MV} mV)")
+        notes.append(f"passing, Y follows A within {err:.2f} mV over VSS..VDD, the greater of the up and down "
+                     f"sweeps ({dc.get('sweep')}) (mark {levels.FULL_SWING_MV} mV)")
     else:
         low = levels.nm_failing(dc["nm_frac"])
         ok &= not low
-        notes.append(f"NM ({dc['sweep']} sweep) " + ", ".join(f"{k}: {v * 100:.1f}%" for k, v in dc["nm_frac"].items())
-                     + (f" (mark {levels.NM_MARK:.0%})" if not low else
-                        f" BELOW the {levels.NM_MARK:.0%} mark: {' '.join(low)}"))
+        src = dc.get("nm_sweep", {})
+        notes.append("NM, the least of the up and down sweeps, " + ", ".join(
+            f"{k}: {v * 100:.2f}%" + (f" ({src[k]})" if k in src else "") for k, v in dc["nm_frac"].items())
+            + (f" (mark {levels.NM_MARK:.0%})" if not low else f" BELOW the {levels.NM_MARK:.0%} mark: {' '.join(low)}"))
     # state 0: every row where the model says 0 on a ternary output, from the truth bench
     s0 = [r["volts"][p] for r in tr.rows for p in r["expect"] if p in c.ternary_pins and r["expect"][p] == "0"]
     if s0:
@@ -285,12 +309,14 @@ def verdict(c: CellDef, cor: Corner, tr: SimResult, dc: dict) -> SimResult:
         ok &= levels.state0_ok(s0, cor.vmid)
         notes.append(f"state 0 within {values['state0_mV']:.3f} mV of VMID (mark {levels.STATE0_MV} mV)")
     if c.bench == "shifter":
-        outs = [r["volts"][p] for r in tr.rows for p in r["volts"]]
-        lo, hi = min(outs), max(outs)
+        # the worst of each rail: the highest output meant as 0, the lowest meant as 1
+        lows = [r["volts"][p] for r in tr.rows for p, e in r["expect"].items() if e == "0"]
+        highs = [r["volts"][p] for r in tr.rows for p, e in r["expect"].items() if e == "1"]
+        lo, hi = max(lows, default=math.inf), min(highs, default=-math.inf)
         values["swing"] = (lo, hi)
         ok &= levels.full_swing_ok(lo, hi, cor.vdd)
-        notes.append(f"output {lo * 1000:.2f} mV .. {hi:.4f} V from the sub-rail input "
-                     f"(full swing: within {levels.FULL_SWING_MV} mV of the rails)")
+        notes.append(f"output {lo * 1000:.2f} mV .. {hi:.4f} V from the sub-rail input, the highest low and "
+                     f"the lowest high (full swing: within {levels.FULL_SWING_MV} mV of the rails)")
     return SimResult(c.name, cor.name, ok, "; ".join(notes), values=values)
 
 
@@ -300,12 +326,14 @@ def report(c: CellDef, results: dict[str, SimResult], bench: str) -> str:
          "Decoding windows: " + levels.describe() + ".", "",
          "| corner | marks | NM T | NM 0 | NM +1 | state 0 vs VMID (mV) |", "|---|---|---|---|---|---|"]
     for cor, r in results.items():
-        nm = r.values["dc"]["nm_frac"]
+        dc = r.values["dc"]
+        nm, src = dc["nm_frac"], dc.get("nm_sweep", {})
         s0 = r.values.get("state0_mV")
         L.append(f"| {cor} | {'pass' if r.ok else 'FAIL'} | "
-                 + " | ".join(f"{nm[k] * 100:.1f}%" if k in nm else "-" for k in ("T", "0", "1"))
-                 + f" | {s0:.2f} |" if s0 is not None else " | - |")
-    L += ["", "NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.py); mark 10 %.", ""]
+                 + " | ".join(f"{nm[k] * 100:.2f}% ({src.get(k, '-')})" if k in nm else "-" for k in ("T", "0", "1"))
+                 + (f" | {s0:.2f} |" if s0 is not None else " | - |"))
+    L += ["", "NM = noise margin as a fraction of VDD, each state's the least of the up and down sweeps (the "
+          "sweep in brackets; definitions in src/evtrit/bench/ternary.py); mark 10 %.", ""]
     L += ["## Static power (VDD and VMID supplies, |V*I| each, gear, gmin 1e-15)", "",
           "| corner | " + " | ".join(k for k in next(iter(results.values())).values["power_W"]) + " |",
           "|---|" + "---|" * len(next(iter(results.values())).values["power_W"])]

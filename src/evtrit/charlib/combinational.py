@@ -21,6 +21,13 @@ from .waves import Lower, integral, read_wrdata, value_at
 T_EDGE_NS = 0.05         # first input edge
 
 
+def keep_worst(tab: list[list], i: int, j: int, val: float) -> None:
+    """Fold one measured edge into entry [i][j] of a table: the entry is the worst (largest) value
+    over every measured edge of the table's direction (output rising: T->0, 0->+1, T->+1) and
+    every sensitizing side-input vector of the arc, in whatever order they are measured."""
+    tab[i][j] = val if tab[i][j] is None else max(tab[i][j], val)
+
+
 def _pulse(va: float, vb: float, slew_ns: float, half_ns: float) -> str:
     r = slew_ns / 0.6
     return (f"[ {va:.6g} {vb:.6g} {T_EDGE_NS:g}n {r:.6g}n {r:.6g}n {half_ns - r:.6g}n "
@@ -165,8 +172,7 @@ def measure(c, p: dict, corner, points: dict, leak_vals: dict, half_ns: float) -
                     for name, val in ((f"cell_{direction}", m["delay"] * 1e9),
                                       (f"{direction}_transition", m["transition"] * 1e9),
                                       (f"{direction}_power", e_int * 1e12)):
-                        tab = arc.setdefault(name, [[None] * n_l for _ in range(n_s)])
-                        tab[i][j] = val if tab[i][j] is None else max(tab[i][j], val)
+                        keep_worst(arc.setdefault(name, [[None] * n_l for _ in range(n_s)]), i, j, val)
                     label = f"{x}->{y}:{oa if e == 0 else ob}->{ob if e == 0 else oa}"
                     arc.setdefault("edges", set()).add(label)
                     if passing:

@@ -119,11 +119,28 @@ def boolean(names: list[str], on: list, dc: list, off: list) -> str:
         return "1"
     if not on:
         return "0"
-    sop = _sop(names, on, dc)
-    inv = _sop(names, off, dc)
+    return shorter_form(_sop(names, on, dc), _sop(names, off, dc))
+
+
+def shorter_form(sop: str, inv: str) -> str:
+    """The function as written: the sum of products of the on-set ``sop``, or the complement of
+    the off-set's ``inv`` where that is shorter by more than 3 characters."""
     if len(inv) + 3 < len(sop):
         return f"!({inv})" if ("|" in inv or "&" in inv) else f"!{inv}"
     return sop
+
+
+def covers(p: tuple, m: tuple) -> bool:
+    """Whether the implicant ``p`` (0, 1 or "-" per input) covers the minterm ``m``."""
+    return all(pv == "-" or pv == mv for pv, mv in zip(p, m))
+
+
+def best_prime(primes, need) -> tuple:
+    """The next prime implicant of the cover: the one that covers the most minterms still
+    uncovered (``need``); of equal cover the one with the most "-" (the fewest literals), then
+    the first in text order."""
+    return max(sorted(primes, key=str), key=lambda p: (sum(covers(p, m) for m in need),
+                                                       sum(v == "-" for v in p)))
 
 
 def _sop(names, on, dc) -> str:
@@ -142,12 +159,8 @@ def _sop(names, on, dc) -> str:
         cur = nxt
     need = {tuple(int(x) for x in t) for t in on}
     cover = []
-
-    def covers(p, m):
-        return all(pv == "-" or pv == mv for pv, mv in zip(p, m))
     while need:
-        best = max(sorted(primes, key=str), key=lambda p: (sum(covers(p, m) for m in need),
-                                                           sum(v == "-" for v in p)))
+        best = best_prime(primes, need)
         cover.append(best)
         need = {m for m in need if not covers(best, m)}
     parts = []

@@ -61,6 +61,13 @@ def cap_tags() -> tuple[str, str]:
     return ("s0l0", f"s{len(D.SLEWS) - 1}l0")
 
 
+def passgate_points(pts: list[tuple[str, float, float]]) -> tuple[int, int]:
+    """The points of the pass-gate test (indices into ``pts``): the smallest and the largest
+    load at the largest slew."""
+    top = [pj for pj, p in enumerate(pts) if D.top_slew(p[0])]
+    return min(top, key=lambda pj: pts[pj][2]), max(top, key=lambda pj: pts[pj][2])
+
+
 def out_pairs(c, o: str) -> list[tuple[str, str]]:
     return [(x, y) for x in levels(c, o) for y in levels(c, o) if x != y]
 
@@ -190,14 +197,14 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: di
                 v0, v1 = volts(c, o, xo, corner), volts(c, o, yo, corner)
                 # pass-gate edge: the switching input's charge grows with the load by about C*dV
                 # (the load is charged through the cell from that input's driver)
-                jl = [pj for pj, p in enumerate(pts) if D.top_slew(p[0])]
+                lo, hi = passgate_points(pts)
                 pk = f"{gi}|{e}|{o}"
                 if only:     # a re-run of unsettled points: the first run measured the loads
                     rec["passflags"][pk] = passflags[pk]
                 else:
                     qsw = [-sum(vals.get(f"q_{pre}g{gi}p{pj}_{e}_{p}", float("nan")) for p in (g.pin, mate(c, g.pin)) if p)
-                           for pj in (jl[0], jl[-1])]
-                    rec["passflags"][pk] = (qsw[1] - qsw[0]) / ((pts[jl[-1]][2] - pts[jl[0]][2]) * 1e-12 * (v1 - v0))
+                           for pj in (lo, hi)]
+                    rec["passflags"][pk] = (qsw[1] - qsw[0]) / ((pts[hi][2] - pts[lo][2]) * 1e-12 * (v1 - v0))
                 ratio = rec["passflags"][pk]
                 passgate = is_passgate(ratio)
                 s_before, s_after = (ka, kb) if e == 0 else (kb, ka)

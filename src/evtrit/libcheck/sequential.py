@@ -230,12 +230,17 @@ def analyse_main(corner: D.Corner, vals: dict) -> dict:
     arc["type"] = ("rising_edge" if moved_on_rise and not moved_on_fall else
                    "falling_edge" if moved_on_fall and not moved_on_rise else "unclocked")
     arc["sense"] = "non_unate" if ups == {True, False} else "positive_unate" if ups == {True} else "negative_unate"
+    rec["maxtran"] = {"Q": max_curve(arc["points"])}
+    return rec
+
+
+def max_curve(points: dict) -> list[tuple[float, float]]:
+    """max_capacitance: per load, the worst (largest) Q transition at the largest CLK slew."""
     curve = {}
-    for tag, pt in arc["points"].items():
+    for tag, pt in points.items():
         if D.top_slew(tag):
             curve[pt["load"]] = max([0.0] + [e["transition"] for e in pt["edges"]])
-    rec["maxtran"] = {"Q": sorted(curve.items())}
-    return rec
+    return sorted(curve.items())
 
 
 def clk_rise_at(table: dict, slew: float) -> float:

@@ -177,6 +177,12 @@ def loop_period_ns(insts: list[Inst], loop: list[str], corner: str) -> float:
     return period
 
 
+def divider_count(f_est_mhz: float) -> int:
+    """The least count of divide-by-2 stages, at least one, that brings a ring's estimated
+    frequency to OUT_MAX_MHZ or below (module notes)."""
+    return max(1, math.ceil(math.log2(f_est_mhz / OUT_MAX_MHZ)))
+
+
 def ring(cell: str, stages: int, dividers: int | None = None, name: str | None = None) -> Design:
     """``dividers``: the divide-by-2 stages before OUT; by default the least count that brings
     the estimated tt frequency to OUT_MAX_MHZ (module notes)."""
@@ -223,8 +229,7 @@ def ring(cell: str, stages: int, dividers: int | None = None, name: str | None =
     loop = [i.name for i in insts if i.conn.get("Y") == "n0" and i.conn.get("A") == last]
     loop += [f"s{k}" for k in range(1, stages + 1)]
     if dividers is None:
-        f_est = 1e3 / loop_period_ns(insts, loop, "tt_025C_1v80")
-        dividers = max(1, math.ceil(math.log2(f_est / OUT_MAX_MHZ)))
+        dividers = divider_count(1e3 / loop_period_ns(insts, loop, "tt_025C_1v80"))
     if dividers < 1:
         raise StructureError("a ring needs at least one divider stage before its OUT pin")
     for k in range(1, dividers + 1):

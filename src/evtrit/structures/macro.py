@@ -266,6 +266,11 @@ def render_png(gds: Path, png: Path, width: int = 1200, height: int = 2400) -> P
     return png
 
 
+def macro_ok(res: dict) -> bool:
+    """The macro's verdict: every structure passes and the macro was composed."""
+    return all(r.get("ok") for r in res["structures"]) and "macro" in res
+
+
 def build_macro(outdir: Path, jobs: int, corners=run.CORNERS, sims: bool = True, reuse: bool = False) -> dict:
     outdir = Path(outdir)
     t0 = time.time()
@@ -286,7 +291,7 @@ def build_macro(outdir: Path, jobs: int, corners=run.CORNERS, sims: bool = True,
     except Exception as e:
         res["macro_error"] = f"{type(e).__name__}: {e}"
     res["times"]["compose"] = round(time.time() - t1, 1)
-    res["ok"] = all(r.get("ok") for r in recs) and "macro" in res
+    res["ok"] = macro_ok(res)
     write_text(outdir / "macro.json", json.dumps(res, indent=1, default=str))
     return res
 

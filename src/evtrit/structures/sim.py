@@ -139,16 +139,15 @@ def _ring_run(d: Design, ext: Extraction, corner: Corner, workdir: Path, ts: flo
            "vmax": vals.get("vmax"), "vmin": vals.get("vmin"), "vend": vals.get("vend"),
            "idd_uA": -vals.get("idd", math.nan) * 1e6, "imid_uA": -vals.get("imid", math.nan) * 1e6}
     cross = _crossings(Path(workdir) / f"ring_{corner.lib}_divided.txt", len(probes), vm, ts * 1e-9)
-    got = [k for k in rises if f"tr_{k}" in vals]
-    last = max(got) if got else 0
+    last = last_rise(vals, rises)
     res["periods_measured"] = last - 1 if last >= 3 else 0
-    if last >= 3 and 1 in got:
+    if last >= 3 and "tr_1" in vals:
         # the mean period over every whole period the run holds after settling (up to nr)
         res["period_ns"] = (vals[f"tr_{last}"] - vals["tr_1"]) / (last - 1) * 1e9
         res["f_MHz"] = 1e3 / res["period_ns"]
         # supply currents averaged over OUT's last full period (2^K whole ring periods, every
         # divider and the pad load through whole periods too), else over the ring's periods
-        t0, t1 = (cross[-1][-3], cross[-1][-1]) if len(cross[-1]) >= 3 else (vals["tr_1"], vals[f"tr_{last}"])
+        t0, t1 = supply_window(cross[-1], vals["tr_1"], vals[f"tr_{last}"])
         avg = _window_mean(Path(workdir) / f"ring_{corner.lib}_supply.txt", t0, t1)
         res["supply_window_ns"] = [t0 * 1e9, t1 * 1e9]
         if avg:
@@ -160,24 +159,40 @@ def _ring_run(d: Design, ext: Extraction, corner: Corner, workdir: Path, ts: flo
     res["swing_V"] = sw
     res["rail_to_rail"] = rail_to_rail(res["f_MHz"], res["vmin"], res["vmax"], vdd)
     res["oscillates"] = bool(res["f_MHz"]) and sw >= 0.8 * vdd
-
-    def period(c: list[float]) -> dict:
-        """The last full period in the run: the last crossing and the one two before it (the
-        first toggles after EN may be partial: the counter starts from its power-up state)."""
-        if len(c) < 3:
-            return {"f_MHz": None, "crossings": len(c)}
-        return {"f_MHz": 1e3 / ((c[-1] - c[-3]) * 1e9), "crossings": len(c),
-                "window_ns": [c[-3] * 1e9, c[-1] * 1e9]}
     K = d.meta["dividers"]
     expect = (lambda k: res["f_MHz"] / 2 ** k if res["f_MHz"] else None)
-    res["divided"] = [{"k": k, "node": d.meta["divided"][k], "f_expected_MHz": expect(k)} | period(cross[k - 1])
+    res["divided"] = [{"k": k, "node": d.meta["divided"][k], "f_expected_MHz": expect(k)} | last_period(cross[k - 1])
                       for k in range(1, K + 1)]
     res["out"] = {"k": K, "node": "OUT", "f_expected_MHz": expect(K), "vmin": vals.get("out_min"),
-                  "vmax": vals.get("out_max")} | period(cross[-1])
+                  "vmax": vals.get("out_max")} | last_period(cross[-1])
     res["f_out_MHz"] = res["out"]["f_MHz"]
     res["divider_ok"] = divider_ok(res["divided"])
     res["out_ok"] = out_ok(res["out"], vdd)
     return res
+
+
+def last_rise(vals: dict[str, float], rises: list[int]) -> int:
+    """The highest k of the tap node's rising crossings tr_k that the run holds (0: none): the
+    mean period runs from tr_1 to it."""
+    got = [k for k in rises if f"tr_{k}" in vals]
+    return max(got) if got else 0
+
+
+def last_period(c: list[float]) -> dict:
+    """The last full period in the run of a waveform crossing VDD/2 at the times c: the last
+    crossing and the one two before it (the first toggles after EN may be partial: the counter
+    starts from its power-up state)."""
+    if len(c) < 3:
+        return {"f_MHz": None, "crossings": len(c)}
+    return {"f_MHz": 1e3 / ((c[-1] - c[-3]) * 1e9), "crossings": len(c),
+            "window_ns": [c[-3] * 1e9, c[-1] * 1e9]}
+
+
+def supply_window(out_cross: list[float], t_first: float, t_last: float) -> tuple[float, float]:
+    """The window of the supply currents: OUT's last full period (2^K whole ring periods, every
+    divider and the pad load through whole periods too), else the ring's measured periods
+    (t_first .. t_last)."""
+    return (out_cross[-3], out_cross[-1]) if len(out_cross) >= 3 else (t_first, t_last)
 
 
 # the ring's pass marks (spec, Pass marks: "oscillates rail to rail"): the tap node below
@@ -362,6 +377,21 @@ def array_dc_ok(vecs: list[dict], volts: list[float | None], vdd: float, tern: b
     return all(v["ok"] for v in vecs)
 
 
+def dc_level(pts: list[tuple[float, float]], k: int) -> float | None:
+    """OUT of vector k from the DC sweep's (SEL, OUT) points: ngspice widens the DC step where it
+    converges easily, so the swept point nearest to k inside the flat region (every point there
+    has vector k's inputs); None when the sweep has no point there."""
+    near = [p for p in pts if abs(p[0] - k) <= DC_HOLD + 1e-9]
+    return min(near, key=lambda p: abs(p[0] - k))[1] if near else None
+
+
+def select_delay(steps: list[dict]) -> float | None:
+    """The array's select delay: the slower of the row and the column step (None unless both
+    were measured)."""
+    ds = [x["delay_ns"] for x in steps if x["delay_ns"] is not None]
+    return max(ds) if len(ds) == 2 else None
+
+
 def array(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
     vdd, vm = corner.vdd, corner.vmid
     tern = d.meta["ternary"]
@@ -392,14 +422,7 @@ def array(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
         f_ = ln.split()
         if f_:
             pts_.append((float(f_[0]), float(f_[-1])))
-    vals = {}
-    for k in range(len(vecs)):
-        # ngspice widens the DC step where it converges easily: take the swept point nearest to
-        # k inside the flat region (every point there has vector k's inputs)
-        near = [p for p in pts_ if abs(p[0] - k) <= DC_HOLD + 1e-9]
-        if near:
-            vals[f"o{k}"] = min(near, key=lambda p: abs(p[0] - k))[1]
-    ok = array_dc_ok(vecs, [vals.get(f"o{k}") for k in range(len(vecs))], vdd, tern)
+    ok = array_dc_ok(vecs, [dc_level(pts_, k) for k in range(len(vecs))], vdd, tern)
     # transient: a row step (0,0) -> (R-1,0) and a column step (R-1,0) -> (R-1,C-1); the two
     # cells of each step sit on different bus lines, driven to values with different outputs
     cvals, f, _ = cell_function(d.meta["cell"])
@@ -439,8 +462,7 @@ def array(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
                              "delay_ns": None if d50 is None else d50 * 1e9 - t0 - 0.025,
                              "settle_ns": None if s90 is None else s90 * 1e9 - t0 - 0.025})
     sel["levels"] = [v2.get("v0"), v2.get("v1"), v2.get("v2")]
-    ds = [x["delay_ns"] for x in sel["steps"] if x["delay_ns"] is not None]
-    sel["delay_ns"] = max(ds) if len(ds) == 2 else None
+    sel["delay_ns"] = select_delay(sel["steps"])
     return {"corner": corner.name, "vdd": vdd, "vectors": vecs, "ok": ok and sel["delay_ns"] is not None,
             "dc_ok": ok, "select": sel}
 
@@ -459,10 +481,17 @@ def readout(ext: Extraction, corner: Corner, workdir: Path) -> dict:
              f"meas tran tpd2 TRIG v(IN) VAL={vm:g} FALL=1 TARG v(OUT) VAL={vm:g} CROSS=2",
              ".endc", ".end", ""]
     vals, _ = run_deck("\n".join(deck), workdir, f"readout_{corner.lib}")
+    return {"corner": corner.name, "load_pF": PAD_LOAD_PF} | readout_figures(vals)
+
+
+def readout_figures(vals: dict[str, float]) -> dict:
+    """The pad driver's figures from its measurements (s): 10-90 % rise and fall times, the IN
+    to OUT delay as the slower of the two edges (None unless both were measured), and the
+    bandwidth 1 / (4 x the slower 10-90 % edge) when both edges were measured."""
     tr, tf = vals.get("tr"), vals.get("tf")
-    res = {"corner": corner.name, "load_pF": PAD_LOAD_PF, "t_rise_ns": tr and tr * 1e9, "t_fall_ns": tf and tf * 1e9,
-           "t_pd_ns": max(v for v in (vals.get("tpd1"), vals.get("tpd2")) if v is not None) * 1e9
-           if any(vals.get(k) is not None for k in ("tpd1", "tpd2")) else None}
+    tpd = [vals.get("tpd1"), vals.get("tpd2")]
+    res = {"t_rise_ns": tr and tr * 1e9, "t_fall_ns": tf and tf * 1e9,
+           "t_pd_ns": None if None in tpd else max(tpd) * 1e9}
     if tr and tf:
         res["f_max_MHz"] = 1e3 / (4 * max(tr, tf) * 1e9)
     return res

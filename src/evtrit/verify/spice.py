@@ -78,11 +78,12 @@ def run_deck(deck: str, workdir: Path, name: str) -> tuple[dict[str, float], str
     return vals, out
 
 
-def read_wrdata(path: Path) -> list[list[float]]:
-    """Columns of an ngspice wrdata file (x, y pairs per vector)."""
+def read_wrdata(path: Path, sep: str | None = None) -> list[list[float]]:
+    """Columns of an ngspice wrdata file (x, y pairs per vector), or of a CSV file (``sep=","``);
+    lines that are not numbers (a header) are left out."""
     rows = []
     for line in Path(path).read_text().splitlines():
-        parts = line.split()
+        parts = line.replace(sep, " ").split() if sep else line.split()
         if parts:
             try:
                 rows.append([float(p) for p in parts])

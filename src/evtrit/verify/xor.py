@@ -212,25 +212,17 @@ for ours in job["ours"]:
             places.append(("R0 y=0.000", pya.Trans(0, 0)))
             places.append(("MX y=0.000", pya.Trans(pya.Trans.M0, 0, kh)))
         origin = area([o ^ k for o, k in zip(O, K)])
-        best_x = None
-        best_u = None
-        contained = []
+        placed = []
         for label, t in places:
             Kt = [k.transformed(t) for k in K]
             if devices:
                 # kit NOT ours; the XOR is never smaller, so an XOR-equal placement is contained too
-                u = area([k - o for o, k in zip(O, Kt)])
-                if best_u is None or u < best_u[0]:
-                    best_u = (u, label)
-                if u <= job["thr_dbu2"]:
-                    contained.append(label)
+                placed.append([label, area([k - o for o, k in zip(O, Kt)])])
             else:
                 # no devices (fill, tap): only an XOR-equal placement counts
-                x = area([o ^ k for o, k in zip(O, Kt)])
-                if best_x is None or x < best_x[0]:
-                    best_x = (x, label)
-        rec["pairs"].append({"kit": kn, "xor0": origin, "xor_best": best_x, "unc_best": best_u,
-                             "contained": contained, "placements": len(places), "devices": devices})
+                placed.append([label, area([o ^ k for o, k in zip(O, Kt)])])
+        rec["pairs"].append({"kit": kn, "xor0": origin, "placed": placed, "placements": len(places),
+                             "devices": devices})
     out["cells"].append(rec)
     print("EVTRIT_XOR %s %d" % (ours["name"], len(rec["pairs"])), flush=True)
 
@@ -238,6 +230,36 @@ out["end"] = True
 json.dump(out, open(OUT, "w"))
 print("EVTRIT_END", flush=True)
 '''
+
+
+def judge(name: str, sites: int, pairs: list[dict], threshold_um2: float) -> CellXor:
+    """One of our cells against its same-width kit cells, from KLayout's areas (dbu2): each
+    pair's XOR at the origin (xor0) and, per placement, [label, area] (placed: the uncovered
+    area of a kit cell with devices, the XOR of one without). The least of each over every pair
+    and placement is reported; a pair is equal when its XOR at the origin, or (no devices) at its
+    least placement, is at most the threshold, and contained at every placement whose
+    uncovered area is."""
+    thr = threshold_um2 * 1e6
+    cx = CellXor(name, sites, len(pairs))
+    for p in pairs:
+        kn = p["kit"].removeprefix(f"{KIT_LIB}__")
+        if cx.min_xor_um2 is None or p["xor0"] / 1e6 < cx.min_xor_um2:
+            cx.min_xor_um2, cx.min_xor_kit = p["xor0"] / 1e6, kn
+        if p["placed"]:
+            at, v = min(p["placed"], key=lambda q: q[1])
+            if not p["devices"]:
+                if cx.min_xor_placed_um2 is None or v / 1e6 < cx.min_xor_placed_um2:
+                    cx.min_xor_placed_um2, cx.min_xor_placed_at = v / 1e6, f"{kn} {at}"
+                if v <= thr:
+                    cx.equal.append(f"{kn} {at}")
+            elif cx.min_uncovered_um2 is None or v / 1e6 < cx.min_uncovered_um2:
+                cx.min_uncovered_um2, cx.min_uncovered_at = v / 1e6, f"{kn} {at}"
+        if p["xor0"] <= thr:
+            cx.equal.append(kn)
+        if p["devices"]:
+            cx.contained += [f"{kn} {lbl}" for lbl, u in p["placed"] if u <= thr]
+    cx.placements = sum(p["placements"] for p in pairs)
+    return cx
 
 
 def _build_one(name: str, gds: str) -> tuple[str, float]:
@@ -301,7 +323,6 @@ def check(names: list[str] | None = None, workdir: Path | str = "build/xor", *,
         "kit_h_dbu": {m: round(macros[m][1] * 1000) for m in needed},
         "row_h_dbu": round(T.HEIGHT * 1000),
         "offsets_dbu": [round(y * 1000) for y in offsets],
-        "thr_dbu2": threshold_um2 * 1e6,
         "canary": canary,
         "ours": ours,
     }
@@ -323,7 +344,6 @@ def check(names: list[str] | None = None, workdir: Path | str = "build/xor", *,
         raise ToolError(f"canary failed: kit cell {canary} XOR itself = {data['canary']} dbu2 "
                         f"(geometry {data['canary_kit_area']} dbu2): the comparison cannot see a copy")
 
-    thr = threshold_um2 * 1e6
     res_cells: list[CellXor] = []
     n_pairs = n_pl = 0
     by_name = {r["name"]: r for r in data["cells"]}
@@ -334,28 +354,9 @@ def check(names: list[str] | None = None, workdir: Path | str = "build/xor", *,
         if r["areas"][LAYERS.index("met1")] <= 0:
             raise ToolError(f"{o['name']}: no met1 on the kit's met1 layer {pdk.layer('met1')}: "
                             "wrong layer map, nothing would be compared")
-        cx = CellXor(o["name"], o["sites"], len(o["kit"]))
-        for p in r["pairs"]:
-            n_pairs += 1
-            n_pl += p["placements"]
-            kn = p["kit"].removeprefix(f"{KIT_LIB}__")
-            if cx.min_xor_um2 is None or p["xor0"] / 1e6 < cx.min_xor_um2:
-                cx.min_xor_um2, cx.min_xor_kit = p["xor0"] / 1e6, kn
-            if p["xor_best"] is not None:
-                x, at = p["xor_best"]
-                if cx.min_xor_placed_um2 is None or x / 1e6 < cx.min_xor_placed_um2:
-                    cx.min_xor_placed_um2, cx.min_xor_placed_at = x / 1e6, f"{kn} {at}"
-                if x <= thr:
-                    cx.equal.append(f"{kn} {at}")
-            if p["unc_best"] is not None:
-                u, at = p["unc_best"]
-                if cx.min_uncovered_um2 is None or u / 1e6 < cx.min_uncovered_um2:
-                    cx.min_uncovered_um2, cx.min_uncovered_at = u / 1e6, f"{kn} {at}"
-            if p["xor0"] <= thr:
-                cx.equal.append(kn)
-            cx.contained += [f"{kn} {lbl}" for lbl in p["contained"]]
-        cx.placements = sum(p["placements"] for p in r["pairs"])
-        res_cells.append(cx)
+        n_pairs += len(r["pairs"])
+        n_pl += sum(p["placements"] for p in r["pairs"])
+        res_cells.append(judge(o["name"], o["sites"], r["pairs"], threshold_um2))
     if sum(1 for o in ours for _ in o["kit"]) and not any(
             by_name[o["name"]]["areas"][0] > 0 and by_name[o["name"]]["areas"][1] > 0 for o in ours):
         raise ToolError("none of our cells has diff and poly on the kit's layers: wrong layer map?")

@@ -120,6 +120,24 @@ def _when(state: dict, pins: list[str]) -> str:
     return "&".join(p if state[p] == "1" else f"!{p}" for p in pins) or "1"
 
 
+def cell_leakage(leak: list[dict]) -> float:
+    """cell_leakage_power (nW): the mean over every input state the characterizer measured
+    (``leak``: [{"state": {pin: level}, "nW": ..}, ...])."""
+    return sum(x["nW"] for x in leak) / len(leak) if leak else 0.0
+
+
+def leakage_when(leak: list[dict], ternary_pins) -> dict[str, float]:
+    """The leakage_power groups, {when: nW} sorted by ``when``: one per state of the binary pins
+    (the ternary pins cannot be written in a ``when``), the mean over the ternary pins' states."""
+    bpins = sorted(p for p in (leak[0]["state"] if leak else {}) if p not in ternary_pins)
+    if not bpins:
+        return {}
+    groups: dict[str, list[float]] = {}
+    for x in leak:
+        groups.setdefault(_when(x["state"], bpins), []).append(x["nW"])
+    return {w: sum(v) / len(v) for w, v in sorted(groups.items())}
+
+
 def cell_text(name: str, area: float, d: dict) -> str:
     """One ``cell`` group from the characterizer's data of one corner."""
     c = cells.get(name)
@@ -129,22 +147,13 @@ def cell_text(name: str, area: float, d: dict) -> str:
         L.append(f"    pin_opposite ({_q(b)}, {_q(a)});")
     # leakage: every state in a comment; leakage_power groups over the binary pins
     leak = d["leakage"]
-    mean = sum(x["nW"] for x in leak) / len(leak) if leak else 0.0
-    L.append(f"    cell_leakage_power : {_n(P_FMT, mean)};")
-    states = [x["state"] for x in leak]
-    bpins = sorted(p for p in (states[0] if states else {}) if p not in c.ternary_pins)
-    if any(p in c.ternary_pins for p in (states[0] if states else {})):
+    L.append(f"    cell_leakage_power : {_n(P_FMT, cell_leakage(leak))};")
+    if any(p in c.ternary_pins for p in (leak[0]["state"] if leak else {})):
         L.append("    /* leakage per input state (nW): " + "; ".join(
             ",".join(f"{p}={v}" for p, v in sorted(x["state"].items())) + f" {_n(P_FMT, x['nW'])}"
             for x in leak) + " */")
-    if bpins:
-        groups: dict[str, list[float]] = {}
-        for x in leak:
-            groups.setdefault(_when(x["state"], bpins), []).append(x["nW"])
-        for w in sorted(groups):
-            v = groups[w]
-            L += ["    leakage_power () {", f"      when : {_q(w)};",
-                  f"      value : {_n(P_FMT, sum(v) / len(v))};", "    }"]
+    for w, v in leakage_when(leak, c.ternary_pins).items():
+        L += ["    leakage_power () {", f"      when : {_q(w)};", f"      value : {_n(P_FMT, v)};", "    }"]
     for pg, typ in (("VDD", "primary_power"), ("VMID", "primary_power"), ("VSS", "primary_ground")):
         if pg == "VMID" and not cells.has_vmid_pin(name):
             continue    # no VMID track in this cell (its VMID well is tied by tap_vmid)

@@ -41,7 +41,7 @@ DRC, LVS, extracted) oscillating rail to rail at tt and ss (its tap node below 0
 0.9 VDD), with the whole path to its OUT pin in the same extracted run: every divided output and
 OUT measured (its last full period in the run) within 5 % of the ring frequency / 2^k, and OUT
 below 0.1 VDD and above 0.9 VDD into the pad load; the 20T `sti` ring reported beside it. The run ends with
-the not-yet-met list (below) and fails if the list is missing. Measured: **19.8 and 20.2 min on 2 cores** for the whole `bash .ci/run` on a fresh clone with an empty HOME (two runs pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-18, with the rings' whole-path runs and the Liberty checker simulating every entry of every table; landing check 19.4 and 19.8 min, the rest Debian packages, the virtual environment and the two shared cases); earlier runs of the same check on the same host took 19.7 to 45.1 min, the spread the host's load (45.1 min while a macro build ran on its six other cores); the last run is stated under the cell table.
+the not-yet-met list (below) and fails if the list is missing. Measured: **19.8 and 20.2 min on 2 cores** for the whole `bash .ci/run` on a fresh clone with an empty HOME (two runs pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-18, with the rings' whole-path runs and the Liberty checker simulating every entry of every table; landing check 19.4 and 19.8 min, the rest Debian packages, the virtual environment and the shared cases); earlier runs of the same check on the same host took 19.7 to 45.1 min, the spread the host's load (45.1 min while a macro build ran on its six other cores); the last run is stated under the cell table.
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
@@ -90,6 +90,7 @@ against a hung tool, and a run stopped by one gives no figure.
 | a cell's bench | `src/evtrit/bench/logic.py` (binary), `ternary.py` (ternary, shifters, clamp), `sequential.py` (dff) |
 | decoding windows and pass marks (one place) | `src/evtrit/bench/levels.py` |
 | every gate at its edge (a case just past its limit fails, one just inside passes) | `tests/test_gate_edges.py` (windows, marks, verdicts over corners, structures, STA slack, lib/ bytes), `tests/test_signoff_edges.py` (DRC rules in both decks, netgen's W tolerance), `tests/test_libcheck.py` (Liberty tolerances) |
+| every worst, least or greatest value that is judged, reported or written to the Liberty keeps the worse of unequal items, in either order | `tests/test_dc_window.py` (DC window over its sweeps, state 0, shifter swing, the ternary table), `tests/test_worst_charlib.py` (table entries over edges and side vectors, max_capacitance, leakage, pin capacitance, setup/hold), `tests/test_worst_libcheck.py` (the checker's own worst values and reports), `tests/test_worst_reported.py` (kit comparison, structures, pad driver, XOR, verdicts over rows, corners and cells) |
 | characterizer (one module per measured quantity: delay, power, capacitance, leakage, limits, constraints) | `src/evtrit/charlib/` (definitions in its `__init__.py`, printed in every Liberty header) |
 | Liberty writer | `src/evtrit/views/liberty.py` |
 | independent Liberty checker (own reader, decks and measurements; imports nothing of the characterizer) | `src/evtrit/libcheck/`, `tests/test_libcheck.py`, `reports/libcheck.md` |
@@ -120,6 +121,11 @@ ss_100C_1v60 over every input value against the Verilog model, decoded through t
 `bench/levels.py` (binary 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary T <= 0.2 VDD, 0 within 0.1 VDD of
 VMID, +1 >= 0.8 VDD); ternary cells also noise margin >= 10 % VDD and state 0 within 9.51 mV of
 VMID, shifters full swing within 10 mV of the rails; ties, decap, fill and taps a stated DC test.
+Each figure judged is the worst of what was measured: a state's noise margin the least of the up
+and down sweeps (the sub-rail cells have hysteresis), the state-0 offset the greatest of the rows,
+a shifter's swing its highest low and lowest high output, the clamp's follow error the greater of
+its sweeps; `tests/test_dc_window.py` feeds each selection unequal items in both orders (with the
+shared case of two sweeps whose margins are 9.90 % and 21.83 %: it must fail at 9.90 %).
 abut: the abutment array (every placeable ordered pair, alternate rows flipped) clean in both
 DRC decks and LVS. Liberty: every entry of the cell at tt and ss within the independent
 checker's tolerances (below, "Liberty"). XOR: no sky130_fd_sc_hd cell of the same width equal to or contained in
@@ -167,7 +173,8 @@ Rings of the landing check (5 stages, extracted, pad load): sti_subrail tt 36.95
 ### Ternary cells (evtrit sim, extracted, tt / ss)
 
 Reports per cell in `reports/sim/<cell>.sim.md` (definitions of the noise margins there and in
-`src/evtrit/bench/ternary.py`).
+`src/evtrit/bench/ternary.py`; each state's margin is the least of the up and down sweeps, the
+table's the least of the states).
 
 <!-- sim:begin -->
 | cell | marks tt / ss | worst noise margin % VDD, tt / ss | state 0 vs VMID mV, tt / ss | static power nW at tt, T / 0 / +1 (VDD + VMID) | slowest arc at 15 fF ps, tt / ss | 1 -> T mid-band ps, tt |

@@ -6,10 +6,10 @@ Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 w
 
 | corner | marks | NM T | NM 0 | NM +1 | state 0 vs VMID (mV) |
 |---|---|---|---|---|---|
- | - |
- | - |
+| tt_025C_1v80 | pass | - | 31.67% (down) | 16.11% (up) | - |
+| ss_100C_1v60 | pass | - | 32.31% (down) | 15.75% (up) | - |
 
-NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.py); mark 10 %.
+NM = noise margin as a fraction of VDD, each state's the least of the up and down sweeps (the sweep in brackets; definitions in src/evtrit/bench/ternary.py); mark 10 %.
 
 ## Static power (VDD and VMID supplies, |V*I| each, gear, gmin 1e-15)
 
@@ -29,5 +29,5 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 ## Notes
 
-- tt_025C_1v80: 2/2 input values match the Verilog model; NM (up sweep) 0: 33.4%, 1: 16.1% (mark 10%); output 0.00 mV .. 1.8000 V from the sub-rail input (full swing: within 10.0 mV of the rails)
-- ss_100C_1v60: 2/2 input values match the Verilog model; NM (up sweep) 0: 33.8%, 1: 15.8% (mark 10%); output 0.00 mV .. 1.6000 V from the sub-rail input (full swing: within 10.0 mV of the rails)
+- tt_025C_1v80: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 31.67% (down), 1: 16.11% (up) (mark 10%); output 0.00 mV .. 1.8000 V from the sub-rail input, the highest low and the lowest high (full swing: within 10.0 mV of the rails)
+- ss_100C_1v60: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 32.31% (down), 1: 15.75% (up) (mark 10%); output 0.00 mV .. 1.6000 V from the sub-rail input, the highest low and the lowest high (full swing: within 10.0 mV of the rails)

@@ -6,10 +6,10 @@ Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 w
 
 | corner | marks | NM T | NM 0 | NM +1 | state 0 vs VMID (mV) |
 |---|---|---|---|---|---|
- | - |
- | - |
+| tt_025C_1v80 | pass | 28.83% (up) | 13.94% (down) | 63.94% (down) | - |
+| ss_100C_1v60 | pass | 28.96% (up) | 13.77% (down) | 63.77% (down) | - |
 
-NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.py); mark 10 %.
+NM = noise margin as a fraction of VDD, each state's the least of the up and down sweeps (the sweep in brackets; definitions in src/evtrit/bench/ternary.py); mark 10 %.
 
 ## Static power (VDD and VMID supplies, |V*I| each, gear, gmin 1e-15)
 
@@ -37,5 +37,5 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 ## Notes
 
-- tt_025C_1v80: 3/3 input values match the Verilog model; NM (down sweep) T: 28.8%, 0: 13.9%, 1: 63.9% (mark 10%)
-- ss_100C_1v60: 3/3 input values match the Verilog model; NM (down sweep) T: 29.0%, 0: 13.8%, 1: 63.8% (mark 10%)
+- tt_025C_1v80: 3/3 input values match the Verilog model; NM, the least of the up and down sweeps, T: 28.83% (up), 0: 13.94% (down), 1: 63.94% (down) (mark 10%)
+- ss_100C_1v60: 3/3 input values match the Verilog model; NM, the least of the up and down sweeps, T: 28.96% (up), 0: 13.77% (down), 1: 63.77% (down) (mark 10%)

@@ -6,10 +6,10 @@ Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 w
 
 | corner | marks | NM T | NM 0 | NM +1 | state 0 vs VMID (mV) |
 |---|---|---|---|---|---|
- | - |
- | - |
+| tt_025C_1v80 | pass | 67.15% (up) | 17.15% (up) | 15.90% (down) | - |
+| ss_100C_1v60 | pass | 68.84% (up) | 18.84% (up) | 14.16% (down) | - |
 
-NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.py); mark 10 %.
+NM = noise margin as a fraction of VDD, each state's the least of the up and down sweeps (the sweep in brackets; definitions in src/evtrit/bench/ternary.py); mark 10 %.
 
 ## Static power (VDD and VMID supplies, |V*I| each, gear, gmin 1e-15)
 
@@ -37,5 +37,5 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 ## Notes
 
-- tt_025C_1v80: 3/3 input values match the Verilog model; NM (down sweep) T: 67.1%, 0: 17.1%, 1: 15.9% (mark 10%)
-- ss_100C_1v60: 3/3 input values match the Verilog model; NM (down sweep) T: 68.8%, 0: 18.8%, 1: 14.2% (mark 10%)
+- tt_025C_1v80: 3/3 input values match the Verilog model; NM, the least of the up and down sweeps, T: 67.15% (up), 0: 17.15% (up), 1: 15.90% (down) (mark 10%)
+- ss_100C_1v60: 3/3 input values match the Verilog model; NM, the least of the up and down sweeps, T: 68.84% (up), 0: 18.84% (up), 1: 14.16% (down) (mark 10%)

@@ -6,10 +6,10 @@ Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 w
 
 | corner | marks | NM T | NM 0 | NM +1 | state 0 vs VMID (mV) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 32.9% | 16.9% | 25.9% | 0.00 |
-| ss_100C_1v60 | pass | 33.1% | 16.6% | 24.2% | 0.00 |
+| tt_025C_1v80 | pass | 32.94% (up) | 16.89% (up) | 25.89% (up) | 0.00 |
+| ss_100C_1v60 | pass | 33.13% (up) | 16.63% (up) | 24.19% (up) | 0.00 |
 
-NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.py); mark 10 %.
+NM = noise margin as a fraction of VDD, each state's the least of the up and down sweeps (the sweep in brackets; definitions in src/evtrit/bench/ternary.py); mark 10 %.
 
 ## Static power (VDD and VMID supplies, |V*I| each, gear, gmin 1e-15)
 
@@ -37,5 +37,5 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 ## Notes
 
-- tt_025C_1v80: 3/3 input values match the Verilog model; NM (up sweep) T: 32.9%, 0: 16.9%, 1: 25.9% (mark 10%); state 0 within 0.000 mV of VMID (mark 9.51 mV)
-- ss_100C_1v60: 3/3 input values match the Verilog model; NM (up sweep) T: 33.1%, 0: 16.6%, 1: 24.2% (mark 10%); state 0 within 0.000 mV of VMID (mark 9.51 mV)
+- tt_025C_1v80: 3/3 input values match the Verilog model; NM, the least of the up and down sweeps, T: 32.94% (up), 0: 16.89% (up), 1: 25.89% (up) (mark 10%); state 0 within 0.000 mV of VMID (mark 9.51 mV)
+- ss_100C_1v60: 3/3 input values match the Verilog model; NM, the least of the up and down sweeps, T: 33.13% (up), 0: 16.63% (up), 1: 24.19% (up) (mark 10%); state 0 within 0.000 mV of VMID (mark 9.51 mV)

@@ -6,10 +6,10 @@ Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 w
 
 | corner | marks | NM T | NM 0 | NM +1 | state 0 vs VMID (mV) |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | pass | 27.3% | 22.5% | 17.2% | 0.00 |
-| ss_100C_1v60 | pass | 27.1% | 22.8% | 17.2% | 0.00 |
+| tt_025C_1v80 | pass | 27.00% (down) | 22.50% (up) | 17.22% (up) | 0.00 |
+| ss_100C_1v60 | pass | 26.69% (down) | 22.75% (up) | 17.25% (up) | 0.00 |
 
-NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.py); mark 10 %.
+NM = noise margin as a fraction of VDD, each state's the least of the up and down sweeps (the sweep in brackets; definitions in src/evtrit/bench/ternary.py); mark 10 %.
 
 ## Static power (VDD and VMID supplies, |V*I| each, gear, gmin 1e-15)
 
@@ -44,5 +44,5 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 ## Notes
 
-- tt_025C_1v80: 3/3 input values match the Verilog model; NM (up sweep) T: 27.3%, 0: 22.5%, 1: 17.2% (mark 10%); state 0 within 0.000 mV of VMID (mark 9.51 mV)
-- ss_100C_1v60: 3/3 input values match the Verilog model; NM (up sweep) T: 27.1%, 0: 22.8%, 1: 17.2% (mark 10%); state 0 within 0.000 mV of VMID (mark 9.51 mV)
+- tt_025C_1v80: 3/3 input values match the Verilog model; NM, the least of the up and down sweeps, T: 27.00% (down), 0: 22.50% (up), 1: 17.22% (up) (mark 10%); state 0 within 0.000 mV of VMID (mark 9.51 mV)
+- ss_100C_1v60: 3/3 input values match the Verilog model; NM, the least of the up and down sweeps, T: 26.69% (down), 0: 22.75% (up), 1: 17.25% (up) (mark 10%); state 0 within 0.000 mV of VMID (mark 9.51 mV)

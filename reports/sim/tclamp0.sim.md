@@ -9,7 +9,7 @@ Decoding windows: binary: 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary: T <= 0.2 VDD, 0 w
 | tt_025C_1v80 | pass | - | - | - | 0.03 |
 | ss_100C_1v60 | pass | - | - | - | 0.21 |
 
-NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.py); mark 10 %.
+NM = noise margin as a fraction of VDD, each state's the least of the up and down sweeps (the sweep in brackets; definitions in src/evtrit/bench/ternary.py); mark 10 %.
 
 ## Static power (VDD and VMID supplies, |V*I| each, gear, gmin 1e-15)
 
@@ -37,5 +37,5 @@ NM = noise margin as a fraction of VDD (definitions in src/evtrit/bench/ternary.
 
 ## Notes
 
-- tt_025C_1v80: 6/6 input values match the Verilog model; passing, Y follows A within 0.00 mV over VSS..VDD (mark 10.0 mV); state 0 within 0.026 mV of VMID (mark 9.51 mV)
-- ss_100C_1v60: 6/6 input values match the Verilog model; passing, Y follows A within 0.02 mV over VSS..VDD (mark 10.0 mV); state 0 within 0.208 mV of VMID (mark 9.51 mV)
+- tt_025C_1v80: 6/6 input values match the Verilog model; passing, Y follows A within 0.00 mV over VSS..VDD, the greater of the up and down sweeps (up) (mark 10.0 mV); state 0 within 0.026 mV of VMID (mark 9.51 mV)
+- ss_100C_1v60: 6/6 input values match the Verilog model; passing, Y follows A within 0.02 mV over VSS..VDD, the greater of the up and down sweeps (up) (mark 10.0 mV); state 0 within 0.208 mV of VMID (mark 9.51 mV)
