@@ -90,7 +90,7 @@ against a hung tool, and a run stopped by one gives no figure.
 | a cell's bench | `src/evtrit/bench/logic.py` (binary), `ternary.py` (ternary, shifters, clamp), `sequential.py` (dff) |
 | decoding windows and pass marks (one place) | `src/evtrit/bench/levels.py` |
 | every gate at its edge (a case just past its limit fails, one just inside passes) | `tests/test_gate_edges.py` (windows, marks, verdicts over corners, structures, STA slack, lib/ bytes), `tests/test_signoff_edges.py` (DRC rules in both decks, netgen's W tolerance), `tests/test_libcheck.py` (Liberty tolerances) |
-| every worst, least or greatest value that is judged, reported or written to the Liberty keeps the worse of unequal items, in either order | `tests/test_dc_window.py` (DC window over its sweeps, state 0, shifter swing, the ternary table), `tests/test_worst_charlib.py` (table entries over edges and side vectors, max_capacitance, leakage, pin capacitance, setup/hold), `tests/test_worst_libcheck.py` (the checker's own worst values and reports), `tests/test_worst_reported.py` (kit comparison, structures, pad driver, XOR, verdicts over rows, corners and cells) |
+| every worst, least or greatest value that is judged, reported or written to the Liberty keeps the worse of unequal items, in either order | `tests/test_dc_window.py` (DC window over its sweeps, state 0, shifter swing, the ternary table), `tests/test_worst_charlib.py` and `tests/test_worst_charlib_dff.py` (table entries over edges and side vectors, max_capacitance, leakage, pin capacitance, the flip-flop's energies and setup/hold), `tests/test_worst_libcheck.py` (the checker's own worst values and reports), `tests/test_worst_reported.py` (kit comparison, structures, pad driver, XOR, verdicts over rows, corners and cells) |
 | characterizer (one module per measured quantity: delay, power, capacitance, leakage, limits, constraints) | `src/evtrit/charlib/` (definitions in its `__init__.py`, printed in every Liberty header) |
 | Liberty writer | `src/evtrit/views/liberty.py` |
 | independent Liberty checker (own reader, decks and measurements; imports nothing of the characterizer) | `src/evtrit/libcheck/`, `tests/test_libcheck.py`, `reports/libcheck.md` |
