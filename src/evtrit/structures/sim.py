@@ -417,11 +417,7 @@ def array(d: Design, ext: Extraction, corner: Corner, workdir: Path) -> dict:
              f"dc VSEL 0 {len(vecs) - 1} {DC_STEP:g}", f"wrdata array_dc_{corner.lib}.data v(SEL) v(OUT)",
              ".endc", ".end", ""]
     run_deck("\n".join(deck), workdir, f"array_dc_{corner.lib}", spiceinit=SPICEINIT)
-    pts_ = []
-    for ln in (Path(workdir).resolve() / f"array_dc_{corner.lib}.data").read_text().splitlines()[1:]:
-        f_ = ln.split()
-        if f_:
-            pts_.append((float(f_[0]), float(f_[-1])))
+    pts_ = [(r[0], r[-1]) for r in read_wrdata(Path(workdir).resolve() / f"array_dc_{corner.lib}.data")]
     ok = array_dc_ok(vecs, [dc_level(pts_, k) for k in range(len(vecs))], vdd, tern)
     # transient: a row step (0,0) -> (R-1,0) and a column step (R-1,0) -> (R-1,C-1); the two
     # cells of each step sit on different bus lines, driven to values with different outputs
