@@ -8,9 +8,9 @@ JOBS   ?= $(shell nproc 2>/dev/null || echo 2)
 BUILD  ?= build
 export EVTRIT_JOBS := $(JOBS)
 
-.PHONY: all setup debian library liberty libcheck views-check compare test unit cells abut xor block routebench macro verify sheet docs clean
+.PHONY: all setup debian library liberty libcheck views-check compare test unit cells abut xor block routebench macro verify sheet docs docs-text clean
 
-all: setup library cells liberty macro verify sheet
+all: setup library cells liberty macro verify sheet docs-text
 
 # Python packages this project imports (gdstk, liberty-parser; pytest for the tests), installed
 # into $(VENV); where $(SYSPYTHON) cannot make a virtual environment (a fresh Debian machine),
@@ -95,8 +95,12 @@ verify:
 sheet: setup
 	EVTRIT_MACRO=$(BUILD)/macro $(PYTHON) -m evtrit.cli sheet --out reports
 
-# docs/template.png: two rows of real cells rendered by KLayout
-docs: setup
+docs-text: setup
+	$(PYTHON) -m evtrit.cli docs
+
+# docs/: the design documents written from docs/src/ (every figure filled in from the repository)
+# and docs/template.png, two rows of real cells rendered by KLayout
+docs: docs-text
 	$(PYTHON) -c "from pathlib import Path; from evtrit.views import render; render.template_picture(Path('docs/template.png'), Path('$(BUILD)/docs'))"
 
 # the landing check (CI): every stage of spec.md's "Checks on every landing" and a summary table

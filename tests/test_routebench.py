@@ -1,5 +1,5 @@
-"""The routing benchmark (evtrit.routebench), without OpenROAD: the log parsers on hand-written
-logs (tests/cases/orfs_logs), the ratio, the report, synthesis onto our library (Yosys, seconds)
+"""The routing benchmark (evtrit.routebench), without OpenROAD: the log parsers on logs written
+for the test (tests/cases/orfs_logs), the ratio, the report, synthesis onto our library (Yosys, seconds)
 and the CLI's bad input."""
 import os
 import subprocess
@@ -52,6 +52,19 @@ def test_report_computes_the_ratio():
     text = routebench.report(dict(stopped, error="openroad killed by the 1200 s wall-clock guard"), kit, 2, [6, 7], "c", "d")
     assert "Ratio ours / kit: not measured (ours did not finish (stopped in detailed_route" in text, text
     assert ">=" not in text and "30.0 s" not in text
+
+
+def test_report_names_no_folder_outside_the_repository(tmp_path):
+    """The report's command line names the build folder inside the repository by its relative
+    path, the RTL under FLOW_HOME from $FLOW_HOME, and a folder anywhere else by its role only."""
+    import argparse
+    flow = os.environ["FLOW_HOME"]
+    a = argparse.Namespace(build="build", kit=True, jobs=2, timeout=3000, rtl=GCD)
+    assert routebench.command_line(a, flow) == ("python -m evtrit.routebench --build build --kit -j 2 "
+                                                "--timeout 3000 --rtl $FLOW_HOME/designs/src/gcd/gcd.v")
+    a.build, a.rtl = str(tmp_path / "rb"), tmp_path / "gcd.v"
+    line = routebench.command_line(a, flow)
+    assert str(tmp_path) not in line and line.count("<a folder outside the repository>") == 2
 
 
 def test_gcd_synthesizes_onto_binary_cells(tmp_path):

@@ -152,9 +152,26 @@ def cmd_readme(a) -> int:
     recs = {r["cell"]: r for r in json.loads((b / "status.json").read_text())}
     cmpf = b / "compare" / "compare.json"
     cmp = json.loads(cmpf.read_text()) if cmpf.exists() else None
-    sims = {f.name.split(".")[0]: json.loads(f.read_text()) for f in sorted(Path("reports/sim").glob("*.sim.json"))}
-    report.update_readme(Path("README.md"), json.loads(land.read_text()), recs, cmp, sims)
+    report.update_readme(Path("README.md"), json.loads(land.read_text()), recs, cmp, report.committed_sims(Path(".")))
     print("README.md tables updated")
+    return 0
+
+
+def cmd_docs(a) -> int:
+    """Write docs/<name>.md from docs/src/<name>.md, every figure filled in from the repository
+    (evtrit.docs); with --check, list what is stale or wrong instead and exit 1 if anything is."""
+    from . import docs
+    if a.check:
+        bad = docs.problems()
+        for line in bad:
+            print(line)
+        print(f"docs: {len(bad)} problem(s)" if bad else "docs: every document is what `evtrit docs` writes")
+        return 1 if bad else 0
+    try:
+        for p in docs.write():
+            print(p.relative_to(docs.REPO))
+    except docs.DocError as e:
+        raise UsageError(str(e))
     return 0
 
 
@@ -227,6 +244,9 @@ def main(argv=None) -> int:
     s = sub.add_parser("readme", help="refresh README.md's cell table from the last run")
     s.add_argument("--build", default="build")
     s.set_defaults(fn=cmd_readme)
+    s = sub.add_parser("docs", help="write docs/ from docs/src/, every figure filled in from the repository")
+    s.add_argument("--check", action="store_true", help="list stale documents and bad paths instead")
+    s.set_defaults(fn=cmd_docs)
     s = sub.add_parser("abut", help="abutment array of every cell, both DRC decks")
     s.add_argument("--build", default="build")
     s.set_defaults(fn=cmd_abut)

@@ -136,6 +136,16 @@ DAMAGED = [
     ("in-cell met1 off the track grid (grid check)", "test_routability", "test_met1_off_the_grid_is_caught"),
     ("kit pair that is not ours measured as ours (compare bench)", "test_compare", "test_a_pair_that_is_not_one_is_caught"),
     ("abutment array: bridge across a cell boundary (LVS)", "test_abut", "test_bridge_across_boundary_is_caught"),
+    ("document: a figure written as a literal in its source (docs check)", "test_docs",
+     "test_literal_figure_in_a_source_is_caught"),
+    ("document: a figure changed, or a result changed under it (docs check)", "test_docs",
+     "test_document_behind_its_figures_is_caught"),
+    ("README: a block differing from its committed report (docs check)", "test_docs",
+     "test_readme_block_behind_its_report_is_caught"),
+    ("document: a folder outside the repository, or a repository file that is not there (docs check)",
+     "test_docs", "test_folder_outside_or_missing_file_is_caught"),
+    ("document: a device table whose roles leave out or add a device of the schematic (docs check)",
+     "test_docs", "test_device_roles_must_name_the_schematic"),
 ]
 
 

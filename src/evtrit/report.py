@@ -110,8 +110,9 @@ def sim_table(sims: dict[str, dict]) -> str:
                  f"| {name} | {both(lambda r: 'pass' if r['ok'] else 'FAIL')} | {both(nm)} | {both(s0)} | {power} | "
                  f"{both(slow)} | - |")
     L.append("")
-    L.append("Paper (PEX, tt) for the sub-rail STI: 69.7 ps mid-band crossing, 14.57 nW state-0 power "
-             "(reported, not gated).")
+    from .bench.ternary import PAPER
+    L.append(f"Paper (PEX, tt) for the sub-rail STI: {PAPER['midband_ps']} ps mid-band crossing, "
+             f"{PAPER['p0_nW']} nW state-0 power (reported, not gated).")
     return "\n".join(L) + "\n"
 
 
@@ -201,15 +202,27 @@ def not_yet_met_table(path: Path) -> str:
     return "\n".join(rows) + "\n" if rows else "(reports/not-yet-met.md is missing)\n"
 
 
+def committed_sims(root: Path) -> dict[str, dict]:
+    """The committed results of `evtrit sim` (reports/sim/<cell>.sim.json)."""
+    return {f.name.split(".")[0]: json.loads(f.read_text()) for f in sorted((root / "reports" / "sim").glob("*.sim.json"))}
+
+
+def splice_reports(text: str, root: Path, sims: dict | None = None) -> str:
+    """README's blocks that come from committed reports: the not-yet-met list, the Liberty
+    checker's last result and the ternary table (reports/sim)."""
+    if NBEGIN in text:
+        text = _splice(text, NBEGIN, NEND, not_yet_met_table(root / "reports" / "not-yet-met.md"))
+    if LBEGIN in text:
+        text = _splice(text, LBEGIN, LEND, libcheck_text(root / "reports" / "libcheck.md"))
+    if sims and SBEGIN in text:
+        text = _splice(text, SBEGIN, SEND, sim_table(sims))
+    return text
+
+
 def update_readme(readme: Path, landing: dict, recs: dict[str, dict], cmp: dict | None,
                   sims: dict | None = None) -> None:
     text = _splice(readme.read_text(), BEGIN, END, readme_table(landing, recs))
-    if NBEGIN in text:
-        text = _splice(text, NBEGIN, NEND, not_yet_met_table(readme.parent / "reports" / "not-yet-met.md"))
-    if LBEGIN in text:
-        text = _splice(text, LBEGIN, LEND, libcheck_text(readme.parent / "reports" / "libcheck.md"))
-    if sims and SBEGIN in text:
-        text = _splice(text, SBEGIN, SEND, sim_table(sims))
+    text = splice_reports(text, readme.parent, sims)
     if cmp is not None and KBEGIN in text:
         text = _splice(text, KBEGIN, KEND, kit_table(cmp))
     write_text(readme, text)

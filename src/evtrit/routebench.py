@@ -199,6 +199,24 @@ def report(ours: dict, kit: dict | None, cores: int, cpus: list[int], command: s
     return "\n".join(L) + "\n"
 
 
+def shown(path: Path, flow: str = "") -> str:
+    """A path as the report names it: inside the repository relative to it, under FLOW_HOME from
+    $FLOW_HOME, anywhere else by its role alone (no report names a folder of one machine)."""
+    p = Path(path).resolve()
+    repo = Path(__file__).resolve().parents[2]
+    if p.is_relative_to(repo):
+        return str(p.relative_to(repo))
+    if flow and p.is_relative_to(Path(flow).resolve()):
+        return f"$FLOW_HOME/{p.relative_to(Path(flow).resolve())}"
+    return "<a folder outside the repository>"
+
+
+def command_line(a, flow: str = "") -> str:
+    """The command that made the report, from its parsed options."""
+    return (f"python -m evtrit.routebench --build {shown(a.build, flow)} {'--kit' if a.kit else '--no-kit'} "
+            f"-j {a.jobs} --timeout {a.timeout} --rtl {shown(a.rtl, flow)}")
+
+
 def main(argv=None) -> int:
     ap = Parser(prog="python -m evtrit.routebench", description=__doc__.split("\n\n")[0])
     ap.add_argument("--build", default=os.environ.get("EVTRIT_BUILD", "build"))
@@ -240,8 +258,7 @@ def main(argv=None) -> int:
     except (ToolError, OSError, subprocess.TimeoutExpired) as e:
         print(f"routebench: error: {e}", file=sys.stderr)
         return 1
-    command = "python -m evtrit.routebench " + " ".join(argv if argv is not None else sys.argv[1:])
-    text = report(ours, kit, a.jobs, cpus, command.strip(), date)
+    text = report(ours, kit, a.jobs, cpus, command_line(a, flow), date)
     write_text(root / "result.json", json.dumps({"ours": ours, "kit": kit, "date": date}, indent=1))
     write_text(a.report, text)
     print(text, end="")

@@ -40,6 +40,10 @@ from .levels import level_volts
 from .logic import SimResult, truth
 
 LOAD_FF = 15.0
+RAMP_PS = 60                     # input ramps of the timing bench
+MIDBAND_V = (0.65, 1.15)         # the mid-band at VDD 1.8 V, scaled with VDD at other corners
+# the paper's sub-rail STI after extraction, tt (Q27-Trilith paper, Post-Layout RC PEX and Ring
+# Oscillator Dynamics): reported beside ours, not gated (spec, Pass marks)
 PAPER = {"midband_ps": 69.7, "p0_nW": 14.57}
 
 
@@ -205,7 +209,7 @@ def static_power(c: CellDef, ex: Extraction, cor: Corner, wd: Path) -> dict:
 
 
 def timing(c: CellDef, ex: Extraction, cor: Corner, wd: Path) -> dict:
-    """Input steps between every ordered pair of levels (60 ps ramps) with 15 fF on the output;
+    """Input steps between every ordered pair of levels (RAMP_PS ramps) with LOAD_FF on the output;
     t_pd between the 50 % points of the input and output transitions; mid-band time of the
     output's 1 -> T transition."""
     inp, out = _swept(c)
@@ -219,10 +223,10 @@ def timing(c: CellDef, ex: Extraction, cor: Corner, wd: Path) -> dict:
     for a, b in seq:
         if cur != a:
             t += step
-            pts += [f"{t:.4f}n {lv[cur]:.4f}", f"{t + 0.06:.4f}n {lv[a]:.4f}"]
+            pts += [f"{t:.4f}n {lv[cur]:.4f}", f"{t + RAMP_PS / 1000:.4f}n {lv[a]:.4f}"]
             cur = a
         t += step
-        pts += [f"{t:.4f}n {lv[cur]:.4f}", f"{t + 0.06:.4f}n {lv[b]:.4f}"]
+        pts += [f"{t:.4f}n {lv[cur]:.4f}", f"{t + RAMP_PS / 1000:.4f}n {lv[b]:.4f}"]
         events.append((a, b, t))
         cur = b
     t += step
@@ -239,7 +243,7 @@ def timing(c: CellDef, ex: Extraction, cor: Corner, wd: Path) -> dict:
     vo = [r[3] for r in rows]
     arcs = []
     midband = None
-    lo_b, hi_b = 0.65 / 1.8 * vdd, 1.15 / 1.8 * vdd
+    lo_b, hi_b = MIDBAND_V[0] / 1.8 * vdd, MIDBAND_V[1] / 1.8 * vdd
     for a, b, t0 in events:
         t0s, t1s = t0 * 1e-9, (t0 + step) * 1e-9
         k0 = next(i for i, x in enumerate(tt) if x >= t0s - 1e-12)
@@ -339,7 +343,7 @@ def report(c: CellDef, results: dict[str, SimResult], bench: str) -> str:
           "|---|" + "---|" * len(next(iter(results.values())).values["power_W"])]
     for cor, r in results.items():
         L.append(f"| {cor} | " + " | ".join(f"{v * 1e9:.2f} nW" for v in r.values["power_W"].values()) + " |")
-    L += ["", f"## Timing arcs ({LOAD_FF:g} fF load, 60 ps input ramps, 50 % to 50 %)", "",
+    L += ["", f"## Timing arcs ({LOAD_FF:g} fF load, {RAMP_PS} ps input ramps, 50 % to 50 %)", "",
           "| corner | input | output from -> to (V) | t_pd (ps) | mid-band (ps) |", "|---|---|---|---|---|"]
     for cor, r in results.items():
         for a in r.values["timing"]["arcs"]:

@@ -27,7 +27,7 @@ checker's reader) and pytest (the tests). `JOBS=N` sets the parallelism (default
 
 **`make test` (the landing check)** runs, in one entry point with a summary table at the end
 (cells x checks, damaged cases caught, wall time per stage; also `build/landing/summary.txt`):
-pytest (rule table, template, views, checkers and their damaged cases, the P&R block, structures,
+pytest (rule table, template, views, checkers and their damaged cases, the documents, the P&R block, structures,
 the cells' routability and gcd routed to 0 violations; the abutment array's clean check, which
 the `abut` stage runs and gates on, once there and not again in pytest)
 beside the per-cell stages: every cell rebuilt from source, DRC in both tools between taps, LVS,
@@ -46,7 +46,7 @@ the not-yet-met list (below) and fails if the list is missing. Measured: **23.0 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
 `make routebench` (gcd on our library and on the kit's, below),
-`make abut`, `make xor`, `make docs` (the template picture).
+`make abut`, `make xor`, `make docs` (the design documents, below, and the template picture).
 
 ## Commands
 
@@ -65,6 +65,7 @@ KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `mak
 | `evtrit macro`, `make verify` | the shuttle macro and its sign-off |
 | `evtrit sheet` | the bring-up sheet (reports/sheet.md, sheet.csv, array_golden.csv) |
 | `evtrit readme` | refresh the tables below from the last `make test` and `evtrit compare` |
+| `evtrit docs [--check]` | write docs/ from docs/src/, every figure filled in from the repository; `--check` lists stale documents, README blocks behind their reports and bad paths |
 
 Bad input (unknown cell, bad option, an output directory that cannot be written, missing or
 damaged macro records for `evtrit sheet`) gives one line on stderr and exit code 2, and leaves
@@ -74,6 +75,25 @@ and renamed, a set of files only when all are written). `evtrit sheet` reads the
 (router expansions, detailed-route iterations, simulation steps); wall-clock time-outs only guard
 against a hung tool, and a run stopped by one gives no figure.
 
+## Documents
+
+`docs/template.md` (the row template) and `docs/ternary-design.md` (the ternary cells: circuits,
+device tables, layouts, what was measured and what was not run) are written by `evtrit docs`
+from their sources in `docs/src/`, in which every figure is a placeholder filled in from the
+repository: the rule table and the row template, the schematics, `lib/` (LEF and Liberty), the
+results of `evtrit sim` (`reports/sim/`) and the bring-up sheet (`reports/sheet.csv`); every
+figure there is after extraction, at tt and ss. The landing check (`tests/test_docs.py`) fails
+when a document differs from what `evtrit docs` writes (a figure gone stale after a new
+`evtrit sim`, `evtrit liberty` or `evtrit sheet`: run `evtrit docs` then), when a source writes a
+figure as a literal, when a README block that comes from a committed report (the ternary table,
+the Liberty checker's result, the not-yet-met list) differs from that report, and when README,
+a document or a report names a folder outside the repository or a repository file that is not
+there. Not remade by any command, and not checked: README's own prose figures outside its
+generated blocks. The run times (landing check, routing benchmark, macro build) are stated with
+their run, date and cores; the commentary under "Beside sky130_fd_sc_hd" and "Liberty" was read
+from the tables and reports beside it when it was written, and nothing compares it with them
+again.
+
 ## Where things are
 
 | what | where |
@@ -81,6 +101,7 @@ against a hung tool, and a run stopped by one gives no figure.
 | kit paths and layer map (read from the kit's `sky130A.lyp` at run time) | `src/evtrit/pdk.py` |
 | rule table (kit rule names, values checked against both decks) | `src/evtrit/rules.py`, `tests/test_foundation.py` |
 | row template (bands, rails, VMID track, row edges, tap policy) | `src/evtrit/template.py`, `docs/template.md` |
+| design documents (written by `evtrit docs` from their sources; the check of their figures and paths) | `docs/src/`, `src/evtrit/docs.py`, `tests/test_docs.py` |
 | device primitives (fingered nfet_01v8 / pfet_01v8_hvt / pfet_01v8_lvt, contacts, vias, taps) | `src/evtrit/devices.py` |
 | cell compiler (diffusion chains per band, poly, gate contacts, in-cell routing) | `src/evtrit/cellgen.py` |
 | router (grid A* with rule-aware spacing, notch checks, rip-up; in cells and between rows) | `src/evtrit/router.py` |

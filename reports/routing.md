@@ -1,6 +1,6 @@
 # Routing benchmark: gcd on our library and on the kit's sky130hd
 
-Run 2026-12-16 20:56 with `python -m evtrit.routebench --build /tmp/rb2 --kit -j 2 --timeout 3000`: OpenROAD on 2 thread(s) / NUM_CORES=2, CPUs allowed 6,7. Written by evtrit.routebench.
+Run 2026-12-16 20:56 with `python -m evtrit.routebench --build <a folder outside the repository> --kit -j 2 --timeout 3000 --rtl $FLOW_HOME/designs/src/gcd/gcd.v`: OpenROAD on 2 thread(s) / NUM_CORES=2, CPUs allowed 6,7. Written by evtrit.routebench.
 
 OpenROAD wall time from the floorplan to the routed block (ours: the stages of flow/openroad/flow.tcl; kit: OpenROAD-flow-scripts' steps 2_1_floorplan .. 5_2_route).
 
