@@ -82,7 +82,7 @@ device tables, layouts, what was measured and what was not run) are written by `
 from their sources in `docs/src/`, in which every figure is a placeholder filled in from the
 repository: the rule table and the row template, the schematics, `lib/` (LEF and Liberty), the
 results of `evtrit sim` (`reports/sim/`) and the bring-up sheet (`reports/sheet.csv`); every
-figure there is after extraction, at tt and ss. The landing check (`tests/test_docs.py`) fails
+measured figure there is after extraction, at tt and ss. The landing check (`tests/test_docs.py`) fails
 when a document differs from what `evtrit docs` writes (a figure gone stale after a new
 `evtrit sim`, `evtrit liberty` or `evtrit sheet`: run `evtrit docs` then), when a source writes a
 figure as a literal, when a README block that comes from a committed report (the ternary table,
