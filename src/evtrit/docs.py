@@ -96,6 +96,7 @@ class Figures:
         self.root = root
         self._sim: dict[str, dict] = {}
         self._lef: dict[str, float] | None = None
+        self._lib: dict[str, str] = {}
 
     # layout (lib/evtrit.lef, written by `evtrit library` and checked equal by the landing check)
     def _widths(self) -> dict[str, float]:
@@ -146,15 +147,16 @@ class Figures:
         a = next(a for a in self.sim(cell, corner)["timing"]["arcs"] if a["in"] == arc)
         return n(a["tpd_ps"], 0)
 
-    def slowest(self, cell: str, corner: str) -> str:
-        arcs = [a for a in self.sim(cell, corner)["timing"]["arcs"] if a["tpd_ps"] is not None]
-        a = max(arcs, key=lambda a: a["tpd_ps"])
+    def _arc(self, cell: str, corner: str, pick) -> str:
+        a = pick((a for a in self.sim(cell, corner)["timing"]["arcs"] if a["tpd_ps"] is not None),
+                 key=lambda a: a["tpd_ps"])
         return f"{n(a['tpd_ps'], 0)} ps (input {a['in']})"
 
+    def slowest(self, cell: str, corner: str) -> str:
+        return self._arc(cell, corner, max)
+
     def fastest(self, cell: str, corner: str) -> str:
-        arcs = [a for a in self.sim(cell, corner)["timing"]["arcs"] if a["tpd_ps"] is not None]
-        a = min(arcs, key=lambda a: a["tpd_ps"])
-        return f"{n(a['tpd_ps'], 0)} ps (input {a['in']})"
+        return self._arc(cell, corner, min)
 
     def mid(self, cell: str, corner: str) -> str:
         return n(self.sim(cell, corner)["timing"]["midband_ps"], 1)
@@ -190,7 +192,10 @@ class Figures:
     # the Liberty (lib/evtrit__<corner>.lib): a pin's capacitance in fF
     def cap(self, cell: str, pin: str, corner: str = "tt") -> str:
         from .verify.spice import corner as find
-        text = (self.root / "lib" / f"evtrit__{find(corner).name}.lib").read_text()
+        name = find(corner).name
+        if name not in self._lib:
+            self._lib[name] = (self.root / "lib" / f"evtrit__{name}.lib").read_text()
+        text = self._lib[name]
         body = text[text.index(f"cell ({cell})"):]
         body = body[body.index(f"pin ({pin})"):]
         return n(float(re.search(r"\bcapacitance : ([-\d.eE+]+);", body).group(1)) * 1000, 2)
@@ -258,17 +263,21 @@ def rendered(root: Path = REPO) -> dict[Path, str]:
     return {target(s, root): render(s.read_text(), str(s.relative_to(root)), root) for s in sources(root)}
 
 
+def _differs(name: str, have: str, want: str, why: str) -> list[str]:
+    """One line naming the first line where ``have`` differs from ``want``, or none."""
+    if have == want:
+        return []
+    a, b = have.splitlines(), want.splitlines()
+    k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
+    return [f"{name}:{k + 1}: {why} (has {a[k] if k < len(a) else '(end)'!r}, "
+            f"would write {b[k] if k < len(b) else '(end)'!r})"]
+
+
 def stale(root: Path = REPO) -> list[str]:
     """Each document that differs from what `evtrit docs` writes, with its first differing line."""
-    out = []
-    for path, text in rendered(root).items():
-        have = path.read_text() if path.exists() else ""
-        if have != text:
-            a, b = have.splitlines(), text.splitlines()
-            k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
-            out.append(f"{path.relative_to(root)}:{k + 1}: not what `evtrit docs` writes "
-                       f"(has {a[k] if k < len(a) else '(end)'!r}, would write {b[k] if k < len(b) else '(end)'!r})")
-    return out
+    return [line for path, text in rendered(root).items()
+            for line in _differs(str(path.relative_to(root)), path.read_text() if path.exists() else "", text,
+                                 "not what `evtrit docs` writes")]
 
 
 # -- what a source or a document may not hold --------------------------------------------------
@@ -325,13 +334,8 @@ def readme_stale(root: Path = REPO) -> list[str]:
     """README.md's blocks that come from committed reports, where they differ from the reports."""
     from . import report
     have = (root / "README.md").read_text()
-    want = report.splice_reports(have, root, report.committed_sims(root))
-    if have == want:
-        return []
-    a, b = have.splitlines(), want.splitlines()
-    k = next((i for i, (x, y) in enumerate(zip(a, b)) if x != y), min(len(a), len(b)))
-    return [f"README.md:{k + 1}: differs from the committed reports (`evtrit readme` writes "
-            f"{b[k] if k < len(b) else '(end)'!r})"]
+    return _differs("README.md", have, report.splice_reports(have, root, report.committed_sims(root)),
+                    "differs from the committed reports that `evtrit readme` splices in")
 
 
 def problems(root: Path = REPO) -> list[str]:

@@ -203,9 +203,8 @@ def shown(path: Path, flow: str = "") -> str:
     """A path as the report names it: inside the repository relative to it, under FLOW_HOME from
     $FLOW_HOME, anywhere else by its role alone (no report names a folder of one machine)."""
     p = Path(path).resolve()
-    repo = Path(__file__).resolve().parents[2]
-    if p.is_relative_to(repo):
-        return str(p.relative_to(repo))
+    if p.is_relative_to(block.REPO):
+        return str(p.relative_to(block.REPO))
     if flow and p.is_relative_to(Path(flow).resolve()):
         return f"$FLOW_HOME/{p.relative_to(Path(flow).resolve())}"
     return "<a folder outside the repository>"
