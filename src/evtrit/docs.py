@@ -96,18 +96,13 @@ class Figures:
         self.root = root
         self._sim: dict[str, dict] = {}
         self._lef: dict[str, float] | None = None
-        self._lib: dict[str, str] = {}
+        self._lib: dict = {}
 
     # layout (lib/evtrit.lef, written by `evtrit library` and checked equal by the landing check)
     def _widths(self) -> dict[str, float]:
         if self._lef is None:
-            self._lef, cur = {}, None
-            for line in (self.root / "lib/evtrit.lef").read_text().splitlines():
-                f = line.split()
-                if f[:1] == ["MACRO"]:
-                    cur = f[1]
-                elif f[:1] == ["SIZE"] and cur:
-                    self._lef[cur] = float(f[1])
+            from .block import lef_sizes
+            self._lef = {c: w for c, (w, _) in lef_sizes((self.root / "lib/evtrit.lef").read_text()).items()}
         return self._lef
 
     def sites(self, cell: str) -> int:
@@ -189,16 +184,15 @@ class Figures:
         from .report import committed_sims, sim_table
         return sim_table(committed_sims(self.root)).rstrip("\n")
 
-    # the Liberty (lib/evtrit__<corner>.lib): a pin's capacitance in fF
+    # the Liberty (lib/evtrit__<corner>.lib, read by the project's Liberty reader): a pin's
+    # capacitance in fF
     def cap(self, cell: str, pin: str, corner: str = "tt") -> str:
+        from .libcheck.reader import read
         from .verify.spice import corner as find
         name = find(corner).name
         if name not in self._lib:
-            self._lib[name] = (self.root / "lib" / f"evtrit__{name}.lib").read_text()
-        text = self._lib[name]
-        body = text[text.index(f"cell ({cell})"):]
-        body = body[body.index(f"pin ({pin})"):]
-        return n(float(re.search(r"\bcapacitance : ([-\d.eE+]+);", body).group(1)) * 1000, 2)
+            self._lib[name] = read((self.root / "lib" / f"evtrit__{name}.lib").read_text())
+        return n(self._lib[name].cells[cell].pins[pin].capacitance * 1000, 2)
 
     # the bring-up sheet (reports/sheet.csv, `evtrit sheet`)
     def sheet(self, structure: str, quantity: str, corner: str) -> str:
