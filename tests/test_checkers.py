@@ -77,6 +77,41 @@ def test_lvs_good_schematic_matches(inv_ext):
     assert ex.ports == cells.get("inv_x1").ports
 
 
+def _from_layout(text: str, keep_areas_on: int | None) -> str:
+    """The extraction as a schematic, its header, device numbers and diffusion areas removed but
+    for the areas of device ``keep_areas_on`` (none: no mark left)."""
+    out, k = [], 0
+    for ln in text.splitlines():
+        if ln.startswith("* NGSPICE"):
+            ln = "* inv_x1"
+        if "sky130_fd_pr__" in ln:
+            name, rest = ln.split(" ", 1)
+            if k != keep_areas_on:
+                rest = re.sub(r"\s(ad|as|pd|ps)=\S+", "", rest)
+            ln, k = f"XM{k} {rest}", k + 1
+        out.append(ln)
+    return "\n".join(out) + "\n"
+
+
+def test_lvs_refuses_a_schematic_taken_from_the_layout(inv_ext):
+    """LVS of the layout against its own extraction: netgen matches it uniquely, so a clean LVS
+    also needs a schematic free of an extraction's marks. The extraction as it is, and with one
+    device's diffusion areas left, both fail; with no mark left netgen's match stands (the limit
+    that README states: no check can tell a netlist's origin once every mark is gone)."""
+    ex, d = inv_ext
+    text = ex.lvs_spice.read_text()
+    for name, sch_text, marked in (("as_extracted", text, True), ("one_mark", _from_layout(text, 0), True),
+                                   ("one_mark_other", _from_layout(text, 1), True),
+                                   ("no_mark", _from_layout(text, None), False)):
+        sch = d / f"{name}.cdl"
+        sch.write_text(sch_text)
+        r = lvs.lvs(ex.lvs_spice, "inv_x1", sch, "inv_x1", d / name)
+        assert r.match and r.unique and not r.port_errors, (name, r.summary())
+        assert bool(r.extraction_marks) == marked and r.clean == (not marked), (name, r.summary())
+        if marked:
+            assert "the schematic is an extraction" in r.summary(), r.summary()
+
+
 def test_extraction_holds_r_and_c(inv_ext):
     ex, d = inv_ext
     assert ex.n_res > 0 and ex.n_cap > 0

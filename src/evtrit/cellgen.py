@@ -1,14 +1,14 @@
 """The cell compiler: places diffusion chains on the template's bands, joins gates with poly,
 puts gate contacts in the contact channels and hands every net to the router.
 
-A cell is described by hand as chains of devices per band, like a stick diagram::
+A cell's layout source describes it as chains of devices per band, like a stick diagram::
 
     Chain("n",   col=2, w=0.65, items=["VSS", "A", "Y"])   # S/D, gate, S/D, gate, S/D ...
     Chain("vdd", col=2, w=1.00, items=["VDD", "A", "Y"])
 
 ``col`` is the half-site column (x = col * 0.23 um) of the chain's first S/D; S/D columns sit on
 even columns (site edges) and minimum-length gates on the odd columns between them (the x
-routing tracks). The hand-written schematic (cells/cdl/NAME.cdl) is a separate description of
+routing tracks). The schematic (cells/cdl/NAME.cdl, a source file) is a separate description of
 the same circuit, and LVS compares the two.
 """
 from __future__ import annotations

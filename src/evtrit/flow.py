@@ -2,7 +2,7 @@
 
 For each cell: build from source, write its views, Magic DRC (full) and the kit's KLayout deck on
 the cell placed between tap cells, Magic extraction with R and C, netgen LVS against the
-hand-written schematic, and the bench of the extracted netlist at tt and ss.
+cell's schematic (a source file: provenance.py), and the bench of the extracted netlist at tt and ss.
 """
 from __future__ import annotations
 

@@ -26,6 +26,11 @@ ring     the pass mark "a 5-stage STI ring built from extracted cells oscillates
 one after another, each spread over the cores. A stage that fails does not stop the others: the
 summary shows all of them, and the exit code is non-zero if anything failed or a damaged case was
 not caught. The run ends with the not-yet-met list and fails if the list is missing.
+
+Every command of the project runs in a landing check, so it also holds that none writes a source
+(a schematic, a model, a committed view or report): the checkout's files are the same bytes after
+the stages as before them, or the check fails naming those that changed, appeared or went
+(provenance.state; build/ and the other ignored folders are the stages' own).
 """
 from __future__ import annotations
 
@@ -39,6 +44,8 @@ import threading
 import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
+
+from . import provenance
 
 REPO = Path(__file__).resolve().parents[2]
 NOT_YET_MET = REPO / "reports" / "not-yet-met.md"
@@ -146,6 +153,18 @@ DAMAGED = [
      "test_docs", "test_folder_outside_or_missing_file_is_caught"),
     ("document: a device table whose roles leave out or add a device of the schematic (docs check)",
      "test_docs", "test_device_roles_must_name_the_schematic"),
+    ("a schematic taken from the layout: the extraction itself, or with one device's diffusion areas "
+     "left (LVS)", "test_checkers", "test_lvs_refuses_a_schematic_taken_from_the_layout"),
+    ("a schematic with one mark of an extraction: header, areas, device number, node name, bare R or C "
+     "(provenance)", "test_provenance", "test_extraction_mark_is_caught"),
+    ("a phrase giving the work to a person, in a schematic, a model, a docstring and a page "
+     "(wording check)", "test_provenance", "test_attribution_is_caught"),
+    ("one file of ours giving the work to a person, among files taken from elsewhere and ignored "
+     "(wording check)", "test_provenance", "test_scan_names_the_one_file_that_gives_the_work_to_a_person"),
+    ("a file of the checkout changed, added or removed by a run (landing check)", "test_provenance",
+     "test_source_guard_names_each_file_a_run_writes"),
+    ("a run that moved a file of the checkout, in the landing verdict", "test_provenance",
+     "test_landing_fails_on_a_moved_file"),
 ]
 
 
@@ -215,6 +234,14 @@ def views_equal(build: Path) -> dict[str, bool]:
             for f in LIB_FILES}
 
 
+def checkout_verdict(moved: list[str]) -> tuple[str, bool]:
+    """The summary's line on the checkout after the run, and whether it holds (nothing moved)."""
+    head = "checkout unchanged by the run (no command writes a source): "
+    if not moved:
+        return head + _mark(True), True
+    return head + f"FAIL, {len(moved)} file(s): {', '.join(moved[:10])}" + (" ..." if len(moved) > 10 else ""), False
+
+
 def junit(path: Path) -> dict[tuple[str, str], list[bool]]:
     """(module, test name without parameters) -> pass/fail of each case."""
     out: dict[tuple[str, str], list[bool]] = {}
@@ -263,7 +290,9 @@ def ring_lines(build: Path) -> tuple[list[str], dict, bool]:
     return L, out, ok
 
 
-def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float) -> tuple[str, bool]:
+def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
+            moved: list[str]) -> tuple[str, bool]:
+    """The summary table and the verdict; ``moved``: the checkout's files the stages changed."""
     from . import cells
     land = build / "landing"
     ok = True
@@ -308,6 +337,9 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float) -
     L.append("")
     L.append("committed lib/ equal to regenerated: " + ", ".join(f"{f} {_mark(v)}" for f, v in eq.items()))
     ok &= all(eq.values())
+    line, same = checkout_verdict(moved)
+    L.append(line)
+    ok &= same
     if abut:
         L.append(f"abutment array: {abut.get('instances')} instances, Magic {abut['drc_magic']['count']}, "
                  f"KLayout {abut['drc_klayout']['count']}" + (f", LVS {abut['lvs']['summary']}" if 'lvs' in abut else ""))
@@ -366,7 +398,7 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float) -
         "head": head, "rows": rows, "ok": ok, "wall_s": round(wall), "jobs": os.environ.get("EVTRIT_JOBS"),
         "cores": cores(), "stages": {s.name: {"ok": s.rc == 0, "seconds": round(s.seconds)} for s in beside + chain},
         "damaged": {"caught": n_caught, "total": len(DAMAGED)}, "unit": [n_pass, n_tests],
-        "views_equal": eq, "libcheck": libsum, "rings": rings, "block": {k: blk.get(k) for k in ("ok", "instances", "sta", "die_um")} if blk else None,
+        "views_equal": eq, "checkout_changed": moved, "libcheck": libsum, "rings": rings, "block": {k: blk.get(k) for k in ("ok", "instances", "sta", "die_um")} if blk else None,
         "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}, indent=1))
     return "\n".join(L), ok
 
@@ -389,6 +421,7 @@ def main(argv=None) -> int:
     build = Path(a.build).resolve()
     (build / "landing").mkdir(parents=True, exist_ok=True)
     beside, chain = stages(a.jobs, build)
+    before = provenance.state(REPO)
     t0 = time.time()
     th = threading.Thread(target=lambda: [s.run() for s in beside])
     th.start()
@@ -396,7 +429,7 @@ def main(argv=None) -> int:
         s.run()
     th.join()
     wall = time.time() - t0
-    text, ok = summary(build, beside, chain, wall)
+    text, ok = summary(build, beside, chain, wall, provenance.changed(before, provenance.state(REPO)))
     # the one list of what is not yet met, last in every run (summary fails the check without it)
     text += "\n\n" + (not_yet_met(NOT_YET_MET) or "")
     (build / "landing" / "summary.txt").write_text(text + "\n")

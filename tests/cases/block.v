@@ -1,5 +1,6 @@
 // block: the P&R test block of the landing check. Every row cell of the library at least once, with real
-// connectivity. Hand-written; structural only (instances of library cells, one wire per pin:
+// connectivity. A test input of the project (no tool writes it); structural only (instances of
+// library cells, one wire per pin:
 // a ternary net is one wire carrying T = VSS, 0 = VMID, +1 = VDD).
 //
 // Binary nets are driven by binary cells, ternary nets by ternary cells (sti, sti_subrail,

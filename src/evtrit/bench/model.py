@@ -1,4 +1,4 @@
-"""The Verilog model as reference: run Icarus on a cell's hand-written model over every input
+"""The Verilog model as reference: run Icarus on a cell's model (a source file) over every input
 value and read back its outputs. Binary pins take 0/1; ternary pins take T/0/+1 in the 2-bit ABI
 (and the invalid code, which the model must not turn into a legal value)."""
 from __future__ import annotations

@@ -12,7 +12,11 @@ must list the cell's ports in its declared order (cells.CellDef.ports, the Veril
 order), as must any other subcircuit whose order the caller declares, and the layout's top cell
 when its order is declared (its labels' order, which Magic follows when it reads a cell's own
 GDS; a subcell's order in a hierarchical extraction is not compared: KLayout writes a cell's
-labels layer by layer)."""
+labels layer by layer).
+
+A clean result also needs a schematic that is not an extraction: LVS of a layout against a
+netlist taken from it proves nothing, so a schematic (or a file it includes) that carries a mark
+of an extraction fails (provenance.extraction_marks)."""
 from __future__ import annotations
 
 import json
@@ -20,7 +24,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import pdk
+from .. import pdk, provenance
 from .extract import subckts
 from .run import ToolError, run
 
@@ -36,10 +40,11 @@ class LvsResult:
     notes: list[str] = field(default_factory=list)
     empty: bool = False      # neither side has devices: only the pin lists are compared
     port_errors: list[str] = field(default_factory=list)   # port order against the declared one
+    extraction_marks: list[str] = field(default_factory=list)   # the schematic's marks of an extraction
 
     @property
     def clean(self) -> bool:
-        if self.port_errors:
+        if self.port_errors or self.extraction_marks:
             return False
         if self.empty:
             return self.match
@@ -60,6 +65,10 @@ class LvsResult:
         if self.devices[0] != self.devices[1]:
             why.append(f"devices {self.devices[0]} vs {self.devices[1]}")
         why += [f"port order: {e}" for e in self.port_errors]
+        if self.extraction_marks:
+            more = len(self.extraction_marks) - 1
+            why.append(f"the schematic is an extraction: {self.extraction_marks[0]}"
+                       + (f" (and {more} more)" if more else ""))
         return f"LVS {self.cell}: FAIL ({'; '.join(why + self.notes)})"
 
 
@@ -123,6 +132,7 @@ def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: s
         if len(m) >= 2:
             devs = (int(m[-2]), int(m[-1]))
     port_errors = port_order_errors(layout_spice, layout_cell, schematic, ports)
+    marks = provenance.schematic_marks(Path(schematic))
     if "Final result" not in text:
         raise ToolError(f"netgen did not reach a result for {layout_cell}; see {out}")
     if "has no elements and/or nodes" in final:
@@ -130,5 +140,6 @@ def lvs(layout_spice: Path, layout_cell: str, schematic: Path, schematic_cell: s
         pins_ok = "Cell pin lists are equivalent" in text and "disconnected node" in text
         mism = "Cell pin lists for " in text and "altered to match" in text
         return LvsResult(layout_cell, pins_ok and not mism, pins_ok, False, (0, 0), (0, 0), notes, empty=True,
-                         port_errors=port_errors)
-    return LvsResult(layout_cell, match, unique, prop, devs, nets, notes, port_errors=port_errors)
+                         port_errors=port_errors, extraction_marks=marks)
+    return LvsResult(layout_cell, match, unique, prop, devs, nets, notes, port_errors=port_errors,
+                     extraction_marks=marks)

@@ -1,7 +1,9 @@
-* dff_x1: positive-edge D flip-flop, static transmission-gate master-slave. Hand-written from
-* the circuit: CB = not CLK; master D -> TG1 (CLK = 0) -> M, M -> INV1 -> MB -> INV2 -> MF,
+* dff_x1: positive-edge D flip-flop, static transmission-gate master-slave.
+* CB = not CLK; master D -> TG1 (CLK = 0) -> M, M -> INV1 -> MB -> INV2 -> MF,
 * MF -> TG2 (CLK = 1) -> M; slave MB -> TG3 (CLK = 1) -> S, S -> INV3 -> Q -> INV4 -> SF,
 * SF -> TG4 (CLK = 0) -> S. Q = D sampled at the rising edge of CLK.
+* Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
+* marks of an extraction (evtrit.provenance).
 .subckt dff_x1 D CLK Q VDD VSS VMID
 * clock inverter
 XMNC CB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

@@ -1,3 +1,5 @@
-* fill_4: fill: no devices. Hand-written.
+* fill_4: fill: no devices.
+* Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
+* marks of an extraction (evtrit.provenance).
 .subckt fill_4 VDD VSS VMID
 .ends

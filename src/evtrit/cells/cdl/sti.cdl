@@ -1,4 +1,4 @@
-* sti: baseline 20T standard ternary inverter (T -> +1, 0 -> 0, +1 -> T). Hand-written.
+* sti: baseline 20T standard ternary inverter (T -> +1, 0 -> 0, +1 -> T).
 * N = NTI(A) (MN1/MP1, weak HVT pull-up: threshold near VDD/4) and P = PTI(A) (MN2/MP2, LVT
 * pull-up, long nFET: threshold near 3VDD/4) both see A directly; with A at VMID each conducts a
 * crowbar current (the baseline's state-0 static power). MN3/MP3 and MN4/MP4 restore NB = not N
@@ -7,6 +7,8 @@
 * (MN5A/B, MP5A/B) and EB = NAND(NB, P) (MN6A/B, MP6A/B). No rise filter: a ring of these cells
 * may quench to the all-0 state. The 1.7 um pFETs are drawn as 0.85 um fingers (MP2: 2 x 1.7 um
 * as m=4; MPU, MPT: m=2 each).
+* Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
+* marks of an extraction (evtrit.provenance).
 .subckt sti A Y VDD VSS VMID
 XMN1 N A VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 m=3
 XMP1 N A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1

@@ -1,11 +1,13 @@
 * sti_subrail: sub-rail zero-crowbar standard ternary inverter (T -> +1, 0 -> 0, +1 -> T), 30T.
-* Hand-written. Topology after the paper's q27_STI_HF (split sub-rail detectors, feed-forward
+* Topology after the paper's q27_STI_HF (split sub-rail detectors, feed-forward
 * shifters, LVT helper, NOR2 + rise filter on the VMID gate), re-sized for SKY130A (evtrit).
 * Nets: LD low-detector output (VSS..VMID, at VMID iff A = T); HD high-detector output
 * (VMID..VDD, at VMID iff A = +1); LB (full swing, low iff A = T) and L = not LB; H (full swing,
 * high iff A = +1) and HB = not H; E (high iff A = 0) and EB = not E.
 * No transistor path joins two supplies in any of the three steady states (static power is
 * leakage only); see docs/ternary-design.md.
+* Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
+* marks of an extraction (evtrit.provenance).
 .subckt sti_subrail A Y VDD VSS VMID
 * Low detector on the sub-rail [VSS, VMID]: MDLN and MDLP (LVT, isolated VMID n-well, body VMID).
 XMDLN LD A VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 m=3

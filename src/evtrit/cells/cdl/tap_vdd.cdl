@@ -1,3 +1,5 @@
-* tap_vdd: well or substrate tap: no devices. Hand-written.
+* tap_vdd: well or substrate tap: no devices.
+* Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
+* marks of an extraction (evtrit.provenance).
 .subckt tap_vdd VDD VSS VMID
 .ends

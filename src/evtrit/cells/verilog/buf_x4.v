@@ -1,5 +1,5 @@
 // buf_x4: binary buffer, x4 drive
-// Hand-written functional model. Power pins exist under USE_POWER_PINS.
+// Functional model (a source file, from the cell's function). Power pins exist under USE_POWER_PINS.
 `timescale 1ns/1ps
 `celldefine
 module buf_x4 (A, Y

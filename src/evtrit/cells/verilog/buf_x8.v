@@ -1,5 +1,5 @@
 // buf_x8: binary buffer, x8 drive
-// Hand-written functional model. Power pins exist under USE_POWER_PINS.
+// Functional model (a source file, from the cell's function). Power pins exist under USE_POWER_PINS.
 `timescale 1ns/1ps
 `celldefine
 module buf_x8 (A, Y

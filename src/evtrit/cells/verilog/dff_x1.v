@@ -1,5 +1,5 @@
 // dff_x1: positive-edge D flip-flop (static, transmission-gate master-slave), x1
-// Hand-written functional model. Power pins exist under USE_POWER_PINS.
+// Functional model (a source file, from the cell's function). Power pins exist under USE_POWER_PINS.
 // Pins: D, CLK inputs; Q output. No reset: Q is unknown (x) until the first rising edge of CLK.
 `timescale 1ns/1ps
 `celldefine

@@ -1,4 +1,4 @@
-// fill_2: no logic (tap, fill or decap). Hand-written model: power pins only.
+// fill_2: no logic (tap, fill or decap). Model: power pins only.
 `timescale 1ns/1ps
 `celldefine
 module fill_2 (

@@ -1,5 +1,5 @@
 // inv_x4: binary inverter, x4 drive
-// Hand-written functional model. Power pins exist under USE_POWER_PINS.
+// Functional model (a source file, from the cell's function). Power pins exist under USE_POWER_PINS.
 `timescale 1ns/1ps
 `celldefine
 module inv_x4 (A, Y

@@ -1,5 +1,5 @@
 // ls_dcvs: 4T DCVS level shifter, VSS-VMID complementary inputs to full swing
-// Hand-written functional model. Power pins exist under USE_POWER_PINS.
+// Functional model (a source file, from the cell's function). Power pins exist under USE_POWER_PINS.
 `timescale 1ns/1ps
 `celldefine
 module ls_dcvs (A, B, Y

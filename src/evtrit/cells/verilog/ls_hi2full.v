@@ -1,5 +1,5 @@
 // ls_hi2full: level shifter, VMID-VDD input to full swing (non-inverting)
-// Hand-written functional model. Power pins exist under USE_POWER_PINS.
+// Functional model (a source file, from the cell's function). Power pins exist under USE_POWER_PINS.
 `timescale 1ns/1ps
 `celldefine
 module ls_hi2full (A, Y

@@ -1,5 +1,5 @@
 // nand2_x1: 2-input NAND
-// Hand-written functional model. Power pins exist under USE_POWER_PINS.
+// Functional model (a source file, from the cell's function). Power pins exist under USE_POWER_PINS.
 `timescale 1ns/1ps
 `celldefine
 module nand2_x1 (A, B, Y

@@ -1,5 +1,5 @@
 // sti: standard ternary inverter, 20T baseline.
-// Hand-written functional model. Ternary pins use the 2-bit ABI:
+// Functional model (a source file, from the cell's function). Ternary pins use the 2-bit ABI:
 // 2'b11 = T, 2'b00 = 0, 2'b01 = +1, 2'b10 = invalid (propagates as invalid).
 `timescale 1ns/1ps
 `celldefine

@@ -1,4 +1,4 @@
-// tap_vmid: no logic (tap, fill or decap). Hand-written model: power pins only.
+// tap_vmid: no logic (tap, fill or decap). Model: power pins only.
 `timescale 1ns/1ps
 `celldefine
 module tap_vmid (

@@ -5,7 +5,7 @@ drawn, verified and characterized by our own Python code on [gdstk](https://pypi
 and composed into a shuttle test-structure macro. A cell counts only when the kit's sign-off
 tools call it good: Magic DRC (full) and the kit's KLayout deck between tap cells and in the
 abutment array, netgen LVS against the cell's schematic (a source file written from the
-circuit; no command writes one from a layout) with its port order checked, ngspice on the Magic-extracted
+circuit, never from a layout: see "Where the sources come from") with its port order checked, ngspice on the Magic-extracted
 netlist (R and C) at tt and ss, and a real OpenROAD block that places and routes every row cell.
 
 ## The two commands
@@ -40,7 +40,8 @@ same-width sky130_fd_sc_hd cell (`xor`); after pytest, beside the chain, the rin
 DRC, LVS, extracted) oscillating rail to rail at tt and ss (its tap node below 0.1 VDD and above
 0.9 VDD), with the whole path to its OUT pin in the same extracted run: every divided output and
 OUT measured (its last full period in the run) within 5 % of the ring frequency / 2^k, and OUT
-below 0.1 VDD and above 0.9 VDD into the pad load; the 20T `sti` ring reported beside it. The run ends with
+below 0.1 VDD and above 0.9 VDD into the pad load; the 20T `sti` ring reported beside it. The run fails
+if it changed, added or removed a file of the checkout (below), and ends with
 the not-yet-met list (below) and fails if the list is missing. Measured: **21.8 and 21.6 min on 2 cores** for the whole `bash .ci/run` on a fresh clone with an empty HOME (two runs pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-18, with the rings' whole-path runs and the Liberty checker simulating every entry of every table; landing check 21.3 and 21.1 min, the rest Debian packages, the virtual environment and the shared cases; in an earlier run one ngspice run of the unit tests' Liberty-checker case took 256 s where it takes under 2 s: the Liberty checker rewrites its work folder's `.spiceinit` before every run, and a run started in the same folder at that moment goes without it (its log: no compatibility mode, no one-thread setting); this fault is known and not yet mended); earlier runs of the same check on the same host took 19.7 to 45.1 min (22.3 and 25.0 min the two before these; 31.8 min a third run of this one whose two cores another run shared for its first 20 minutes), the spread the host's load (45.1 min while a macro build ran on its six other cores); the last run is stated under the cell table.
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
@@ -94,6 +95,33 @@ their run, date and cores; the commentary under "Beside sky130_fd_sc_hd" and "Li
 from the tables and reports beside it when it was written, and nothing compares it with them
 again.
 
+## Where the sources come from
+
+A cell's schematic (`src/evtrit/cells/cdl/<cell>.cdl`) is a source file written from the circuit,
+and its Verilog model (`src/evtrit/cells/verilog/<cell>.v`) one written from the cell's function;
+LVS against a netlist taken from the layout would prove nothing. `src/evtrit/provenance.py` holds
+them so, three ways:
+
+* **No command writes a source.** `evtrit cell` copies the schematic and model into its output
+  folder; nothing writes into `cells/cdl/` or `cells/verilog/`. The landing check, which runs every
+  command (build, extraction, LVS, characterization, the checker, the block, the structures),
+  takes the digest of every file of the checkout (git's tracked and not-ignored files) before its
+  stages and after them, and fails naming any file that changed, appeared or went.
+* **LVS refuses a schematic with a mark of an extraction**, in it or in a file it includes:
+  Magic's or KLayout's header, a device with diffusion areas or perimeters (`ad`, `as`, `pd`, `ps`),
+  a kit device numbered by the extractor (`X0`, `M$1`), an extractor's node name (`Y.t0`, `A.n1`,
+  `a_27_n53#`, `$5`), a bare R or C (every cell is kit devices only). netgen itself matches a
+  layout against its own extraction uniquely; with this, that LVS fails (`tests/test_checkers.py`).
+* **No project file says who did the work**: a file says what a source is and which command
+  writes what. `tests/test_provenance.py` scans every file of the checkout but those taken from
+  elsewhere (`tests/fixtures/`) and the check's own planted phrases (`tests/cases/provenance/`),
+  and every commit message, for the phrases that give the work to a person (the planted cases
+  list their forms).
+
+Not possible to check, and not checked: a netlist copied from an extraction and then cleared of
+every mark (devices renamed, areas and parasitics removed) passes LVS like a schematic; what
+holds against it is that no command of the project writes one.
+
 ## Where things are
 
 | what | where |
@@ -107,6 +135,7 @@ again.
 | router (grid A* with rule-aware spacing, notch checks, rip-up; in cells and between rows) | `src/evtrit/router.py` |
 | a cell's layout source | `src/evtrit/cells/<family>.py` (`physical.py`, `binary.py`, `sequential.py`, `ternary.py`) |
 | a cell's schematic (a source file, never written from a layout) | `src/evtrit/cells/cdl/<cell>.cdl` (ternary design note: `docs/ternary-design.md`) |
+| where the sources come from (the marks of an extraction, the wording scan, the checkout before and after a run) | `src/evtrit/provenance.py`, `tests/test_provenance.py` |
 | a cell's Verilog model (ternary pins in the 2-bit ABI) | `src/evtrit/cells/verilog/<cell>.v` |
 | a cell's bench | `src/evtrit/bench/logic.py` (binary), `ternary.py` (ternary, shifters, clamp), `sequential.py` (dff) |
 | decoding windows and pass marks (one place) | `src/evtrit/bench/levels.py` |
