@@ -103,10 +103,14 @@ LVS against a netlist taken from the layout would prove nothing. `src/evtrit/pro
 them so, three ways:
 
 * **No command writes a source.** `evtrit cell` copies the schematic and model into its output
-  folder; nothing writes into `cells/cdl/` or `cells/verilog/`. The landing check, which runs every
-  command (build, extraction, LVS, characterization, the checker, the block, the structures),
+  folder; nothing writes into `cells/cdl/` or `cells/verilog/`. The landing check runs the
+  commands that build, extract, compare and simulate the cells (the cells, the abutment array,
+  the views and the Liberty, the checker, the XOR, the block, the structures and the rings); it
   takes the digest of every file of the checkout (git's tracked and not-ignored files) before its
-  stages and after them, and fails naming any file that changed, appeared or went.
+  stages and after them, and fails naming any file that changed, appeared or went. The commands
+  it does not run (`evtrit macro` and `make verify`, `evtrit sheet`, `compare`, `docs`, `readme`,
+  `make routebench`) write into `build/`, `reports/`, `docs/` and README.md by design and only
+  read the schematics; no check runs them for this.
 * **LVS refuses a schematic with a mark of an extraction**, in it or in a file it includes:
   Magic's or KLayout's header, a device with diffusion areas or perimeters (`ad`, `as`, `pd`, `ps`),
   a kit device numbered by the extractor (`X0`, `M$1`), an extractor's node name (`Y.t0`, `A.n1`,
