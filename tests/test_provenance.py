@@ -160,8 +160,8 @@ def test_schematic_without_marks_passes(what):
 
 
 def test_every_library_schematic_is_free_of_marks():
-    assert {c.name: provenance.schematic_marks(c.cdl) for c in cells.all_cells()
-            if provenance.schematic_marks(c.cdl)} == {}
+    marks = {c.name: provenance.schematic_marks(c.cdl) for c in cells.all_cells()}
+    assert {name: m for name, m in marks.items() if m} == {}
 
 
 def test_included_file_is_read(tmp_path):
