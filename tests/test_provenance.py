@@ -2,6 +2,7 @@
 schematic with a mark of an extraction is refused, and a run that writes a file of the checkout
 is named. Each check with its planted cases just past and just inside."""
 import itertools
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -21,9 +22,10 @@ def test_no_project_file_gives_the_work_to_a_person():
 
 
 def test_no_commit_message_gives_the_work_to_a_person():
-    log = subprocess.run(["git", "log", "--format=%h %B%x00"], cwd=REPO, capture_output=True, text=True,
-                         check=True).stdout
-    msgs = [m.strip() for m in log.split("\0") if m.strip()]
+    msgs = provenance.commit_messages(REPO)
+    if msgs is None:    # a copy without git's records carries no message to read
+        assert not (REPO / ".git").exists()
+        return
     assert msgs
     hits = [f"{m.split()[0]}: {phrase}" for m in msgs for _, phrase in provenance.attributions(m)]
     assert hits == [], "\n".join(hits)
@@ -70,15 +72,79 @@ def test_words_that_give_no_work_to_a_person_pass(phrase):
         assert provenance.attributions(carrier.format(phrase)) == [], (phrase, kind)
 
 
-def _checkout(tmp_path: Path) -> Path:
+def _git(root: Path, *args: str) -> None:
+    subprocess.run(["git", "-c", "user.name=evtrit", "-c", "user.email=ci@evtrit.invalid", *args],
+                   cwd=root, check=True, capture_output=True)
+
+
+def _checkout(tmp_path: Path, files: dict[str, str] | None = None) -> Path:
+    """A git checkout with one commit, the project's own .gitignore and ``files``."""
     root = tmp_path / "repo"
-    for name, text in {"src/a.cdl": INV, "src/a.v": "// model\n", ".gitignore": "build/\n",
-                       "tests/fixtures/kit.txt": "notes from elsewhere\n"}.items():
+    files = {"src/a.cdl": INV, "src/a.v": "// model\n", ".gitignore": (REPO / ".gitignore").read_text(),
+             "tests/fixtures/kit.txt": "notes from elsewhere\n", **(files or {})}
+    for name, text in files.items():
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(text)
     subprocess.run(["git", "init", "-q", str(root)], check=True)
-    subprocess.run(["git", "add", "-A"], cwd=root, check=True)
+    _git(root, "add", "-A")
+    _git(root, "commit", "-q", "-m", "Cells: inv_x1")
     return root
+
+
+# what a run leaves beside the sources, which .gitignore hides, and what it does not hide
+LEFT = {"build/x.cdl": "*\n", "src/sub/build/y.txt": "*\n", ".venv/lib/pip/req.py": f"# {PAST[0]}\n",
+        "src/evtrit/__pycache__/m.pyc": "\0", "src/evtrit.egg-info/PKG-INFO": "*\n", "run.log": "*\n",
+        "out.spef": "*\n", "blk.def": "*\n", ".pytest_cache/v": "*\n", "src/c.pyc": "\0"}
+KEPT = {"tests/cases/orfs_logs/5_2_route.log": "[INFO GRT] routed\n", "src/build.py": "X = 1\n", "tools/build": "*\n",
+        "docs/logs.md": "# logs\n"}
+
+
+@pytest.mark.parametrize("form", ["own clone", "clone of another user", "copy without git's records"])
+def test_the_checkout_is_its_sources_in_every_form(tmp_path, monkeypatch, form):
+    root = _checkout(tmp_path, KEPT)
+    want = sorted(["src/a.cdl", "src/a.v", ".gitignore", "tests/fixtures/kit.txt", *KEPT, "src/b.cdl"])
+    (root / "src" / "b.cdl").write_text(INV)                               # new, not yet committed
+    for name, text in LEFT.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+    if form == "clone of another user":
+        monkeypatch.setenv("GIT_TEST_ASSUME_DIFFERENT_OWNER", "1")        # git: dubious ownership
+        assert provenance.commit_messages(root)[0].endswith("Cells: inv_x1")
+    if form == "copy without git's records":
+        shutil.rmtree(root / ".git")
+        assert provenance.commit_messages(root) is None
+    assert provenance.files(root) == want
+    assert [n for n, _ in provenance.text_files(root)] == [n for n in want if not n.startswith("tests/fixtures/")]
+
+
+def test_the_walk_agrees_with_git_on_the_project_ignore_rules(tmp_path):
+    root = _checkout(tmp_path, {**LEFT, **KEPT})     # git add -A keeps out what .gitignore hides
+    listed = provenance.files(root)
+    assert not set(LEFT) & set(listed) and set(KEPT) <= set(listed)
+    assert sorted(provenance._walk(root)) == listed
+
+
+def test_a_commit_message_is_read_from_a_clone_of_another_user(tmp_path, monkeypatch):
+    root = _checkout(tmp_path)
+    _git(root, "commit", "-q", "--allow-empty", "-m", f"Cells: the inverter, {PAST[0]}")
+    monkeypatch.setenv("GIT_TEST_ASSUME_DIFFERENT_OWNER", "1")
+    msgs = provenance.commit_messages(root)
+    assert len(msgs) == 2 and [len(provenance.attributions(m)) for m in msgs] == [1, 0]
+
+
+def test_git_records_it_cannot_read_are_an_error_not_an_empty_history(tmp_path):
+    root = _checkout(tmp_path)
+    shutil.rmtree(root / ".git")
+    (root / ".git").write_text("gitdir: /nonexistent\n")                 # records that lead nowhere
+    with pytest.raises(subprocess.CalledProcessError):
+        provenance.commit_messages(root)
+
+
+@pytest.mark.parametrize("pattern", ["src/**/x.log", "a\\#b"])
+def test_an_ignore_rule_the_reader_does_not_know_is_refused(tmp_path, pattern):
+    (tmp_path / ".gitignore").write_text(f"build/\n{pattern}\n")
+    with pytest.raises(ValueError, match="not read by evtrit.provenance"):
+        provenance.files(tmp_path)
 
 
 def test_scan_names_the_one_file_that_gives_the_work_to_a_person(tmp_path):

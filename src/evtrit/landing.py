@@ -165,6 +165,11 @@ DAMAGED = [
      "test_source_guard_names_each_file_a_run_writes"),
     ("a run that moved a file of the checkout, in the landing verdict", "test_provenance",
      "test_landing_fails_on_a_moved_file"),
+    ("the checkout read as a clone of another user and as a copy without git's records: its "
+     "sources, not build/ or .venv/ (landing check, wording check)", "test_provenance",
+     "test_the_checkout_is_its_sources_in_every_form"),
+    ("a commit message giving the work to a person, in a clone of another user (wording check)",
+     "test_provenance", "test_a_commit_message_is_read_from_a_clone_of_another_user"),
 ]
 
 

@@ -5,7 +5,8 @@ Verilog model (cells/verilog/<cell>.v) one written from its function. LVS agains
 taken from the layout would prove nothing, so three checks hold them so:
 
 * no command writes a source: the landing check takes the digest of every file of the checkout
-  (git's tracked and not-ignored files) before its stages and after them, and fails naming any
+  (``files``: git's tracked and not-ignored files, or what .gitignore does not hide in a copy
+  without git's records) before its stages and after them, and fails naming any
   file a stage changed, added or removed (``state``, ``changed``);
 * LVS refuses a schematic that carries a mark of an extraction (``extraction_marks``): Magic's or
   KLayout's header, a device with diffusion areas or perimeters (ad, as, pd, ps), a kit device
@@ -20,7 +21,9 @@ that no command of the project does so.
 """
 from __future__ import annotations
 
+import fnmatch
 import hashlib
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -103,18 +106,75 @@ def attributions(text: str) -> list[tuple[int, str]]:
 
 
 # -- the files of the checkout ---------------------------------------------------------------------
+def _git(root: Path, *args: str) -> str:
+    """git's output in root; a checkout that belongs to another user is read as well (a CI clone
+    made by one account and run by another: git would refuse it as of dubious ownership)."""
+    return subprocess.run(["git", "-c", "safe.directory=*", *args], cwd=root, capture_output=True,
+                          check=True).stdout.decode()
+
+
+def _ignore_rules(root: Path) -> list[tuple[bool, bool, bool, str]]:
+    """root/.gitignore as (negated, folders only, anchored to root, pattern); a form this reader
+    does not know ('**', a backslash) is refused, not guessed."""
+    rules = []
+    f = root / ".gitignore"
+    for ln in (f.read_text().splitlines() if f.is_file() else []):
+        ln = ln.strip()
+        if not ln or ln.startswith("#"):
+            continue
+        if "**" in ln or "\\" in ln:
+            raise ValueError(f"{f}: the pattern '{ln}' is not read by evtrit.provenance")
+        neg = ln.startswith("!")
+        ln = ln[neg:]
+        folder = ln.endswith("/")
+        ln = ln.rstrip("/")
+        rules.append((neg, folder, "/" in ln, ln.lstrip("/")))
+    return rules
+
+
+def _ignored(rel: str, is_dir: bool, rules: list[tuple[bool, bool, bool, str]]) -> bool:
+    """git's verdict on one path: the last pattern that matches it decides."""
+    out = False
+    for neg, folder, anchored, pat in rules:
+        if (is_dir or not folder) and fnmatch.fnmatchcase(rel if anchored else rel.rsplit("/", 1)[-1], pat):
+            out = not neg
+    return out
+
+
+def _walk(root: Path) -> set[str]:
+    """The files of a checkout without git's records (a copy, an archive): every file under root
+    that .gitignore does not hide, .git left out."""
+    rules, names = _ignore_rules(root), set()
+    for d, dirs, fnames in os.walk(root):
+        rel = Path(d).relative_to(root).as_posix()
+        pre = "" if rel == "." else rel + "/"
+        dirs[:] = sorted(x for x in dirs if x != ".git" and not _ignored(pre + x, True, rules))
+        names |= {pre + f for f in fnames if not _ignored(pre + f, False, rules)}
+    return names
+
+
 def files(root: Path) -> list[str]:
-    """The checkout's files, relative to root: git's tracked and untracked, not-ignored files
-    (every file under root when it is not a git checkout, __pycache__ left out)."""
+    """The checkout's files, relative to root: git's tracked and untracked, not-ignored files, or,
+    where root holds no git records or git cannot read them, every file that .gitignore does not
+    hide (``_walk``)."""
     root = Path(root)
-    try:
-        out = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                             cwd=root, capture_output=True, check=True).stdout.decode()
-        names = {n for n in out.split("\0") if n}
-    except (OSError, subprocess.CalledProcessError):
-        names = {p.relative_to(root).as_posix() for p in root.rglob("*")
-                 if p.is_file() and "__pycache__" not in p.parts and ".git" not in p.parts}
-    return sorted(names)
+    if (root / ".git").exists():
+        try:
+            return sorted(n for n in _git(root, "ls-files", "-z", "--cached", "--others",
+                                          "--exclude-standard").split("\0") if n)
+        except (OSError, subprocess.CalledProcessError):
+            pass
+    return sorted(_walk(root))
+
+
+def commit_messages(root: Path) -> list[str] | None:
+    """Every commit message of the checkout's history, each '<short hash> <message>'; None for a
+    checkout without git's records (there is no message to read). git failing on a checkout that
+    has them is an error, never an empty history."""
+    root = Path(root)
+    if not (root / ".git").exists():
+        return None
+    return [m.strip() for m in _git(root, "log", "--format=%h %B%x00").split("\0") if m.strip()]
 
 
 def state(root: Path) -> dict[str, str]:

@@ -106,8 +106,11 @@ them so, three ways:
   folder; nothing writes into `cells/cdl/` or `cells/verilog/`. The landing check runs the
   commands that build, extract, compare and simulate the cells (the cells, the abutment array,
   the views and the Liberty, the checker, the XOR, the block, the structures and the rings); it
-  takes the digest of every file of the checkout (git's tracked and not-ignored files) before its
-  stages and after them, and fails naming any file that changed, appeared or went. The commands
+  takes the digest of every file of the checkout before its stages and after them, and fails
+  naming any file that changed, appeared or went. The checkout's files are git's tracked and
+  not-ignored files, read also from a clone that belongs to another user (git's ownership check
+  set aside for this read); in a copy without git's records, every file that `.gitignore` does
+  not hide (build/, .venv/, logs and the rest stay out either way). The commands
   it does not run (`evtrit macro` and `make verify`, `evtrit sheet`, `compare`, `docs`, `readme`,
   `make routebench`) write into `build/`, `reports/`, `docs/` and README.md by design and only
   read the schematics; no check runs them for this.
@@ -119,8 +122,8 @@ them so, three ways:
 * **No project file says who did the work**: a file says what a source is and which command
   writes what. `tests/test_provenance.py` scans every file of the checkout but those taken from
   elsewhere (`tests/fixtures/`) and the check's own planted phrases (`tests/cases/provenance/`),
-  and every commit message, for the phrases that give the work to a person (the planted cases
-  list their forms).
+  and every commit message of the checkout's history (a copy without git's records has none to
+  read), for the phrases that give the work to a person (the planted cases list their forms).
 
 Not possible to check, and not checked: a netlist copied from an extraction and then cleared of
 every mark (devices renamed, areas and parasitics removed) passes LVS like a schematic; what
