@@ -73,8 +73,7 @@ def test_words_that_give_no_work_to_a_person_pass(phrase):
 
 
 def _git(root: Path, *args: str) -> None:
-    subprocess.run(["git", "-c", "user.name=evtrit", "-c", "user.email=ci@evtrit.invalid", *args],
-                   cwd=root, check=True, capture_output=True)
+    provenance._git(root, "-c", "user.name=evtrit", "-c", "user.email=ci@evtrit.invalid", *args)
 
 
 def _checkout(tmp_path: Path, files: dict[str, str] | None = None) -> Path:
@@ -85,7 +84,7 @@ def _checkout(tmp_path: Path, files: dict[str, str] | None = None) -> Path:
     for name, text in files.items():
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(text)
-    subprocess.run(["git", "init", "-q", str(root)], check=True)
+    _git(root, "init", "-q")
     _git(root, "add", "-A")
     _git(root, "commit", "-q", "-m", "Cells: inv_x1")
     return root
@@ -95,8 +94,8 @@ def _checkout(tmp_path: Path, files: dict[str, str] | None = None) -> Path:
 LEFT = {"build/x.cdl": "*\n", "src/sub/build/y.txt": "*\n", ".venv/lib/pip/req.py": f"# {PAST[0]}\n",
         "src/evtrit/__pycache__/m.pyc": "\0", "src/evtrit.egg-info/PKG-INFO": "*\n", "run.log": "*\n",
         "out.spef": "*\n", "blk.def": "*\n", ".pytest_cache/v": "*\n", "src/c.pyc": "\0"}
-KEPT = {"tests/cases/orfs_logs/5_2_route.log": "[INFO GRT] routed\n", "src/build.py": "X = 1\n", "tools/build": "*\n",
-        "docs/logs.md": "# logs\n"}
+KEPT = {"tests/cases/orfs_logs/5_2_route.log": "[INFO GRT] routed\n", "src/build.py": "X = 1\n",
+        "tools/build": "*\n", "docs/logs.md": "# logs\n"}
 
 
 @pytest.mark.parametrize("form", ["own clone", "clone of another user", "copy without git's records"])
