@@ -27,10 +27,12 @@ one after another, each spread over the cores. A stage that fails does not stop 
 summary shows all of them, and the exit code is non-zero if anything failed or a damaged case was
 not caught. The run ends with the not-yet-met list and fails if the list is missing.
 
-Every command of the project runs in a landing check, so it also holds that none writes a source
-(a schematic, a model, a committed view or report): the checkout's files are the same bytes after
-the stages as before them, or the check fails naming those that changed, appeared or went
-(provenance.state; build/ and the other ignored folders are the stages' own).
+The check also holds that none of the commands its stages run writes a source (a schematic, a
+model, a committed view or report): the checkout's files are the same bytes after the stages as
+before them, or the check fails naming those that changed, appeared or went (provenance.state;
+build/ and the other ignored folders are the stages' own). The commands it does not run (evtrit
+macro and make verify, sheet, compare, docs, readme, make routebench) write reports/, docs/ and
+README.md by design; no check runs them for this (README, "Where the sources come from").
 """
 from __future__ import annotations
 
