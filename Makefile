@@ -31,7 +31,6 @@ debian:
 
 # every cell's views into build/lib (GDS, CDL, LEF, Verilog)
 library: setup
-	@mkdir -p $(BUILD)/lib
 	@for c in $$($(PYTHON) -c "from evtrit import cells; print(' '.join(c.name for c in cells.all_cells()))"); do \
 	  $(PYTHON) -m evtrit.cli cell $$c --out $(BUILD)/lib >/dev/null || exit 1; done
 	@echo "views of every cell in $(BUILD)/lib"
@@ -101,7 +100,7 @@ docs-text: setup
 # docs/: the design documents written from docs/src/ (every figure filled in from the repository)
 # and docs/template.png, two rows of real cells rendered by KLayout
 docs: docs-text
-	$(PYTHON) -c "from pathlib import Path; from evtrit.views import render; render.template_picture(Path('docs/template.png'), Path('$(BUILD)/docs'))"
+	$(PYTHON) -m evtrit.views.render --png docs/template.png --build $(BUILD)/docs
 
 # the landing check (CI): every stage of spec.md's "Checks on every landing" and a summary table
 test: setup

@@ -11,8 +11,9 @@
 #   EVTRIT_SDC       constraints
 #   EVTRIT_OUT       output directory (build/block/openroad)
 #   EVTRIT_THREADS   OpenROAD threads (the job's cores)
-#   EVTRIT_RCX_RULES the kit's OpenRCX rules (route.tcl); empty when the kit has none, and then
-#                    the parasitics are estimated from global routing (reported as such)
+#   EVTRIT_RCX_RULES the kit's OpenRCX rules (route.tcl), always given by python -m evtrit.block
+#                    (it refuses a kit without them); left empty, the parasitics are estimated
+#                    from global routing (reported as such)
 proc need_env {name} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts "EVTRIT_ERROR missing environment variable $name"

@@ -33,9 +33,6 @@ REPO = Path(__file__).resolve().parents[2]
 FLOW = REPO / "flow" / "openroad"
 LIB = REPO / "lib"
 CASES = REPO / "tests" / "cases"
-TECH_LEF = "sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
-KLAYOUT_MAP = "klayout/tech/sky130A.map"
-RCX_RULES = "openlane/rules.openrcx.sky130A.nom.calibre"
 CORNERS = ("tt", "ss")
 SUPPLIES = cells.SUPPLIES
 PHYSICAL = ("tap_vdd", "tap_vss", "tap_vmid", "fill_1", "fill_2", "fill_4")   # placed by the flow
@@ -503,10 +500,10 @@ def merge_gds(def_path: Path, cells_path: Path, lef: Path, top: str, pins: list,
     workdir.mkdir(parents=True, exist_ok=True)
     L = pdk.layer
     layers = ("li1", "met1", "met2", "met3", "met4", "met5")
-    cfg = {"map": str(pdk.tech_file(KLAYOUT_MAP)), "lefs": [str(pdk.ref_file(TECH_LEF)), str(lef)],
+    cfg = {"map": str(pdk.tech_file(pdk.KLAYOUT_MAP)), "lefs": [str(pdk.ref_file(pdk.TECH_LEF)), str(lef)],
            "cells_gds": str(cells_path), "def": str(def_path), "top": top, "out": str(out),
            "pins": pins, "stdc": list(L("areaid", "standardc")), "masters": sorted(masters),
-           "min_area": {k: [*L(k), a, sp] for k, (a, sp) in min_areas(pdk.ref_file(TECH_LEF)).items()},
+           "min_area": {k: [*L(k), a, sp] for k, (a, sp) in min_areas(pdk.ref_file(pdk.TECH_LEF)).items()},
            "patches": str(workdir / "patches.json"),
            "pin_layers": {k: list(L(k, "pin")) for k in layers},
            "label_layers": {k: list(L(k, "label")) for k in layers}}
@@ -622,14 +619,10 @@ def run(build: Path | str = "build", top: str = "block", verilog: Path | None = 
         # -- OpenROAD ------------------------------------------------------------------------------
         log("OpenROAD: floorplan, taps, power grid, placement, fill, routing")
         ordir = root / "openroad"
-        env = {"EVTRIT_TECH_LEF": pdk.ref_file(TECH_LEF), "EVTRIT_LEF": lef,
+        env = {"EVTRIT_TECH_LEF": pdk.ref_file(pdk.TECH_LEF), "EVTRIT_LEF": lef,
                "EVTRIT_LIB": libs["tt"], "EVTRIT_VERILOG": verilog, "EVTRIT_TOP": top,
                "EVTRIT_SDC": sdc, "EVTRIT_OUT": ordir, "EVTRIT_THREADS": threads(),
-               "EVTRIT_RCX_RULES": ""}
-        try:
-            env["EVTRIT_RCX_RULES"] = pdk.tech_file(RCX_RULES)
-        except pdk.PdkError:
-            log(f"no {RCX_RULES} in the kit: parasitics estimated from global routing")
+               "EVTRIT_RCX_RULES": pdk.tech_file(pdk.RCX_RULES)}
         res.threads = env["EVTRIT_THREADS"]
         try:
             text = openroad(env, root, timeout, flow)
@@ -737,6 +730,8 @@ def main(argv=None) -> int:
     ap.add_argument("--every-cell", action="store_true",
                     help="fail unless the block uses every row cell of the library (the test block)")
     a = ap.parse_args(argv)
+    if (rc := pdk.refused("block")):
+        return rc
     r = run(a.build, a.top, a.verilog, a.sdc, a.lef, every_cell=a.every_cell)
     print(r.summary())
     return 0 if r.ok else 1

@@ -9,6 +9,8 @@ import tempfile
 import time
 from pathlib import Path
 
+from . import pdk
+
 
 class UsageError(Exception):
     pass
@@ -50,8 +52,8 @@ def cmd_cell(a) -> int:
         cells.get(a.name)
     except KeyError as e:
         raise UsageError(str(e.args[0]))
-    out = _writable_dir(a.out)
-    for p in flow.write_views(a.name, out):
+    files = flow.view_texts(a.name)   # drawn before the output folder is made
+    for p in flow.write_views(files, _writable_dir(a.out)):
         print(p)
     return 0
 
@@ -211,7 +213,8 @@ def _structure(kind: str, a) -> int:
         raise UsageError(f"{kind}: {e.args[0] if e.args else e}")
 
 
-def main(argv=None) -> int:
+def parser() -> Parser:
+    """Every command; kit=True on those that read the kit (checked before they write anything)."""
     p = Parser(prog="evtrit", description="SKY130A binary and balanced-ternary standard cells")
     sub = p.add_subparsers(dest="cmd", required=True, parser_class=Parser)
     s = sub.add_parser("list", help="every cell with its family and status")
@@ -220,27 +223,27 @@ def main(argv=None) -> int:
     s = sub.add_parser("cell", help="write one cell's views: GDS, CDL, LEF, Verilog, Liberty")
     s.add_argument("name")
     s.add_argument("--out", required=True)
-    s.set_defaults(fn=cmd_cell)
+    s.set_defaults(fn=cmd_cell, kit=True)
     s = sub.add_parser("check", help="build and verify cells (DRC, LVS, extracted simulation)")
     s.add_argument("cells", nargs="*")
     s.add_argument("-j", "--jobs", type=int, default=int(os.environ.get("EVTRIT_JOBS", os.cpu_count() or 2)))
     s.add_argument("--build", default="build")
-    s.set_defaults(fn=cmd_check)
+    s.set_defaults(fn=cmd_check, kit=True)
     s = sub.add_parser("sim", help="ternary bench on the extracted netlist: DC window, arcs, power")
     s.add_argument("name")
     s.add_argument("--corners", default="tt,ss")
     s.add_argument("--out", default="build/sim")
     s.add_argument("--build", default="build")
-    s.set_defaults(fn=cmd_sim)
+    s.set_defaults(fn=cmd_sim, kit=True)
     s = sub.add_parser("library", help="write the library LEF and Verilog stubs (lib/)")
     s.add_argument("--out", default="lib")
     s.set_defaults(fn=cmd_library)
     s = sub.add_parser("liberty", help="characterize cells into Liberty files (lib/); python -m evtrit.libcheck checks them",
                        add_help=False)
-    s.set_defaults(fn=None, passthrough="liberty")
+    s.set_defaults(fn=None, passthrough="liberty", kit=True)
     s = sub.add_parser("compare", help="our binary cells beside the nearest sky130_fd_sc_hd cells (reports/compare.md)",
                        add_help=False)
-    s.set_defaults(fn=None, passthrough="compare")
+    s.set_defaults(fn=None, passthrough="compare", kit=True)
     s = sub.add_parser("readme", help="refresh README.md's cell table from the last run")
     s.add_argument("--build", default="build")
     s.set_defaults(fn=cmd_readme)
@@ -249,32 +252,37 @@ def main(argv=None) -> int:
     s.set_defaults(fn=cmd_docs)
     s = sub.add_parser("abut", help="abutment array of every cell, both DRC decks")
     s.add_argument("--build", default="build")
-    s.set_defaults(fn=cmd_abut)
-    # test structures and the macro (src/evtrit/structures.py implements these)
+    s.set_defaults(fn=cmd_abut, kit=True)
+    # test structures and the macro (src/evtrit/structures/ implements these)
     s = sub.add_parser("ro", help="enabled ring oscillator of N stages of CELL with its readout")
     s.add_argument("--cell", required=True)
     s.add_argument("--stages", type=int, required=True)
     s.add_argument("--out", default="build/structures")
-    s.set_defaults(fn=lambda a: _structure("ro", a))
+    s.set_defaults(fn=lambda a: _structure("ro", a), kit=True)
     s = sub.add_parser("chain", help="delay chain of CELL with N taps brought out through buffers")
     s.add_argument("--cell", required=True)
     s.add_argument("--taps", type=int, required=True)
     s.add_argument("--out", default="build/structures")
-    s.set_defaults(fn=lambda a: _structure("chain", a))
+    s.set_defaults(fn=lambda a: _structure("chain", a), kit=True)
     s = sub.add_parser("array", help="addressable array of cells with decoders and an output line")
     s.add_argument("--rows", type=int, required=True)
     s.add_argument("--cols", type=int, required=True)
     s.add_argument("--cell", default=None)
     s.add_argument("--out", default="build/structures")
-    s.set_defaults(fn=lambda a: _structure("array", a))
+    s.set_defaults(fn=lambda a: _structure("array", a), kit=True)
     s = sub.add_parser("macro", help="compose the default shuttle macro (then `make verify`)")
     s.add_argument("--out", default="build/macro")
     s.add_argument("--reuse", action="store_true",
                    help="keep a structure's passing record from an earlier run in --out when its GDS is the same bytes and its benches the same code")
-    s.set_defaults(fn=lambda a: _structure("macro", a))
+    s.set_defaults(fn=lambda a: _structure("macro", a), kit=True)
     s = sub.add_parser("sheet", help="the bring-up sheet (Markdown and CSV) from extracted simulations")
     s.add_argument("--out", default="reports")
     s.set_defaults(fn=lambda a: _structure("sheet", a))
+    return p
+
+
+def main(argv=None) -> int:
+    p = parser()
     try:
         argv = list(sys.argv[1:] if argv is None else argv)
         if argv and argv[0] in ("liberty", "compare"):   # their own parsers take the rest
@@ -284,8 +292,10 @@ def main(argv=None) -> int:
             from .bench import compare
             return compare.main(argv[1:])
         a = p.parse_args(argv)
+        if getattr(a, "kit", False):
+            pdk.require()       # before the command makes a folder or writes a file
         return a.fn(a)
-    except UsageError as e:
+    except (UsageError, pdk.PdkError) as e:
         print(f"evtrit: error: {e}", file=sys.stderr)
         return 2
     except KeyboardInterrupt:

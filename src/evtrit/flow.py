@@ -63,8 +63,8 @@ def view_texts(name: str) -> dict[str, bytes]:
     return out
 
 
-def write_views(name: str, outdir: Path) -> list[Path]:
-    files = view_texts(name)
+def write_views(files: dict[str, bytes], outdir: Path) -> list[Path]:
+    """The views of view_texts() into outdir, each through a temporary file; all or none."""
     outdir.mkdir(parents=True, exist_ok=True)
     written = []
     try:

@@ -47,7 +47,7 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from . import provenance
+from . import pdk, provenance
 
 REPO = Path(__file__).resolve().parents[2]
 NOT_YET_MET = REPO / "reports" / "not-yet-met.md"
@@ -172,6 +172,14 @@ DAMAGED = [
      "test_the_checkout_is_its_sources_in_every_form"),
     ("a commit message giving the work to a person, in a clone of another user (wording check)",
      "test_provenance", "test_a_commit_message_is_read_from_a_clone_of_another_user"),
+    ("the kit named nokit, or no kit root, for every command that reads the kit: one line, exit 2, "
+     "no folder or file (kit check)", "test_kit", "test_a_wrong_kit_costs_one_line_and_no_file"),
+    ("a kit without one of the files evtrit reads, each in turn (kit check)", "test_kit",
+     "test_the_kit_check_names_the_one_missing_file"),
+    ("a kit root that is empty, not a folder or without the kit; a kit that is not sky130A (kit check)",
+     "test_kit", "test_the_kit_check_names_what_is_wrong"),
+    ("a kit file that reads wrong: layer properties without a layer (evtrit cell leaves no folder)",
+     "test_kit", "test_a_kit_file_that_reads_wrong_costs_one_line_and_no_file"),
 ]
 
 
@@ -424,6 +432,8 @@ def main(argv=None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=int(os.environ.get("EVTRIT_JOBS", os.cpu_count() or 2)))
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
+    if (rc := pdk.refused("landing")):
+        return rc
     os.environ["EVTRIT_JOBS"] = str(a.jobs)
     build = Path(a.build).resolve()
     (build / "landing").mkdir(parents=True, exist_ok=True)

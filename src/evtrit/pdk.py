@@ -1,4 +1,6 @@
-"""The kit: paths under $PDK_ROOT and the layer map, read at run time from the kit's own files.
+"""The kit: the files evtrit reads under $PDK_ROOT/$PDK, the check that they are all there
+(require, the first step of every command that reads the kit) and the layer map, read at run time
+from the kit's own files.
 
 Layer and purpose numbers are never retyped here: they come from the kit's KLayout layer
 properties file (libs.tech/klayout/tech/sky130A.lyp), whose entries read
@@ -10,29 +12,83 @@ import functools
 import hashlib
 import os
 import re
+import sys
 import tempfile
 from pathlib import Path
 
 
 class PdkError(RuntimeError):
-    pass
+    """The kit is not there, or not whole: one line naming what is missing."""
+
+
+KIT = "sky130A"   # the one kit evtrit draws, verifies and characterizes for
+
+# every file of the kit that evtrit reads, under libs.tech/ and libs.ref/ of $PDK_ROOT/$PDK
+MAGICRC = "magic/sky130A.magicrc"
+MAGIC_TECH = "magic/sky130A.tech"
+KLAYOUT_LYP = "klayout/tech/sky130A.lyp"
+KLAYOUT_MAP = "klayout/tech/sky130A.map"
+KLAYOUT_DRC = "klayout/drc/sky130A_mr.drc"
+NETGEN_SETUP = "netgen/sky130A_setup.tcl"
+SPICE_LIB = "combined/sky130.lib.spice"
+RCX_RULES = "openlane/rules.openrcx.sky130A.nom.calibre"
+KIT_LIB = "sky130_fd_sc_hd"
+TECH_LEF = f"{KIT_LIB}/techlef/{KIT_LIB}__nom.tlef"
+KIT_GDS = f"{KIT_LIB}/gds/{KIT_LIB}.gds"
+KIT_LEF = f"{KIT_LIB}/lef/{KIT_LIB}.lef"
+TECH_FILES = (MAGICRC, MAGIC_TECH, KLAYOUT_LYP, KLAYOUT_MAP, KLAYOUT_DRC, NETGEN_SETUP, SPICE_LIB, RCX_RULES)
+REF_FILES = (TECH_LEF, KIT_GDS, KIT_LEF)
 
 
 def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
+    root = os.environ.get("PDK_ROOT", "")
     if not root:
-        raise PdkError("PDK_ROOT is not set (expected the open_pdks install holding sky130A)")
+        raise PdkError(f"the kit root is not set: PDK_ROOT must name the folder that holds {KIT}")
     return Path(root)
 
 
 def pdk_name() -> str:
-    return os.environ.get("PDK", "sky130A")
+    return os.environ.get("PDK", KIT)
+
+
+def require() -> Path:
+    """The kit's folder, after one check that it is the kit and that every file evtrit reads is
+    in it; otherwise PdkError naming the first thing missing. Every command that reads the kit
+    calls this before it writes anything, so a wrong or missing kit costs one line and no file."""
+    root = pdk_root()
+    if not root.is_dir():
+        raise PdkError(f"the kit root PDK_ROOT={root} is not a folder")
+    name = pdk_name()
+    if not name:
+        raise PdkError(f"PDK is set but empty: unset it or set it to {KIT}")
+    kit = root / name
+    if not kit.is_dir():
+        raise PdkError(f"no kit {name} under the kit root {root} (PDK={name}, PDK_ROOT={root})")
+    if name != KIT:
+        raise PdkError(f"the kit {name} under {root} is not {KIT}, the one kit evtrit is drawn for (PDK={name})")
+    missing = [f"libs.tech/{f}" for f in TECH_FILES if not (kit / "libs.tech" / f).is_file()]
+    missing += [f"libs.ref/{f}" for f in REF_FILES if not (kit / "libs.ref" / f).is_file()]
+    if missing:
+        more = f" and {len(missing) - 1} more file(s) evtrit reads" if len(missing) > 1 else ""
+        raise PdkError(f"the kit {name} under {root} has no {missing[0]}{more}")
+    return kit
+
+
+def refused(prog: str) -> int:
+    """0 when the kit is there; otherwise the one line of why on stderr and 2, the exit code of
+    bad input (an entry point's first step: ``if (rc := pdk.refused("xor")): return rc``)."""
+    try:
+        require()
+    except PdkError as e:
+        print(f"{prog}: error: {e}", file=sys.stderr)
+        return 2
+    return 0
 
 
 def tech_dir() -> Path:
     d = pdk_root() / pdk_name() / "libs.tech"
     if not d.is_dir():
-        raise PdkError(f"kit tech directory not found: {d}")
+        raise PdkError(f"kit tech folder not found: {d}")
     return d
 
 
@@ -48,14 +104,6 @@ def ref_file(rel: str) -> Path:
     if not p.exists():
         raise PdkError(f"kit file not found: {p}")
     return p
-
-
-MAGICRC = "magic/sky130A.magicrc"
-MAGIC_TECH = "magic/sky130A.tech"
-KLAYOUT_LYP = "klayout/tech/sky130A.lyp"
-KLAYOUT_DRC = "klayout/drc/sky130A_mr.drc"
-NETGEN_SETUP = "netgen/sky130A_setup.tcl"
-SPICE_LIB = "combined/sky130.lib.spice"
 
 
 @functools.lru_cache(maxsize=None)

@@ -26,7 +26,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import block, cells
+from . import block, cells, pdk
 from .cli import Parser, UsageError
 from .geom import write_text
 from .verify.run import ToolError
@@ -241,6 +241,8 @@ def main(argv=None) -> int:
     except UsageError as e:
         print(f"routebench: error: {e}", file=sys.stderr)
         return 2
+    if (rc := pdk.refused("routebench")):
+        return rc
     root = (Path(a.build) / "routebench").resolve()
     root.mkdir(parents=True, exist_ok=True)
     date = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")

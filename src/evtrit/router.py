@@ -603,7 +603,7 @@ def kit_tracks(tlef: str | None = None) -> dict[str, tuple[str, float, float]]:
     out = dict(KIT_TRACKS)
     try:
         from . import pdk
-        path = Path(tlef) if tlef else pdk.ref_file("sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+        path = Path(tlef) if tlef else pdk.ref_file(pdk.TECH_LEF)
         text = path.read_text()
     except Exception:  # noqa: BLE001 - the table above is the same data
         return out

@@ -61,9 +61,7 @@ from ..verify.run import ToolError
 from ..charlib.waves import crossing, integral, read_wrdata, value_at
 from .levels import rails
 
-KIT_LIB = "sky130_fd_sc_hd"
-KIT_GDS = f"{KIT_LIB}/gds/{KIT_LIB}.gds"
-KIT_LEF = f"{KIT_LIB}/lef/{KIT_LIB}.lef"
+KIT_LIB, KIT_GDS, KIT_LEF = pdk.KIT_LIB, pdk.KIT_GDS, pdk.KIT_LEF
 SLEW_NS = 0.04              # input ramp 20-80%
 LOAD_FF = 15.0              # fixed load
 FANOUT = 4
@@ -701,6 +699,8 @@ def main(argv=None) -> int:
                     help="diagnostic: short the resistors of these nets (comma-separated, e.g. VSS) "
                          "in OUR netlists; the report then goes to <build>/compare_short.md unless --out")
     a = ap.parse_args(argv)
+    if (rc := pdk.refused("evtrit compare")):
+        return rc
     short = tuple(x.strip() for x in a.short_r.split(",") if x.strip())
     if short and a.out == str(REPORT):
         a.out = str(Path(a.build) / "compare_short.md")

@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import cells
+from .. import cells, pdk
 from ..verify import spice
 from . import CharError
 from .combinational import characterize_corner, no_logic
@@ -119,6 +119,8 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=str(LIB_DIR), help="directory of the Liberty files (default lib/)")
     ap.add_argument("--build", default=str(BUILD / "charlib"))
     a = ap.parse_args(argv)
+    if (rc := pdk.refused("evtrit liberty")):
+        return rc
     names = a.cells or [c.name for c in cells.all_cells() if c.row]
     unknown = [n for n in names if n not in {c.name for c in cells.all_cells()}]
     if unknown:

@@ -14,6 +14,7 @@ import time
 from pathlib import Path
 
 from .. import cells as C
+from .. import pdk
 from ..geom import atomic_path
 from . import compare as CMP
 from . import decks as D
@@ -104,6 +105,8 @@ def main(argv=None) -> int:
     ap.add_argument("--records", help="reuse the records of an earlier run (no simulation)")
     ap.add_argument("--markdown", help="also write the summary as a short Markdown report (reports/libcheck.md)")
     a = ap.parse_args(argv)
+    if (rc := pdk.refused("libcheck")):
+        return rc
     t0 = time.time()
     try:
         lib_dir = Path(a.lib)

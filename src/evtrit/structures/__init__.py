@@ -65,9 +65,11 @@ def _readout(out: Path) -> dict | None:
     return rec.get("sim", {}).get("corners")
 
 
-def _finish(rec: dict) -> int:
+def _finish(rec: dict, out: Path) -> int:
+    """The structure's verdict and figures on stdout; its report is out/NAME/NAME.md (run.run
+    writes it also for a structure that stopped before its GDS)."""
     from .run import _f
-    print(f"{rec['name']}: {'ok' if rec.get('ok') else 'FAIL'}; report {Path(rec.get('files', {}).get('gds', '')).with_suffix('.md')}")
+    print(f"{rec['name']}: {'ok' if rec.get('ok') else 'FAIL'}; report {Path(out).resolve() / rec['name'] / (rec['name'] + '.md')}")
     if "error" in rec:
         print(f"  {rec['error']}")
         return 1
@@ -93,22 +95,22 @@ def cli_ro(a) -> int:
     d = designs.ring(a.cell, a.stages)
     out = _out(a)
     rec = run.run(d, out, readout=_readout(out))
-    return _finish(rec)
+    return _finish(rec, out)
 
 
 def cli_chain(a) -> int:
     from . import designs, run
     d = designs.chain(a.cell, a.taps)
-    rec = run.run(d, _out(a))
-    return _finish(rec)
+    out = _out(a)
+    return _finish(run.run(d, out), out)
 
 
 def cli_array(a) -> int:
     from . import designs, macro, run
     cell = a.cell or ("sti_subrail" if macro.have("sti_subrail") else "inv_x1")
     d = designs.array(a.rows, a.cols, cell)
-    rec = run.run(d, _out(a))
-    return _finish(rec)
+    out = _out(a)
+    return _finish(run.run(d, out), out)
 
 
 def cli_macro(a) -> int:

@@ -23,7 +23,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from .. import cells
+from .. import cells, pdk
 from ..geom import Layout, snap, write_text
 from . import RecordError, core, designs, load_record, run
 from .core import SUPPLIES
@@ -253,7 +253,6 @@ lv.save_image(r"{png}", {w}, {h})
 def render_png(gds: Path, png: Path, width: int = 1200, height: int = 2400) -> Path:
     """The macro's floorplan: structures (named by their text label in the channel at the top
     of each), cells as named boxes, and the routing on met1..met4, drawn by KLayout."""
-    from .. import pdk
     from ..verify.run import ToolError, run as run_tool
     gds, png = Path(gds).resolve(), Path(png).resolve()
     png.parent.mkdir(parents=True, exist_ok=True)
@@ -327,6 +326,8 @@ def main(argv=None) -> int:
     p.add_argument("--out", default="build/macro")
     p.add_argument("--threads", type=int, default=int(os.environ.get("EVTRIT_JOBS", 2)))
     a = p.parse_args(argv)
+    if (rc := pdk.refused("macro verify")):
+        return rc
     try:
         rec = verify(Path(a.out), a.threads)
     except Exception as e:

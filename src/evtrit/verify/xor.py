@@ -41,9 +41,7 @@ from .. import template as T
 from ..geom import Layout
 from .run import ToolError, run
 
-KIT_LIB = "sky130_fd_sc_hd"
-KIT_GDS = f"{KIT_LIB}/gds/{KIT_LIB}.gds"
-KIT_LEF = f"{KIT_LIB}/lef/{KIT_LIB}.lef"
+KIT_LIB, KIT_GDS, KIT_LEF = pdk.KIT_LIB, pdk.KIT_GDS, pdk.KIT_LEF
 LAYERS = ("diff", "poly", "met1")
 KIT_ROW = 2.72   # the kit's unithd row height (checked against the LEF below)
 
@@ -372,6 +370,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=None, help="parallel cell builds (default: all cores)")
     ap.add_argument("--threshold", type=float, default=0.0, help="um2 at or below which a pair counts as equal")
     a = ap.parse_args(argv)
+    if (rc := pdk.refused("xor")):
+        return rc
     try:
         res = check(a.cells or None, a.workdir, threshold_um2=a.threshold, jobs=a.jobs,
                     progress=lambda s: print(s, flush=True))

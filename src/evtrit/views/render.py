@@ -66,3 +66,25 @@ def template_picture(png: Path, workdir: Path) -> Path:
     gds = workdir / "template_rows.gds"
     top.write_gds(gds)
     return render(gds, top.name, png, hide_layers=(235,))
+
+
+def main(argv=None) -> int:
+    """python -m evtrit.views.render: docs/template.png (make docs)."""
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(prog="python -m evtrit.views.render", description=main.__doc__)
+    ap.add_argument("--png", default="docs/template.png")
+    ap.add_argument("--build", default="build/docs", help="work folder of the picture's GDS")
+    a = ap.parse_args(argv)
+    if (rc := pdk.refused("render")):
+        return rc
+    try:
+        print(template_picture(Path(a.png), Path(a.build)))
+    except ToolError as e:
+        print(f"render: error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

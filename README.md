@@ -69,9 +69,15 @@ KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `mak
 | `evtrit docs [--check]` | write docs/ from docs/src/, every figure filled in from the repository; `--check` lists stale documents, README blocks behind their reports and bad paths |
 
 Bad input (unknown cell, bad option, an output directory that cannot be written, missing or
-damaged macro records for `evtrit sheet`) gives one line on stderr and exit code 2, and leaves
-nothing half-written (views, structure GDS and the sheet's files are written to temporary files
-and renamed, a set of files only when all are written). `evtrit sheet` reads the records of
+damaged macro records for `evtrit sheet`, a wrong or missing kit) gives one line on stderr and exit
+code 2, and leaves nothing half-written (views, structure GDS and the sheet's files are written to temporary files
+and renamed, a set of files only when all are written). Every command and `python -m` entry
+point that reads the kit checks it before it makes a folder or writes a file
+(`evtrit.pdk.require`): `PDK_ROOT` set and a folder, `PDK` unset or `sky130A`, the kit under it,
+and each kit file evtrit reads (the Magic, KLayout, netgen, SPICE and OpenRCX files of
+`libs.tech`, the sky130_fd_sc_hd tech LEF, LEF and GDS of `libs.ref`); the line names the first
+thing missing (with `PDK=nokit`: `evtrit: error: no kit nokit under the kit root ...`). `list`,
+`library`, `readme`, `docs` and `sheet` never read the kit and run without it. `evtrit sheet` reads the records of
 `evtrit macro` and never starts the macro build itself. Limits that decide a result are counts
 (router expansions, detailed-route iterations, simulation steps); wall-clock time-outs only guard
 against a hung tool, and a run stopped by one gives no figure.
@@ -133,7 +139,7 @@ holds against it is that no command of the project writes one.
 
 | what | where |
 |---|---|
-| kit paths and layer map (read from the kit's `sky130A.lyp` at run time) | `src/evtrit/pdk.py` |
+| the kit: its check, the files evtrit reads, the layer map (read from the kit's `sky130A.lyp` at run time) | `src/evtrit/pdk.py` |
 | rule table (kit rule names, values checked against both decks) | `src/evtrit/rules.py`, `tests/test_foundation.py` |
 | row template (bands, rails, VMID track, row edges, tap policy) | `src/evtrit/template.py`, `docs/template.md` |
 | design documents (written by `evtrit docs` from their sources; the check of their figures and paths) | `docs/src/`, `src/evtrit/docs.py`, `tests/test_docs.py` |
