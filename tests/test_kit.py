@@ -60,8 +60,8 @@ BAD = {   # kind -> (kit variables, words the one line must hold)
 }
 
 
-def _run(args: list[str], cwd: Path, env: dict) -> subprocess.CompletedProcess:
-    return subprocess.run([PY, *args], cwd=cwd, env=env, capture_output=True, text=True, timeout=300)
+def _run(args: list[str], cwd: Path, env: dict, exe: str = PY) -> subprocess.CompletedProcess:
+    return subprocess.run([exe, *args], cwd=cwd, env=env, capture_output=True, text=True, timeout=300)
 
 
 def _left(d: Path) -> list[str]:
@@ -85,25 +85,27 @@ def test_every_command_is_sorted_by_its_use_of_the_kit():
     assert found == ENTRY_MODULES
 
 
+def _refused_alone(p: subprocess.CompletedProcess, ran_in: Path, words: list[str]) -> None:
+    """Exit 2, one line on stderr holding every word, and the folder it ran in still empty."""
+    lines = p.stderr.strip().splitlines()
+    assert p.returncode == 2, (p.returncode, p.stderr[-2000:])
+    assert len(lines) == 1 and all(w in lines[0] for w in words), p.stderr
+    assert _left(ran_in) == []
+
+
 @pytest.mark.parametrize("kind", sorted(BAD))
 @pytest.mark.parametrize("command", sorted(KIT_RUNS))
 def test_a_wrong_kit_costs_one_line_and_no_file(tmp_path, command, kind):
     kit, words = BAD[kind]
-    p = _run(KIT_RUNS[command], tmp_path, _env(**kit))
-    lines = p.stderr.strip().splitlines()
-    assert p.returncode == 2, (p.returncode, p.stderr[-2000:])
-    assert len(lines) == 1 and all(w in lines[0] for w in words), p.stderr
-    assert _left(tmp_path) == []
+    _refused_alone(_run(KIT_RUNS[command], tmp_path, _env(**kit)), tmp_path, words)
 
 
-@pytest.mark.parametrize("env", [dict(PDK="nokit"), dict(unset=True)], ids=["nokit", "unset_root"])
-def test_the_console_script(tmp_path, env):
+@pytest.mark.parametrize("kind", sorted(BAD))
+def test_the_console_script(tmp_path, kind):
     """evtrit cell inv_x1 --out out1, as a user types it, with the kit named nokit or no kit root."""
-    kit = dict(PDK_ROOT=None) if env.get("unset") else dict(PDK="nokit", PDK_ROOT=os.environ.get("PDK_ROOT"))
-    p = subprocess.run([str(Path(PY).parent / "evtrit"), "cell", "inv_x1", "--out", "out1"], cwd=tmp_path,
-                       env=_env(**kit), capture_output=True, text=True, timeout=300)
-    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, p.stderr
-    assert _left(tmp_path) == []
+    kit, words = BAD[kind]
+    p = _run(["cell", "inv_x1", "--out", "out1"], tmp_path, _env(**kit), exe=str(Path(PY).parent / "evtrit"))
+    _refused_alone(p, tmp_path, words)
 
 
 def test_commands_without_the_kit_work_without_it(tmp_path):
