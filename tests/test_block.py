@@ -175,7 +175,8 @@ def test_vmid_cell_left_off_its_strap_is_caught(tmp_path):
 FLOW_INPUTS = {"EVTRIT_TECH_LEF", "EVTRIT_LEF", "EVTRIT_LIB", "EVTRIT_VERILOG", "EVTRIT_TOP",
                "EVTRIT_SDC", "EVTRIT_OUT", "EVTRIT_THREADS", "EVTRIT_RCX_RULES",       # flow.tcl
                "EVTRIT_NETLIST", "EVTRIT_SPEF",                                        # sta.tcl
-               "EVTRIT_RTL", "EVTRIT_NETLIST_OUT"}                                     # synth.tcl
+               "EVTRIT_RTL", "EVTRIT_NETLIST_OUT",                                     # synth.tcl
+               "EVTRIT_MODELS", "EVTRIT_DEPTH"}                                        # equiv.tcl
 
 
 def test_flow_scripts_read_only_their_inputs():

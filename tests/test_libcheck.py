@@ -24,6 +24,7 @@ import pytest
 
 from evtrit.libcheck import combinational as K
 from evtrit.libcheck import compare as CMP
+from evtrit.libcheck import declared
 from evtrit.libcheck import decks as D
 from evtrit.libcheck import measure as M
 from evtrit.libcheck import reader
@@ -153,9 +154,9 @@ def baseline(committed, sim) -> reader.Library:
             lc.pins[p].rise_capacitance, lc.pins[p].fall_capacitance, lc.pins[p].capacitance = r, f, (r + f) / 2
         leak = rec["leakage"]
         lc.leakage = sum(leak.values()) / len(leak)
-        states = {k: CMP._parse_key(k) for k in leak}
+        states = {k: CMP.parse_key(k) for k in leak}
         for w in lc.when:
-            sel = [leak[k] for k, s in states.items() if CMP._eval_when(w, s)]
+            sel = [leak[k] for k, s in states.items() if declared.holds_in(w, s)]
             lc.when[w] = sum(sel) / len(sel)
         for k in lc.states:
             lc.states[k] = leak[k]
@@ -558,6 +559,12 @@ def record_of(lib: reader.Library, cell: str) -> dict:
     return rec
 
 
+def table_failures(rec: dict, lc: reader.Cell, lib: reader.Library) -> list[dict]:
+    """The failures of a record_of record: its tables' (it holds no DC levels, pins or supplies,
+    whose entries test_libcheck_declared checks against a simulation of every row cell)."""
+    return [f for f in CMP.failures(CMP.compare_cell(rec, lc, lib).points) if f["entry"] not in declared.ENTRIES]
+
+
 def tables_of(lc: reader.Cell):
     """(entry, where prefix, table) of every timing and energy table of a cell."""
     for o, pin in sorted(lc.pins.items()):
@@ -591,7 +598,7 @@ def test_every_table_entry_meets_a_measurement(libs, corner, cell):
     lib = libs[corner]
     lc = lib.cells[cell]
     rec = record_of(lib, cell)
-    assert not [CMP.line(f) for f in CMP.failures(CMP.compare_cell(rec, lc, lib).points)]
+    assert not [CMP.line(f) for f in table_failures(rec, lc, lib)]
     n = 0
     for entry, where, tab in tables_of(lc):
         rel, ab = CMP.TOLERANCES[CMP.ENTRY_TOL[entry]]["grid"]
@@ -615,7 +622,7 @@ def test_every_table_entry_meets_a_measurement(libs, corner, cell):
                               else f"{where} @({tab.index_1[i]:g} ns)"))
                 n += 1
             try:
-                bad = {(f["entry"], f["where"]) for f in CMP.failures(CMP.compare_cell(rec, lc, lib).points)}
+                bad = {(f["entry"], f["where"]) for f in table_failures(rec, lc, lib)}
             finally:
                 tab.values = copy.deepcopy(keep)
             assert bad - {(entry, mid)} == want, (entry, where, sorted(bad ^ want))
@@ -623,7 +630,7 @@ def test_every_table_entry_meets_a_measurement(libs, corner, cell):
     # a record without one of its points: there, and only there, "not measured"
     key = sorted(rec["arcs"])[0]
     gone = rec["arcs"][key]["points"].pop("s1l1")
-    bad = CMP.failures(CMP.compare_cell(rec, lc, lib).points)
+    bad = table_failures(rec, lc, lib)
     assert bad and all(f.get("why") == "not measured" and f"@({gone['slew']:g} ns, {gone['load']:g} pF)" in f["where"]
                        for f in bad), [CMP.line(f) for f in bad]
 
@@ -676,7 +683,36 @@ def test_table_off_the_checked_index_is_caught(libs, which, k, caught):
                                "expect": e, "passed": e == "pass"}
                               for kd in ("setup", "hold") for d in ("rise", "fall")
                               for tag, sd, sc in S.constraint_points() if tag != "mid" for e in ("pass", "fail")]
-    assert not [CMP.line(f) for f in CMP.failures(CMP.compare_cell(rec, lc, lib).points)]
+    assert not [CMP.line(f) for f in table_failures(rec, lc, lib)]
     tab.index_1[1] += k
-    bad = CMP.failures(CMP.compare_cell(rec, lc, lib).points)
+    bad = table_failures(rec, lc, lib)
     assert {f["entry"] for f in bad} == ({"index"} if caught else set()), [CMP.line(f) for f in bad]
+
+
+# ---- the shared damaged case: one cell's logic function wrong -----------------------------------
+FUNCTION_CASE = Path(os.environ.get("EVTRIT_LIBERTY_FUNCTION_CASE",
+                                    ROOT / "tests" / "fixtures" / "c-liberty-function"))
+FUNCTION_CASES = {"nand2_as_nor": ("nand2_x1", {"function"}),
+                  "iso_pins_swapped": ("iso_clamplo", {"function"}),
+                  "tgate_enable_swapped": ("tgate", {"function", "three_state"})}
+
+
+@pytest.mark.parametrize("folder", sorted(FUNCTION_CASES))
+def test_function_case_caught(tmp_path, folder):
+    """The checker's command on a copy of the tt library with one cell's function (and tgate's
+    three_state) written wrong exits 1; its failures are that cell's logic entries alone, each
+    a state whose measured output the Liberty gets wrong, and every table of the cell agrees."""
+    import json
+    import subprocess
+    import sys
+    cell, want = FUNCTION_CASES[folder]
+    report = tmp_path / "report.json"
+    p = subprocess.run([sys.executable, "-m", "evtrit.libcheck", "--lib", str(FUNCTION_CASE / folder), "--cells",
+                        cell, "--corners", "tt", "-j", "2", "--build", str(tmp_path / "build"), "--report",
+                        str(report)], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 1, p.stdout[-2000:] + p.stderr[-2000:]
+    fails = json.loads(report.read_text())["failures"]
+    assert {(f["cell"], f["entry"]) for f in fails} == {(cell, e) for e in want}, [CMP.line(f) for f in fails]
+    assert f"libcheck {cell} tt_025C_1v80: FAIL" in p.stdout
+    for f in fails:
+        assert f["lib"] != f["meas"] and f"FAIL {CMP.line(f)}" in p.stdout, CMP.line(f)

@@ -93,6 +93,70 @@ def test_synthesis_leaves_no_assign(tmp_path):
     assert {"tiehi", "tielo", "buf_x4", "dff_x1"} <= set(masters)
 
 
+# ---- the synthesized netlist computes its RTL (flow/yosys/equiv.tcl) ---------------------------------
+WRONG_NAND = Path(__file__).parent / "fixtures" / "c-liberty-function" / "nand2_as_nor" / "evtrit__tt_025C_1v80.lib"
+NOR_NAND = ("module t(input a, b, c, output y, z);\n"
+            "  assign y = ~(a | b);\n  assign z = ~(a & c);\nendmodule\n")
+
+
+def test_a_function_the_liberty_gets_wrong_fails_synthesis(tmp_path):
+    """On a library whose nand2_x1 says it is a NOR, synthesis maps a NOR onto nand2_x1: gcd and
+    a two-gate design fail the proof; on the committed library both pass, the NOR on nor2_x1."""
+    rtl = tmp_path / "t.v"
+    rtl.write_text(NOR_NAND)
+    net = routebench.synthesize(rtl, "t", tmp_path / "good" / "t.v")
+    assert sorted(m for m, _, _ in net.insts) == ["nand2_x1", "nor2_x1"]
+    for design, top in ((rtl, "t"), (GCD, "gcd")):
+        with pytest.raises(routebench.ToolError, match=f"does not compute {top} within "
+                           f"{routebench.EQUIV_DEPTH} cycles: its outputs differ from the RTL's"):
+            routebench.synthesize(design, top, tmp_path / "wrong" / f"{top}.v", WRONG_NAND)
+
+
+def test_a_wrong_gate_in_the_netlist_fails_the_proof(tmp_path):
+    """One gcd gate changed in the synthesized netlist (a nand2_x1 made a nor2_x1, and one made
+    an inverter's input the other net) fails; the netlist as written passes."""
+    out = tmp_path / "gcd.v"
+    net = routebench.synthesize(GCD, "gcd", out)
+    text = out.read_text()
+    for damaged in (text.replace("nand2_x1 ", "nor2_x1 ", 1), _swap_first_inputs(text)):
+        bad = tmp_path / "bad" / "gcd.v"
+        bad.parent.mkdir(exist_ok=True)
+        bad.write_text(damaged)
+        with pytest.raises(routebench.ToolError, match="its outputs differ from the RTL's"):
+            routebench.check_function(GCD, "gcd", bad, block.parse_verilog(bad, "gcd"))
+    routebench.check_function(GCD, "gcd", out, net)
+
+
+def _swap_first_inputs(text: str) -> str:
+    """The first nor2_x1 whose A and B nets differ gets A on a net of another gate (B's of the
+    next nand2_x1): one wrong wire."""
+    import re
+    nand = re.search(r"nand2_x1 \S+ \(\s*\.A\(([^)]+)\),\s*\.B\(([^)]+)\)", text)
+    m = re.search(r"(nor2_x1 \S+ \(\s*\.A\()([^)]+)(\))", text)
+    assert nand and m and m.group(2) != nand.group(2)
+    return text[:m.start(2)] + nand.group(2) + text[m.end(2):]
+
+
+@pytest.mark.parametrize("stages,caught", [(routebench.EQUIV_DEPTH - 1, True), (routebench.EQUIV_DEPTH, False)])
+def test_the_proof_reaches_its_depth(tmp_path, stages, caught):
+    """The proof is bounded: a netlist whose output differs from the RTL's only after a shift
+    register of ``stages`` flip-flops (the RTL passes d, the netlist !d) fails when the difference
+    reaches the output within EQUIV_DEPTH cycles (stages + 1 <= depth) and is not seen beyond."""
+    def sr(name, inv):
+        return (f"module {name}(input clk, d, output q);\n  reg [{stages - 1}:0] s;\n"
+                f"  always @(posedge clk) s <= {{s[{stages - 2}:0], {'~' if inv else ''}d}};\n"
+                f"  assign q = s[{stages - 1}];\nendmodule\n")
+    gold, gate = tmp_path / "gold.v", tmp_path / "gate.v"
+    gold.write_text(sr("sr", False))
+    gate.write_text(sr("sr", True))
+    net = routebench.synthesize(gate, "sr", tmp_path / "net" / "sr.v")
+    if caught:
+        with pytest.raises(routebench.ToolError, match="its outputs differ"):
+            routebench.check_function(gold, "sr", tmp_path / "net" / "sr.v", net)
+    else:
+        routebench.check_function(gold, "sr", tmp_path / "net" / "sr.v", net)
+
+
 def test_missing_rtl_exits_2_with_one_line(tmp_path):
     p = subprocess.run([sys.executable, "-m", "evtrit.routebench", "--no-kit", "--build", str(tmp_path),
                         "--rtl", str(tmp_path / "missing.v"), "--report", str(tmp_path / "r.md")],

@@ -9,13 +9,7 @@
 # (evtrit.routebench sets these and passes no other EVTRIT_ variable of the caller's environment)
 yosys -import
 
-proc need_env {name} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts stderr "EVTRIT_ERROR missing environment variable $name"
-    exit 2
-  }
-  return $::env($name)
-}
+source [file join [file dirname [info script]] env.tcl]
 set rtl  [need_env EVTRIT_RTL]
 set top  [need_env EVTRIT_TOP]
 set lib  [need_env EVTRIT_LIB]

@@ -33,6 +33,10 @@ from .verify.run import ToolError
 
 REPO = block.REPO
 SYNTH = REPO / "flow" / "yosys" / "synth.tcl"
+EQUIV = REPO / "flow" / "yosys" / "equiv.tcl"
+# clock cycles of the bounded proof that a synthesized netlist computes its RTL (every input
+# sequence, reset or not): a reset and five cycles reach every gate of gcd from its ports (6 s)
+EQUIV_DEPTH = 6
 SDC = block.CASES / "gcd.sdc"
 LIBERTY = block.LIB / "evtrit__tt_025C_1v80.lib"
 REPORT = REPO / "reports" / "routing.md"
@@ -64,7 +68,28 @@ def synthesize(rtl: Path, top: str, out: Path, lib: Path = LIBERTY) -> block.Net
             cells.get(master)
         except KeyError:
             raise ToolError(f"{out}: instance {name} of {master}, not a cell of the library") from None
+    check_function(rtl, top, out, net)
     return net
+
+
+def check_function(rtl: Path, top: str, netlist: Path, net: block.Netlist, depth: int = EQUIV_DEPTH) -> None:
+    """flow/yosys/equiv.tcl: a bounded proof (Yosys ``miter -equiv`` and ``sat``) that the netlist,
+    on the cells' own Verilog models (each held to its extracted cell by the truth benches),
+    gives the RTL's outputs in every cycle of every input sequence of ``depth`` cycles from an
+    unknown state (an output the RTL leaves x is not compared). A function the Liberty gets
+    wrong (a NAND written as a NOR) is mapped wrongly by synthesis and fails here; a difference
+    first visible after ``depth`` cycles is not seen. Raises ToolError; log beside the netlist."""
+    masters = sorted({m for m, _, _ in net.insts})
+    env = dict(block.tool_env(EVTRIT_RTL=rtl, EVTRIT_TOP=top, EVTRIT_NETLIST=netlist, EVTRIT_DEPTH=depth,
+                              EVTRIT_MODELS=" ".join(str(cells.get(m).verilog) for m in masters)), TMPDIR="/tmp")
+    p = subprocess.run(["yosys", "-c", str(EQUIV)], env=env, cwd=netlist.parent, stdin=subprocess.DEVNULL,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
+    logf = netlist.with_suffix(".equiv.log")
+    logf.write_text(p.stdout)
+    if p.returncode != 0 or "EVTRIT_EQUIV_PASS" not in p.stdout:
+        why = "its outputs differ from the RTL's" if "proof did fail" in p.stdout else \
+            ([ln for ln in p.stdout.splitlines() if "ERROR" in ln] or ["?"])[-1]
+        raise ToolError(f"{netlist} does not compute {top} within {depth} cycles: {why}; see {logf}")
 
 
 # ---- the kit's run: OpenROAD-flow-scripts' logs ------------------------------------------------------

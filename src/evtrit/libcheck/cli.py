@@ -1,8 +1,10 @@
 """python -m evtrit.libcheck --lib DIR [--cells ...] [--corners tt,ss] -j N --build DIR [--report F]
 
 Checks every entry type of the Liberty files evtrit__<corner>.lib in DIR against the checker's
-own simulation of the extracted cells; prints one line per cell and corner, a summary per entry
-type (points, worst disagreement), writes a JSON report; exit 1 on any failure, 2 on bad input.
+own simulation of the extracted cells: every table entry, and each cell's function, three-state
+condition, flip-flop group, pins and supplies and the header's units, thresholds and corner;
+prints one line per cell and corner, a summary per entry type (points, worst disagreement),
+writes a JSON report; exit 1 on any failure, 2 on bad input.
 """
 from __future__ import annotations
 
@@ -77,7 +79,9 @@ def markdown(summ: dict, corners: list[str], names: list[str], seconds: float, j
          f"Last run {date}: {len(names)} row cells at "
          f"{', '.join(corners)}, {n} points, {nf} outside tolerance, {seconds:.0f} s wall with {jobs} jobs. "
          "A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; "
-         "off-grid: the interior point, against the table's bilinear interpolation).", "",
+         "off-grid: the interior point, against the table's bilinear interpolation). What the Liberty "
+         "states beside its tables (function, three_state, ff, pins, supplies, header) must equal "
+         "the cell exactly.", "",
          "| entry | tolerance grid / off-grid | points | failed | worst point: error, share of its tolerance "
          "(cell, corner, point) |",
          "|---|---|---|---|---|"]

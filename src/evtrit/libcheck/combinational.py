@@ -77,7 +77,7 @@ def _ramp(c, g, p: str, slew: float, corner: D.Corner, te: tuple[float, float]) 
     a = g.a if p == g.pin else inverse(g.a)
     b = g.b if p == g.pin else inverse(g.b)
     va, vb = volts(c, p, a, corner), volts(c, p, b, corner)
-    tr = slew / 0.6
+    tr = slew / (D.SLEW_HI - D.SLEW_LO)
     return [(0, va), (te[0], va), (te[0] + tr, vb), (te[1], vb), (te[1] + tr, va)]
 
 
@@ -134,7 +134,7 @@ def _meas(c, g, n: str, k0: str, corner: D.Corner, te, H: float, ins, outs) -> l
             f"let ec_{k0} = integ(p_{k0})"]
     for e in (0, 1):
         t0, tw = te[e], te[e] + H * 0.98
-        vin50 = (va + vb) / 2
+        vin50 = va + D.DELAY_AT * (vb - va)
         for p in ins:
             meas.append(f"meas tran q_{k0}_{e}_{p} integ i(vi{n}{p}) from={t0:g}n to={tw:g}n")
         if g.cap_only:
@@ -151,9 +151,9 @@ def _meas(c, g, n: str, k0: str, corner: D.Corner, te, H: float, ins, outs) -> l
                 band = 0.01 * (v0 - v1)      # on the start side of the final level
                 meas += [
                     f"meas tran d_{k} trig v(i{n}{g.pin}) val={vin50:g} cross=1 td={t0:g}n "
-                    f"targ v(o{n}{o}) val={(v0 + v1) / 2:g} cross=1 td={t0:g}n",
-                    f"meas tran t_{k} trig v(o{n}{o}) val={v0 + 0.2 * (v1 - v0):g} cross=1 td={t0:g}n "
-                    f"targ v(o{n}{o}) val={v0 + 0.8 * (v1 - v0):g} cross=1 td={t0:g}n",
+                    f"targ v(o{n}{o}) val={v0 + D.DELAY_AT * (v1 - v0):g} cross=1 td={t0:g}n",
+                    f"meas tran t_{k} trig v(o{n}{o}) val={v0 + D.SLEW_LO * (v1 - v0):g} cross=1 td={t0:g}n "
+                    f"targ v(o{n}{o}) val={v0 + D.SLEW_HI * (v1 - v0):g} cross=1 td={t0:g}n",
                     f"meas tran ts_{k} when w_{k0}_{e}_{o}={band:g} cross=last"]
     return meas
 
@@ -230,7 +230,7 @@ def analyse(c, corner: D.Corner, info: dict, vals: dict, dc: dict, passflags: di
                         rec["unsettled_tags"].append(tag)
                         rec["errors"].append(f"{what}: output not settled ({ve:.4f} V against {v1:.4f} V)")
                         continue
-                    t50, tw = t0 + slew / 0.6 / 2 * 1e-9, (te[e] + 0.98 * H) * 1e-9
+                    t50, tw = t0 + slew / (D.SLEW_HI - D.SLEW_LO) * D.DELAY_AT * 1e-9, (te[e] + 0.98 * H) * 1e-9
                     e_static = (rec["static_w"][s_before] * (t50 - t0) + rec["static_w"][s_after] * (tw - t50))
                     # the load's energy from the source of the final level over the window:
                     # its charge C * (V_end - V_start) at V_final (the output's own levels at the

@@ -14,11 +14,12 @@ left out, whatever the records hold.
 """
 from __future__ import annotations
 
-import re
 import statistics
 
 from . import decks as D
+from . import declared
 from . import reader
+from .static import parse_key
 
 # entry type -> {"grid": (rel, abs), "offgrid": (rel, abs)}; abs in the entry's unit. Measured
 # agreement on a correct library (the committed tt and ss files, every entry of every table of
@@ -57,7 +58,7 @@ ENTRY_TOL = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "tra
              "cell_leakage_power": "leakage", "leakage_state": "leakage",
              "max_capacitance": "max_capacitance", "setup_rising": "constraint",
              "hold_rising": "constraint", "timing_sense": "sense", "timing_type": "sense", "arc": "sense",
-             "index": "sense"}
+             "index": "sense", **{e: "sense" for e in declared.ENTRIES}}
 
 
 def constraint_tol(s: float, tag: str) -> float:
@@ -138,22 +139,12 @@ def _points(measured: dict, xs, ys) -> list[tuple]:
                   if not isinstance(k, tuple)]
 
 
-def _eval_when(expr: str, state: dict[str, str]) -> bool:
-    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("*", " and ")
-    py = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or")
-                else str(state.get(m.group(1)) == "1"), py)
-    return bool(eval(py, {"__builtins__": {}}, {}))
-
-
-def _parse_key(key: str) -> dict[str, str]:
-    return dict(kv.split("=") for kv in key.split(",")) if key else {}
-
-
 def compare_cell(rec: dict, lc: reader.Cell | None, lib: reader.Library) -> Checker:
     ck = Checker(rec["cell"], rec["corner"])
     if lc is None:
         ck.flag("arc", "cell", False, "cell missing in the Liberty", "sense/exact")
         return ck
+    declared.cell_points(ck, rec, lc, lib)
     loads = D.loads(rec["cell"])
     # --- timing arcs and their power
     lib_arcs = {(o, a.related): a for o, p in lc.pins.items() for a in p.timing
@@ -228,9 +219,13 @@ def compare_cell(rec: dict, lc: reader.Cell | None, lib: reader.Library) -> Chec
     leak = rec.get("leakage", {})
     if leak:
         ck.num("cell_leakage_power", "cell", lc.leakage, statistics.mean(leak.values()))
-        states = {k: _parse_key(k) for k in leak}
+        states = {k: parse_key(k) for k in leak}
         for w, val in sorted(lc.when.items()):
-            sel = [leak[k] for k, s in states.items() if _eval_when(w, s)] if w else list(leak.values())
+            try:
+                sel = [leak[k] for k, s in states.items() if declared.holds_in(w, s)] if w else list(leak.values())
+            except declared.ExprError as e:
+                ck.flag("leakage_power", f"when {w}", False, str(e), "leakage")
+                continue
             ck.num("leakage_power", f"when {w}", val, statistics.mean(sel) if sel else None)
         tern = any(v not in ("0", "1") for s in states.values() for v in s.values()) or \
             any(k in lc.states for k in leak)
@@ -270,7 +265,9 @@ def compare_cell(rec: dict, lc: reader.Cell | None, lib: reader.Library) -> Chec
 def compare(records: list[dict], liberty) -> list[dict]:
     """All points of every record against a Liberty (text or reader.Library) of the same corner."""
     lib = liberty if isinstance(liberty, reader.Library) else reader.read(liberty)
-    out = []
+    ck = Checker("library", lib.corner_name)
+    declared.header_points(ck, lib)
+    out = [{"cell": ck.cell, "corner": ck.corner, **p} for p in ck.points]
     for rec in records:
         if rec["corner"] != lib.corner_name:
             raise ValueError(f"record of {rec['cell']} is for {rec['corner']}, the Liberty for {lib.corner_name}")

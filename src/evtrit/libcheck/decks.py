@@ -31,6 +31,13 @@ SEQ_LOAD = 0.0025                                          # pF, Q load of setup
 # output edge (ls_lo2full, tt) measures 1.3 % short at 25 ps and 5 % short at 50 ps
 TSTEP = "25p"
 RAILS = ("VSS", "VMID", "VDD")
+# How the checker measures; the Liberty's header must state the same (declared.header_points).
+DELAY_AT = 0.5                # delay: from 50 % of the input's swing to 50 % of the output's
+SLEW_LO, SLEW_HI = 0.2, 0.8   # a slew (table index and transition): 20 % to 80 % of the swing,
+SLEW_DERATE = 1.0             # as measured (no derate)
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "capacitive_load_unit": "1,pf",
+         "leakage_power_unit": "1nW"}       # energies in V x pF = pJ
+MAX_TRANSITION = 1.5          # ns, the limit of max_capacitance (spec, Timing setup of the P&R flow)
 SPICEINIT = ("* evtrit.libcheck: one thread per ngspice; the kit's spinit settings (fast loading)\n"
              "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
@@ -130,6 +137,17 @@ def extract(cell: str, workdir: Path) -> Extracted:
     canon = workdir / f"{cell}.sub.spice"
     canon.write_text("\n".join(out) + "\n")
     return Extracted(cell, canon, list(e.ports))
+
+
+def device_rails(x: Extracted) -> list[str]:
+    """The supplies that a device terminal of the extracted cell connects to (a node ``VMID.t2``
+    of the R network is VMID)."""
+    used = set()
+    for ln in x.spice.read_text().splitlines():
+        w = ln.split()
+        if w and w[0][:1] in "XxMm" and len(w) > 5:
+            used |= {t.split(".")[0] for t in w[1:5]}
+    return [r for r in RAILS if r in used]
 
 
 def instance(name: str, x: Extracted, conn: dict[str, str]) -> str:

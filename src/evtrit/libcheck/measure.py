@@ -20,6 +20,7 @@ from . import combinational as K
 from . import decks as D
 from . import sequential as S
 from . import static as ST
+from . import steps
 
 SLOW = 2.0        # half-period factor for the points of a cell that did not settle,
 SLOW_ROUNDS = 3   # applied again to the points still not settled, at most this many times
@@ -115,7 +116,7 @@ def run_batch(names: list[str], xs: dict, corner: D.Corner, workdir: str, dcs: d
 def run_dff(kind: str, x, corner: D.Corner, workdir: str, tests=None) -> dict:
     os.environ["OMP_NUM_THREADS"] = "1"
     if kind == "main":
-        return S.measure_main(x, corner, workdir)
+        return {**S.measure_main(x, corner, workdir), "sequence": steps.measure(x, corner, workdir)}
     return S.measure_constraints(x, corner, workdir, tests)
 
 
@@ -204,4 +205,6 @@ def measure(names: list[str], corners: list[D.Corner], workdir: Path, jobs: int 
                 r.update(res)
                 log(f"libcheck: [{time.time() - t0:6.1f} s] {cor.name} {kind} {what}")
             dispatch()
+    for (n, _), r in recs.items():
+        r.update(ST.declaration(C.get(n), xs[n]))
     return [recs[(n, c.name)] for c in corners for n in names if (n, c.name) in recs]

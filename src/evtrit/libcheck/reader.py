@@ -19,6 +19,7 @@ from liberty.parser import parse_liberty
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+STORAGE = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 
 
 class LibertyError(ValueError):
@@ -81,6 +82,11 @@ class Pin:
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
     max_capacitance: float | None = None
+    function: str | None = None
+    three_state: str | None = None
+    related_power: str | None = None
+    related_ground: str | None = None
+    clock: bool = False
     timing: list[Arc] = field(default_factory=list)
     power: dict[str, dict[str, Table]] = field(default_factory=dict)   # related ("" = own) -> tables
 
@@ -92,6 +98,10 @@ class Cell:
     when: dict[str, float]               # Liberty `when` expression -> nW
     states: dict[str, float]             # comment "A=T,EN=0" -> nW
     pins: dict[str, Pin]
+    pg_pins: dict[str, tuple[str, str]] = field(default_factory=dict)  # pg_pin -> (voltage_name, pg_type)
+    opposite: list[tuple[str, str]] = field(default_factory=list)  # pin_opposite pairs
+    # the storage groups: {"kind": "ff" | "latch" | ..., "names": (IQ, IQN), attribute -> expression}
+    storage: list[dict] = field(default_factory=list)
 
 
 @dataclass
@@ -102,6 +112,11 @@ class Library:
     voltage: float
     max_transition: float
     cells: dict[str, Cell]
+    # every simple attribute of the library group as written (units, thresholds, derates, ...)
+    # and the voltage_map (name -> V), for the statement of how the tables were measured
+    attrs: dict[str, str] = field(default_factory=dict)
+    voltage_map: dict[str, float] = field(default_factory=dict)
+    operating_conditions: dict[str, dict[str, float]] = field(default_factory=dict)
 
     @property
     def corner_name(self) -> str:
@@ -122,6 +137,11 @@ def _table(g, templates) -> Table:
         raise LibertyError(f"table {g.group_name}: shape {len(rows)}x{len(rows[0])} "
                            f"against index {len(i1)}x{len(i2)}")
     return Table(i1, i2, rows)
+
+
+def _str(g, key) -> str | None:
+    v = g.get(key)
+    return None if v is None else _s(v)
 
 
 def _opt(g, key):
@@ -167,8 +187,11 @@ def read(text: str) -> Library:
                     states[st] = float(val)
         pins = {}
         for p in c.get_groups("pin"):
-            pin = Pin(_s(p.args[0]), _s(p["direction"]), _opt(p, "capacitance"), _opt(p, "rise_capacitance"),
-                      _opt(p, "fall_capacitance"), _opt(p, "max_capacitance"))
+            pin = Pin(_s(p.args[0]), _s(p["direction"]) if p.get("direction") is not None else "",
+                      _opt(p, "capacitance"), _opt(p, "rise_capacitance"),
+                      _opt(p, "fall_capacitance"), _opt(p, "max_capacitance"),
+                      *(_str(p, k) for k in ("function", "three_state", "related_power_pin", "related_ground_pin")),
+                      _str(p, "clock") == "true")
             for t in p.get_groups("timing"):
                 arc = Arc(_s(t["related_pin"]), _s(t.get("timing_type") or "combinational"),
                           _s(t["timing_sense"]) if t.get("timing_sense") is not None else None)
@@ -183,6 +206,15 @@ def read(text: str) -> Library:
                                   for k in POWER_TABLES if ip.get_groups(k)}
             pins[pin.name] = pin
         lk = c.get("cell_leakage_power")
-        cells[cname] = Cell(cname, None if lk is None else float(lk), when, states, pins)
+        pg = {_s(g.args[0]): (_str(g, "voltage_name") or "", _str(g, "pg_type") or "") for g in c.get_groups("pg_pin")}
+        opp = [tuple(_s(x) for x in a.value) for a in c.attributes if a.name == "pin_opposite"]
+        storage = [{"kind": g.group_name, "names": tuple(_s(x) for x in g.args),
+                    **{a.name: _s(a.value) for a in g.attributes}}
+                   for kind in STORAGE for g in c.get_groups(kind)]
+        cells[cname] = Cell(cname, None if lk is None else float(lk), when, states, pins, pg, opp, storage)
+    attrs = {a.name: _s(a.value) if not isinstance(a.value, (list, tuple)) else ",".join(_s(x) for x in a.value)
+             for a in lib.attributes if a.name != "voltage_map"}
+    vmap = {_s(a.value[0]): float(a.value[1]) for a in lib.attributes if a.name == "voltage_map"}
+    opc = {_s(g.args[0]): {a.name: float(a.value) for a in g.attributes} for g in ocs}
     return Library(name, m.group(1), temp, float(lib["nom_voltage"]),
-                   float(lib.get("default_max_transition") or 0.0), cells)
+                   float(lib.get("default_max_transition") or 0.0), cells, attrs, vmap, opc)

@@ -1,6 +1,6 @@
 """Simulation of the flip-flop (dff_x1: D, CLK -> Q on the rising CLK edge) for the checker.
 
-Two ngspice sessions per corner:
+Two ngspice sessions per corner (and the step sequence of ``steps``):
 * ``main`` (independent of any Liberty): one transient run per point, ramps and load set by
   ``alter``: a copy for CLK -> Q at every (CLK slew, load) index point of the tables and one
   interior point off the grid, capturing 0, then 1 (Q rises), then 0 (Q falls), D changing half a
@@ -46,7 +46,7 @@ def clock_high(corner: D.Corner) -> float:
 
 
 def _ramp(t: float, v0: float, v1: float, slew: float) -> list[tuple[float, float]]:
-    return [(t, v0), (t + slew / 0.6, v1)]
+    return [(t, v0), (t + slew / (D.SLEW_HI - D.SLEW_LO), v1)]
 
 
 def _pts(v_init: float, edges: list[tuple[float, float, float]]) -> list[tuple[float, float]]:
@@ -155,10 +155,10 @@ def _clk_q_meas(n: str, W: float, vdd: float) -> list[str]:
     for e, (te, v0, v1) in enumerate(((T1 + 2 * W, 0, vdd), (T1 + 4 * W, vdd, 0))):
         k2 = f"{n}_{e}"
         tw = te + 0.9 * W
-        M += [f"meas tran d_{k2} trig v(ca) val={vdd / 2:g} rise=1 td={te:.10g}n "
-              f"targ v(qa) val={vdd / 2:g} cross=1 td={te:.10g}n",
-              f"meas tran t_{k2} trig v(qa) val={v0 + 0.2 * (v1 - v0):g} cross=1 td={te:.10g}n "
-              f"targ v(qa) val={v0 + 0.8 * (v1 - v0):g} cross=1 td={te:.10g}n",
+        M += [f"meas tran d_{k2} trig v(ca) val={D.DELAY_AT * vdd:g} rise=1 td={te:.10g}n "
+              f"targ v(qa) val={v0 + D.DELAY_AT * (v1 - v0):g} cross=1 td={te:.10g}n",
+              f"meas tran t_{k2} trig v(qa) val={v0 + D.SLEW_LO * (v1 - v0):g} cross=1 td={te:.10g}n "
+              f"targ v(qa) val={v0 + D.SLEW_HI * (v1 - v0):g} cross=1 td={te:.10g}n",
               f"meas tran vs_{k2} find v(qa) at={te:.10g}n", f"meas tran ve_{k2} find v(qa) at={tw:.10g}n",
               f"let w_{k2} = (v(qa) - ve_{k2}) * (time lt {tw:.10g}n) * (time gt {te:.10g}n)",
               f"meas tran ts_{k2} when w_{k2}={0.01 * (v0 - v1):g} cross=last",
@@ -306,13 +306,15 @@ def constraint_deck(x, corner: D.Corner, tests: list[dict]):
         if kind == "hold":
             dev.append((tB - W / 2, (1 - q_init) * vdd, 0.05))     # old D: the value Q must take
         sc, sd = t["sc"], t["sd"]
-        tm = tB + sc / 0.6 / 2
-        td = (tm - t["probe"] if kind == "setup" else tm + t["probe"]) - sd / 0.6 / 2
+        ramp = D.SLEW_HI - D.SLEW_LO
+        tm = tB + sc / ramp * D.DELAY_AT
+        td = (tm - t["probe"] if kind == "setup" else tm + t["probe"]) - sd / ramp * D.DELAY_AT
         dev.append((td, (q_new if kind == "setup" else 1 - q_new) * vdd, sd))
         clk += [(tA, vdd, sc), (tA + W, 0, sc), (tB, vdd, sc), (tB + W, 0, sc)]
-        M += [f"meas tran d_k{i} trig v(ck) val={vdd / 2:g} rise={2 * i + 2} "
-              f"targ v(qk) val={vdd / 2:g} cross=1 td={tB:.10g}n",
-              f"meas tran c2_k{i} when v(qk)={vdd / 2:g} cross=2 td={tB:.10g}n",
+        q50 = (1 - q_new) * vdd + D.DELAY_AT * (2 * q_new - 1) * vdd
+        M += [f"meas tran d_k{i} trig v(ck) val={D.DELAY_AT * vdd:g} rise={2 * i + 2} "
+              f"targ v(qk) val={q50:g} cross=1 td={tB:.10g}n",
+              f"meas tran c2_k{i} when v(qk)={q50:g} cross=2 td={tB:.10g}n",
               f"meas tran ve_k{i} find v(qk) at={tB + 0.9 * W:.10g}n"]
         t["_q_new"], t["_end"] = q_new, tB + 0.9 * W
     dev.sort()

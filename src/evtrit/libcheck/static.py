@@ -26,6 +26,24 @@ def volts(c, pin: str, level: str, corner: D.Corner) -> float:
     return corner.rail(hi if level == "1" else lo)
 
 
+def rails(c, pin: str) -> tuple[str, str]:
+    """The supplies of a pin's lowest and highest level as the checker drives or decodes it."""
+    lv = levels(c, pin)
+    by_volts = {0.0: "VSS", 0.5: "VMID", 1.0: "VDD"}
+    cor = D.Corner("unit", "tt", 0.0, 1.0)
+    return by_volts[volts(c, pin, lv[0], cor)], by_volts[volts(c, pin, lv[-1], cor)]
+
+
+def declaration(c, x: D.Extracted) -> dict:
+    """The checker's own account of a cell's pins, beside its records: every signal pin's
+    direction, levels and the rails of its lowest and highest level (its stimulus and its
+    decoding), the extracted cell's ports and the supplies its devices connect to
+    (declared.pin_points holds the Liberty to these)."""
+    return {"pins": {p: {"direction": d, "levels": list(levels(c, p)), "rails": list(rails(c, p))}
+                     for p, d in c.pins.items()},
+            "ports": list(x.ports), "device_rails": D.device_rails(x)}
+
+
 def ins_outs(c) -> tuple[list[str], list[str]]:
     return ([p for p, d in c.pins.items() if d == "input"], [p for p, d in c.pins.items() if d == "output"])
 
@@ -55,6 +73,11 @@ def states(c) -> list[dict[str, str]]:
 
 def state_key(s: dict[str, str]) -> str:
     return ",".join(f"{p}={v}" for p, v in s.items())
+
+
+def parse_key(key: str) -> dict[str, str]:
+    """The input state of a ``state_key``."""
+    return dict(kv.split("=") for kv in key.split(",")) if key else {}
 
 
 @dataclass

@@ -60,7 +60,7 @@ KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `mak
 | `evtrit abut` | abutment array of every cell: DRC in both tools, LVS of the array |
 | `evtrit library` | lib/evtrit.lef (SITE + every MACRO) and lib/evtrit_blackbox.v |
 | `evtrit liberty [--cells ...]` | characterize into lib/evtrit__<corner>.lib (`make liberty` also runs the checker) |
-| `python -m evtrit.libcheck --lib lib` | the independent Liberty checker: every entry of every table of every row cell at tt and ss, each against its own simulated point (`make libcheck`, reports/libcheck.md) |
+| `python -m evtrit.libcheck --lib lib` | the independent Liberty checker: every entry of every table of every row cell at tt and ss, each against its own simulated point, and each cell's function, three-state, flip-flop group, pins and supplies and the header against the cell (`make libcheck`, reports/libcheck.md) |
 | `evtrit compare` | our cells beside sky130_fd_sc_hd through one bench (reports/compare.md) |
 | `evtrit ro / chain / array` | one test structure: GDS, netlist, LEF, report (DRC, LVS, extracted simulation) |
 | `evtrit macro`, `make verify` | the shuttle macro and its sign-off |
@@ -156,13 +156,13 @@ holds against it is that no command of the project writes one.
 | every worst, least or greatest value that is judged, reported or written to the Liberty keeps the worse of unequal items, in either order | `tests/test_dc_window.py` (DC window over its sweeps, state 0, shifter swing, the ternary table), `tests/test_worst_charlib.py` and `tests/test_worst_charlib_dff.py` (table entries over edges and side vectors, max_capacitance, leakage, pin capacitance, the flip-flop's energies and setup/hold), `tests/test_worst_libcheck.py` (the checker's own worst values and reports), `tests/test_worst_reported.py` (kit comparison, structures, pad driver, XOR, verdicts over rows, corners and cells) |
 | characterizer (one module per measured quantity: delay, power, capacitance, leakage, limits, constraints) | `src/evtrit/charlib/` (definitions in its `__init__.py`, printed in every Liberty header) |
 | Liberty writer | `src/evtrit/views/liberty.py` |
-| independent Liberty checker (own reader, decks and measurements; imports nothing of the characterizer) | `src/evtrit/libcheck/`, `tests/test_libcheck.py`, `reports/libcheck.md` |
+| independent Liberty checker (own reader, decks and measurements; imports nothing of the characterizer) | `src/evtrit/libcheck/`, `tests/test_libcheck.py`, `tests/test_libcheck_declared.py`, `reports/libcheck.md` |
 | kit comparison | `src/evtrit/bench/compare.py`, `reports/compare.md` |
 | verification wrappers (one per tool) | `src/evtrit/verify/{magic_drc,klayout_drc,extract,lvs,spice,xor}.py` |
 | views | `src/evtrit/views/{lef,verilog,liberty,render}.py` |
 | per-cell flow and parallel runner; abutment array | `src/evtrit/flow.py`, `src/evtrit/abut.py` |
 | P&R block (OpenROAD scripts, block netlist) | `src/evtrit/block.py`, `flow/openroad/`, `tests/cases/block.v` |
-| routing benchmark (gcd, ours beside the kit's), Yosys synthesis onto our Liberty | `src/evtrit/routebench.py`, `flow/yosys/synth.tcl`, `reports/routing.md` |
+| routing benchmark (gcd, ours beside the kit's), Yosys synthesis onto our Liberty and its proof against the RTL | `src/evtrit/routebench.py`, `flow/yosys/synth.tcl`, `flow/yosys/equiv.tcl`, `reports/routing.md` |
 | routability of the cells (VMID track, met1 on the track grid, pin crossings) | `tests/test_routability.py`, `docs/template.md` ("In-cell routing and pins") |
 | figures not yet met (the one list) | `reports/not-yet-met.md` |
 | test structures, macro, bring-up sheet | `src/evtrit/structures/` |
@@ -329,7 +329,24 @@ The independent checker (`src/evtrit/libcheck/`, run by the landing check on the
 `lib/`) shares nothing with the characterizer but the extracted netlist and the kit's models:
 its own Liberty reader (the `liberty-parser` package), its own corner header taken from the
 Liberty, its own decks with ngspice `.meas` measurements, its own DC decisions of the
-sensitizing states, timing senses and three-state outputs. For every row cell, tt and ss, and
+sensitizing states, timing senses and three-state outputs. It holds to the cell what the Liberty
+states beside its tables (`src/evtrit/libcheck/declared.py`; the synthesizer maps logic by these,
+so a wrong one builds wrong logic while every timing number stays right): each output's
+`function` and `three_state` against the level measured at DC in every legal input state (a
+floating output is high impedance; read by `liberty-parser`'s expression parser, so a function
+written differently but meaning the same passes), none for a cell with a ternary pin; each
+`pin_opposite` pair complementary in every legal state; the flip-flop's `ff` group and Q's
+function run as Liberty defines them over a 13-step sequence of D and CLK simulated on the cell
+(captures on the rising edge, D moved while CLK is high and low, falling edges with D != Q), and
+the pins marked `clock` those of `clocked_on`; the signal pins the extracted cell's ports with
+their directions; the `pg_pin`s the supplies the cell's devices connect to, with their
+`pg_type` and `voltage_name`; each pin's `related_ground_pin` and `related_power_pin` the rails
+of its lowest and highest level (ls_lo2full's A: VSS and VMID); and the header: units, delay and
+slew thresholds, `slew_derate_from_library` (the checker's own: 50 %, 20-80 %, 1.0),
+`default_max_transition` (1.5 ns, spec, Timing setup of the P&R flow), and the corner of the
+library's name in its nominal values, operating conditions and `voltage_map`
+(`tests/test_libcheck_declared.py`: 71 damaged copies and 12 more edited in the text of a committed file, each caught on its one cell and entry while every other cell passes; 12 copies that state the same differently pass).
+For every row cell, tt and ss, and
 every arc it simulates every index point of the tables (6 input slews x 5 loads; the flip-flop's
 CLK and D energy at the 6 slews, its setup and hold at the 3 x 3 points) plus one interior point
 off the grid, and compares every entry of every table with the measurement at its own point: the
@@ -345,7 +362,7 @@ and the smallest load, between -4 and +0.3 ps, tt): a factor of 2 there is below
 resolves and is not caught. It fails beyond these tolerances (last run, `reports/libcheck.md`):
 
 <!-- libcheck:begin -->
-Last run 2026-12-17 14:35 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 9622 points, 0 outside tolerance, 669 s wall with 2 jobs. A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; off-grid: the interior point, against the table's bilinear interpolation).
+Last run 2026-12-18 13:19 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 10368 points, 0 outside tolerance, 130 s wall with 6 jobs. A point fails when |Liberty - measured| > rel x |measured| + abs (grid: a table index point; off-grid: the interior point, against the table's bilinear interpolation). What the Liberty states beside its tables (function, three_state, ff, pins, supplies, header) must equal the cell exactly.
 
 | entry | tolerance grid / off-grid | points | failed | worst point: error, share of its tolerance (cell, corner, point) |
 |---|---|---|---|---|
@@ -353,17 +370,26 @@ Last run 2026-12-17 14:35 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 9622 
 | cell_fall | 3 % + 0.002 / 8 % + 0.002 ns | 1488 | 0 | +2.42 %, 0.38 of its tolerance (tgate, ss_100C_1v60, A->Y @(0.2 ns, 0.0005 pF)) |
 | cell_leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 58 | 0 | +3.05 %, 0.61 of its tolerance (tclamp0, ss_100C_1v60, cell) |
 | cell_rise | 3 % + 0.002 / 8 % + 0.002 ns | 1488 | 0 | +3.32 %, 0.55 of its tolerance (tgate, ss_100C_1v60, A->Y @(0.2 ns, 0.0005 pF)) |
+| clock | exact | 2 | 0 | pass (dff_x1, tt_025C_1v80, pins marked clock) |
+| direction | exact | 98 | 0 | pass (tiehi, tt_025C_1v80, Y) |
 | fall_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.45 %, 0.12 of its tolerance (ls_hi2full, tt_025C_1v80, A) |
 | fall_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 1516 | 0 | -3.18 %, 0.32 of its tolerance (inv_x16, ss_100C_1v60, A->Y @(0.126491 ns, 0.226274 pF)) |
 | fall_transition | 4 % + 0.002 / 15 % + 0.002 ns | 1488 | 0 | +10.73 %, 0.64 of its tolerance (tgate, tt_025C_1v80, A->Y @(0.126491 ns, 0.0141421 pF)) |
+| ff | exact | 24 | 0 | pass (dff_x1, tt_025C_1v80, Q at step 1 (D=0, CLK=1; ff clocked_on CLK, next_state D; Q IQ)) |
+| function | exact | 68 | 0 | pass (tiehi, tt_025C_1v80, Y at no input (1)) |
+| header | exact | 42 | 0 | pass (library, tt_025C_1v80, time_unit) |
 | hold_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 80 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.0021 ns: D at 0.0225 ns passes) |
 | leakage_power | 5 % + 5e-05 / 5 % + 5e-05 nW | 88 | 0 | +3.59 %, 0.72 of its tolerance (ls_hi2full, ss_100C_1v60, when !A) |
 | leakage_state | 5 % + 5e-05 / 5 % + 5e-05 nW | 36 | 0 | +3.06 %, 0.61 of its tolerance (tclamp0, ss_100C_1v60, state A=1,EN=1) |
 | max_capacitance | transition at the largest slew <= 1.5 ns at M / 1.25, >= 1.5 ns at M x 1.25 | 38 | 0 | pass (inv_x1, tt_025C_1v80, Y) |
+| pg_pin | exact | 306 | 0 | pass (tap_vdd, tt_025C_1v80, VDD pg_type) |
+| pin_opposite | exact | 2 | 0 | pass (ls_dcvs, tt_025C_1v80, A, B) |
+| related_pin | exact | 196 | 0 | pass (tiehi, tt_025C_1v80, Y related_ground_pin) |
 | rise_capacitance | 3 % + 0.0001 / 3 % + 0.0001 pF | 54 | 0 | +0.92 %, 0.22 of its tolerance (ls_lo2full, ss_100C_1v60, A) |
 | rise_power | 5 % + 0.0003 / 8 % + 0.0003 pJ | 1516 | 0 | +2.52 %, 0.15 of its tolerance (dff_x1, tt_025C_1v80, D pin @(0.2 ns)) |
 | rise_transition | 4 % + 0.002 / 15 % + 0.002 ns | 1488 | 0 | -3.36 %, 0.47 of its tolerance (inv_x1, ss_100C_1v60, A->Y @(0.2 ns, 0.0005 pF)) |
 | setup_rising | capture passes at the table value + tol, fails at - tol; tol = 20 ps + 0.02 x (D + CLK slew) / 40 ps + 0.04 x (...) | 80 | 0 | pass (dff_x1, tt_025C_1v80, fall_constraint @(D 0.01 ns, CLK 0.01 ns) = 0.1041 ns: D at 0.1245 ns passes) |
+| three_state | exact | 8 | 0 | pass (tgate, tt_025C_1v80, Y at A=0,EN=0,ENB=1 (ENB)) |
 | timing_sense | exact | 48 | 0 | pass (inv_x1, tt_025C_1v80, A->Y) |
 | timing_type | exact | 48 | 0 | pass (inv_x1, tt_025C_1v80, A->Y) |
 <!-- libcheck:end -->
@@ -372,7 +398,11 @@ Last run 2026-12-17 14:35 UTC: 29 row cells at tt_025C_1v80, ss_100C_1v60, 9622 
 
 The gcd design of OpenROAD-flow-scripts (`$FLOW_HOME/designs/src/gcd/gcd.v`, read at run time),
 synthesized by Yosys onto our Liberty (`flow/yosys/synth.tcl`: binary cells only, ports split to
-scalars, no `assign` left) and placed and routed by our flow, beside the kit's own gcd on
+scalars, no `assign` left; every synthesis then proves its netlist computes the RTL,
+`flow/yosys/equiv.tcl`: Yosys `miter -equiv` and `sat` over every input sequence of 6 clock
+cycles from an unknown state, the netlist on the cells' own Verilog models, so a function the
+Liberty gets wrong fails synthesis; the proof is bounded: a difference first visible after 6
+cycles is not seen, `tests/test_routebench.py`) and placed and routed by our flow, beside the kit's own gcd on
 sky130hd through OpenROAD-flow-scripts, on the same cores (`make routebench`,
 `reports/routing.md`):
 
@@ -401,7 +431,7 @@ where the cell has room; inputs get a second access point where one fits; OpenRO
 job's cores, its detailed routing is bounded by an iteration count, and a timer is the
 wall-clock guard (its output comes through a pseudo-terminal, line by line).
 
-The flow's scripts (`flow/openroad/`, `flow/yosys/synth.tcl`) read from the environment only
+The flow's scripts (`flow/openroad/`, `flow/yosys/synth.tcl` and `equiv.tcl`) read from the environment only
 their inputs (input files, top module, output folder, thread count, the kit's OpenRCX rules),
 which `evtrit.block` and `evtrit.routebench` set; every setting of the flow (utilization, tap
 pitch, power grid, placement, routing layers and iterations) is a constant in the scripts, and
@@ -460,7 +490,7 @@ fails without it; no release is tagged while it holds a row):
 | nand2_x1 area beside nand2_1 | <= 2.0x at x1 (spec, Targets) | 2.67 (10.01 / 3.75 um2) | layout | evtrit compare |
 | nor2_x1 area beside nor2_1 | <= 2.0x at x1 (spec, Targets) | 2.67 (10.01 / 3.75 um2) | layout | evtrit compare |
 | Liberty corner ff_n40C_1v95 | one Liberty file per corner, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, identical index grids (spec, Corners) | not built: lib/ holds tt_025C_1v80 and ss_100C_1v60 only; the simulator's corner table knows tt and ss only | ff_n40C_1v95 | evtrit liberty |
-| Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss every entry of every table of the 29 row cells, 9622 points, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
+| Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss every entry of every table of the 29 row cells and what each cell's Liberty states beside its tables (function, three-state, flip-flop group, pins, supplies) and the header, 10368 points, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
 | Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V, named as `sf_n40C_1v62` (spec, Release 2; spec, Corners) | not built: no make target, no grid corner in the simulator | 75 PVT corners | - |
 | landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 17.9 min on 2 cores (2 jobs, with the rings' whole-path runs; 18.4 min for the whole `bash .ci/run` with an empty HOME on a fresh clone of another user, 2026-12-18; in an earlier run one Liberty-checker ngspice run of the unit tests 256 s instead of under 2 s for want of its `.spiceinit`; earlier runs of the check 17.9 to 45.5 min, the spread the host's load, 44.2 min (45.1 for `bash .ci/run`) while a macro build ran on the host's six other cores) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
 | P&R flow on OpenROAD-flow-scripts | OpenROAD-flow-scripts ($FLOW_HOME) with a platform of ours kept in the repo (spec, Timing setup of the P&R flow) | not built: the block flow is our own OpenROAD script (flow/openroad/flow.tcl); no OpenROAD-flow-scripts platform in the repo | - | make block |
