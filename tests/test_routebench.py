@@ -137,11 +137,11 @@ def _swap_first_inputs(text: str) -> str:
     return text[:m.start(2)] + nand.group(2) + text[m.end(2):]
 
 
-@pytest.mark.parametrize("stages,caught", [(routebench.EQUIV_DEPTH - 1, True), (routebench.EQUIV_DEPTH, False)])
+@pytest.mark.parametrize("stages,caught", [(5, True), (6, False)])
 def test_the_proof_reaches_its_depth(tmp_path, stages, caught):
-    """The proof is bounded: a netlist whose output differs from the RTL's only after a shift
-    register of ``stages`` flip-flops (the RTL passes d, the netlist !d) fails when the difference
-    reaches the output within EQUIV_DEPTH cycles (stages + 1 <= depth) and is not seen beyond."""
+    """The proof is bounded at 6 cycles (README): a netlist whose output differs from the RTL's
+    only after a shift register of ``stages`` flip-flops (the RTL passes d, the netlist !d) fails
+    when the difference reaches the output within 6 cycles (5 stages) and is not seen beyond."""
     def sr(name, inv):
         return (f"module {name}(input clk, d, output q);\n  reg [{stages - 1}:0] s;\n"
                 f"  always @(posedge clk) s <= {{s[{stages - 2}:0], {'~' if inv else ''}d}};\n"
