@@ -66,7 +66,7 @@ def failures(lib, rs) -> list[dict]:
     for name, r in [("library", None)] + sorted(rs.items()):
         if r is not None:
             ck = CMP.Checker(name, r["corner"])
-            declared.cell_points(ck, r, lib.cells[name], lib)
+            declared.cell_points(ck, r, lib.cells[name])
         out += [{"cell": ck.cell, "corner": ck.corner, **p} for p in ck.points if not p["ok"]]
         ck.points = []
     return out
@@ -83,7 +83,7 @@ def test_every_output_of_a_binary_cell_is_compared_in_every_legal_state(libs, re
     lib, rs = libs["tt"], recs["tt"]
     for name, r in rs.items():
         ck = CMP.Checker(name, r["corner"])
-        declared.cell_points(ck, r, lib.cells[name], lib)
+        declared.cell_points(ck, r, lib.cells[name])
         outs = [p for p, d in r["pins"].items() if d["direction"] == "output"]
         ternary = any(len(d["levels"]) == 3 for d in r["pins"].values())
         entry = "ff" if name == "dff_x1" else "function"
@@ -242,6 +242,8 @@ DAMAGES = {
     "time_unit left out": ("tt", "library", None, _header("time_unit", None), {"header"}),
     "default_max_transition left out (no limit)": ("tt", "library", None, _header("default_max_transition", None),
                                                     {"header"}),
+    "default_max_transition not a number": ("ss", "library", None, _header("default_max_transition", "1.5ns"),
+                                            {"header"}),
     "default_max_transition 3.0": ("ss", "library", None, _header("default_max_transition", "3.0"), {"header"}),
     "nom_voltage off the name's": ("tt", "library", None, _header("nom_voltage", "1.6"), {"header"}),
     "nom_temperature off the name's": ("ss", "library", None, _header("nom_temperature", "25.0"), {"header"}),

@@ -144,7 +144,7 @@ def compare_cell(rec: dict, lc: reader.Cell | None, lib: reader.Library) -> Chec
     if lc is None:
         ck.flag("arc", "cell", False, "cell missing in the Liberty", "sense/exact")
         return ck
-    declared.cell_points(ck, rec, lc, lib)
+    declared.cell_points(ck, rec, lc)
     loads = D.loads(rec["cell"])
     # --- timing arcs and their power
     lib_arcs = {(o, a.related): a for o, p in lc.pins.items() for a in p.timing

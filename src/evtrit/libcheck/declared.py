@@ -95,6 +95,14 @@ def _unit(v: str | None) -> str | None:
     return f"{float(m.group(1)):g}{m.group(2)}" if m else t
 
 
+def _num(v) -> float | None:
+    """A header number to the sixth decimal (printing noise below), None if absent or not a number."""
+    try:
+        return None if v is None else round(float(v), 6)
+    except ValueError:
+        return None
+
+
 def header_points(ck, lib) -> None:
     a = lib.attrs
     for k, want in D.UNITS.items():
@@ -103,8 +111,7 @@ def header_points(ck, lib) -> None:
            "slew_lower_threshold_pct": 100 * D.SLEW_LO, "slew_upper_threshold_pct": 100 * D.SLEW_HI}
     for k, want in [(f"{k}_{d}", v) for k, v in own.items() for d in ("rise", "fall")] + [
             ("slew_derate_from_library", D.SLEW_DERATE), ("default_max_transition", D.MAX_TRANSITION)]:
-        got = a.get(k, DEFAULTS.get(k))
-        ck.same("header", k, None if got is None else round(float(got), 6), round(want, 6))
+        ck.same("header", k, _num(a.get(k, DEFAULTS.get(k))), _num(want))
     m = _CORNER.search(lib.name)
     if not m:
         ck.flag("header", "library name", False, f"{lib.name!r} names no corner <process>_<temp>C_<v>v<vv>", TOL)
@@ -118,24 +125,23 @@ def header_points(ck, lib) -> None:
                          ("voltage_map VDD", lib.voltage_map.get("VDD"), vdd),
                          ("voltage_map VMID", lib.voltage_map.get("VMID"), vdd / 2),
                          ("voltage_map VSS", lib.voltage_map.get("VSS"), 0.0)):
-        ck.same("header", f"{k} (corner {m.group(0)[1:]})", None if got is None else round(float(got), 6),
-                round(want, 6))
+        ck.same("header", f"{k} (corner {m.group(0)[1:]})", _num(got), _num(want))
 
 
 # ---- pins, supplies, logic, storage ----------------------------------------------------------
-def cell_points(ck, rec: dict, lc, lib) -> None:
+def cell_points(ck, rec: dict, lc) -> None:
     decl = rec.get("pins")
     if decl is None:
         ck.flag("pin", "cell", False, "not measured", TOL)
         return
-    pin_points(ck, rec, lc, lib)
+    pin_points(ck, rec, lc)
     if rec.get("sequence") is not None or lc.storage:
         storage_points(ck, rec, lc)
     else:
         logic_points(ck, rec, lc)
 
 
-def pin_points(ck, rec: dict, lc, lib) -> None:
+def pin_points(ck, rec: dict, lc) -> None:
     decl = rec["pins"]
     ports = [p for p in rec.get("ports", []) if p not in D.RAILS]
     for p in sorted(set(lc.pins) | set(decl) | set(ports)):
@@ -174,7 +180,7 @@ def logic_points(ck, rec: dict, lc) -> None:
     ternary = any(len(d["levels"]) == 3 for d in decl.values())
     states = rec.get("levels")
     for a, b in lc.opposite:
-        bad = [k for k in (states or {}) if {a, b} <= set(parse_key(k)) and parse_key(k)[a] == parse_key(k)[b]]
+        bad = [k for k, st in ((k, parse_key(k)) for k in states or {}) if {a, b} <= set(st) and st[a] == st[b]]
         ck.flag("pin_opposite", f"{a}, {b}", bool(states) and not bad and {a, b} <= set(ins),
                 f"not complementary in the legal state(s) {'; '.join(bad)}" if bad else
                 "pins of the pair are not both inputs, or no legal state measured", TOL)
@@ -231,12 +237,12 @@ def storage_points(ck, rec: dict, lc) -> None:
         return
     iq, iqn = g["names"]
     ex = {k: _expr(ck, kind, k, g[k], ins) for k in (trig, data, "clear", "preset") if k in g}
-    fns = {o: _expr(ck, "function", o, lc.pins[o].function, ins + [iq, iqn]) if lc.pins[o].function is not None
-           else None for o in outs}
-    for o, f in fns.items():
+    for o in outs:
         if lc.pins[o].function is None:
             ck.flag("function", o, False, f"no function for the output of a {kind}", TOL)
-    if None in ex.values() or None in fns.values():
+    fns = {o: _expr(ck, "function", o, lc.pins[o].function, ins + [iq, iqn]) for o in outs
+           if lc.pins[o].function is not None}
+    if None in ex.values() or None in fns.values() or len(fns) < len(outs):
         return
     ck.same("clock", "pins marked clock", clocks, sorted(str(s) for s in ex[trig].free_symbols))
     state, prev, n = None, None, 0

@@ -216,5 +216,8 @@ def read(text: str) -> Library:
              for a in lib.attributes if a.name != "voltage_map"}
     vmap = {_s(a.value[0]): float(a.value[1]) for a in lib.attributes if a.name == "voltage_map"}
     opc = {_s(g.args[0]): {a.name: float(a.value) for a in g.attributes} for g in ocs}
-    return Library(name, m.group(1), temp, float(lib["nom_voltage"]),
-                   float(lib.get("default_max_transition") or 0.0), cells, attrs, vmap, opc)
+    try:
+        nums = float(lib["nom_voltage"]), float(lib.get("default_max_transition") or 0.0)
+    except (TypeError, ValueError):
+        raise LibertyError("nom_voltage or default_max_transition is not a number") from None
+    return Library(name, m.group(1), temp, *nums, cells, attrs, vmap, opc)

@@ -345,7 +345,7 @@ of its lowest and highest level (ls_lo2full's A: VSS and VMID); and the header: 
 slew thresholds, `slew_derate_from_library` (the checker's own: 50 %, 20-80 %, 1.0),
 `default_max_transition` (1.5 ns, spec, Timing setup of the P&R flow), and the corner of the
 library's name in its nominal values, operating conditions and `voltage_map`
-(`tests/test_libcheck_declared.py`: 71 damaged copies and 12 more edited in the text of a committed file, each caught on its one cell and entry while every other cell passes; 12 copies that state the same differently pass).
+(`tests/test_libcheck_declared.py`: 72 damaged copies and 12 more edited in the text of a committed file, each caught on its one cell and entry while every other cell passes; 12 copies that state the same differently pass).
 For every row cell, tt and ss, and
 every arc it simulates every index point of the tables (6 input slews x 5 loads; the flip-flop's
 CLK and D energy at the 6 slews, its setup and hold at the 3 x 3 points) plus one interior point
