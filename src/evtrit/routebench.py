@@ -35,7 +35,8 @@ REPO = block.REPO
 SYNTH = REPO / "flow" / "yosys" / "synth.tcl"
 EQUIV = REPO / "flow" / "yosys" / "equiv.tcl"
 # clock cycles of the bounded proof that a synthesized netlist computes its RTL (every input
-# sequence, reset or not): a reset and five cycles reach every gate of gcd from its ports (6 s)
+# sequence, reset or not): a difference first visible later is not seen (tests/test_routebench.py);
+# gcd's proof takes about 6 s, and a NAND mapped where a NOR belongs fails it within 2 cycles
 EQUIV_DEPTH = 6
 SDC = block.CASES / "gcd.sdc"
 LIBERTY = block.LIB / "evtrit__tt_025C_1v80.lib"
