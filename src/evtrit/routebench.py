@@ -50,19 +50,28 @@ def log(msg: str) -> None:
 
 
 # ---- synthesis onto our library ------------------------------------------------------------------
+def yosys(script: Path, logf: Path, **inputs) -> subprocess.CompletedProcess:
+    """One flow/yosys script with its inputs (block.tool_env; abc wants a short TMPDIR), run in
+    the log's folder; its output is written to ``logf``."""
+    env = dict(block.tool_env(**inputs), TMPDIR="/tmp")
+    p = subprocess.run(["yosys", "-c", str(script)], env=env, cwd=logf.parent, stdin=subprocess.DEVNULL,
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
+    logf.write_text(p.stdout)
+    return p
+
+
+def last_error(text: str) -> str:
+    return ([ln for ln in text.splitlines() if "ERROR" in ln] or ["?"])[-1]
+
+
 def synthesize(rtl: Path, top: str, out: Path, lib: Path = LIBERTY) -> block.Netlist:
     """Yosys (flow/yosys/synth.tcl) onto ``lib``; the netlist must parse for the block flow and
     hold only cells of our library. Its log is written beside it."""
-    env = dict(block.tool_env(EVTRIT_RTL=rtl, EVTRIT_TOP=top, EVTRIT_LIB=lib, EVTRIT_NETLIST_OUT=out),
-               TMPDIR="/tmp")
     out.parent.mkdir(parents=True, exist_ok=True)
-    p = subprocess.run(["yosys", "-c", str(SYNTH)], env=env, cwd=out.parent, stdin=subprocess.DEVNULL,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
     logf = out.with_suffix(".yosys.log")
-    logf.write_text(p.stdout)
+    p = yosys(SYNTH, logf, EVTRIT_RTL=rtl, EVTRIT_TOP=top, EVTRIT_LIB=lib, EVTRIT_NETLIST_OUT=out)
     if p.returncode != 0 or not out.exists():
-        err = [ln for ln in p.stdout.splitlines() if "ERROR" in ln]
-        raise ToolError(f"yosys failed (rc {p.returncode}): {(err or ['?'])[-1]}; see {logf}")
+        raise ToolError(f"yosys failed (rc {p.returncode}): {last_error(p.stdout)}; see {logf}")
     net = block.parse_verilog(out, top)
     for master, name, _ in net.insts:
         try:
@@ -81,15 +90,11 @@ def check_function(rtl: Path, top: str, netlist: Path, net: block.Netlist, depth
     wrong (a NAND written as a NOR) is mapped wrongly by synthesis and fails here; a difference
     first visible after ``depth`` cycles is not seen. Raises ToolError; log beside the netlist."""
     masters = sorted({m for m, _, _ in net.insts})
-    env = dict(block.tool_env(EVTRIT_RTL=rtl, EVTRIT_TOP=top, EVTRIT_NETLIST=netlist, EVTRIT_DEPTH=depth,
-                              EVTRIT_MODELS=" ".join(str(cells.get(m).verilog) for m in masters)), TMPDIR="/tmp")
-    p = subprocess.run(["yosys", "-c", str(EQUIV)], env=env, cwd=netlist.parent, stdin=subprocess.DEVNULL,
-                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=600)
     logf = netlist.with_suffix(".equiv.log")
-    logf.write_text(p.stdout)
+    p = yosys(EQUIV, logf, EVTRIT_RTL=rtl, EVTRIT_TOP=top, EVTRIT_NETLIST=netlist, EVTRIT_DEPTH=depth,
+              EVTRIT_MODELS=" ".join(str(cells.get(m).verilog) for m in masters))
     if p.returncode != 0 or "EVTRIT_EQUIV_PASS" not in p.stdout:
-        why = "its outputs differ from the RTL's" if "proof did fail" in p.stdout else \
-            ([ln for ln in p.stdout.splitlines() if "ERROR" in ln] or ["?"])[-1]
+        why = "its outputs differ from the RTL's" if "proof did fail" in p.stdout else last_error(p.stdout)
         raise ToolError(f"{netlist} does not compute {top} within {depth} cycles: {why}; see {logf}")
 
 

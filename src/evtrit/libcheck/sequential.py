@@ -311,7 +311,8 @@ def constraint_deck(x, corner: D.Corner, tests: list[dict]):
         td = (tm - t["probe"] if kind == "setup" else tm + t["probe"]) - sd / ramp * D.DELAY_AT
         dev.append((td, (q_new if kind == "setup" else 1 - q_new) * vdd, sd))
         clk += [(tA, vdd, sc), (tA + W, 0, sc), (tB, vdd, sc), (tB + W, 0, sc)]
-        q50 = (1 - q_new) * vdd + D.DELAY_AT * (2 * q_new - 1) * vdd
+        q0, q1 = (1 - q_new) * vdd, q_new * vdd          # Q's transition in this test
+        q50 = q0 + D.DELAY_AT * (q1 - q0)
         M += [f"meas tran d_k{i} trig v(ck) val={D.DELAY_AT * vdd:g} rise={2 * i + 2} "
               f"targ v(qk) val={q50:g} cross=1 td={tB:.10g}n",
               f"meas tran c2_k{i} when v(qk)={q50:g} cross=2 td={tB:.10g}n",
