@@ -433,3 +433,35 @@ def test_landing_ring_verdict(tmp_path, failing, verdict):
 def test_landing_fails_without_the_not_yet_met_list(tmp_path):
     assert landing.not_yet_met(landing.NOT_YET_MET).startswith("# Not yet met")
     assert landing.not_yet_met(tmp_path / "not-yet-met.md") is None
+
+
+def test_landing_verdict_names_each_failing_term(tmp_path):
+    """A run's last lines name every term that failed it: here nothing ran (no records, no
+    block, no Liberty report, no unit results), and one stage exited 1 while the rest passed."""
+    import xml.etree.ElementTree as ET
+    land = tmp_path / "landing"
+    land.mkdir()
+    suite = ET.Element("testsuite")
+    ET.SubElement(suite, "testcase", classname="tests.test_a", name="test_ok")
+    bad = ET.SubElement(suite, "testcase", classname="tests.test_a", name="test_bad[x]")
+    ET.SubElement(bad, "failure")
+    ET.ElementTree(suite).write(land / "unit.xml")
+    beside, chain = landing.stages(2, tmp_path)
+    for s in beside + chain:
+        s.rc = 1 if s.name == "xor" else 0
+    text, ok, why = landing.summary(tmp_path, beside, chain, 1.0, [])
+    assert not ok
+    assert "block: no result (the unit stage did not run the block flow)" in why
+    assert "Liberty check: no report (the libcheck stage did not run)" in why
+    assert any(w.startswith("cell inv_x1: DRC Magic -") for w in why), why
+    assert any(w.startswith("stage xor: exit 1") for w in why) and not any(w.startswith("stage cells") for w in why)
+    assert f"unit tests failed (1): test_a::test_bad" in why
+    assert any(w.startswith("damaged cases: ") for w in why)
+    out = landing.verdict_lines(ok, why).splitlines()
+    assert out[0].startswith(f"landing check: FAIL, {len(why)} term(s) failed")
+    assert len(why) > landing.VERDICT_LINES and len(out) == landing.VERDICT_LINES + 2
+    assert out[-1] == f"  ... and {len(why) - landing.VERDICT_LINES} more"
+    # the stages, unit tests and damaged cases come first, before the cells' rows
+    assert {ln.split(":")[0] for ln in out[1:4]} == {"  - stage xor", "  - unit tests failed (1)", "  - damaged cases"}
+    assert landing.verdict_lines(False, why[:3]).count("\n") == 3
+    assert landing.verdict_lines(True, []) == "landing check: PASS"

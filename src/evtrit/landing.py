@@ -316,10 +316,18 @@ def ring_lines(build: Path) -> tuple[list[str], dict, bool]:
 
 
 def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
-            moved: list[str]) -> tuple[str, bool]:
-    """The summary table and the verdict; ``moved``: the checkout's files the stages changed."""
+            moved: list[str]) -> tuple[str, bool, list[str]]:
+    """The summary table, the verdict and the terms that failed it (one short line each);
+    ``moved``: the checkout's files the stages changed."""
     from . import cells
     land = build / "landing"
+    why: list[str] = []
+
+    def term(holds: bool, what: str) -> bool:
+        if not holds:
+            why.append(what)
+        return holds
+
     ok = True
     L = []
     # -- cells x checks ---------------------------------------------------------------------------
@@ -352,7 +360,10 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
                _mark(len(libchk.get(c.name, [])) == 2 and all(libchk[c.name])) if c.row else "-",
                _mark(xor.get(c.name)),
                (_mark(blk.get("ok")) if c.name in masters else ("FAIL" if blk else "-"))]
-        ok &= bool(r.get("ok")) and all(v != "FAIL" for v in row[1:]) and "-" not in row[1:7]
+        ok &= term(bool(r.get("ok")) and all(v != "FAIL" for v in row[1:]) and "-" not in row[1:7],
+                   f"cell {c.name}: " + ", ".join(f"{h} {v}" for h, v in zip(head[1:], row[1:])
+                                                  if v == "FAIL" or (v == "-" and h in head[1:7]))
+                   + ("" if r.get("ok") else " (its record: not ok)"))
         rows.append(row)
     w = [max(len(h), *(len(r[i]) for r in rows)) for i, h in enumerate(head)]
     L.append("landing check: cells x checks")
@@ -361,10 +372,11 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
     eq = views_equal(build)
     L.append("")
     L.append("committed lib/ equal to regenerated: " + ", ".join(f"{f} {_mark(v)}" for f, v in eq.items()))
-    ok &= all(eq.values())
+    ok &= term(all(eq.values()), "lib/ differs from the regenerated views: "
+               + " ".join(f for f, v in eq.items() if not v))
     line, same = checkout_verdict(moved)
     L.append(line)
-    ok &= same
+    ok &= term(same, line)
     if abut:
         L.append(f"abutment array: {abut.get('instances')} instances, Magic {abut['drc_magic']['count']}, "
                  f"KLayout {abut['drc_klayout']['count']}" + (f", LVS {abut['lvs']['summary']}" if 'lvs' in abut else ""))
@@ -373,10 +385,10 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
                  f"KLayout {blk.get('drc_klayout', {}).get('count')}, {blk.get('lvs', {}).get('summary')}, "
                  f"Liberty {'PLACEHOLDER' if blk.get('placeholder_liberty') else 'lib/'}, "
                  + ", ".join(f"STA {k} WNS {v.get('wns_max')} ns" for k, v in blk.get("sta", {}).items()))
-        ok &= bool(blk.get("ok")) and not blk.get("placeholder_liberty")
+        ok &= term(bool(blk.get("ok")) and not blk.get("placeholder_liberty"), L[-1])
     else:
         L.append("block: no result (the unit stage did not run the block flow)")
-        ok = False
+        ok = term(False, L[-1])
     from .libcheck.cli import error_text
     lj = land / "libcheck.json"
     libsum = json.loads(lj.read_text()).get("summary", {}) if lj.exists() else {}
@@ -391,10 +403,10 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
                      f"{w.get('where') or ''}")
     else:
         L.append("Liberty check: no report (the libcheck stage did not run)")
-        ok = False
+        ok = term(False, L[-1])
     rl, rings, r_ok = ring_lines(build)
     L += [""] + rl
-    ok &= r_ok
+    ok &= term(r_ok, "rings: " + "; ".join(ln.strip() for ln in rl if "FAIL" in ln or "no record" in ln))
     # -- damaged cases ---------------------------------------------------------------------------
     tests = junit(land / "unit.xml")
     L.append("")
@@ -405,19 +417,23 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
         state = "NOT RUN" if not res else ("caught" if all(res) else "MISSED")
         n_caught += state == "caught"
         L.append(f"  {state:8} {what}" + (f" ({len(res)} cases)" if res and len(res) > 1 else ""))
-    ok &= n_caught == len(DAMAGED)
+    ok &= term(n_caught == len(DAMAGED), f"damaged cases: {len(DAMAGED) - n_caught} of {len(DAMAGED)} not caught")
     n_tests = sum(len(v) for v in tests.values())
     n_pass = sum(sum(v) for v in tests.values())
     L.append(f"  {n_caught}/{len(DAMAGED)} damaged cases caught; unit tests {n_pass}/{n_tests} pass")
+    failed = [f"{m}::{n}" for (m, n), v in sorted(tests.items()) if not all(v)]
+    if failed:
+        why.append(f"unit tests failed ({len(failed)}): " + " ".join(failed[:10]) + (" ..." if len(failed) > 10 else ""))
     if not not_yet_met(NOT_YET_MET):
         L.append(f"\n{NOT_YET_MET} is missing: the landing check fails without its list")
-        ok = False
+        ok = term(False, f"{NOT_YET_MET} is missing")
     # -- stages ----------------------------------------------------------------------------------
     L.append("")
     L.append("stages (wall time)")
     for s in beside + chain:
         L.append(f"  {s.name:6} {_mark(s.rc == 0) if s.rc is not None else 'not run':8} {s.seconds:7.0f} s   {s.log}")
-        ok &= s.rc == 0
+        ok &= term(s.rc == 0, f"stage {s.name}: " + (f"exit {s.rc}" if s.rc is not None else "not run")
+                   + f" ({s.log})")
     L.append(f"  total  {wall:.0f} s on {jobs_str()}; landing check: {'PASS' if ok else 'FAIL'}")
     (land / "summary.json").write_text(json.dumps({
         "head": head, "rows": rows, "ok": ok, "wall_s": round(wall), "jobs": os.environ.get("EVTRIT_JOBS"),
@@ -425,7 +441,22 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
         "damaged": {"caught": n_caught, "total": len(DAMAGED)}, "unit": [n_pass, n_tests],
         "views_equal": eq, "checkout_changed": moved, "libcheck": libsum, "rings": rings, "block": {k: blk.get(k) for k in ("ok", "instances", "sta", "die_um")} if blk else None,
         "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())}, indent=1))
-    return "\n".join(L), ok
+    return "\n".join(L), ok, why
+
+
+VERDICT_LINES = 16      # the terms a failed run prints last (the summary above has them all)
+
+
+def verdict_lines(ok: bool, why: list[str]) -> str:
+    """The run's last lines: the verdict and the terms that failed it, the stages, unit tests and
+    damaged cases first, at most VERDICT_LINES of them."""
+    if ok:
+        return "landing check: PASS"
+    first = ("stage ", "unit tests", "damaged cases")
+    order = sorted(why, key=lambda w: not w.startswith(first))
+    more = len(order) - VERDICT_LINES
+    return "\n".join([f"landing check: FAIL, {len(why)} term(s) failed (the summary above has each in full):"]
+                     + [f"  - {w}" for w in order[:VERDICT_LINES]] + ([f"  ... and {more} more"] if more > 0 else []))
 
 
 def cores() -> int:
@@ -456,9 +487,11 @@ def main(argv=None) -> int:
         s.run()
     th.join()
     wall = time.time() - t0
-    text, ok = summary(build, beside, chain, wall, provenance.changed(before, provenance.state(REPO)))
-    # the one list of what is not yet met, last in every run (summary fails the check without it)
-    text += "\n\n" + (not_yet_met(NOT_YET_MET) or "")
+    text, ok, why = summary(build, beside, chain, wall, provenance.changed(before, provenance.state(REPO)))
+    # the one list of what is not yet met, in every run (summary fails the check without it), and
+    # after it the verdict with every term that failed it, so that the last lines of a run's
+    # output say why it failed
+    text += "\n\n" + (not_yet_met(NOT_YET_MET) or "") + "\n\n" + verdict_lines(ok, why)
     (build / "landing" / "summary.txt").write_text(text + "\n")
     print("\n" + text, flush=True)
     return 0 if ok else 1
