@@ -122,6 +122,46 @@ def test_extraction_guard_refuses_netlist_without_parasitics():
         extract.check_parasitics(CASES / "no_parasitics.spice", "inv_x1")
 
 
+def test_extraction_is_the_same_bytes_wherever_it_runs(tmp_path, monkeypatch):
+    """Magic's node capacitances follow its memory layout (verify/run.py, magic_fixed): the same
+    layout extracted from work folders of different path lengths, by a caller with a different
+    environment, gives the same parasitic netlist, byte for byte (sti_subrail: the cell whose
+    extraction differed in one printed capacitance about one run in twenty, and in the Liberty)."""
+    g = tmp_path / "sti_subrail.gds"
+    cells.get("sti_subrail").build().cell.write_gds(g)
+    a = extract.extract(g, "sti_subrail", tmp_path / "a")
+    monkeypatch.setenv("EVTRIT_UNUSED_PADDING", "x" * 3000)
+    b = extract.extract(g, "sti_subrail", tmp_path / ("b" * 120) / "deeper" / "still")
+    assert a.pex_spice.read_bytes() == b.pex_spice.read_bytes()
+    assert a.lvs_spice.read_bytes() == b.lvs_spice.read_bytes()
+
+
+def test_magic_runs_at_fixed_addresses_in_a_private_folder(tmp_path, monkeypatch):
+    """The conditions of magic_fixed: no address randomization, the kit's variables alone, a
+    folder of one path length, and a script with no absolute path of the caller's."""
+    from evtrit.verify import run as R
+    seen = {}
+
+    def fake(cmd, cwd, log, env=None, **kw):
+        seen.update(cmd=cmd, cwd=cwd, env=env, script=(cwd / "run.tcl").read_text(),
+                    files=sorted(f.name for f in cwd.iterdir()))
+        (cwd / "inv_x1.lvs.spice").write_text(".subckt inv_x1 A Y VDD VSS VMID\n.ends\n")
+        (cwd / log).write_text("EVTRIT_END\n")
+        return "EVTRIT_END\n"
+    monkeypatch.setattr(R, "run", fake)
+    monkeypatch.setenv("EVTRIT_UNUSED_PADDING", "x")
+    g = tmp_path / "inv_x1.gds"
+    cells.get("inv_x1").build().cell.write_gds(g)
+    ex = extract.extract(g, "inv_x1", tmp_path / "work", parasitics=False)
+    assert seen["cmd"][:3] == ["setarch", os.uname().machine, "-R"]
+    assert set(seen["env"]) == {"PATH", "HOME", "PDK_ROOT", "PDK"} and seen["env"]["HOME"] == str(seen["cwd"])
+    assert re.fullmatch(r"/tmp/evtrit-magic-[^/]{8}", str(seen["cwd"])), seen["cwd"]
+    assert str(tmp_path) not in seen["script"] and "gds read layout.gds" in seen["script"]
+    assert seen["files"] == ["layout.gds", "run.tcl"]
+    assert ex.lvs_spice == (tmp_path / "work" / "inv_x1.lvs.spice").resolve() and ex.lvs_spice.exists()
+    assert not seen["cwd"].exists()                     # the private folder is gone after the run
+
+
 def test_klayout_guard_refuses_run_without_feol_beol(tmp_path):
     g, top = _ctx(li_spacing_cut(), tmp_path)
     with pytest.raises(ToolError):

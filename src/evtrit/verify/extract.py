@@ -8,7 +8,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .run import ToolError, magic
+from .run import ToolError, magic_fixed
 
 
 @dataclass
@@ -75,24 +75,24 @@ extresist all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
-ext2spice -o {pex}
+ext2spice -o {pex.name}
 """ if parasitics else ""
-    script = workdir / "magic_extract.tcl"
-    script.write_text(f"""
-gds read {gds}
+    # file names relative to the run's private folder (run.magic_fixed: the same bytes every run)
+    script = f"""
+gds read layout.gds
 if {{[lsearch [cellname list allcells] {top}] < 0}} {{ puts "EVTRIT_NO_CELL"; quit -noprompt }}
 load {top}
 select top cell
-extract path {workdir}
+extract path .
 {pex_cmds if parasitics else "extract all"}
 ext2spice lvs
 ext2spice extresist off
 ext2spice cthresh infinite
-ext2spice -o {lvs}
+ext2spice -o {lvs.name}
 puts "EVTRIT_END"
 quit -noprompt
-""")
-    out = magic(script, workdir, "magic_extract.log")
+"""
+    out = magic_fixed(script, {"layout.gds": gds}, workdir, "magic_extract.log")
     if "EVTRIT_NO_CELL" in out:
         raise ToolError(f"magic: cell {top} not found in {gds}")
     if "EVTRIT_END" not in out or not lvs.exists():

@@ -1,7 +1,11 @@
 """Running an EDA tool in a work directory and keeping its log."""
 from __future__ import annotations
 
+import os
+import platform
+import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from .. import pdk
@@ -43,3 +47,39 @@ def run(cmd: list[str], cwd: Path, log: str, timeout: int = 1800, env: dict | No
 def magic(script: Path, cwd: Path, log: str) -> str:
     rc = str(pdk.tech_file(pdk.MAGICRC))
     return run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], cwd, log)
+
+
+# Magic's resistance extraction sums each node's capacitance in single precision, in an order
+# that follows its objects' memory addresses: the same layout gives node capacitances that differ
+# in the sixth digit from one run to the next, now and then one printed digit of the parasitic
+# netlist (sti_subrail: one extraction in about twenty), and from it one printed digit of the
+# Liberty. With the address space laid out without randomization (setarch -R), the same
+# environment, a private folder of the same path length and relative file names, the layout
+# of its memory, and so its output, is the same in every run (the fixed run below).
+PRIVATE_PREFIX = "evtrit-magic-"        # /tmp/evtrit-magic-XXXXXXXX: every run's path has one length
+
+
+def magic_fixed(script: str, inputs: dict[str, Path], workdir: Path, log: str) -> str:
+    """Magic on ``script`` (a Tcl text that names its files relative to its folder) in a private
+    folder under /tmp holding ``inputs`` (name in the folder -> file), with no address
+    randomization and an environment of the kit's variables alone; every file the run writes is
+    copied into ``workdir`` with the script and the log. Returns the log."""
+    exe = shutil.which("magic")
+    if exe is None:
+        raise ToolError("magic is not on PATH")
+    if shutil.which("setarch") is None:
+        raise ToolError("setarch (util-linux) is not on PATH")
+    workdir.mkdir(parents=True, exist_ok=True)
+    rc = str(pdk.tech_file(pdk.MAGICRC))
+    with tempfile.TemporaryDirectory(prefix=PRIVATE_PREFIX, dir="/tmp") as tmp:
+        t = Path(tmp)
+        for name, src in inputs.items():
+            shutil.copyfile(src, t / name)
+        (t / "run.tcl").write_text(script)
+        env = {"PATH": os.defpath, "HOME": tmp, "PDK_ROOT": str(pdk.pdk_root()), "PDK": pdk.pdk_name()}
+        out = run(["setarch", platform.machine(), "-R", exe, "-dnull", "-noconsole", "-rcfile", rc, "run.tcl"],
+                  t, log, env=env)
+        for f in t.iterdir():
+            if f.is_file() and f.name not in inputs:
+                shutil.copyfile(f, workdir / f.name)
+    return out
