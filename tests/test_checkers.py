@@ -271,3 +271,30 @@ def test_layout_port_order_is_the_label_order(tmp_path):
     assert ex.ports == list(lay.ports)
     r = lvs.lvs(ex.lvs_spice, "iso_clamplo", c.cdl, "iso_clamplo", tmp_path / "l")
     assert r.match and not r.clean and r.port_errors and r.port_errors[0].startswith("layout "), r.summary()
+
+
+def _alternate_spiceinit(folder, texts, n):
+    from evtrit.verify.run import put_spiceinit
+    for i in range(n):
+        put_spiceinit(Path(folder), texts[i % 2])
+
+
+def test_spiceinit_is_never_read_cut_short(tmp_path):
+    """A run that starts while another run's settings are being written reads them whole: a
+    process rewrites a folder's .spiceinit 3000 times between two texts while this one reads it
+    20000 times; every read is one of the two texts (a file truncated and then written is read
+    empty now and then)."""
+    import multiprocessing
+    from evtrit.verify.run import SPICEINIT, SPICEINIT_LARGE, put_spiceinit
+    texts = (SPICEINIT, SPICEINIT_LARGE)
+    put_spiceinit(tmp_path, texts[0])
+    w = multiprocessing.get_context("fork").Process(target=_alternate_spiceinit, args=(str(tmp_path), texts, 3000))
+    w.start()
+    bad = []
+    for _ in range(20000):
+        t = (tmp_path / ".spiceinit").read_text()
+        if t not in texts:
+            bad.append(t)
+    w.join()
+    assert w.exitcode == 0 and not bad, f"{len(bad)} reads cut short, e.g. {bad[:1]!r}"
+    assert sorted(f.name for f in tmp_path.iterdir()) == [".spiceinit"]      # no temporary file left

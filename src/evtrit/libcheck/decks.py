@@ -21,6 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import pdk
+from ..verify.run import put_spiceinit
 
 # the Liberty grid the checker simulates (the spec's grid; compare.py checks the Liberty has it)
 SLEWS = (0.01, 0.03, 0.08, 0.2, 0.5, 1.2)                 # ns, 20-80 %
@@ -192,7 +193,7 @@ def run(lines: list[str], workdir: Path, name: str, timeout: int = 1800) -> dict
     A failed measurement is simply absent; the simulator's own errors raise."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    put_spiceinit(workdir, SPICEINIT)
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")

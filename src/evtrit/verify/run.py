@@ -9,6 +9,7 @@ import tempfile
 from pathlib import Path
 
 from .. import pdk
+from ..geom import write_text
 
 
 class ToolError(RuntimeError):
@@ -26,13 +27,20 @@ SPICEINIT = "* written by evtrit: one thread per ngspice process\nset num_thread
 SPICEINIT_LARGE = SPICEINIT + "* the kit's spinit: HSPICE compatibility, no model checks\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
+def put_spiceinit(folder: Path, text: str) -> None:
+    """The .spiceinit that every ngspice run in ``folder`` reads: written whole (a new file
+    renamed onto the old one) and only where it differs, so that a run starting beside another
+    never reads it empty or cut short."""
+    init = Path(folder) / ".spiceinit"
+    if not init.is_file() or init.read_text() != text:
+        write_text(init, text)
+
+
 def run(cmd: list[str], cwd: Path, log: str, timeout: int = 1800, env: dict | None = None,
         spiceinit: str = SPICEINIT) -> str:
     cwd.mkdir(parents=True, exist_ok=True)
     if cmd[0] == "ngspice":
-        init = cwd / ".spiceinit"
-        if not init.exists() or init.read_text() != spiceinit:
-            init.write_text(spiceinit)
+        put_spiceinit(cwd, spiceinit)
     try:
         p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                            text=True, timeout=timeout, env=env)

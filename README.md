@@ -41,8 +41,9 @@ DRC, LVS, extracted) oscillating rail to rail at tt and ss (its tap node below 0
 0.9 VDD), with the whole path to its OUT pin in the same extracted run: every divided output and
 OUT measured (its last full period in the run) within 5 % of the ring frequency / 2^k, and OUT
 below 0.1 VDD and above 0.9 VDD into the pad load; the 20T `sti` ring reported beside it. The run fails
-if it changed, added or removed a file of the checkout (below), and ends with
-the not-yet-met list (below) and fails if the list is missing. Measured: **19.8 min on 2 cores** for the whole `bash .ci/run` with an empty HOME, on a fresh clone that belongs to another user (pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-18, with the rings' whole-path runs, the Liberty checker simulating every entry of every table and holding each cell's function, pins and supplies to the cell, and the proof of every synthesized netlist; landing check 19.2 min, the rest Debian packages, the virtual environment and the shared cases; another `bash .ci/run` ran on the host's other cores beside it, and one before it took 20.2 min with two others beside it; in an earlier run one ngspice run of the unit tests' Liberty-checker case took 256 s where it takes under 2 s: the Liberty checker rewrites its work folder's `.spiceinit` before every run, and a run started in the same folder at that moment goes without it (its log: no compatibility mode, no one-thread setting); this fault is known and not yet mended); earlier runs of the same check on the same host took 18.4 to 45.1 min (18.4 min the one before these, 21.0 and 20.2 min the two before it, on a clone of another user and on a copy without git's records; 23.1, 21.2 and 20.1 min before those, on clones of the running user; 31.8 min a run whose two cores another run shared for its first 20 minutes), the spread the host's load (45.1 min while a macro build ran on its six other cores); the last run is stated under the cell table.
+if it changed, added or removed a file of the checkout (below); it prints the not-yet-met list
+(below) and fails if the list is missing, and its last lines are the verdict with each term that
+failed it (stages, unit tests and damaged cases first), so that the end of a run's output says why. Measured: **19.8 min on 2 cores** for the whole `bash .ci/run` with an empty HOME, on a fresh clone that belongs to another user (pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-18, with the rings' whole-path runs, the Liberty checker simulating every entry of every table and holding each cell's function, pins and supplies to the cell, and the proof of every synthesized netlist; landing check 19.2 min, the rest Debian packages, the virtual environment and the shared cases; another `bash .ci/run` ran on the host's other cores beside it, and one before it took 20.2 min with two others beside it; in an earlier run one ngspice run of the unit tests' Liberty-checker case took 256 s where it takes under 2 s: the Liberty checker rewrote its work folder's `.spiceinit` before every run, and a run started in the same folder at that moment went without it (its log: no compatibility mode, no one-thread setting); the file is now written whole and renamed into place, below); earlier runs of the same check on the same host took 18.4 to 45.1 min (18.4 min the one before these, 21.0 and 20.2 min the two before it, on a clone of another user and on a copy without git's records; 23.1, 21.2 and 20.1 min before those, on clones of the running user; 31.8 min a run whose two cores another run shared for its first 20 minutes), the spread the host's load (45.1 min while a macro build ran on its six other cores); the last run is stated under the cell table.
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
@@ -579,9 +580,23 @@ Magic DRC 0, KLayout deck 0, LVS unique match (174 s). `make all` runs it.
   pin-purpose shapes; netgen "match" with property errors; extraction order for R and C. A cell
   with no devices (tap, fill) gets "no elements ... Not checked" from netgen: we then compare
   its pin lists. New: ngspice (OpenMP build) runs 2 threads by default, the second mostly
-  spinning (40 % more CPU); every run here gets a `.spiceinit` with `set num_threads=1`.
+  spinning (40 % more CPU); every run here gets a `.spiceinit` with `set num_threads=1`, written
+  whole to a new file renamed onto the old one and only where it differs: a folder's runs start
+  beside each other, and a file truncated and then written was read empty now and then (a test
+  reads it 20000 times while another process rewrites it 3000 times: 5449 reads came back cut
+  short with the old way, none now).
   Magic writes the same parasitic netlist in a different element order from one extraction to
-  the next; the characterizer sorts it, so the Liberty files regenerate byte for byte.
+  the next; the characterizer sorts it. Its resistance extraction also sums each node's
+  capacitance in single precision in an order that follows its memory addresses, so a node's
+  value moves in the sixth digit from run to run and now and then in a printed digit: of 19
+  extractions of sti_subrail here, one wrote `A.n2 VSS 0.22341f` for `0.2234f`, and a landing
+  check on a checkout at a longer path regenerated sti_subrail's tt Liberty with one rise_power
+  entry 0.189305 for 0.189304 (committed `lib/` no longer equal). Every extraction now runs Magic
+  without address randomization (`setarch -R`), with the kit's variables alone, in a private
+  folder of one path length under /tmp and with relative file names (`verify/run.py`,
+  `magic_fixed`): 21 extractions of sti_subrail from different folders, path lengths and
+  environments gave the same bytes, and the Liberty regenerated from them equals the committed
+  one byte for byte.
 * ngspice spent about 8 of every session's 8.4 s loading a section of the kit's combined model
   library (`.lib combined/sky130.lib.spice tt`), almost all of it in the legacy discrete models
   the section also includes (RF devices, vpp capacitors, SONOS and SRAM cells, under
