@@ -52,9 +52,13 @@ def run(cmd: list[str], cwd: Path, log: str, timeout: int = 1800, env: dict | No
     return p.stdout
 
 
+def _magic_args(script: str) -> list[str]:
+    """Magic's options for a batch run of ``script`` with the kit's set-up (after the program)."""
+    return ["-dnull", "-noconsole", "-rcfile", str(pdk.tech_file(pdk.MAGICRC)), script]
+
+
 def magic(script: Path, cwd: Path, log: str) -> str:
-    rc = str(pdk.tech_file(pdk.MAGICRC))
-    return run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], cwd, log)
+    return run(["magic", *_magic_args(str(script))], cwd, log)
 
 
 # Magic's resistance extraction sums each node's capacitance in single precision, in an order
@@ -78,15 +82,14 @@ def magic_fixed(script: str, inputs: dict[str, Path], workdir: Path, log: str) -
     if shutil.which("setarch") is None:
         raise ToolError("setarch (util-linux) is not on PATH")
     workdir.mkdir(parents=True, exist_ok=True)
-    rc = str(pdk.tech_file(pdk.MAGICRC))
+    args = _magic_args("run.tcl")
     with tempfile.TemporaryDirectory(prefix=PRIVATE_PREFIX, dir="/tmp") as tmp:
         t = Path(tmp)
         for name, src in inputs.items():
             shutil.copyfile(src, t / name)
         (t / "run.tcl").write_text(script)
         env = {"PATH": os.defpath, "HOME": tmp, "PDK_ROOT": str(pdk.pdk_root()), "PDK": pdk.pdk_name()}
-        out = run(["setarch", platform.machine(), "-R", exe, "-dnull", "-noconsole", "-rcfile", rc, "run.tcl"],
-                  t, log, env=env)
+        out = run(["setarch", platform.machine(), "-R", exe, *args], t, log, env=env)
         for f in t.iterdir():
             if f.is_file() and f.name not in inputs:
                 shutil.copyfile(f, workdir / f.name)
