@@ -1,8 +1,9 @@
 """The per-cell path and the library checks, run in parallel (one process per cell).
 
-For each cell: build from source, write its views, Magic DRC (full) and the kit's KLayout deck on
-the cell placed between tap cells, Magic extraction with R and C, netgen LVS against the
-cell's schematic (a source file: provenance.py), and the bench of the extracted netlist at tt and ss.
+For each cell: build from source, hold its pins' levels (which the benches drive) to those its
+schematic states, write its views, Magic DRC (full) and the kit's KLayout deck on the cell placed
+between tap cells, Magic extraction with R and C, netgen LVS against the cell's schematic (a
+source file: provenance.py), and the bench of the extracted netlist at tt and ss.
 """
 from __future__ import annotations
 
@@ -18,6 +19,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import cells, template as T
+from .cells import schematic
 from .geom import Layout, atomic_path, write_text
 from .views import lef, verilog
 
@@ -122,6 +124,8 @@ def check_cell(name: str, root: Path | None = None, corners=("tt", "ss")) -> dic
         rec["sites"] = b.spec.sites
         rec["area_um2"] = round(b.spec.sites * T.SITE * T.HEIGHT, 4)
         rec["times"]["build"] = round(time.time() - t, 2)
+        # the levels every bench drives are the cell definition's: held to its schematic's
+        rec["levels"] = {"problems": schematic.problems(c)}
 
         t = time.time()
         md = magic_drc.drc(ctx_gds, ctx.name, root / "drc_magic")
@@ -181,15 +185,17 @@ def run_checks(names: list[str], jobs: int, root: Path | None = None, fn=check_c
 
 
 def failing(rec: dict, corners: list[str]) -> list[str]:
-    """The terms of a cell's verdict that fail: Magic and KLayout DRC (0 errors each), LVS clean,
-    and the extracted simulation at every one of ``corners`` (a corner not simulated fails)."""
-    bad = [k for k in ("drc_magic", "drc_klayout") if rec.get(k, {}).get("count") != 0]
+    """The terms of a cell's verdict that fail: its pins' levels the same in its definition and
+    its schematic, Magic and KLayout DRC (0 errors each), LVS clean, and the extracted simulation
+    at every one of ``corners`` (a term or a corner not checked fails)."""
+    bad = [] if rec.get("levels", {}).get("problems", ["not checked"]) == [] else ["levels"]
+    bad += [k for k in ("drc_magic", "drc_klayout") if rec.get(k, {}).get("count") != 0]
     bad += [] if rec.get("lvs", {}).get("clean") else ["lvs"]
     return bad + [f"sim {c}" for c in corners if not rec.get("sim", {}).get(c, {}).get("ok")]
 
 
 def _why(r: dict) -> str:
-    bits = []
+    bits = list(r.get("levels", {}).get("problems", []))
     if r.get("drc_magic", {}).get("count"):
         bits.append(f"magic DRC {r['drc_magic']['rules']}")
     if r.get("drc_klayout", {}).get("count"):

@@ -73,9 +73,10 @@ def describe() -> str:
 
 
 def rails(c, pin: str) -> tuple[str, str]:
-    """Supplies a pin swings between: CellDef.pin_rails[pin] if given (sub-rail inputs of level
-    shifters, e.g. ("VSS", "VMID")), else (VSS, VDD)."""
-    return tuple(getattr(c, "pin_rails", {}).get(pin, ("VSS", "VDD")))
+    """Supplies a pin swings between, its lowest and highest level's (CellDef.levels: a level
+    shifter's sub-rail input on VSS..VMID or VMID..VDD, else VSS..VDD)."""
+    lv = c.levels(pin)
+    return lv[0], lv[-1]
 
 
 def level_volts(c, pin: str, corner) -> dict[str, float]:

@@ -5,6 +5,7 @@ what                        where                                   example
 =========================  ======================================  ===============================
 layout source (Python)      src/evtrit/cells/<family>.py            binary.py: inv_x1
 schematic (source file)     src/evtrit/cells/cdl/<cell>.cdl         cdl/inv_x1.cdl
+pin levels                  the schematic's *.PINLEVELS line        A=VSS,VMID Y=VSS,VDD
 Verilog model / stub        src/evtrit/cells/verilog/<cell>.v       verilog/inv_x1.v
 bench (extracted netlist)   src/evtrit/bench/<kind>.py              bench/logic.py
 =========================  ======================================  ===============================
@@ -42,9 +43,17 @@ class CellDef:
     # an input driven as the complement of another (a DCVS shifter's B = not A): pin -> pin
     complement: dict[str, str] = field(default_factory=dict)
 
+    def levels(self, pin: str) -> tuple[str, ...]:
+        """The supplies of a signal pin's levels, lowest first: VSS, VMID, VDD for a ternary pin
+        (T, 0, +1); a binary pin's rails of 0 and 1. Its schematic states the same
+        (schematic.problems holds the two equal)."""
+        if pin in self.ternary_pins:
+            return ("VSS", "VMID", "VDD")
+        return tuple(self.pin_rails.get(pin, ("VSS", "VDD")))
+
     def rail_fraction(self, pin: str, bit: str) -> float:
         """Drive level of a binary pin's value as a fraction of VDD."""
-        lo, hi = self.pin_rails.get(pin, ("VSS", "VDD"))
+        lo, hi = self.levels(pin)
         return RAIL_FRACTION[hi if bit == "1" else lo]
 
     @property

@@ -12,6 +12,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import cells, pdk
+from ..cells import schematic
 from ..verify import spice
 from . import CharError
 from .combinational import characterize_corner, no_logic
@@ -82,6 +83,11 @@ def run(names: list[str], jobs: int, root: Path | None = None, out: Path | None 
     lib/evtrit__<corner>.lib (keeping the other cells of an existing library with
     ``keep_others``); return the data."""
     from ..views import liberty
+    # the benches drive each pin at the cell definition's levels: a definition that differs from
+    # its schematic's would characterize another cell (a sub-rail input driven at full swing)
+    bad = [ln for n in names for ln in schematic.problems(cells.get(n))]
+    if bad:
+        raise CharError("; ".join(bad) + "; no Liberty written")
     t0 = time.time()
     tasks = sorted(((n, k) for n in names for k in corners), key=lambda t: cost_order(t[0], names))
     parts: dict[str, list] = {}

@@ -4,6 +4,7 @@
 * SF -> TG4 (CLK = 0) -> S. Q = D sampled at the rising edge of CLK.
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS D=VSS,VDD CLK=VSS,VDD Q=VSS,VDD
 .subckt dff_x1 D CLK Q VDD VSS VMID
 * clock inverter
 XMNC CB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

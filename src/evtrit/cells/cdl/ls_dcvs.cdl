@@ -5,6 +5,7 @@
 * because it must overpower a fully-on load with only VMID of gate drive.
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS A=VSS,VMID B=VSS,VMID Y=VSS,VDD
 .subckt ls_dcvs A B Y VDD VSS VMID
 XMN1 X A VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 m=6
 XMN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 m=6

@@ -6,6 +6,7 @@
 * turns Y over. MP (1.7 um) is drawn as two 0.85 um fingers (m=2).
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS A=VMID,VDD Y=VSS,VDD
 .subckt ls_hi2full A Y VDD VSS VMID
 XMP H A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=0.35 m=2
 XMN1 H A X2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1

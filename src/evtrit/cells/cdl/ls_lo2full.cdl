@@ -6,6 +6,7 @@
 * (threshold below VMID) turns Y over.
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS A=VSS,VMID Y=VSS,VDD
 .subckt ls_lo2full A Y VDD VSS VMID
 XMN LB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 m=2
 XMP1 X1 A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1

@@ -4,6 +4,7 @@
 * conducts a little (Vsg = VMID): a small crowbar current in state 0.
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS A=VSS,VMID,VDD Y=VSS,VMID,VDD
 .subckt nti A Y VDD VSS VMID
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 m=3
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1

@@ -9,6 +9,7 @@
 * as m=4; MPU, MPT: m=2 each).
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS A=VSS,VMID,VDD Y=VSS,VMID,VDD
 .subckt sti A Y VDD VSS VMID
 XMN1 N A VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 m=3
 XMP1 N A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1

@@ -8,6 +8,7 @@
 * leakage only); see docs/ternary-design.md.
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS A=VSS,VMID,VDD Y=VSS,VMID,VDD
 .subckt sti_subrail A Y VDD VSS VMID
 * Low detector on the sub-rail [VSS, VMID]: MDLN and MDLP (LVT, isolated VMID n-well, body VMID).
 XMDLN LD A VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 m=3

@@ -5,6 +5,7 @@
 * Non-restoring: Y is driven through a transmission gate from A's driver while passing.
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS A=VSS,VMID,VDD EN=VSS,VDD Y=VSS,VMID,VDD
 .subckt tclamp0 A EN Y VDD VSS VMID
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15

@@ -2,6 +2,7 @@
 * to VSS; the transmission gate MN/MP (gates XH/XL at full swing) ties Y to VMID.
 * Source schematic, from the circuit: no command writes it, and LVS refuses a netlist with the
 * marks of an extraction (evtrit.provenance).
+*.PINLEVELS Y=VSS,VMID,VDD
 .subckt tiemid Y VDD VSS VMID
 XMND XLD XLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMN1 XL XH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
