@@ -716,3 +716,38 @@ def test_function_case_caught(tmp_path, folder):
     assert f"libcheck {cell} tt_025C_1v80: FAIL" in p.stdout
     for f in fails:
         assert f["lib"] != f["meas"] and f"FAIL {CMP.line(f)}" in p.stdout, CMP.line(f)
+
+
+# ---- a shifter characterized from a full-swing input --------------------------------------------
+FULL_SWING_SHIFTER = ROOT / "tests" / "cases" / "liberty" / "ls_lo2full_full_swing.lib"
+
+
+def test_shifter_characterized_from_a_full_swing_input_caught(tmp_path):
+    """ls_lo2full's cell group as the characterizer writes it for a definition that lost the
+    sub-rail levels of its input (A from VSS to VDD, related to VDD), in place of the committed
+    one in a copy of the tt library: the checker drives A at the levels of the cell's schematic
+    (VSS, VMID) and the command exits 1 on the pin's related rail, its leakage (4.2 nW measured
+    with A at VMID), its capacitance and its delays."""
+    import json
+    import subprocess
+    import sys
+    text = LIB.read_text()
+    grp = FULL_SWING_SHIFTER.read_text()
+    grp = grp[grp.index("*/") + 2:].lstrip("\n")
+    a = text.index("  cell (ls_lo2full) {")
+    b = text.index("\n  cell (", a + 1) + 1
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / LIB.name).write_text(text[:a] + grp + text[b:])
+    report = tmp_path / "report.json"
+    p = subprocess.run([sys.executable, "-m", "evtrit.libcheck", "--lib", str(tmp_path / "lib"), "--cells",
+                        "ls_lo2full", "--corners", "tt", "-j", "2", "--build", str(tmp_path / "build"), "--report",
+                        str(report)], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 1, p.stdout[-2000:] + p.stderr[-2000:]
+    fails = json.loads(report.read_text())["failures"]
+    by = {(f["entry"], f["where"]): f for f in fails}
+    assert (by[("related_pin", "A related_power_pin")]["lib"], by[("related_pin", "A related_power_pin")]["meas"]) \
+        == ("VDD", "VMID")
+    leak = by[("cell_leakage_power", "cell")]
+    assert leak["lib"] == pytest.approx(0.002707) and leak["meas"] == pytest.approx(4.2, rel=0.05)
+    assert {"capacitance", "cell_rise", "cell_fall"} <= {f["entry"] for f in fails}
+    assert {f["cell"] for f in fails} == {"ls_lo2full"}

@@ -266,34 +266,38 @@ def test_dff_pin_copy_reads_the_least_and_greatest_q():
 
 
 # ---- static: the nearest level; the full swing of a pin without an arc ---------------------------
-def fake_cell(ternary=(), pins=None, legal=None):
-    return SimpleNamespace(name="x", pins=pins or {"A": "input", "Y": "output"}, ternary_pins=set(ternary),
-                           pin_rails={}, complement={}, legal=legal)
+def fake_cell(tmp: Path, ternary=(), pins=None, legal=None):
+    """A cell of the given pins; its schematic (the checker's levels) in ``tmp``."""
+    pins = pins or {"A": "input", "Y": "output"}
+    cdl = tmp / "x.cdl"
+    cdl.write_text("*.PINLEVELS " + " ".join(f"{p}={'VSS,VMID,VDD' if p in ternary else 'VSS,VDD'}" for p in pins)
+                   + f"\n.subckt x {' '.join(pins)} VDD VSS VMID\n.ends\n")
+    return SimpleNamespace(name="x", pins=pins, cdl=cdl, complement={}, legal=legal)
 
 
 @pytest.mark.parametrize("ternary,v,want", [
     ((), 0.1, "0"), ((), 1.7, "1"),
     (("Y",), 0.1, "T"), (("Y",), 0.85, "0"), (("Y",), 1.75, "1")])
-def test_output_level_is_the_nearest_level(ternary, v, want):
+def test_output_level_is_the_nearest_level(tmp_path, ternary, v, want):
     """The nearest level is the first of the cell's levels for some voltages and the last for
     others."""
-    assert ST.decode(fake_cell(ternary), "Y", v, CORNER) == want
+    assert ST.decode(fake_cell(tmp_path, ternary), "Y", v, CORNER) == want
 
 
-def test_pin_without_a_change_of_its_own_swings_from_its_lowest_to_its_highest_level():
+def test_pin_without_a_change_of_its_own_swings_from_its_lowest_to_its_highest_level(tmp_path):
     """A ternary A and a binary EN that never change alone (EN = 1 is illegal, and A leaves T
     only with EN = 1): each gets one capacitance group from its lowest to its highest level, the
     other input at its lowest."""
-    c = fake_cell(("A",), {"A": "input", "EN": "input", "Y": "output"},
+    c = fake_cell(tmp_path, ("A",), {"A": "input", "EN": "input", "Y": "output"},
                   legal=lambda s: s["EN"] == "0" and s["A"] == "T")
     got = {g.pin: (g.a, g.b, g.side, g.cap_only) for g in ST.groups(c)}
     assert got == {"A": ("T", "1", {"EN": "0"}, True), "EN": ("0", "1", {"A": "T"}, True)}
 
 
-def test_pin_without_an_arc_gets_the_group_of_its_full_swing():
+def test_pin_without_an_arc_gets_the_group_of_its_full_swing(tmp_path):
     """A ternary pin whose every change leaves the output alone: of its groups the one from its
     lowest to its highest level with the other inputs at their lowest measures its capacitance."""
-    c = fake_cell(("A",), {"A": "input", "B": "input", "Y": "output"})
+    c = fake_cell(tmp_path, ("A",), {"A": "input", "B": "input", "Y": "output"})
     dc = {"levels": {ST.state_key(s): {"Y": "0"} for s in ST.states(c)}}
     got = [(g.pin, g.a, g.b, g.side, g.cap_only) for g in ST.sensitizing(c, dc)]
     assert got == [("A", "T", "1", {"B": "0"}, True), ("B", "0", "1", {"A": "T"}, True)]

@@ -1,5 +1,5 @@
 """The checker's own view of a cell's states, from its DC operating points (no Verilog model):
-the legal input states (CellDef.legal, complementary inputs mirrored), a static copy per state
+each pin's levels as the cell's schematic states them (not the cell definition's), the legal input states (CellDef.legal, complementary inputs mirrored), a static copy per state
 whose ``op`` gives its leakage (-sum V*I over every source), its sources' static power and its
 output levels (open, and pulled weakly to VSS and to VDD: an output that follows the pull is
 floating), and from those the groups that sensitize an output and the timing senses."""
@@ -8,6 +8,7 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
+from ..cells import schematic
 from . import decks as D
 from .decks import Part
 
@@ -15,23 +16,24 @@ ORDER = {"T": 0, "0": 1, "1": 2}
 PULL_OHM = 1e7
 
 
+def supplies(c, pin: str) -> tuple[str, ...]:
+    """The supplies of a pin's levels, lowest first, as the cell's schematic states them (its
+    *.PINLEVELS line), not as the cell definition the characterizer drives does."""
+    return schematic.pin_levels(c.cdl)[pin]
+
+
 def levels(c, pin: str) -> tuple[str, ...]:
-    return ("T", "0", "1") if pin in c.ternary_pins else ("0", "1")
+    return ("T", "0", "1") if len(supplies(c, pin)) == 3 else ("0", "1")
 
 
 def volts(c, pin: str, level: str, corner: D.Corner) -> float:
-    if pin in c.ternary_pins:
-        return {"T": 0.0, "0": corner.vmid, "1": corner.vdd}[level]
-    lo, hi = c.pin_rails.get(pin, ("VSS", "VDD"))
-    return corner.rail(hi if level == "1" else lo)
+    return corner.rail(dict(zip(levels(c, pin), supplies(c, pin)))[level])
 
 
 def rails(c, pin: str) -> tuple[str, str]:
     """The supplies of a pin's lowest and highest level as the checker drives or decodes it."""
-    lv = levels(c, pin)
-    by_volts = {0.0: "VSS", 0.5: "VMID", 1.0: "VDD"}
-    cor = D.Corner("unit", "tt", 0.0, 1.0)
-    return by_volts[volts(c, pin, lv[0], cor)], by_volts[volts(c, pin, lv[-1], cor)]
+    s = supplies(c, pin)
+    return s[0], s[-1]
 
 
 def declaration(c, x: D.Extracted) -> dict:
