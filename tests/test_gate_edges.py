@@ -11,6 +11,7 @@ the Liberty tolerances: tests/test_libcheck.py.
 """
 from __future__ import annotations
 
+import dataclasses
 import shutil
 
 import pytest
@@ -114,6 +115,22 @@ def test_shifter_verdict_at_each_rail():
     assert not ternary.verdict(c, cor, rows(0.0, cor.vdd - m - 0.1 * MV), dc).ok
 
 
+@pytest.mark.parametrize("name", ["ls_lo2full", "ls_hi2full", "ls_dcvs"])
+def test_shifter_driven_from_full_swing_inputs_alone_fails(name):
+    """A shifter at full swing passes when its definition drives a sub-rail input, and fails when
+    every input swings VSS..VDD (its sub-rail levels lost: tested as a buffer); the note names
+    the levels driven."""
+    c, cor = cells.get(name), CORNERS[0]
+    rows = SimResult(c.name, cor.name, True, "ok", [
+        {"in": {}, "expect": {"Y": "0"}, "got": {"Y": "0"}, "volts": {"Y": 0.0}, "ok": True},
+        {"in": {}, "expect": {"Y": "1"}, "got": {"Y": "1"}, "volts": {"Y": cor.vdd}, "ok": True}])
+    dc = {"kind": "two", "sweep": "up", "nm_frac": {"0": 0.3, "1": 0.3}}
+    good = ternary.verdict(c, cor, rows, dc)
+    assert good.ok and f"from A at {'..'.join(c.levels('A'))}" in good.detail, good.detail
+    lost = ternary.verdict(dataclasses.replace(c, pin_rails={}), cor, rows, dc)
+    assert not lost.ok and "from A at VSS..VDD" in lost.detail and "NO sub-rail input" in lost.detail
+
+
 def test_clamp_follow_error_at_its_mark():
     c, cor = cells.get("tclamp0"), CORNERS[0]
     m = levels.FULL_SWING_MV * MV
@@ -124,17 +141,22 @@ def test_clamp_follow_error_at_its_mark():
 
 # ---- a cell's verdict over its checks and corners (flow.failing) ------------------------------
 def _cell_rec():
-    return {"drc_magic": {"count": 0}, "drc_klayout": {"count": 0}, "lvs": {"clean": True},
-            "sim": {c.name: {"ok": True} for c in CORNERS}}
+    return {"levels": {"problems": []}, "drc_magic": {"count": 0}, "drc_klayout": {"count": 0},
+            "lvs": {"clean": True}, "sim": {c.name: {"ok": True} for c in CORNERS}}
 
 
-@pytest.mark.parametrize("term", ["drc_magic", "drc_klayout", "lvs", "sim tt_025C_1v80", "sim ss_100C_1v60",
-                                  "missing ss_100C_1v60"])
+@pytest.mark.parametrize("term", ["levels", "missing levels", "drc_magic", "drc_klayout", "lvs", "sim tt_025C_1v80",
+                                  "sim ss_100C_1v60", "missing ss_100C_1v60"])
 def test_cell_verdict_one_term_failing(term):
     names = [c.name for c in CORNERS]
     rec = _cell_rec()
     assert flow.failing(rec, names) == []
-    if term.startswith("drc"):
+    if term == "levels":
+        rec["levels"]["problems"] = ["x A: levels VSS,VDD in the cell definition, VSS,VMID in the schematic"]
+    elif term == "missing levels":
+        del rec["levels"]
+        term = "levels"
+    elif term.startswith("drc"):
         rec[term]["count"] = 1
     elif term == "lvs":
         rec["lvs"]["clean"] = False

@@ -318,9 +318,15 @@ def verdict(c: CellDef, cor: Corner, tr: SimResult, dc: dict) -> SimResult:
         highs = [r["volts"][p] for r in tr.rows for p, e in r["expect"].items() if e == "1"]
         lo, hi = max(lows, default=math.inf), min(highs, default=-math.inf)
         values["swing"] = (lo, hi)
-        ok &= levels.full_swing_ok(lo, hi, cor.vdd)
-        notes.append(f"output {lo * 1000:.2f} mV .. {hi:.4f} V from the sub-rail input, the highest low and "
-                     f"the lowest high (full swing: within {levels.FULL_SWING_MV} mV of the rails)")
+        # spec, Pass marks: full swing from a sub-rail input (a binary input on VSS..VMID or
+        # VMID..VDD); a shifter driven from VSS..VDD alone is tested as a buffer
+        sub = [p for p, d in c.bench_pins.items() if d == "input" and len(c.levels(p)) == 2
+               and c.levels(p) != ("VSS", "VDD")]
+        ok &= levels.full_swing_ok(lo, hi, cor.vdd) and bool(sub)
+        driven = ", ".join(f"{p} at {'..'.join(c.levels(p))}" for p, d in c.bench_pins.items() if d == "input")
+        notes.append(f"output {lo * 1000:.2f} mV .. {hi:.4f} V from {driven}, the highest low and "
+                     f"the lowest high (full swing: within {levels.FULL_SWING_MV} mV of the rails)"
+                     + ("" if sub else "; NO sub-rail input: every input swings VSS..VDD"))
     return SimResult(c.name, cor.name, ok, "; ".join(notes), values=values)
 
 

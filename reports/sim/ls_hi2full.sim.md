@@ -29,5 +29,5 @@ NM = noise margin as a fraction of VDD, each state's the least of the up and dow
 
 ## Notes
 
-- tt_025C_1v80: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 15.22% (down), 1: 12.39% (up) (mark 10%); output 0.06 mV .. 1.8000 V from the sub-rail input, the highest low and the lowest high (full swing: within 10.0 mV of the rails)
-- ss_100C_1v60: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 16.50% (down), 1: 11.00% (up) (mark 10%); output 0.36 mV .. 1.6000 V from the sub-rail input, the highest low and the lowest high (full swing: within 10.0 mV of the rails)
+- tt_025C_1v80: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 15.22% (down), 1: 12.39% (up) (mark 10%); output 0.06 mV .. 1.8000 V from A at VMID..VDD, the highest low and the lowest high (full swing: within 10.0 mV of the rails)
+- ss_100C_1v60: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 16.50% (down), 1: 11.00% (up) (mark 10%); output 0.36 mV .. 1.6000 V from A at VMID..VDD, the highest low and the lowest high (full swing: within 10.0 mV of the rails)

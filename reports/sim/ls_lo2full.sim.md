@@ -29,5 +29,5 @@ NM = noise margin as a fraction of VDD, each state's the least of the up and dow
 
 ## Notes
 
-- tt_025C_1v80: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 31.67% (down), 1: 16.11% (up) (mark 10%); output 0.00 mV .. 1.8000 V from the sub-rail input, the highest low and the lowest high (full swing: within 10.0 mV of the rails)
-- ss_100C_1v60: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 32.31% (down), 1: 15.75% (up) (mark 10%); output 0.00 mV .. 1.6000 V from the sub-rail input, the highest low and the lowest high (full swing: within 10.0 mV of the rails)
+- tt_025C_1v80: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 31.67% (down), 1: 16.11% (up) (mark 10%); output 0.00 mV .. 1.8000 V from A at VSS..VMID, the highest low and the lowest high (full swing: within 10.0 mV of the rails)
+- ss_100C_1v60: 2/2 input values match the Verilog model; NM, the least of the up and down sweeps, 0: 32.31% (down), 1: 15.75% (up) (mark 10%); output 0.00 mV .. 1.6000 V from A at VSS..VMID, the highest low and the lowest high (full swing: within 10.0 mV of the rails)
