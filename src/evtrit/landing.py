@@ -93,6 +93,15 @@ DAMAGED = [
      "test_sti_window_fails_on_one_state_of_one_sweep"),
     ("shifter: one row just short of its rail while another reaches it (full swing)", "test_dc_window",
      "test_shifter_swing_is_its_worst_low_and_worst_high"),
+    ("shifter: every input driven VSS..VDD, its sub-rail levels lost, each shifter (full swing from a "
+     "sub-rail input)", "test_gate_edges", "test_shifter_driven_from_full_swing_inputs_alone_fails"),
+    ("a cell definition with one pin's levels off its schematic's, each pin of each cell in turn, ls_lo2full "
+     "without its sub-rail input among them (levels check, characterizer, checker's levels)", "test_levels",
+     "test_one_pin_off_its_schematic_is_caught"),
+    ("a schematic's levels line leaving out a port, naming another, or with levels that do not read "
+     "(levels check)", "test_levels", "test_a_levels_line_that_does_not_read_is_refused"),
+    ("Liberty: a shifter characterized with its sub-rail input at full swing (libcheck)", "test_libcheck",
+     "test_shifter_characterized_from_a_full_swing_input_caught"),
     ("Liberty: a table entry from the better of two unequal edges, in both orders (characterizer)",
      "test_worst_charlib", "test_table_keeps_the_largest_of_unequal_edges"),
     ("Liberty: the checker's table value from the better of two unequal edges, in both orders (libcheck)",

@@ -148,7 +148,7 @@ holds against it is that no command of the project writes one.
 | cell compiler (diffusion chains per band, poly, gate contacts, in-cell routing) | `src/evtrit/cellgen.py` |
 | router (grid A* with rule-aware spacing, notch checks, rip-up; in cells and between rows) | `src/evtrit/router.py` |
 | a cell's layout source | `src/evtrit/cells/<family>.py` (`physical.py`, `binary.py`, `sequential.py`, `ternary.py`) |
-| a cell's schematic (a source file, never written from a layout) | `src/evtrit/cells/cdl/<cell>.cdl` (ternary design note: `docs/ternary-design.md`) |
+| a cell's schematic (a source file, never written from a layout), with each signal pin's levels on its `*.PINLEVELS` line | `src/evtrit/cells/cdl/<cell>.cdl` (ternary design note: `docs/ternary-design.md`); the levels read and held to the cell definition: `src/evtrit/cells/schematic.py`, `tests/test_levels.py` |
 | where the sources come from (the marks of an extraction, the wording scan, the checkout before and after a run) | `src/evtrit/provenance.py`, `tests/test_provenance.py` |
 | a cell's Verilog model (ternary pins in the 2-bit ABI) | `src/evtrit/cells/verilog/<cell>.v` |
 | a cell's bench | `src/evtrit/bench/logic.py` (binary), `ternary.py` (ternary, shifters, clamp), `sequential.py` (dff) |
@@ -184,7 +184,14 @@ macro's and the block's LVS hold every cell schematic they include to the same o
 ss_100C_1v60 over every input value against the Verilog model, decoded through the windows of
 `bench/levels.py` (binary 0 <= 0.2 VDD, 1 >= 0.8 VDD; ternary T <= 0.2 VDD, 0 within 0.1 VDD of
 VMID, +1 >= 0.8 VDD); ternary cells also noise margin >= 10 % VDD and state 0 within 9.51 mV of
-VMID, shifters full swing within 10 mV of the rails; ties, decap, fill and taps a stated DC test.
+VMID, shifters full swing within 10 mV of the rails from their sub-rail input (a shifter whose
+inputs all swing VSS..VDD fails: it would be tested as a buffer); ties, decap, fill and taps a
+stated DC test. Every bench drives and decodes a pin at the levels of the cell definition
+(`CellDef.levels`: ternary VSS, VMID, VDD; a sub-rail input VSS..VMID or VMID..VDD; else
+VSS..VDD), and a cell fails unless these are the levels its schematic states on its
+`*.PINLEVELS` line (e.g. `*.PINLEVELS A=VSS,VMID Y=VSS,VDD` for ls_lo2full; every signal pin
+must have one); `evtrit liberty` refuses such a cell, and the independent Liberty checker reads
+its levels from the schematic alone.
 Each figure judged is the worst of what was measured: a state's noise margin the least of the up
 and down sweeps (the sub-rail cells have hysteresis), the state-0 offset the greatest of the rows,
 a shifter's swing its highest low and lowest high output, the clamp's follow error the greater of
@@ -342,7 +349,9 @@ function run as Liberty defines them over a 13-step sequence of D and CLK simula
 the pins marked `clock` those of `clocked_on`; the signal pins the extracted cell's ports with
 their directions; the `pg_pin`s the supplies the cell's devices connect to, with their
 `pg_type` and `voltage_name`; each pin's `related_ground_pin` and `related_power_pin` the rails
-of its lowest and highest level (ls_lo2full's A: VSS and VMID); and the header: units, delay and
+of its lowest and highest level as the cell's schematic states them (ls_lo2full's A: VSS and
+VMID; a library characterized with A at full swing fails on this, its leakage and its tables:
+`tests/test_libcheck.py`); and the header: units, delay and
 slew thresholds, `slew_derate_from_library` (the checker's own: 50 %, 20-80 %, 1.0),
 `default_max_transition` (1.5 ns, spec, Timing setup of the P&R flow), and the corner of the
 library's name in its nominal values, operating conditions and `voltage_map`
