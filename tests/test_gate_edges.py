@@ -487,3 +487,14 @@ def test_landing_verdict_names_each_failing_term(tmp_path):
     assert {ln.split(":")[0] for ln in out[1:4]} == {"  - stage xor", "  - unit tests failed (1)", "  - damaged cases"}
     assert landing.verdict_lines(False, why[:3]).count("\n") == 3
     assert landing.verdict_lines(True, []) == "landing check: PASS"
+
+
+def test_landing_names_why_a_cells_record_is_not_ok():
+    """A cell whose record fails on its pins' levels alone (a term the cells table has no column
+    for) is named with it; a record stopped by an error gives the error's first line."""
+    rec = {"levels": {"problems": ["x A: levels VSS,VDD in the cell definition, VSS,VMID in the schematic"]},
+           "drc_magic": {"count": 0}, "drc_klayout": {"count": 0}, "lvs": {"clean": True},
+           "sim": {c.name: {"ok": True} for c in CORNERS}, "ok": False}
+    assert landing.record_why(rec) == "not ok: levels"
+    assert landing.record_why({"error": "ValueError: no such pin\ntrace"}) == "ValueError: no such pin"
+    assert landing.record_why({}) == "none"

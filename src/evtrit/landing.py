@@ -324,6 +324,17 @@ def ring_lines(build: Path) -> tuple[list[str], dict, bool]:
     return L, out, ok
 
 
+def record_why(r: dict) -> str:
+    """Why a cell's record of the cells stage is not ok: the terms of its verdict that fail (its
+    levels among them, which the table has no column for), or the error that stopped it."""
+    from . import flow
+    if not r:
+        return "none"
+    if r.get("error"):
+        return r["error"].splitlines()[0][:200]
+    return "not ok: " + ", ".join(flow.failing(r, ["tt_025C_1v80", "ss_100C_1v60"]))
+
+
 def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
             moved: list[str]) -> tuple[str, bool, list[str]]:
     """The summary table, the verdict and the terms that failed it (one short line each);
@@ -372,7 +383,7 @@ def summary(build: Path, beside: list[Stage], chain: list[Stage], wall: float,
         ok &= term(bool(r.get("ok")) and all(v != "FAIL" for v in row[1:]) and "-" not in row[1:7],
                    f"cell {c.name}: " + ", ".join(f"{h} {v}" for h, v in zip(head[1:], row[1:])
                                                   if v == "FAIL" or (v == "-" and h in head[1:7]))
-                   + ("" if r.get("ok") else " (its record: not ok)"))
+                   + ("" if r.get("ok") else f" (its record: {record_why(r)})"))
         rows.append(row)
     w = [max(len(h), *(len(r[i]) for r in rows)) for i, h in enumerate(head)]
     L.append("landing check: cells x checks")
