@@ -6,10 +6,10 @@ pins: its ports (the .subckt line) and the levels each signal pin carries (the *
 names, for every signal pin, the supplies of its levels from the lowest to the highest: two for a
 binary pin (its 0 and its 1), three for a ternary pin (T, 0 and +1 at VSS, VMID and VDD). A level
 shifter's sub-rail input is a binary pin on VSS,VMID or VMID,VDD. The line is a comment to netgen
-and ngspice. The circuit fixes these levels as much as its devices (a VSS..VMID input drives
-devices sized to turn over at VMID), so the cell definition (CellDef.ternary_pins and pin_rails,
-which every bench and the characterizer drive) is held to them (``problems``), and the
-independent Liberty checker reads its levels from here, not from the cell definition.
+and ngspice. The levels belong to the circuit as much as its devices do (a VSS..VMID input drives
+devices sized to turn over at VMID), so the cell definition (CellDef.levels, from its
+ternary_pins and pin_rails: what every bench and the characterizer drive) is held to them
+(``problems``), and the independent Liberty checker reads its levels from here alone.
 """
 from __future__ import annotations
 
@@ -18,7 +18,6 @@ import re
 from pathlib import Path
 
 SUPPLY_ORDER = ("VSS", "VMID", "VDD")
-TERNARY = SUPPLY_ORDER
 _LINE = re.compile(r"^\*\.PINLEVELS\b(.*)$", re.I)
 
 
@@ -28,11 +27,11 @@ class SchematicError(ValueError):
 
 def ports(path: Path) -> list[str]:
     """The ports of the schematic's (first) .subckt line, in order."""
-    for ln in Path(path).read_text().splitlines():
-        f = ln.split()
-        if f and f[0].lower() == ".subckt":
-            return f[2:]
-    raise SchematicError(f"{Path(path).name}: no .subckt line")
+    from ..verify.extract import subckts
+    found = subckts(path)
+    if not found:
+        raise SchematicError(f"{Path(path).name}: no .subckt line")
+    return next(iter(found.values()))
 
 
 def parse_levels(text: str, where: str = "schematic") -> dict[str, tuple[str, ...]]:
