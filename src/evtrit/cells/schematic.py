@@ -60,7 +60,7 @@ def parse_levels(text: str, where: str = "schematic") -> dict[str, tuple[str, ..
 
 
 @functools.lru_cache(maxsize=None)
-def _read(path: str, stamp: tuple) -> tuple[tuple[str, ...], tuple[tuple[str, tuple[str, ...]], ...]]:
+def _read(path: str, stamp: tuple) -> tuple[tuple[str, tuple[str, ...]], ...]:
     p = Path(path)
     text = p.read_text()
     levels = parse_levels(text, p.name)
@@ -71,7 +71,7 @@ def _read(path: str, stamp: tuple) -> tuple[tuple[str, ...], tuple[tuple[str, tu
         raise SchematicError(f"{p.name}: *.PINLEVELS must give every signal port its levels"
                              + (f"; none for {' '.join(missing)}" if missing else "")
                              + (f"; {' '.join(extra)} is not a signal port" if extra else ""))
-    return tuple(signal), tuple((q, levels[q]) for q in signal)
+    return tuple((q, levels[q]) for q in signal)
 
 
 def pin_levels(path: Path) -> dict[str, tuple[str, ...]]:
@@ -79,7 +79,7 @@ def pin_levels(path: Path) -> dict[str, tuple[str, ...]]:
     SchematicError when a signal port has none, or the line names a pin that is not a port)."""
     p = Path(path).resolve()
     st = p.stat()
-    return dict(_read(str(p), (st.st_mtime_ns, st.st_size))[1])
+    return dict(_read(str(p), (st.st_mtime_ns, st.st_size)))
 
 
 def problems(c) -> list[str]:

@@ -1,5 +1,6 @@
 """The checker's own view of a cell's states, from its DC operating points (no Verilog model):
-each pin's levels as the cell's schematic states them (not the cell definition's), the legal input states (CellDef.legal, complementary inputs mirrored), a static copy per state
+each pin's levels as the cell's schematic states them (not the cell definition's), the legal
+input states (CellDef.legal, complementary inputs mirrored), a static copy per state
 whose ``op`` gives its leakage (-sum V*I over every source), its sources' static power and its
 output levels (open, and pulled weakly to VSS and to VDD: an output that follows the pull is
 floating), and from those the groups that sensitize an output and the timing senses."""
