@@ -1,5 +1,7 @@
-"""Views: LEF read by OpenROAD without warnings, pin shapes exactly the drawn ones, committed
-files equal to regenerated ones, Verilog models readable by Icarus, Yosys and Verilator."""
+"""Views: LEF read by OpenROAD without warnings, its pin shapes exactly the drawn ones under the
+names their GDS labels give, committed files equal to regenerated ones, Verilog models readable
+by Icarus, Yosys and Verilator."""
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -66,11 +68,91 @@ def test_lef_pins_are_the_drawn_shapes(lib_lef, all_gds):
 
 
 def test_lef_pin_moved_off_its_shape_is_caught(lib_lef, all_gds):
-    # damaged copy: the first RECT of inv_x1's pin A moves by 0.05 um
+    # damaged copy: the first RECT of inv_x1's pin A moves by one grid step (5 nm)
     m = re.search(r"(MACRO inv_x1.*?PIN A.*?RECT )([\d.]+)", lib_lef, re.S)
-    bad = lib_lef[:m.start(2)] + f"{float(m.group(2)) + 0.05:.3f}" + lib_lef[m.end(2):]
+    bad = lib_lef[:m.start(2)] + f"{float(m.group(2)) + 0.005:.3f}" + lib_lef[m.end(2):]
     probs = lef.check_against_gds(bad, all_gds)
-    assert any("inv_x1/A" in p for p in probs), probs
+    assert len(probs) == 2 and probs[0].startswith("inv_x1/A: LEF rect li1") and "not a drawn pin shape" in probs[0], probs
+    assert probs[1].startswith("inv_x1: drawn li1 pin shape") and "(A) missing from the LEF" in probs[1], probs
+
+
+def _macro(text: str, name: str) -> str:
+    return re.search(rf"^MACRO {name}\n.*?^END {name}\n", text, re.S | re.M).group()
+
+
+def _rename(block: str, names: dict[str, str]) -> str:
+    """A MACRO block with its PIN groups renamed (old -> new), every rectangle unchanged."""
+    return re.sub(r"^(  (?:PIN|END) )(\S+)$", lambda m: m.group(1) + names.get(m.group(2), m.group(2)),
+                  block, flags=re.M)
+
+
+PIN_NAMES_CASE = Path(os.environ.get("EVTRIT_LEF_PIN_NAMES_CASE", ROOT / "tests" / "fixtures" / "c-lef-pin-names"))
+
+
+def test_lef_pin_names_case_caught(lib_lef, all_gds):
+    """The shared case: the library LEF with iso_clamplo's pins A and EN trading names, every
+    rectangle unchanged. The check reports both pins, each on the shape labelled by the other."""
+    bad = (PIN_NAMES_CASE / "evtrit.names_swapped.lef").read_text()
+    # the case is what it says: the committed LEF but for the two names
+    assert bad != lib_lef and _rename(_macro(bad, "iso_clamplo"), {"A": "EN", "EN": "A"}) == _macro(lib_lef, "iso_clamplo")
+    assert bad.replace(_macro(bad, "iso_clamplo"), "") == lib_lef.replace(_macro(lib_lef, "iso_clamplo"), "")
+    probs = lef.check_against_gds(bad, all_gds)
+    assert [p.split(":")[0] for p in probs] == ["iso_clamplo/A", "iso_clamplo/EN"], probs
+    assert "labelled EN" in probs[0] and "labelled A" in probs[1], probs
+
+
+@pytest.mark.parametrize("name", [c.name for c in cells.all_cells()])
+def test_lef_pin_names_held_to_the_labels(name, lib_lef, all_gds):
+    """Every cell: its LEF passes; each pair of its pins (signal and supply) with their names
+    traded is reported on both pins and nothing else; a pin renamed to a name the cell has no
+    label for, and one shape handed to another pin, are each reported on that pin alone."""
+    good = lef.header() + _macro(lib_lef, name)
+    assert lef.check_against_gds(good, all_gds) == []
+    pins = list(lef.parse_pins(good)[name])
+    for a, b in zip(pins, pins[1:]):
+        probs = lef.check_against_gds(good.replace(_macro(good, name), _rename(_macro(good, name), {a: b, b: a})), all_gds)
+        assert sorted(p.split(":")[0] for p in probs) == sorted([f"{name}/{a}", f"{name}/{b}"]), (a, b, probs)
+        assert all(f"labelled {b}" in p for p in probs if p.startswith(f"{name}/{a}:")), probs
+    probs = lef.check_against_gds(_rename(good, {pins[0]: "Q9"}), all_gds)
+    assert [p.split(":")[0] for p in probs] == [f"{name}/Q9"] and f"labelled {pins[0]}" in probs[0], probs
+    if len(pins) > 1:
+        # the last RECT of the first pin moves into the second pin's group
+        blk = _macro(good, name)
+        first = re.search(rf"^  PIN {pins[0]}\n.*?^  END {pins[0]}\n", blk, re.S | re.M).group()
+        rect = re.findall(r"^ +RECT .*\n", first, re.M)[-1]
+        layer = re.findall(r"^ +LAYER (\S+) ;\n(?=(?: +RECT .*\n)*" + re.escape(rect) + ")", first, re.M)[-1]
+        second = re.search(rf"^  PIN {pins[1]}\n.*?^    PORT\n", blk, re.S | re.M).group()
+        moved = blk.replace(first, first.replace(rect, "", 1) if len(re.findall(r"^ +RECT ", first, re.M)) > 1 else "")
+        moved = moved.replace(second, second + f"      LAYER {layer} ;\n" + rect)
+        probs = lef.check_against_gds(good.replace(blk, moved), all_gds)
+        assert [p.split(":")[0] for p in probs] == [f"{name}/{pins[1]}"] and f"labelled {pins[0]}" in probs[0], probs
+
+
+def test_lef_check_reads_the_gds_labels(lib_lef, all_gds, tmp_path):
+    """The GDS side: a pin whose label is lost, and a pin whose conductor carries a second
+    label as well (a short to A), are each reported on that pin alone; a drawn pin shape left
+    out of the LEF is reported as missing."""
+    import gdstk
+    good = lef.header() + _macro(lib_lef, "iso_clamplo")
+    lib = gdstk.read_gds(str(all_gds))
+    cell = next(c for c in lib.cells if c.name == "iso_clamplo")
+    label = next(lb for lb in cell.labels if lb.text == "EN")
+    for damage, want in (("lost", "that carry no label"), ("short", "labelled A, EN")):
+        lib = gdstk.read_gds(str(all_gds))
+        cell = next(c for c in lib.cells if c.name == "iso_clamplo")
+        if damage == "lost":
+            cell.remove(*[lb for lb in cell.labels if lb.text == "EN"])
+        else:
+            cell.add(gdstk.Label("A", label.origin, layer=label.layer, texttype=label.texttype))
+        g = tmp_path / f"{damage}.gds"
+        lib.write_gds(str(g))
+        probs = lef.check_against_gds(good, g)
+        assert [p.split(":")[0] for p in probs] == ["iso_clamplo/EN"] and want in probs[0], (damage, probs)
+    blk = _macro(good, "iso_clamplo")
+    pin = re.search(r"^  PIN EN\n.*?^  END EN\n", blk, re.S | re.M).group()
+    probs = lef.check_against_gds(good.replace(pin, ""), all_gds)
+    assert probs and all(p.startswith("iso_clamplo: drawn li1 pin shape") and "(EN) missing from the LEF" in p
+                         for p in probs), probs
 
 
 @pytest.mark.parametrize("tool", ["iverilog", "yosys", "verilator"])

@@ -144,6 +144,36 @@ class Layout:
         return path
 
 
+# the conductors from poly up and the cuts between them: two boxes join when they touch or
+# overlap and their layers are one conductor, or a cut and a conductor it lands on (diffusion is
+# not a conductor here: it runs on under the gates, from source to drain)
+JOINS = {("poly", "poly"), ("li1", "li1"), ("met1", "met1"), ("met2", "met2"), ("poly", "licon1"),
+         ("licon1", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2")}
+
+
+def touch(a, b) -> bool:
+    """Two (x0, y0, x1, y1) boxes touch or overlap."""
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
+
+
+def joined(boxes: list[tuple[str, tuple]]) -> list[int]:
+    """The connected piece of each (layer, box): the index of one box of the piece it is in,
+    joined through the layers of JOINS."""
+    parent = list(range(len(boxes)))
+
+    def find(a):
+        while parent[a] != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+    for i, (la, ra) in enumerate(boxes):
+        for j in range(i):
+            lb, rb = boxes[j]
+            if ((la, lb) in JOINS or (lb, la) in JOINS) and touch(ra, rb):
+                parent[find(i)] = find(j)
+    return [find(i) for i in range(len(boxes))]
+
+
 class atomic_path:
     """Context manager yielding a temporary path beside ``path``; renamed onto it on success."""
 

@@ -108,7 +108,14 @@ DAMAGED = [
      "test_worst_libcheck", "test_table_entry_is_the_largest_over_unequal_edges"),
     ("pad driver: one edge never measured, the other reported as its delay (readout)", "test_worst_reported",
      "test_readout_gives_no_worst_of_a_missing_edge"),
-    ("LEF pin moved off its drawn shape", "test_views", "test_lef_pin_moved_off_its_shape_is_caught"),
+    ("LEF pin rectangle moved 5 nm off its drawn shape (LEF check)", "test_views",
+     "test_lef_pin_moved_off_its_shape_is_caught"),
+    ("LEF: iso_clamplo's pins A and EN with their names traded, the shared case (LEF check against the GDS "
+     "labels)", "test_views", "test_lef_pin_names_case_caught"),
+    ("LEF: each cell's pins two by two with their names traded, one renamed, one shape handed to another pin "
+     "(LEF check against the GDS labels)", "test_views", "test_lef_pin_names_held_to_the_labels"),
+    ("GDS: a pin's label lost, a second label on a pin's conductor, a pin left out of the LEF (LEF check)",
+     "test_views", "test_lef_check_reads_the_gds_labels"),
     ("Liberty: negative leakage, max_capacitance, and an energy its pair does not pay back (sign check)",
      "test_liberty", "test_sign_check_catches_negative_entries"),
     ("Liberty: a delay x2 / x0.5, a transition x0.5, a power entry sign-flipped and x2 (libcheck)",

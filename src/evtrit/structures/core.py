@@ -26,7 +26,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import cells, template as T
+from .. import cells, geom, template as T
 from ..geom import Layout, snap
 from ..router import ChannelRouter, Rect, RouteError, Shape, Terminal, rect_c, sky130_cuts
 from ..rules import rule
@@ -265,10 +265,6 @@ def _xf(p: Placement, b) -> Rect:
 _NETS: dict[str, list[tuple[str, tuple, str]]] = {}
 
 
-def _touch(a, b) -> bool:
-    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
-
-
 def cell_nets(name: str) -> list[tuple[str, tuple, str]]:
     """(layer, box, net) for every li1/mcon/met1/via/met2 box of a cell: a pin's name for
     everything joined to that pin's li1 through li1, mcon, met1, via and met2; VDD / VSS / VMID
@@ -279,20 +275,7 @@ def cell_nets(name: str) -> list[tuple[str, tuple, str]]:
     w = b.spec.sites * T.SITE
     boxes = [(bx.layer, (bx.x0 / 1000, bx.y0 / 1000, bx.x1 / 1000, bx.y1 / 1000)) for bx in b.cell.boxes
              if bx.purpose == "drawing" and bx.layer in ("li1", "mcon", "met1", "via", "met2")]
-    parent = list(range(len(boxes)))
-
-    def find(a):
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
-    joins = {("li1", "li1"), ("met1", "met1"), ("met2", "met2"), ("li1", "mcon"), ("mcon", "met1"),
-             ("met1", "via"), ("via", "met2")}
-    for i, (la, ra) in enumerate(boxes):
-        for j in range(i):
-            lb, rb = boxes[j]
-            if ((la, lb) in joins or (lb, la) in joins) and _touch(ra, rb):
-                parent[find(i)] = find(j)
+    piece = geom.joined(boxes)
     label: dict[int, str] = {}
     pin_of = {tuple(round(v, 4) for v in r): pin for pin, rs in b.pin_shapes.items() for r in rs}
     for i, (layer, r) in enumerate(boxes):
@@ -308,8 +291,8 @@ def cell_nets(name: str) -> list[tuple[str, tuple, str]]:
         elif full and layer == "met2" and r[1] < T.VMID_Y < r[3]:
             net = "VMID"
         if net:
-            label[find(i)] = net
-    out = [(layer, r, label.get(find(i), "")) for i, (layer, r) in enumerate(boxes)]
+            label[piece[i]] = net
+    out = [(layer, r, label.get(piece[i], "")) for i, (layer, r) in enumerate(boxes)]
     _NETS[name] = out
     return out
 

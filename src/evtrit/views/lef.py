@@ -128,15 +128,46 @@ def parse_pins(text: str) -> dict[str, dict[str, set]]:
     return out
 
 
-def _is_rail(r) -> bool:
-    return abs(r[3] - r[1] - T.RAIL_W) < 1e-6
+def _gds_pins(cell) -> tuple[dict[tuple, set], list[str]]:
+    """{(layer, x0, y0, x1, y1): labels} for every drawn pin shape (kit pin purpose) on li1, met1
+    and met2 of a GDS cell: the texts of the labels on the conductor the shape is part of
+    (joined from poly up to met2, geom.JOINS; a label on a li1, met1 or met2 label, pin or
+    drawing purpose marks the conductor under it). The problems: shapes that are not rectangles."""
+    from .. import geom, pdk
+    kind = {pdk.layer(layer, purpose): (layer, purpose)
+            for layer in ("poly", "licon1") + LAYERS for purpose in ("drawing", "pin")}
+    boxes, pin_of, problems = [], [], []
+    for p in cell.polygons:
+        k = kind.get((p.layer, p.datatype))
+        if k is None:
+            continue
+        (x0, y0), (x1, y1) = p.bounding_box()
+        r = tuple(round(v, 3) for v in (x0, y0, x1, y1))
+        if abs(p.area() - (x1 - x0) * (y1 - y0)) > 1e-6:
+            problems.append(f"{cell.name}: {k[0]} {k[1]} shape at {r[:2]} is not a rectangle (read as rectangles)")
+        boxes.append((k[0], r))
+        pin_of.append(k[1] == "pin")
+    piece = geom.joined(boxes)
+    names: dict[int, set] = {}
+    text = {pdk.layer(layer, purpose): layer for layer in ("li1", "met1", "met2")
+            for purpose in ("label", "pin", "drawing")}
+    for lb in cell.labels:
+        layer = text.get((lb.layer, lb.texttype))
+        x, y = lb.origin
+        for i, (bl, r) in enumerate(boxes):
+            if bl == layer and r[0] - 1e-9 <= x <= r[2] + 1e-9 and r[1] - 1e-9 <= y <= r[3] + 1e-9:
+                names.setdefault(piece[i], set()).add(lb.text)
+    pins = {(bl, *r): names.get(piece[i], set()) for i, (bl, r) in enumerate(boxes)
+            if pin_of[i] and bl in ("li1", "met1", "met2")}
+    return pins, problems
 
 
-def check_against_gds(lef_text: str, gds_path, layer_map=None) -> list[str]:
+def check_against_gds(lef_text: str, gds_path) -> list[str]:
     """Every LEF pin shape must be exactly a drawn pin shape (kit pin purpose) of the cell's GDS
-    carrying that pin's label, and every drawn signal pin shape must be in the LEF."""
+    whose conductor carries that pin's label and no other, and every drawn pin shape on li1,
+    met1 and met2 must be in the LEF. The GDS labels are the truth: LVS and the Verilog model
+    name the pins by them."""
     import gdstk
-    from .. import pdk
     lib = gdstk.read_gds(str(gds_path))
     cellmap = {c.name: c for c in lib.cells}
     problems = []
@@ -145,21 +176,24 @@ def check_against_gds(lef_text: str, gds_path, layer_map=None) -> list[str]:
         if cell is None:
             problems.append(f"{macro_name}: no such cell in {gds_path}")
             continue
-        for pin, rects in pins.items():
-            for (layer, *r) in rects:
-                L, D = pdk.layer(layer, "pin")
-                drawn = {tuple(round(v, 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-                         for p in cell.polygons if p.layer == L and p.datatype == D}
-                if tuple(r) not in drawn:
-                    problems.append(f"{macro_name}/{pin}: LEF rect {layer} {r} is not a drawn pin shape")
-        for layer in ("li1", "met1"):
-            lp = pdk.layer(layer, "pin")
-            drawn = {tuple(round(v, 3) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-                     for p in cell.polygons if (p.layer, p.datatype) == lp}
-            in_lef = {tuple(r[1:]) for pn, rs in pins.items() for r in rs if r[0] == layer}
-            if layer == "met1":   # the rails are VDD/VSS pins on met1 too
-                drawn = {r for r in drawn if r in in_lef or not _is_rail(r)}
-            for r in sorted(drawn - in_lef):
-                problems.append(f"{macro_name}: drawn {layer} pin shape {r} missing from the LEF")
+        drawn, bad = _gds_pins(cell)
+        problems += bad
+        for pin, rects in sorted(pins.items()):
+            if not rects:
+                problems.append(f"{macro_name}/{pin}: no shape in the LEF")
+            off: dict[tuple, list] = {}
+            for shape in sorted(rects):
+                if shape not in drawn:
+                    problems.append(f"{macro_name}/{pin}: LEF rect {shape[0]} {list(shape[1:])} "
+                                    "is not a drawn pin shape")
+                elif drawn[shape] != {pin}:
+                    off.setdefault(tuple(sorted(drawn[shape])), []).append(shape)
+            for labels, shapes in off.items():
+                on = f"labelled {', '.join(labels)}" if labels else "that carry no label"
+                problems.append(f"{macro_name}/{pin}: {len(shapes)} LEF rect(s) lie on drawn pin shapes {on} "
+                                f"(first {shapes[0][0]} {list(shapes[0][1:])})")
+        in_lef = {shape for rects in pins.values() for shape in rects}
+        for shape in sorted(set(drawn) - in_lef):
+            problems.append(f"{macro_name}: drawn {shape[0]} pin shape {list(shape[1:])} "
+                            f"({', '.join(sorted(drawn[shape])) or 'no label'}) missing from the LEF")
     return problems
-

@@ -169,7 +169,7 @@ holds against it is that no command of the project writes one.
 | test structures, macro, bring-up sheet | `src/evtrit/structures/` |
 | the landing check | `src/evtrit/landing.py` |
 | damaged cases (test inputs we write; the block flow's planted faults as patches of a copy of its scripts) | `tests/cases/`, `tests/cases/flow_faults/` |
-| damaged cases taken from the shared set (a Liberty with two interior entries off by 2x; four schematics with two ports swapped) | `tests/fixtures/` |
+| damaged cases taken from the shared set (a Liberty with two interior entries off by 2x; three Liberty copies with one cell's logic written wrong; four schematics with two ports swapped; two DC sweeps of a shifter, one at 9.90 % noise margin; the library LEF with two pin names traded) | `tests/fixtures/` |
 
 ## Cells
 
@@ -201,7 +201,11 @@ abut: the abutment array (every placeable ordered pair, alternate rows flipped) 
 DRC decks and LVS. Liberty: every entry of the cell at tt and ss within the independent
 checker's tolerances (below, "Liberty"). XOR: no sky130_fd_sc_hd cell of the same width equal to or contained in
 the cell. block: the cell placed and routed by OpenROAD in `tests/cases/block.v`, whose merged
-GDS is DRC-clean in both tools and LVS-matched.
+GDS is DRC-clean in both tools and LVS-matched. LEF (pytest, `views/lef.py` `check_against_gds`):
+each LEF pin rectangle is a drawn pin shape of the cell's GDS whose conductor (joined from poly
+up to met2) carries that pin's label and no other, and every drawn pin shape is in the LEF; the
+GDS labels are the truth, as LVS and the Verilog model name the pins by them (a LEF with two pin
+names traded is reported on both pins).
 
 <!-- cells:begin -->
 | cell | family | sites | area um2 | DRC Magic | DRC KLayout | LVS | PEX tt | PEX ss | abut | Liberty | XOR | block |
