@@ -156,23 +156,32 @@ def touch(a, b) -> bool:
     return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
 
 
+class Pieces:
+    """Items joined into connected pieces (union-find): find(i) names i's piece by one item."""
+
+    def __init__(self, n: int):
+        self.parent = list(range(n))
+
+    def find(self, a: int) -> int:
+        while self.parent[a] != a:
+            self.parent[a] = self.parent[self.parent[a]]
+            a = self.parent[a]
+        return a
+
+    def join(self, a: int, b: int) -> None:
+        self.parent[self.find(a)] = self.find(b)
+
+
 def joined(boxes: list[tuple[str, tuple]]) -> list[int]:
     """The connected piece of each (layer, box): the index of one box of the piece it is in,
     joined through the layers of JOINS."""
-    parent = list(range(len(boxes)))
-
-    def find(a):
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
+    pieces = Pieces(len(boxes))
     for i, (la, ra) in enumerate(boxes):
         for j in range(i):
             lb, rb = boxes[j]
             if ((la, lb) in JOINS or (lb, la) in JOINS) and touch(ra, rb):
-                parent[find(i)] = find(j)
-    return [find(i) for i in range(len(boxes))]
-
+                pieces.join(i, j)
+    return [pieces.find(i) for i in range(len(boxes))]
 
 class atomic_path:
     """Context manager yielding a temporary path beside ``path``; renamed onto it on success."""

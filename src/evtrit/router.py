@@ -12,7 +12,7 @@ import heapq
 import math
 from dataclasses import dataclass, field
 
-from .geom import Layout, snap
+from .geom import Layout, Pieces, snap
 from .rules import rule
 
 
@@ -973,25 +973,20 @@ class ChannelRouter:
             mc = [s for s in allc if s.net == net]
             if len(terms) < 2 and net not in self.io:
                 continue
-            parent = list(range(len(mine)))
-
-            def find(a):
-                while parent[a] != a:
-                    parent[a] = parent[parent[a]]
-                    a = parent[a]
-                return a
+            pieces = Pieces(len(mine))
+            find = pieces.find
             mi = _Index(mine)
             pos = {id(s): k for k, s in enumerate(mine)}
             for k, s in enumerate(mine):
                 for o in mi.near(s.layer, s.rect, 0.0):
                     if o is not s and s.rect.touches(o.rect) and _overlap_or_abut(s.rect, o.rect):
-                        parent[find(k)] = find(pos[id(o)])
+                        pieces.join(k, pos[id(o)])
             for c in mc:
                 lo_l, hi_l = lower[c.layer]
                 lo = [pos[id(o)] for o in mi.near(lo_l, c.rect, 0.0) if _covers(o.rect, c.rect)]
                 hi = [pos[id(o)] for o in mi.near(hi_l, c.rect, 0.0) if _covers(o.rect, c.rect)]
                 for a in lo + hi:
-                    parent[find(a)] = find((lo + hi)[0])
+                    pieces.join(a, (lo + hi)[0])
                 if not lo or not hi:
                     probs.append(f"{c.layer} of {net} at {c.rect} lands on nothing")
             comps = []
