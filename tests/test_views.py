@@ -130,8 +130,8 @@ def test_lef_pin_names_held_to_the_labels(name, lib_lef, all_gds):
 
 def test_lef_check_reads_the_gds_labels(lib_lef, all_gds, tmp_path):
     """The GDS side: a pin whose label is lost, and a pin whose conductor carries a second
-    label as well (a short to A), are each reported on that pin alone; a drawn pin shape left
-    out of the LEF is reported as missing."""
+    label as well (a short to A), are each reported on that pin alone; a shape that is not a
+    rectangle is named; a drawn pin shape left out of the LEF is reported as missing."""
     import gdstk
     good = lef.header() + _macro(lib_lef, "iso_clamplo")
     lib = gdstk.read_gds(str(all_gds))
@@ -148,6 +148,13 @@ def test_lef_check_reads_the_gds_labels(lib_lef, all_gds, tmp_path):
         lib.write_gds(str(g))
         probs = lef.check_against_gds(good, g)
         assert [p.split(":")[0] for p in probs] == ["iso_clamplo/EN"] and want in probs[0], (damage, probs)
+    # a conductor that is not a rectangle is named, not read as its bounding box
+    lib = gdstk.read_gds(str(all_gds))
+    cell = next(c for c in lib.cells if c.name == "iso_clamplo")
+    cell.add(gdstk.Polygon([(0, 0), (0.2, 0), (0.2, 0.1), (0.1, 0.1), (0.1, 0.2), (0, 0.2)], *pdk.layer("li1")))
+    lib.write_gds(str(tmp_path / "l.gds"))
+    probs = lef.check_against_gds(good, tmp_path / "l.gds")
+    assert probs == ["iso_clamplo: li1 drawing shape at (0.0, 0.0) is not a rectangle (read as rectangles)"], probs
     blk = _macro(good, "iso_clamplo")
     pin = re.search(r"^  PIN EN\n.*?^  END EN\n", blk, re.S | re.M).group()
     probs = lef.check_against_gds(good.replace(pin, ""), all_gds)
