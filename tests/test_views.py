@@ -63,8 +63,12 @@ def test_openroad_reads_lef_without_warnings(lib_lef, tmp_path):
     assert "WARNING" not in ours and "ERROR" not in ours, ours
 
 
-def test_lef_pins_are_the_drawn_shapes(lib_lef, all_gds):
-    assert lef.check_against_gds(lib_lef, all_gds) == []
+@pytest.mark.parametrize("which", ["committed", "regenerated"])
+def test_lef_pins_are_the_drawn_shapes(which, lib_lef, all_gds):
+    """The LEF shipped in lib/ and the one the cells' source writes: each pin on the shapes its
+    GDS label names."""
+    text = (ROOT / "lib" / "evtrit.lef").read_text() if which == "committed" else lib_lef
+    assert lef.check_against_gds(text, all_gds) == []
 
 
 def test_lef_pin_moved_off_its_shape_is_caught(lib_lef, all_gds):
