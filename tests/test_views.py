@@ -135,7 +135,8 @@ def test_lef_pin_names_held_to_the_labels(name, lib_lef, all_gds):
 def test_lef_check_reads_the_gds_labels(lib_lef, all_gds, tmp_path):
     """The GDS side: a pin whose label is lost, and a pin whose conductor carries a second
     label as well (a short to A), are each reported on that pin alone; a shape that is not a
-    rectangle is named; a drawn pin shape left out of the LEF is reported as missing."""
+    rectangle is named; a drawn pin shape left out of the LEF is reported as missing, and a pin
+    group left with no rectangle is named."""
     import gdstk
     good = lef.header() + _macro(lib_lef, "iso_clamplo")
     lib = gdstk.read_gds(str(all_gds))
@@ -164,6 +165,9 @@ def test_lef_check_reads_the_gds_labels(lib_lef, all_gds, tmp_path):
     probs = lef.check_against_gds(good.replace(pin, ""), all_gds)
     assert probs and all(p.startswith("iso_clamplo: drawn li1 pin shape") and "(EN) missing from the LEF" in p
                          for p in probs), probs
+    # the group kept, its rectangles gone: the pin is named, its shapes missing
+    empty = lef.check_against_gds(good.replace(pin, re.sub(r"^ +RECT .*\n", "", pin, flags=re.M)), all_gds)
+    assert empty == ["iso_clamplo/EN: no shape in the LEF"] + probs, empty
 
 
 @pytest.mark.parametrize("tool", ["iverilog", "yosys", "verilator"])

@@ -183,6 +183,7 @@ def joined(boxes: list[tuple[str, tuple]]) -> list[int]:
                 pieces.join(i, j)
     return [pieces.find(i) for i in range(len(boxes))]
 
+
 class atomic_path:
     """Context manager yielding a temporary path beside ``path``; renamed onto it on success."""
 

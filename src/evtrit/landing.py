@@ -114,9 +114,8 @@ DAMAGED = [
      "labels)", "test_views", "test_lef_pin_names_case_caught"),
     ("LEF: each cell's pins two by two with their names traded, one renamed, one shape handed to another pin "
      "(LEF check against the GDS labels)", "test_views", "test_lef_pin_names_held_to_the_labels"),
-    ("GDS: a pin's label lost, a second label on a pin's conductor, a shape not a rectangle; a pin left out of "
-     "the LEF (LEF check)",
-     "test_views", "test_lef_check_reads_the_gds_labels"),
+    ("GDS: a pin's label lost, a second label on a pin's conductor, a shape not a rectangle; LEF: a pin left "
+     "out, a pin group with no rectangle (LEF check)", "test_views", "test_lef_check_reads_the_gds_labels"),
     ("Liberty: negative leakage, max_capacitance, and an energy its pair does not pay back (sign check)",
      "test_liberty", "test_sign_check_catches_negative_entries"),
     ("Liberty: a delay x2 / x0.5, a transition x0.5, a power entry sign-flipped and x2 (libcheck)",
