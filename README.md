@@ -43,7 +43,7 @@ OUT measured (its last full period in the run) within 5 % of the ring frequency 
 below 0.1 VDD and above 0.9 VDD into the pad load; the 20T `sti` ring reported beside it. The run fails
 if it changed, added or removed a file of the checkout (below); it prints the not-yet-met list
 (below) and fails if the list is missing, and its last lines are the verdict with each term that
-failed it (stages, unit tests and damaged cases first), so that the end of a run's output says why. Measured: **24.9 min on 2 cores** for the whole `bash .ci/run` with an empty HOME, on a fresh clone that belongs to another user (pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-18; landing check 24.0 min, the rest Debian packages, the virtual environment and the shared cases; two more runs on the host's other six cores beside it; runs of the two commits before it, each beside two others, took 22.1 and 22.2 min). Earlier runs of the same check on the same host took 18.4 to 45.1 min, the spread the host's load (45.1 min while a macro build ran on its six other cores); a run on a clone at a 101-character path with HOME=/nonexistent and no shared cases beside it passed, its parasitic netlists the same bytes as another run's. The last run is stated under the cell table.
+failed it (stages, unit tests and damaged cases first), so that the end of a run's output says why. Measured: **25.8 min on 2 cores** for the whole `bash .ci/run` with an empty HOME, on a fresh clone that belongs to another user (pinned to 2 cores with `taskset`, `JOBS=2`, 2026-12-18; landing check 24.5 min, the rest Debian packages, the virtual environment and the shared cases; runs of the three commits before it, each beside two others on the host's other cores, took 22.1, 22.2 and 24.9 min). Earlier runs of the same check on the same host took 18.4 to 45.1 min, the spread the host's load (45.1 min while a macro build ran on its six other cores); a run on a clone at a 101-character path with HOME=/nonexistent and no shared cases beside it passed, its parasitic netlists the same bytes as another run's. The last run is stated under the cell table.
 
 Other targets: `make macro` then `make verify` (the macro's sign-off: Magic DRC full, the kit's
 KLayout deck, netgen LVS of the whole macro), `make sheet`, `make compare`, `make block`,
@@ -240,7 +240,7 @@ names traded is reported on both pins).
 | ls_hi2full | shifters | 21 | 52.55 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 | tclamp0 | isolation | 12 | 30.03 | pass | pass | pass | pass | pass | pass | pass | pass | pass |
 
-Last landing check: 2026-12-18 23:38 UTC, PASS, 24.0 min wall with 2 jobs on 2 cores (stages: unit 1144 s, ring 297 s, cells 154 s, abut 71 s, views 653 s, libcheck 452 s, xor 21 s; unit and ring run beside the others); damaged cases caught 83/83; unit tests 2635/2635.
+Last landing check: 2026-12-19 00:08 UTC, PASS, 24.5 min wall with 2 jobs on 2 cores (stages: unit 1225 s, ring 246 s, cells 204 s, abut 84 s, views 698 s, libcheck 405 s, xor 16 s; unit and ring run beside the others); damaged cases caught 83/83; unit tests 2635/2635.
 
 Rings of the landing check (5 stages, extracted, pad load): sti_subrail tt 36.95 MHz -0.02..1.81 V (OUT 9.239 MHz, every divider and OUT within 5 %), ss 19.36 MHz -0.01..1.61 V (OUT 4.842 MHz, every divider and OUT within 5 %); sti tt 99.37 MHz -0.02..1.83 V (OUT 12.44 MHz, every divider and OUT within 5 %), ss 58.83 MHz -0.02..1.62 V (OUT 7.353 MHz, every divider and OUT within 5 %).
 <!-- cells:end -->
@@ -506,7 +506,7 @@ fails without it; no release is tagged while it holds a row):
 | Liberty corner ff_n40C_1v95 | one Liberty file per corner, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, identical index grids (spec, Corners) | not built: lib/ holds tt_025C_1v80 and ss_100C_1v60 only; the simulator's corner table knows tt and ss only | ff_n40C_1v95 | evtrit liberty |
 | Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss every entry of every table of the 29 row cells and what each cell's Liberty states beside its tables (function, three-state, flip-flop group, pins, supplies) and the header, 10368 points, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
 | Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V, named as `sf_n40C_1v62` (spec, Release 2; spec, Corners) | not built: no make target, no grid corner in the simulator | 75 PVT corners | - |
-| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 24.0 min on 2 cores (2 jobs, with the rings' whole-path runs, the Liberty checker's logic, pin and header checks, the proof of every synthesized netlist, every extraction at fixed addresses, each pin's levels held to its schematic and each LEF pin to its GDS label; 24.9 min for the whole `bash .ci/run` with an empty HOME on a fresh clone of another user, 2026-12-18, two more runs on the host's other six cores beside it; earlier runs of the check 17.9 to 45.5 min, the spread the host's load, 44.2 min (45.1 for `bash .ci/run`) while a macro build ran on the host's six other cores) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
+| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 24.5 min on 2 cores (2 jobs, with the rings' whole-path runs, the Liberty checker's logic, pin and header checks, the proof of every synthesized netlist, every extraction at fixed addresses, each pin's levels held to its schematic and each LEF pin to its GDS label; 25.8 min for the whole `bash .ci/run` with an empty HOME on a fresh clone of another user, 2026-12-18; earlier runs of the check 17.9 to 45.5 min, the spread the host's load, 44.2 min (45.1 for `bash .ci/run`) while a macro build ran on the host's six other cores) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
 | P&R flow on OpenROAD-flow-scripts | OpenROAD-flow-scripts ($FLOW_HOME) with a platform of ours kept in the repo (spec, Timing setup of the P&R flow) | not built: the block flow is our own OpenROAD script (flow/openroad/flow.tcl); no OpenROAD-flow-scripts platform in the repo | - | make block |
 | a real block from RTL | synthesis, repair, clock tree, timing repair, routing, then DRC in both decks, LVS, setup and hold slack >= 0 and no limit violated at every corner (spec, Targets) | gcd: Yosys synthesis and our flow with no repair_design, clock-tree synthesis or repair_timing; routed to 0 violations, Magic DRC 0, KLayout DRC 0, LVS unique match; its slack and limit violations not reported; no ff corner | tt_025C_1v80, ss_100C_1v60 | make routebench |
 | gcd floorplan to routed beside the kit's | no slower than the kit's gcd on sky130hd, same flow steps, same cores (spec, Targets) | not measured on the same steps: 69.0 s against the kit's 259.4 s (0.27x), ours running no clock-tree synthesis or timing repair, which the kit's steps include | 2 cores | make routebench |

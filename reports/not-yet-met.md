@@ -55,7 +55,7 @@ read back by a test, which fails when the list and the measurement disagree.
 | Liberty corner ff_n40C_1v95 | one Liberty file per corner, tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95, identical index grids (spec, Corners) | not built: lib/ holds tt_025C_1v80 and ss_100C_1v60 only; the simulator's corner table knows tt and ss only | ff_n40C_1v95 | evtrit liberty |
 | Liberty at every corner | every entry type of every row cell within the independent checker's tolerance at every corner (spec, Targets) | not measured at ff_n40C_1v95 (no Liberty); at tt and ss every entry of every table of the 29 row cells and what each cell's Liberty states beside its tables (function, three-state, flip-flop group, pins, supplies) and the header, 10368 points, 0 outside tolerance | ff_n40C_1v95 | python -m evtrit.libcheck |
 | Release 2: 75 PVT corners behind a make target | {tt,ff,ss,fs,sf} x {-40,-20,27,85,125} C x {1.62,1.80,1.98} V, named as `sf_n40C_1v62` (spec, Release 2; spec, Corners) | not built: no make target, no grid corner in the simulator | 75 PVT corners | - |
-| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 24.0 min on 2 cores (2 jobs, with the rings' whole-path runs, the Liberty checker's logic, pin and header checks, the proof of every synthesized netlist, every extraction at fixed addresses, each pin's levels held to its schematic and each LEF pin to its GDS label; 24.9 min for the whole `bash .ci/run` with an empty HOME on a fresh clone of another user, 2026-12-18, two more runs on the host's other six cores beside it; earlier runs of the check 17.9 to 45.5 min, the spread the host's load, 44.2 min (45.1 for `bash .ci/run`) while a macro build ran on the host's six other cores) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
+| landing check with every cell and corner | within 60 minutes on 2 cores with every cell and corner the library has (spec, Targets) | 24.5 min on 2 cores (2 jobs, with the rings' whole-path runs, the Liberty checker's logic, pin and header checks, the proof of every synthesized netlist, every extraction at fixed addresses, each pin's levels held to its schematic and each LEF pin to its GDS label; 25.8 min for the whole `bash .ci/run` with an empty HOME on a fresh clone of another user, 2026-12-18; earlier runs of the check 17.9 to 45.5 min, the spread the host's load, 44.2 min (45.1 for `bash .ci/run`) while a macro build ran on the host's six other cores) with the 29 Phase 1 cells at tt_025C_1v80 and ss_100C_1v60; not measured with ff_n40C_1v95, the cells being added or the timing setup of the P&R flow | tt_025C_1v80, ss_100C_1v60 | make test (python -m evtrit.landing) |
 | P&R flow on OpenROAD-flow-scripts | OpenROAD-flow-scripts ($FLOW_HOME) with a platform of ours kept in the repo (spec, Timing setup of the P&R flow) | not built: the block flow is our own OpenROAD script (flow/openroad/flow.tcl); no OpenROAD-flow-scripts platform in the repo | - | make block |
 | a real block from RTL | synthesis, repair, clock tree, timing repair, routing, then DRC in both decks, LVS, setup and hold slack >= 0 and no limit violated at every corner (spec, Targets) | gcd: Yosys synthesis and our flow with no repair_design, clock-tree synthesis or repair_timing; routed to 0 violations, Magic DRC 0, KLayout DRC 0, LVS unique match; its slack and limit violations not reported; no ff corner | tt_025C_1v80, ss_100C_1v60 | make routebench |
 | gcd floorplan to routed beside the kit's | no slower than the kit's gcd on sky130hd, same flow steps, same cores (spec, Targets) | not measured on the same steps: 69.0 s against the kit's 259.4 s (0.27x), ours running no clock-tree synthesis or timing repair, which the kit's steps include | 2 cores | make routebench |
