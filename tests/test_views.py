@@ -114,7 +114,7 @@ def test_lef_pin_names_held_to_the_labels(name, lib_lef, all_gds):
     assert lef.check_against_gds(good, all_gds) == []
     pins = list(lef.parse_pins(good)[name])
     for a, b in zip(pins, pins[1:]):
-        probs = lef.check_against_gds(good.replace(_macro(good, name), _rename(_macro(good, name), {a: b, b: a})), all_gds)
+        probs = lef.check_against_gds(_rename(good, {a: b, b: a}), all_gds)
         assert sorted(p.split(":")[0] for p in probs) == sorted([f"{name}/{a}", f"{name}/{b}"]), (a, b, probs)
         assert all(f"labelled {b}" in p for p in probs if p.startswith(f"{name}/{a}:")), probs
     probs = lef.check_against_gds(_rename(good, {pins[0]: "Q9"}), all_gds)
@@ -139,26 +139,23 @@ def test_lef_check_reads_the_gds_labels(lib_lef, all_gds, tmp_path):
     group left with no rectangle is named."""
     import gdstk
     good = lef.header() + _macro(lib_lef, "iso_clamplo")
-    lib = gdstk.read_gds(str(all_gds))
-    cell = next(c for c in lib.cells if c.name == "iso_clamplo")
-    label = next(lb for lb in cell.labels if lb.text == "EN")
-    for damage, want in (("lost", "that carry no label"), ("short", "labelled A, EN")):
+
+    def damaged(fname, change):
         lib = gdstk.read_gds(str(all_gds))
-        cell = next(c for c in lib.cells if c.name == "iso_clamplo")
-        if damage == "lost":
-            cell.remove(*[lb for lb in cell.labels if lb.text == "EN"])
-        else:
-            cell.add(gdstk.Label("A", label.origin, layer=label.layer, texttype=label.texttype))
-        g = tmp_path / f"{damage}.gds"
-        lib.write_gds(str(g))
-        probs = lef.check_against_gds(good, g)
-        assert [p.split(":")[0] for p in probs] == ["iso_clamplo/EN"] and want in probs[0], (damage, probs)
+        change(next(c for c in lib.cells if c.name == "iso_clamplo"))
+        lib.write_gds(str(tmp_path / fname))
+        return lef.check_against_gds(good, tmp_path / fname)
+
+    def short(cell):
+        en = next(lb for lb in cell.labels if lb.text == "EN")
+        cell.add(gdstk.Label("A", en.origin, layer=en.layer, texttype=en.texttype))
+    for change, want in ((lambda c: c.remove(*[lb for lb in c.labels if lb.text == "EN"]), "that carry no label"),
+                         (short, "labelled A, EN")):
+        probs = damaged("d.gds", change)
+        assert [p.split(":")[0] for p in probs] == ["iso_clamplo/EN"] and want in probs[0], probs
     # a conductor that is not a rectangle is named, not read as its bounding box
-    lib = gdstk.read_gds(str(all_gds))
-    cell = next(c for c in lib.cells if c.name == "iso_clamplo")
-    cell.add(gdstk.Polygon([(0, 0), (0.2, 0), (0.2, 0.1), (0.1, 0.1), (0.1, 0.2), (0, 0.2)], *pdk.layer("li1")))
-    lib.write_gds(str(tmp_path / "l.gds"))
-    probs = lef.check_against_gds(good, tmp_path / "l.gds")
+    probs = damaged("l.gds", lambda c: c.add(gdstk.Polygon([(0, 0), (0.2, 0), (0.2, 0.1), (0.1, 0.1), (0.1, 0.2),
+                                                             (0, 0.2)], *pdk.layer("li1"))))
     assert probs == ["iso_clamplo: li1 drawing shape at (0.0, 0.0) is not a rectangle (read as rectangles)"], probs
     blk = _macro(good, "iso_clamplo")
     pin = re.search(r"^  PIN EN\n.*?^  END EN\n", blk, re.S | re.M).group()
